@@ -1,0 +1,78 @@
+refdelay bench: delay from ref_buf to ref_d at all 128 trim codes, one rising edge each, codes through kit drivers
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
+.csparam vl={vlogic}
+vs vlogic 0 {vlogic}
+vsd vlogic_rd 0 {vlogic}  ; refdelay's own supply, for its current
+vss vss 0 0
+vref src 0 pulse(0 {vlogic} 100p 250p 250p 2.25n 5n)  ; 200 MHz, 200 ps edges behind 50 ohm
+rsrc src ref 50
+xrb vlogic vss ref ref_buf refbuf  ; the real driver of ref_buf
+xpg1 pg1 ref_buf vlogic vlogic vss sg13g2_nand2_1  ; the pulse generator's ref_buf pin: its two nand2 inputs
+xpg2 pg2 ref_buf vlogic vlogic vss sg13g2_nand2_1  ; (xnstart, xnline in circuits/pulsegen.spice)
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+vc4 c4 0 0
+vc5 c5 0 0
+vc6 c6 0 0
+xb0 trim0 c0 vlogic vss sg13g2_buf_1
+xb1 trim1 c1 vlogic vss sg13g2_buf_1
+xb2 trim2 c2 vlogic vss sg13g2_buf_1
+xb3 trim3 c3 vlogic vss sg13g2_buf_1
+xb4 trim4 c4 vlogic vss sg13g2_buf_1
+xb5 trim5 c5 vlogic vss sg13g2_buf_1
+xb6 trim6 c6 vlogic vss sg13g2_buf_1
+xdut vlogic_rd vss ref_buf trim0 trim1 trim2 trim3 trim4 trim5 trim6 ref_d refdelay
+xl q ref_d vlogic vlogic vlogic vss sg13g2_dfrbpq_1  ; the pfd's input flop, its only load on ref_d
+.tran 5p 1.8n
+.control
+* one short run a code: the code sources are altered, the edge at ~0.35 ns is timed
+let dly = vector(128)
+let n = 0
+while n < 128
+  let rem = n
+  let k = 0
+  while k < 7
+    let bit = rem - 2*floor(rem/2)
+    let vb = bit*$&vl
+    alter vc$&k dc = $&vb
+    let rem = floor(rem/2)
+    let k = k + 1
+  end
+  run
+  let mid = 0.5*$&vl
+  meas tran d trig v(ref_buf) val=$&mid rise=1 targ v(ref_d) val=$&mid rise=1 > /dev/null
+  let dly[n] = d*1e12
+  destroy tran1
+  let n = n + 1
+end
+let step = dly[1,127] - dly[0,126]
+let delay_nom_ps = dly[64]
+let delay_code0_ps = dly[0]
+let delay_code127_ps = dly[127]
+let trim_step_max_ps = vecmax(step)
+let trim_step_min_ps = vecmin(step)
+let trim_range_neg_ps = dly[64] - dly[0]
+let trim_range_pos_ps = dly[127] - dly[64]
+echo "delay_nom_ps = $&delay_nom_ps"
+echo "delay_code0_ps = $&delay_code0_ps"
+echo "delay_code127_ps = $&delay_code127_ps"
+echo "trim_step_max_ps = $&trim_step_max_ps"
+echo "trim_step_min_ps = $&trim_step_min_ps"
+echo "trim_range_neg_ps = $&trim_range_neg_ps"
+echo "trim_range_pos_ps = $&trim_range_pos_ps"
+* current at code 64 over one full reference period
+alter vc6 dc = $&vl
+alter vc0 dc = 0
+alter vc1 dc = 0
+alter vc2 dc = 0
+alter vc3 dc = 0
+alter vc4 dc = 0
+alter vc5 dc = 0
+tran 5p 11n
+meas tran iavg avg i(vsd) from=5.1n to=10.1n > /dev/null
+let idd_ma = -iavg*1e3
+echo "idd_ma = $&idd_ma"
+.endc
+.end

@@ -1,0 +1,276 @@
+#!/usr/bin/env python3
+"""soa: the largest collector-emitter voltage of any npn13G2 in the analog blocks.
+
+Every CML block runs at its top current and switching, wired as in circuits/kaoli.spice: the ring
+in its fastest band at the top of the control window, the pulse generator pulsing at 200 MHz with
+injection on, both dividers dividing, the pump at its top current code. The npn13G2 instances are
+found by walking the cells' subcircuits in $SIGNOFF_NETLIST, and each one's v(c) - v(e) is read
+through its hierarchical node names. Prints vce_max_v and names the device on a comment line.
+A missing cell, a failed simulation or a netlist with no npn13G2 exits non-zero.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+CELLS = ("bandgap", "pulsegen", "ring", "sampler", "cml_div2", "cml2cmos", "cp", "vwin", "outbuf")
+F_REF = 200e6
+F_STAND_IN = 4.3e9          # ring stand-in, top of the band range
+STEP = 5e-12                # about 50 steps a cycle at the fastest band
+STOP = 12e-9                # two reference cycles, about 50 ring cycles
+SETTLE = 1e-9               # kick of the first switching edges left out
+VCTRL_TOP = 1.6             # top of the control window
+
+# block instances as in circuits/kaoli.spice; hi and lo are buffered 1.2 V code lines
+INSTANCES = [
+    ("xbg", "bandgap", "vdd vlogic 0 vbg vbg_ok ibias_ring ibias_pg ibias_smp ibias_dv1 ibias_dv2 "
+                       "ibias_c2c ibias_cp ibias_vwin ibias_ob"),
+    ("xpg", "pulsegen", "vdd vlogic 0 ibias_pg ref_buf hi hi hi hi hi hi inj_p inj_n clk_sp clk_sn"),
+    ("xring", "ring", "vdd vlogic 0 ibias_ring vctrl hi hi hi hi hi inj_p inj_n o1p o1n o2p o2n o3p o3n"),
+    ("xsmp", "sampler", "vdd vlogic 0 ibias_smp clk_sp clk_sn o1p o1n early"),
+    ("xob", "outbuf", "vdd 0 ibias_ob o2p o2n ckout_p ckout_n"),
+    ("xdv1", "cml_div2", "vdd 0 ibias_dv1 o3p o3n d1p d1n"),
+    ("xdv2", "cml_div2", "vdd 0 ibias_dv2 d1p d1n d2p d2n"),
+    ("xc2c", "cml2cmos", "vdd vlogic 0 ibias_c2c d2p d2n d4"),
+    ("xcp", "cp", "vdd vlogic 0 ibias_cp up dn hi hi hi hi hi hi lo lo vpump"),
+    ("xvw", "vwin", "vdd vlogic 0 ibias_vwin vctrl vwin_hi vwin_lo"),
+]
+
+# CML nets each block drives, for stand-ins while a block is missing: (p, n, frequency)
+DRIVES = {
+    "ring": [("o1p", "o1n", F_STAND_IN), ("o2p", "o2n", F_STAND_IN), ("o3p", "o3n", F_STAND_IN)],
+    "pulsegen": [("clk_sp", "clk_sn", F_REF)],
+    "cml_div2": [("d1p", "d1n", F_STAND_IN / 2), ("d2p", "d2n", F_STAND_IN / 4)],
+}
+
+
+def env(name):
+    value = os.environ.get(name)
+    if value is None:
+        sys.exit(f"soa: {name} is not set; run this bench through signoff")
+    return value
+
+
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def parse_subckts(text):
+    """{name: (ports, instance lines)} for every .subckt in the netlist."""
+    subckts, current = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+            subckts[current] = ([w.lower() for w in words[2:] if "=" not in w], [])
+        elif head.startswith(".ends"):
+            current = None
+        elif current is not None and head.startswith("x"):
+            subckts[current][1].append([w.lower() for w in words])
+    return subckts
+
+
+def instance_parts(words):
+    """(nodes, model) of an x line: the model is the last word before the parameters."""
+    names = [w for w in words[1:] if "=" not in w]
+    return names[:-1], names[-1]
+
+
+def find_npn(subckts, cell, path, netmap, found):
+    """Append (device path, collector net, emitter net) for every npn13G2 under cell."""
+    ports, body = subckts[cell]
+
+    def net(node):
+        if node in netmap:
+            return netmap[node]
+        return f"{path}.{node}"
+
+    for words in body:
+        nodes, model = instance_parts(words)
+        name = f"{path}.{words[0]}"
+        if model == "npn13g2":
+            found.append((name, net(nodes[0]), net(nodes[2])))
+        elif model in subckts:
+            child_ports = subckts[model][0]
+            child_map = {port: net(node) for port, node in zip(child_ports, nodes)}
+            for node in ("0", "gnd"):
+                child_map[node] = "0"
+            find_npn(subckts, model, name, child_map, found)
+
+
+def top_npn(subckts, instances):
+    found = []
+    for inst, cell, nets in instances:
+        ports = subckts[cell][0]
+        netmap = dict(zip(ports, nets.split()))
+        netmap.update({"0": "0", "gnd": "0"})
+        find_npn(subckts, cell, inst, netmap, found)
+    return found
+
+
+def cml_stand_in(p, n, freq, vdd):
+    """A CML pair at (vdd, vdd - 0.3 V) behind a 300 ohm rppd, 50 ps edges."""
+    period = 1 / freq
+    high = period / 2 - 50e-12
+    return [
+        f"* stand-in for a missing cell: CML {p}/{n} at {freq / 1e9:.2f} GHz",
+        f"vs_{p} s_{p} 0 pulse({vdd} {vdd - 0.3} 0 50p 50p {high:.4g} {period:.4g})",
+        f"vs_{n} s_{n} 0 pulse({vdd - 0.3} {vdd} 0 50p 50p {high:.4g} {period:.4g})",
+        f"xrs_{p} s_{p} {p} 0 rppd w=2u l=2.2u",
+        f"xrs_{n} s_{n} {n} 0 rppd w=2u l=2.2u",
+    ]
+
+
+def deck(header, netlist, vdd, vlogic, present, probes, data_path):
+    lines = [
+        "soa: every CML block at its top current and switching",
+        f".include {header}",
+        f".include {netlist}",
+        f"vdd vdd 0 {vdd}",
+        f"vlogic vlogic 0 {vlogic}",
+        "",
+        "* code lines through kit buffers: every band and pump bit high, presets released",
+        "vcode_hi code_hi 0 {vlogic}".replace("{vlogic}", str(vlogic)),
+        "xcode_hi hi code_hi vlogic 0 sg13g2_buf_1",
+        "xcode_lo lo 0 vlogic 0 sg13g2_buf_1",
+        "",
+        "* 200 MHz reference through a kit buffer, 50 ps edges",
+        f"vref ref 0 pulse(0 {vlogic} 0.5n 50p 50p 2.45n 5n)",
+        "xref ref_buf ref vlogic 0 sg13g2_buf_1",
+        "",
+        "* control voltage at the top of the window, stand-in for the filter behind 1 kohm",
+        f"vvctrl vctrl_src 0 {VCTRL_TOP}",
+        "xrvctrl vctrl_src vctrl 0 rppd w=1u l=3.6u",
+        "",
+        "* pump pulses, up leading down by 100 ps as in lock, into a stand-in for the filter",
+        f"vup up_src 0 pulse(0 {vlogic} 1n 50p 50p 300p 5n)",
+        f"vdn dn_src 0 pulse(0 {vlogic} 1.1n 50p 50p 200p 5n)",
+        "xup up up_src vlogic 0 sg13g2_buf_1",
+        "xdn dn dn_src vlogic 0 sg13g2_buf_1",
+        "",
+    ]
+    if "cp" in present:
+        lines += ["* stand-in for the filter", "cpump vpump 0 21p"]
+    if "outbuf" in present:
+        lines += ["* stand-in for the pads", "cpad_p ckout_p 0 100f", "cpad_n ckout_n 0 100f"]
+    if "cml2cmos" in present:
+        lines += ["* stand-in for the TSPC divider's clock input", "cd4 d4 0 5f"]
+    for inst, cell, nets in INSTANCES:
+        bias = [net for net in nets.split() if net.startswith("ibias_")]
+        if cell not in present and bias:
+            lines += [f"* stand-in for a missing cell: its bias input",
+                      f"xrl_{inst} {bias[0]} 0 0 rppd w=0.5u l=19u"]
+    if "pulsegen" not in present:
+        lines += [f"* stand-in for a missing cell: injection off",
+                  f"xrinj_p vdd inj_p 0 rppd w=2u l=2.2u",
+                  f"xrinj_n inj_n 0 0 rppd w=1u l=20u"]
+    for cell, pairs in DRIVES.items():
+        if cell in present:
+            continue
+        for p, n, freq in pairs:
+            lines += cml_stand_in(p, n, freq, vdd)
+    lines.append("")
+    for inst, cell, nets in INSTANCES:
+        if cell in present:
+            lines.append(f"{inst} {nets} {cell}")
+    nodes = sorted({node for _, c, e in probes for node in (c, e) if node != "0"})
+    saves = " ".join(f"v({node})" for node in nodes)
+    lines += [
+        "",
+        "* the whole-block operating point needs help at 125 C: 1 pA/V from every node to ground",
+        ".options method=trap rshunt=1e12",
+        f".save {saves}",
+        ".control",
+        f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data_path} {saves}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    work = env("SIGNOFF_DIR")
+    vdd = float(env("SIGNOFF_VDD"))
+    vlogic = float(os.environ.get("SIGNOFF_VLOGIC", "1.2"))
+
+    subckts = parse_subckts(open(netlist).read())
+    present = [cell for cell in CELLS if cell in subckts and os.path.exists(f"circuits/{cell}.spice")]
+    missing = [cell for cell in CELLS if cell not in present]
+    instances = [entry for entry in INSTANCES if entry[1] in present]
+    probes = top_npn(subckts, instances)
+    if not probes:
+        sys.exit("soa: no npn13G2 instance found in the netlist")
+
+    data_path = os.path.join(work, "soa.dat")
+    deck_path = os.path.join(work, "soa.sp")
+    log_path = os.path.join(work, "soa.log")
+    with open(deck_path, "w") as handle:
+        handle.write(deck(header, netlist, vdd, vlogic, present, probes, data_path))
+    if os.path.exists(data_path):
+        os.remove(data_path)
+    with open(log_path, "w") as log:
+        proc = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
+                              cwd=work)
+    text = open(log_path).read()
+    if proc.returncode != 0 or re.search(r"^\s*Error|Timestep too small|simulation\(s\) aborted",
+                                         text, re.M) or not os.path.exists(data_path):
+        sys.exit(f"soa: ngspice failed; see {log_path}")
+
+    with open(data_path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(data_path, skiprows=1, ndmin=2)
+    if data.shape[0] < 10:
+        sys.exit("soa: the run returned too few points")
+    column = {name.lower(): index for index, name in enumerate(names)}
+    keep = data[:, 0] >= SETTLE
+
+    def wave(node):
+        if node == "0":
+            return np.zeros(keep.sum())
+        key = f"v({node})"
+        if key not in column:
+            key = node
+        if key not in column:
+            sys.exit(f"soa: node {node} is missing from the run's output")
+        return data[keep, column[key]]
+
+    worst, by_instance = None, {}
+    for device, collector, emitter in probes:
+        vce = wave(collector) - wave(emitter)
+        index = int(np.argmax(vce))
+        if worst is None or vce[index] > worst[0]:
+            worst = (vce[index], device, data[keep, 0][index])
+        instance = device.split(".")[0]
+        if vce[index] > by_instance.get(instance, (-1.0, ""))[0]:
+            by_instance[instance] = (vce[index], device)
+    for instance, (value, device) in by_instance.items():
+        print(f"# {instance}: {value:.3f} V in {device}")
+    print(f"# worst device {worst[1]} at {worst[2] * 1e9:.3f} ns, {len(probes)} npn13G2 checked "
+          f"in {' '.join(present)}")
+    print(f"vce_max_v = {worst[0]:.4f}")
+    if missing:
+        print(f"# missing cells: {' '.join(missing)}")
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
