@@ -1,0 +1,50 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import lock  # noqa: E402
+import measure  # noqa: E402
+
+T = lock.T_OUT
+
+
+def test_wrap_keeps_sign_and_period():
+    assert lock.wrap(0.3 * T, T) == pytest.approx(0.3 * T)
+    assert lock.wrap(0.7 * T, T) == pytest.approx(-0.3 * T)
+    assert lock.wrap(-0.7 * T, T) == pytest.approx(0.3 * T)
+
+
+def test_locked_phase_across_the_wrap():
+    edges = np.arange(5) * lock.T_REF
+    for phase in (0.1 * T, 0.97 * T):
+        crossings = np.sort(np.concatenate([e + phase + np.arange(-2, 18) * T for e in edges]))
+        crossings = np.unique(np.round(crossings, 15))
+        assert lock.wrap(lock.locked_phase(crossings, edges) - phase, T) == pytest.approx(0, abs=1e-15)
+
+
+KAOLI = """* top
+.subckt kaoli vdd vlogic vss a y
++ z
+xa vdd vss a y blk
+xb vlogic vss y z blk2
+.ends kaoli
+"""
+
+
+def test_metered_top_brings_out_each_supply():
+    ports = lock.subckt_ports(".subckt blk vdd vss i o\n.ends\n.subckt blk2 vlogic vss i\n+ o\n.ends\n")
+    text, meters = lock.metered_top(KAOLI, ports)
+    assert meters == [("a", "vdd"), ("b", "vlogic")]
+    assert ".subckt kaoli_metered vss a y z vdd_a vlogic_b" in text
+    assert "xa vdd_a vss a y blk" in text
+
+
+def test_metered_top_refuses_a_device_or_a_port_mismatch():
+    ports = lock.subckt_ports(".subckt blk vdd vss i o\n.ends\n.subckt blk2 vlogic vss i o\n.ends\n")
+    with pytest.raises(measure.MeasureError):
+        lock.metered_top(KAOLI.replace("xb vlogic", "r1 y z 1k\nxb vlogic"), ports)
+    with pytest.raises(measure.MeasureError):
+        lock.metered_top(KAOLI.replace("xa vdd vss a y blk", "xa vdd vss a blk"), ports)

@@ -225,3 +225,10 @@ pull-down floats between the off en device and the hv cascode. A 0.5 um lv pmos 
 that node let fast complete, but then other operating points found wrong solutions (mismatch 146 %
 at fast, 207 % at tt), so it was taken out. Still open: give every latch and stack node a dc path.
 Run: bench cp at fast and tt.
+
+## vwin: thresholds followed the bench's bias resistor
+With ibias from a 30 um rppd to vdd, the thresholds came out at 1.33 and 0.62 V instead of 1.5 and
+0.7 V: the resistor gave 88 uA (vdd minus the 1.15 V ibias node over ~15 kohm), and the ladder is
+ibias/10 through rppd, so the thresholds scale with whatever feeds ibias, vdd included. Fix: the
+bench takes ibias from the bandgap cell (vbg/R), which the ladder is built to track; the thresholds
+then land within 22 mV of 1.5 and 0.7 V at tt, slow and fast. Run: bench vwin at tt, schematic.
