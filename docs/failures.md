@@ -190,7 +190,8 @@ What failed: the 66 runs took 13 min at tt. Cause: the bandgap, the pulse genera
 were three quarters of every run's time, though the first two only hold a static state with
 injection off. Fix: the sweep holds the pulse generator's outputs at its own solved levels behind
 its 350 ohm loads and biases through rppd, in one ngspice session per sweep; the two inj_en runs
-keep the real bandgap and pulse generator. Run: osc bench, tt.
+keep the real pulse generator. Still open: with the real sampler (a third of each run) a corner takes
+13-17 min on a shared machine. Run: osc bench, tt.
 
 ## cp: the trap "drift" was ringing of the meter current, not the pump
 The 20 uA/us drift in the earlier entry is trap integration's undamped alternating mode: i(vmeas) from
@@ -232,3 +233,11 @@ With ibias from a 30 um rppd to vdd, the thresholds came out at 1.33 and 0.62 V 
 ibias/10 through rppd, so the thresholds scale with whatever feeds ibias, vdd included. Fix: the
 bench takes ibias from the bandgap cell (vbg/R), which the ladder is built to track; the thresholds
 then land within 22 mV of 1.5 and 0.7 V at tt, slow and fast. Run: bench vwin at tt, schematic.
+
+## osc bench: inj_en runs at fast found no operating point with the bandgap
+What failed: the two inj_en runs, with the real bandgap and pulse generator, stopped at fast with
+"no waveform written". Cause: that deck has no operating point at fast with any gmin from 0.1 nS to
+0.1 uS (trouble in the bandgap core's xqa); and ngspice's errors, on stderr, landed after the run's
+end marker, so the retry never started. Fix: stderr merged line-buffered into the log, a run without
+its waveform counts as failed, and every run biased through rppd (the tails follow ibias only
+logarithmically). Run: osc bench, fast.
