@@ -1,0 +1,398 @@
+#!/usr/bin/env python3
+"""lock: the whole loop on transistors at 3.2 GHz from a 200 MHz reference.
+
+A command bench (signoff sets SIGNOFF_*). Every run is at the corner's models, supplies and
+temperature, on circuits/kaoli.spice with each block's supplies metered:
+  1. tune: short ring runs on the ring's real loads pick the band and control voltage that put
+     the free-running frequency within 0.1 % of 16 f_ref;
+  2. align: injection on, pump off; finds the ring's injection-locked phase, the divided clock's
+     place against it, and the reference delay trim that centres the phase detector there;
+  3. lock: the same start with the reference 50 ps off that locked phase, pump and injection on,
+     for 44 reference cycles.
+The preset's spur, static error and centring are printed as *_preset_* figures: the rows on those
+figures need the settling run of the fitted model, which is not built yet.
+"""
+
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import ringtune  # noqa: E402
+
+F_REF = 200e6
+N_DIV = 16
+F_OUT = N_DIV * F_REF
+T_OUT = 1 / F_OUT
+T_REF = 1 / F_REF
+STEP = T_OUT / 50
+EDGE = 100e-12                  # reference source rise and fall time
+PHASE_ERROR = 50e-12            # ring behind its locked phase at the first reference edge
+REF_START = 8e-9                # ring and dividers run free before the first reference edge
+ALIGN_CYCLES = 10
+LOCK_CYCLES = 42
+SETTLED_CYCLES = 10
+ICP_CODE = 16                   # about 46 uA
+TRIM_NOMINAL = 64
+TRIM_CODES = 128
+
+SUPPLY_PORTS = ("vdd", "vlogic")
+TOP_PINS = ("vdd vlogic vss ref band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 "
+            "trim0 trim1 trim2 trim3 trim4 trim5 trim6 preset0 preset1 trk_en inj_en div_rst_n "
+            "slip_clr div early slip vwin_hi vwin_lo vbg_ok vctrl ckout_p ckout_n").split()
+LOGIC_LOADS = ("div", "early", "slip", "vwin_hi", "vwin_lo", "vbg_ok")
+VECTORS = ("v(xdut.ref_d)", "v(div)", "v(xdut.o1p)-v(xdut.o1n)", "v(ckout_p)-v(ckout_n)",
+           "v(vctrl)", "v(early)", "v(slip)", "v(ref)")
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"lock: {name} is not set; run this bench through signoff")
+    return value
+
+
+def subckt_ports(netlist_text):
+    """Port names of every subcircuit in a netlist, continuation lines joined."""
+    ports = {}
+    text = re.sub(r"\n\+", " ", netlist_text)
+    for m in re.finditer(r"(?im)^\.subckt\s+(\S+)([^\n]*)", text):
+        ports[m.group(1).lower()] = [p for p in m.group(2).split() if "=" not in p]
+    return ports
+
+
+def metered_top(kaoli_text, ports):
+    """kaoli.spice as kaoli_metered: every block's vdd and vlogic brought out as a port of its own.
+
+    Returns the subcircuit text and the list of (block, supply) pairs in port order.
+    """
+    text = re.sub(r"\n\+", " ", kaoli_text)
+    body, meters, head = [], [], None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            head = words[2:]
+        elif key == ".ends":
+            break
+        elif key.startswith("x"):
+            inst, nodes, cell = words[0][1:], words[1:-1], words[-1].lower()
+            names = ports.get(cell)
+            if names is None or len(names) != len(nodes):
+                raise measure.MeasureError(f"x{inst}: the ports of {cell} do not match kaoli.spice")
+            for k, port in enumerate(names):
+                if port.lower() in SUPPLY_PORTS:
+                    nodes[k] = f"{port.lower()}_{inst}"
+                    meters.append((inst, port.lower()))
+            body.append(" ".join(["x" + inst] + nodes + [cell]))
+        else:
+            raise measure.MeasureError(f"kaoli.spice holds a device of its own: {line}")
+    if head is None:
+        raise measure.MeasureError("kaoli.spice has no .subckt line")
+    pins = [p for p in head if p not in SUPPLY_PORTS] + [f"{s}_{b}" for b, s in meters]
+    return ".subckt kaoli_metered " + " ".join(pins) + "\n" + "\n".join(body) + "\n.ends\n", meters
+
+
+def code_bits(band, trim, inj_en, trk_en):
+    bits = {f"band{k}": (band >> k) & 1 for k in range(5)}
+    bits.update({f"icp{k}": (ICP_CODE >> k) & 1 for k in range(5)})
+    bits.update({f"trim{k}": (trim >> k) & 1 for k in range(7)})
+    bits.update(preset0=0, preset1=0, trk_en=trk_en, inj_en=inj_en, div_rst_n=1)
+    return bits
+
+
+def loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, data, guess="", track_at=None):
+    """The whole loop: supplies through meters, reference through 50 ohm, codes through kit buffers.
+
+    With track_at, the pump is enabled and the slip flag cleared at that time, as the logic does on
+    entering tracking; before the first reference edge the detector sees only divided-clock edges.
+    """
+    bits = dict(bits)
+    if track_at is not None:
+        bits.pop("trk_en")
+    pins = ["0" if p == "vss" else ("code_high" if bits[p] else "code_low") if p in bits else p
+            for p in TOP_PINS if p not in SUPPLY_PORTS]
+    lines = [f"kaoli whole loop on transistors ({data})",
+             f".include {header}", f".include {netlist}", top,
+             ".option method=trap gmin={gmin}",
+             "vsupply vdd 0 {vdd}", "vlogic vlogic 0 {vlogic}", "vbench vbench 0 {vlogic}"]
+    for block, supply in meters:
+        lines.append(f"vm_{supply}_{block} {supply} {supply}_{block} 0")
+    lines += [f"vrefsrc refsrc 0 pulse(0 {{vlogic}} {ref_delay:.6e} {EDGE:.1e} {EDGE:.1e} "
+              f"{T_REF / 2 - EDGE:.6e} {T_REF:.6e})",
+              "rsrc refsrc ref 50"]
+    # static codes: one kit buffer drives every bit held high, another every bit held low
+    lines += ["vc_high c_high 0 {vlogic}", "xd_high code_high c_high vbench 0 sg13g2_buf_1",
+              "vc_low c_low 0 0", "xd_low code_low c_low vbench 0 sg13g2_buf_1"]
+
+    clear = 2e-9 if track_at is None else track_at
+    lines += [f"vc_slip_clr c_slip_clr 0 pwl(0 {{vlogic}} {clear:.4e} {{vlogic}} {clear + 0.2e-9:.4e} 0)",
+              "xd_slip_clr slip_clr c_slip_clr vbench 0 sg13g2_buf_1"]
+    if track_at is not None:
+        lines += [f"vc_trk_en c_trk_en 0 pwl(0 0 {track_at:.4e} 0 {track_at + 0.1e-9:.4e} {{vlogic}})",
+                  "xd_trk_en trk_en c_trk_en vbench 0 sg13g2_buf_1"]
+    for pin in LOGIC_LOADS:
+        lines.append(f"xl_{pin} nc_{pin} {pin} vbench 0 sg13g2_inv_1")
+    lines += ["cpad_p ckout_p 0 100f", "cpad_n ckout_n 0 100f",
+              "xdut " + " ".join(pins + [f"{s}_{b}" for b, s in meters]) + " kaoli_metered",
+              guess + f".ic v(vctrl)={vctrl0:.4f} v(xdut.xlf.zero)={vctrl0:.4f}",
+              "ikick xdut.o1n 0 pulse(0 50u 0 50p 50p 100p 1)",
+              ".control",
+              f"tran {STEP:.4e} {t_stop:.6e} 0 {STEP:.4e}",
+              f"wrdata {data} " + " ".join(VECTORS + tuple(f"i(vm_{s}_{b})" for b, s in meters)),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# The operating point of the whole deck is fragile: the npn13G2 model's thermal node goes to NaN
+# on some Newton paths, and which gmin avoids it changes with the deck. Each value is tried in turn.
+GMIN_TRIES = (1e-9, 1e-10, 1e-8, 1e-11, 1e-7)
+OP_FAILED = re.compile(r"initial timepoint|Transient op failed|operating point could not", re.I)
+
+
+def nodesets(netlist, folder, deck):
+    """A first guess for every node of the whole deck, for its operating point.
+
+    From ngspice's own start the whole deck's operating point fails: the npn13G2 model's thermal
+    node goes to NaN on the way. Without self-heating (selft=0, in a copy of the netlist used for
+    this guess only) it converges, and that solution is the guess for the real one.
+    """
+    cold = Path(folder) / "cells_no_self_heating.spice"
+    text = Path(netlist).read_text()
+    cold.write_text(re.sub(r"(?im)^(x\S+(?:\s+\S+){4}\s+npn13G2)\b", r"\1 selft=0", text))
+    guess = deck.replace(f".include {netlist}", f".include {cold}")
+    guess = re.sub(r"(?s)\.control.*\.endc", ".control\nop\nwrnodev guess.txt\n.endc", guess)
+    ringtune.run_ngspice(guess, folder, "guess")
+    found = re.findall(r"(?m)^\.ic\s+v\(([^)#]+)\)\s*=\s*(\S+)", (Path(folder) / "guess.txt").read_text())
+    if len(found) < 100:
+        raise measure.MeasureError("too few nodes in the operating-point guess")
+    return "".join(f".nodeset v({name})={value}\n" for name, value in found)
+
+
+def run_loop(text, folder, name, tries=GMIN_TRIES):
+    """Run a whole-loop deck, retrying the operating point with another gmin when it fails."""
+    for gmin in tries:
+        try:
+            return ringtune.run_ngspice(text.replace("{gmin}", f"{gmin:g}"), folder, name), gmin
+        except ringtune.SimulationError:
+            log = (Path(folder) / f"{name}.log").read_text(errors="replace")
+            if not OP_FAILED.search(log):
+                raise
+    raise measure.MeasureError(f"{name}: no operating point with any gmin of {tries}")
+
+
+def rising(table, name, level):
+    t, v = table[name]
+    return measure.crossings(t, v, level, rising=True)
+
+
+def load(folder, data, meters):
+    names = list(VECTORS) + [f"{s}_{b}" for b, s in meters]
+    return measure.read_wrdata(str(Path(folder) / data), names)
+
+
+def ref_edges(ref_delay, t_stop):
+    """Mid-points of the reference source's rising edges."""
+    k = np.arange(int((t_stop - ref_delay) / T_REF) + 1)
+    return ref_delay + EDGE / 2 + k * T_REF
+
+
+def wrap(x, period):
+    return (x + period / 2) % period - period / 2
+
+
+def locked_phase(crossings, edges):
+    """Ring crossing against the reference edge, modulo T_out, mean over the given edges."""
+    phases = []
+    for e in edges:
+        nxt = crossings[np.searchsorted(crossings, e)]
+        phases.append(nxt - e)
+    phases = np.array(phases)
+    angle = np.angle(np.mean(np.exp(2j * np.pi * phases / T_OUT)))
+    return (angle % (2 * np.pi)) * T_OUT / (2 * np.pi)
+
+
+def pfd_offsets(table, vlogic):
+    refd = rising(table, "v(xdut.ref_d)", vlogic / 2)
+    div = rising(table, "v(div)", vlogic / 2)
+    return refd, measure.edge_offsets(refd, div)
+
+
+def trim_step(header, netlist, folder):
+    """Delay per trim code of refdelay at this corner, from two codes in one short run."""
+    lines = ["refdelay step", f".include {header}", f".include {netlist}", ".option method=trap",
+             "vlog vlogic 0 {vlogic}", "vin in 0 pulse(0 {vlogic} 1n 100p 100p 2.4n 5n)",
+             "xb ref_buf in vlogic 0 sg13g2_buf_2"]
+    for name, code in (("lo", TRIM_NOMINAL - 32), ("hi", TRIM_NOMINAL + 32)):
+        for k in range(7):
+            lines.append(f"vt{name}{k} t{name}{k} 0 {{vlogic*{(code >> k) & 1}}}")
+        lines.append(f"xrd{name} vlogic 0 ref_buf " + " ".join(f"t{name}{k}" for k in range(7))
+                     + f" d{name} refdelay")
+        lines.append(f"xl{name} nc{name} d{name} vlogic 0 sg13g2_inv_1")
+    lines += [".control", "tran 1p 12n", "wrdata trim.txt v(ref_buf) v(dlo) v(dhi)", ".endc", ".end", ""]
+    ringtune.run_ngspice("\n".join(lines), folder, "trim")
+    table = measure.read_wrdata(str(Path(folder) / "trim.txt"), ["in", "lo", "hi"])
+    vl = float(env("SIGNOFF_VLOGIC")) / 2
+    lo = rising(table, "lo", vl)
+    hi = rising(table, "hi", vl)
+    if len(lo) < 2 or len(hi) < 2:
+        raise measure.MeasureError("refdelay gave no edges")
+    return (hi[-1] - lo[-1]) / 64
+
+
+def plot(table, refd, offsets, path, corner, band):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    t, v = table["v(vctrl)"]
+    ax1.plot(t * 1e9, v, lw=0.8)
+    ax1.set_ylabel("vctrl (V)")
+    ax2.plot(refd[:len(offsets)] * 1e9, offsets * 1e12, "o-", ms=3, lw=0.8)
+    ax2.set_ylabel("ref_d to div (ps)")
+    ax2.set_xlabel("time (ns)")
+    fig.suptitle(f"lock bench, {corner}, band {band}: whole loop, schematic", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+
+
+def main():
+    if os.environ.get("SIGNOFF_SEED"):
+        # the only row with mismatch samples is spur_mismatch, whose figure needs the settling run
+        sys.exit("lock: a mismatch sample needs the spur from the settling run of the fitted model, "
+                 "which is not built yet; no figure is printed")
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    folder = ringtune.prepare(env("SIGNOFF_DIR"))
+    corner = env("SIGNOFF_CORNER")
+    vdd, vlogic = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VLOGIC"))
+    started = time.time()
+
+    ports = subckt_ports(Path(netlist).read_text())
+    kaoli = Path("circuits/kaoli.spice").read_text()
+    top, meters = metered_top(kaoli, ports)
+
+    # 1. tune
+    band, vctrl0, f_free = ringtune.tune(header, netlist, folder, F_OUT)
+    if abs(f_free / F_OUT - 1) > 1e-3:
+        raise measure.MeasureError(f"no preset within 0.1 %: band {band}, {f_free / 1e9:.5f} GHz")
+    step_per_code = trim_step(header, netlist, folder)
+    if abs(step_per_code) < 0.1e-12:
+        raise measure.MeasureError("refdelay trim does not move the delay")
+
+    # 2. align: injection on, pump off
+    t_align = REF_START + ALIGN_CYCLES * T_REF
+    bits = code_bits(band, TRIM_NOMINAL, 1, 0)
+    text = loop_deck(header, netlist, top, meters, bits, REF_START, t_align, vctrl0, "align.txt")
+    guess = nodesets(netlist, folder, text.replace("{gmin}", "1e-9"))
+    text = loop_deck(header, netlist, top, meters, bits, REF_START, t_align, vctrl0, "align.txt", guess)
+    _, gmin_align = run_loop(text, folder, "align")
+    table = load(folder, "align.txt", meters)
+    ring = rising(table, "v(xdut.o1p)-v(xdut.o1n)", 0.0)
+    edges = ref_edges(REF_START, t_align)
+    phi = locked_phase(ring, edges[-6:-1])
+    free = ring[(ring > REF_START - 4e-9) & (ring < REF_START)]
+    if len(free) < 8:
+        raise measure.MeasureError("the ring is not running before the first reference edge")
+    t_free = np.polyfit(np.arange(len(free)), free, 1)[0]
+    deck_error = abs(1 / (t_free * F_OUT) - 1)
+    refd, offsets = pfd_offsets(table, vlogic)
+    if len(offsets) < 6:
+        raise measure.MeasureError("no divided clock at the phase detector in the alignment run")
+    s_align = wrap(np.mean(offsets[-4:]), T_REF)
+    # ring crossing locked to the last full reference edge in the alignment run
+    e_last = edges[-2]
+    n_align = int(np.searchsorted(ring, e_last + phi - T_OUT / 2))
+
+    # 3. the crossing that the first pulse meets (divider aligned) and the trim that centres the detector
+    shift = int(round(s_align / T_OUT))
+    residual = s_align - shift * T_OUT
+    trim = int(np.clip(TRIM_NOMINAL + round(residual / step_per_code), 0, TRIM_CODES - 1))
+    n_last = int(np.searchsorted(ring, free[-1]))
+    wanted = (n_align + shift) % N_DIV
+    ref_delay = start_phase = None
+    for j in range(1, 64):
+        t_cross = free[-1] + j * t_free
+        delay = t_cross - phi - PHASE_ERROR - EDGE / 2
+        if delay >= REF_START and (n_last + j - wanted) % N_DIV == 0:
+            ref_delay, start_phase = delay, phi + PHASE_ERROR
+            break
+    if ref_delay is None:
+        raise measure.MeasureError("no ring crossing to place the first reference edge on")
+
+    # 4. lock
+    t_stop = ref_delay + LOCK_CYCLES * T_REF + T_REF / 2
+    text = loop_deck(header, netlist, top, meters, code_bits(band, trim, 1, 1),
+                     ref_delay, t_stop, vctrl0, "lock.txt", guess, track_at=ref_delay + T_REF / 2)
+    # the same gmin as the alignment run, so that both start from the same state
+    _, gmin_lock = run_loop(text, folder, "lock", (gmin_align,))
+    table = load(folder, "lock.txt", meters)
+    refd, offsets = pfd_offsets(table, vlogic)
+    edges = ref_edges(ref_delay, t_stop)
+    ring = rising(table, "v(xdut.o1p)-v(xdut.o1n)", 0.0)
+    phi_lock = locked_phase(ring, edges[-SETTLED_CYCLES - 1:-1])
+    phase_error = wrap(start_phase - phi_lock, T_OUT)
+
+    settled = measure.settled_pp(offsets, SETTLED_CYCLES)
+    static = measure.static_error(wrap(offsets, T_REF), SETTLED_CYCLES)
+    t_end = edges[-1]
+    t0 = t_end - SETTLED_CYCLES * T_REF
+    power = 0.0
+    currents = {}
+    for block, supply in meters:
+        t, i = table[f"{supply}_{block}"]
+        watts = measure.mean_power(t, i, vdd if supply == "vdd" else vlogic, t0, t_end)
+        currents[(block, supply)] = watts / (vdd if supply == "vdd" else vlogic)
+        power += watts
+    t, v = table["v(ckout_p)-v(ckout_n)"]
+    spur, f_carrier = measure.spur_dbc(t, v, F_REF, t_end, periods=16)
+    # free-running period away from the pulses: crossings in the middle 60 % of each reference cycle
+    periods = []
+    for e in edges[-SETTLED_CYCLES - 1:-1]:
+        c = ring[(ring > e + 0.2 * T_REF) & (ring < e + 0.8 * T_REF)]
+        if len(c) > 3:
+            periods.append((c[-1] - c[0]) / (len(c) - 1))
+    if not periods:
+        raise measure.MeasureError("no ring crossings between pulses")
+    centring = abs(T_OUT / np.mean(periods) - 1) * 1e6
+    te, early = table["v(early)"]
+    decisions = np.interp(edges[:-1] - 0.1e-9, te, early) > vlogic / 2
+    ts, slip = table["v(slip)"]
+    slip_late = float(np.max(slip[ts > t0]) > vlogic / 2)
+
+    print(f"settled_ps = {settled * 1e12:.3f}")
+    print(f"phase_error_ps = {abs(phase_error) * 1e12:.1f}")
+    print(f"power_mw = {power * 1e3:.2f}")
+    print(f"spur_preset_dbc = {spur:.1f}")
+    print(f"static_error_preset_ps = {static * 1e12:.2f}")
+    print(f"centring_preset_ppm = {centring:.0f}")
+    print(f"slip_in_lock = {slip_late:.0f}")
+    print(f"early_first5 = {int(decisions[:5].sum())}")
+    print(f"late_first5 = {int(5 - decisions[:5].sum())}")
+    print(f"early_last10 = {int(decisions[-10:].sum())}")
+    print(f"late_last10 = {int(10 - decisions[-10:].sum())}")
+    print(f"preset_band = {band}")
+    print(f"preset_vctrl_v = {vctrl0:.4f}")
+    print(f"preset_error_ppm = {abs(f_free / F_OUT - 1) * 1e6:.0f}")
+    print(f"deck_free_error_ppm = {deck_error * 1e6:.0f}")
+    print(f"trim_code = {trim}")
+    print(f"carrier_ghz = {f_carrier / 1e9:.4f}")
+    for (block, supply), amps in currents.items():
+        print(f"i_{block}_{supply}_ma = {amps * 1e3:.3f}")
+    print(f"* gmin {gmin_align:g} (align), {gmin_lock:g} (lock)")
+    print(f"run_minutes = {(time.time() - started) / 60:.1f}")
+    plot(table, refd, offsets, Path(folder) / "lock.png", corner, band)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, ringtune.SimulationError, ValueError) as err:
+        sys.exit(f"lock: {err}")

@@ -1,0 +1,22 @@
+# Design review: coverage
+
+Each item of the design review of the first-cut plan, with the test, bench or run that covers it
+now, or the pending key that holds it until the part that shows it is built. Pending keys are in
+signoff/pending.
+
+| item | fault | covered by |
+|---|---|---|
+| DR1 | centring was open-loop | The sampler (circuits/sampler.spice) and the 7-bit reference-delay trim (circuits/refdelay.spice) are built; the lock bench prints the sampler's decisions (early_first5, late_first5, early_last10, late_last10). The centring integrator (logic) and the settling run that converges the trim are pending under `logic-bench` and `model-bench`. |
+| DR2 | the lock run read the preset, not the loop | The lock bench prints its spur, static error and centring from the preset as spur_preset_dbc, static_error_preset_ps and centring_preset_ppm only; the rows spur, spur_mismatch and centring wait for the settling run, pending under `kaoli:spec:spur`, `kaoli:spec:spur_mismatch`, `kaoli:spec:centring`. |
+| DR3 | the injector could not inject | Steering injector on stage 1 of circuits/ring.spice; osc prints inj_shift_pct, held by the project row inj_shift (<= 0.05 %). The hold rows wait for the hold bench (`hold-bench`). |
+| DR4 | pump trim made bandwidth follow the reference | Geometric icp<4:0> in circuits/cp.spice (cp bench: icp_min_ua, icp_mid_ua, icp_max_ua). The f_ref register, the trim rule and the bandwidth rows wait for the logic and the model bench (`logic-bench`, `model-bench`). |
+| DR5 | lock detection blind to the injection loop | circuits/vwin.spice (vwin bench thresholds) and the slip detector in circuits/pfd.spice, which times only up or dn alone (pfd bench: slip_in_lock, slip_on_slip; project rows slip_quiet and slip_caught; lock bench: slip_in_lock, project row lock_slip_quiet). The logic cases wait for `logic-bench`. |
+| DR6 | band grid did not close | The rows range_low, range_high and band_overlap from the osc bench at every corner. The recorded sweep of f_free over temperature is pending under `temperature-sweep`. |
+| DR7 | logic could wait forever on a missing clock | Pending under `logic-bench` (watchdog, handshake time-outs, vbg_ok time-out). |
+| DR8 | worst VCE in no corner | The soa bench (row soa_vce at vdd = 2.625 V, -40 and 125 C, every corner). |
+| DR9 | power under-budgeted | The row power from the lock bench, which also prints each block's supply current (i_BLOCK_vdd_ma, i_BLOCK_vlogic_ma). |
+| DR10 | CI time | The lock bench prints run_minutes; step counts are fixed by cycles (50 a period). |
+| DR11 | per-corner parameters for the logic bench | Pending under `logic-bench` and `model-bench`. |
+| DR12 | hold bench read theta at the wrong edge | Pending under `hold-bench`. |
+| DR13 | injection-on crossover misstated | A text correction in the plan; nothing to test. The model's equations (model/loop.py) use wn^2/K. |
+| DR14 | centring at 2.4 GHz unjudged | Pending under `model-bench` (settled spur at 2.4 and 3.2 GHz). |
