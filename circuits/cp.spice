@@ -73,6 +73,7 @@ xnd3 vdd vcn nd2 vss sg13_hv_nmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43u ps=53
 xupenb upb up en vlogic vss sg13g2_nand2_2
 xupl1 upset up upl1 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u              ; up drives it straight, no gate delay
 xupl2 upl1 en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u              ; en in series at the bottom
+xupk upl1 vlogic vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u         ; keeper: upl1 has a dc path while up and en are low
 xupl3 uprstl upb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u          ; pulls uprst down otherwise
 xupc1 upset_hv vcas upset vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u       ; cascode at vcas ~1.5 v: lv drain stays near 1 v
 xupc2 uprst_hv vcas uprstl vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u
@@ -91,6 +92,7 @@ xupi4p updump updump1 vdd vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd
 xdnenb dnb dn en vlogic vss sg13g2_nand2_2
 xdnl1 dnset dn dnl1 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
 xdnl2 dnl1 en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
+xdnk dnl1 vlogic vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u         ; keeper, as xupk
 xdnl3 dnrstl dnb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
 xdnc1 dnset_hv vcas dnset vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u
 xdnc2 dnrst_hv vcas dnrstl vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u

@@ -3,14 +3,17 @@
 import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
+
+import importlib.util
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import measure as model_measure  # noqa: E402
+# model/measure.py, loaded under its own name: benches/ has a measure module too
+_spec = importlib.util.spec_from_file_location("model_measure", ROOT / "model" / "measure.py")
+model_measure = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_measure)
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 HEADER = [

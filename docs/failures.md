@@ -241,3 +241,20 @@ What failed: the two inj_en runs, with the real bandgap and pulse generator, sto
 end marker, so the retry never started. Fix: stderr merged line-buffered into the log, a run without
 its waveform counts as failed, and every run biased through rppd (the tails follow ibias only
 logarithmically). Run: osc bench, fast.
+
+## lock bench: no operating point for the whole loop
+What failed: every whole-loop deck stopped at the operating point ("temperature limiting function
+received NaN", trouble in an npn13G2 of the bandgap or the pulse generator), with every gmin from
+1e-11 to 1e-7 and with KLU or Sparse. Cause: the npn13G2 model's self-heating node goes to NaN on
+the Newton path from ngspice's own starting point; each block alone converges. Fix: the bench
+first solves the same deck from a copy of the netlist with selft=0 on every npn13G2 and gives that
+solution as .nodeset to the real deck, which then converges with self-heating on. Run: lock bench
+at tt, hand runs of the alignment deck.
+
+## lock: control voltage dumped before the first reference edge
+What failed: the first transistor lock run settled to 15 ps peak to peak with a 281 ps static
+offset and a slip flag set. Cause: the pump was enabled from time zero, while divided-clock edges
+reached the detector 8 ns before the first reference edge; dn stayed on for nearly a reference
+period and pulled vctrl from 1.008 V to 0.69 V, so the ring left the hold range and slipped.
+Fix: the pump is enabled, and the slip flag cleared, half a reference period after the first
+reference edge, as the sequencer must do on entering tracking. Run: lock bench at tt, hand run.
