@@ -118,8 +118,7 @@ def loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, dat
     bits = dict(bits)
     if track_at is not None:
         bits.pop("trk_en")
-    pins = ["0" if p == "vss" else ("code_high" if bits[p] else "code_low") if p in bits else p
-            for p in TOP_PINS if p not in SUPPLY_PORTS]
+    pins = ["0" if p == "vss" else p for p in TOP_PINS if p not in SUPPLY_PORTS]
     lines = [f"kaoli whole loop on transistors ({data})",
              f".include {header}", f".include {netlist}", top,
              ".option method=trap gmin={gmin}",
@@ -129,9 +128,8 @@ def loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, dat
     lines += [f"vrefsrc refsrc 0 pulse(0 {{vlogic}} {ref_delay:.6e} {EDGE:.1e} {EDGE:.1e} "
               f"{T_REF / 2 - EDGE:.6e} {T_REF:.6e})",
               "rsrc refsrc ref 50"]
-    # static codes: one kit buffer drives every bit held high, another every bit held low
-    lines += ["vc_high c_high 0 {vlogic}", "xd_high code_high c_high vbench 0 sg13g2_buf_1",
-              "vc_low c_low 0 0", "xd_low code_low c_low vbench 0 sg13g2_buf_1"]
+    for pin, level in bits.items():
+        lines += [f"vc_{pin} c_{pin} 0 {{vlogic*{level}}}", f"xd_{pin} {pin} c_{pin} vbench 0 sg13g2_buf_1"]
 
     clear = 2e-9 if track_at is None else track_at
     lines += [f"vc_slip_clr c_slip_clr 0 pwl(0 {{vlogic}} {clear:.4e} {{vlogic}} {clear + 0.2e-9:.4e} 0)",
