@@ -34,7 +34,7 @@ T_REF = 1 / F_REF
 STEP = T_OUT / 50
 EDGE = 100e-12                  # reference source rise and fall time
 PHASE_ERROR = 50e-12            # ring behind its locked phase at the first reference edge
-REF_START = 8e-9                # ring and dividers run free before the first reference edge
+REF_START = 12e-9               # ring, dividers and self-heating settle before the first reference edge
 ALIGN_CYCLES = 10
 LOCK_CYCLES = 42
 SETTLED_CYCLES = 10
@@ -67,10 +67,12 @@ def subckt_ports(netlist_text):
     return ports
 
 
-def metered_top(kaoli_text, ports):
+def metered_top(kaoli_text, ports, bias_stand_in=False):
     """kaoli.spice as kaoli_metered: every block's vdd and vlogic brought out as a port of its own.
 
-    Returns the subcircuit text and the list of (block, supply) pairs in port order.
+    Returns the subcircuit text and the list of (block, supply) pairs in port order. With
+    bias_stand_in the bandgap's bias outputs come from rppd resistors, for the first guess of the
+    starting state only.
     """
     text = re.sub(r"\n\+", " ", kaoli_text)
     body, meters, head = [], [], None
@@ -92,7 +94,12 @@ def metered_top(kaoli_text, ports):
                 if port.lower() in SUPPLY_PORTS:
                     nodes[k] = f"{port.lower()}_{inst}"
                     meters.append((inst, port.lower()))
-            body.append(" ".join(["x" + inst] + nodes + [cell]))
+            if bias_stand_in and cell == "bandgap":
+                supply, ground = nodes[names.index("vdd")], nodes[names.index("vss")]
+                body += [f"xrbias_{net} {supply} {net} {ground} rppd w=0.5u l=30u"
+                         for port, net in zip(names, nodes) if port.startswith("ibias")]
+            else:
+                body.append(" ".join(["x" + inst] + nodes + [cell]))
         else:
             raise measure.MeasureError(f"kaoli.spice holds a device of its own: {line}")
     if head is None:
@@ -144,7 +151,7 @@ def loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, dat
               guess + f".ic v(vctrl)={vctrl0:.4f} v(xdut.xlf.zero)={vctrl0:.4f}",
               "ikick xdut.o1n 0 pulse(0 50u 0 50p 50p 100p 1)",
               ".control",
-              f"tran {STEP:.4e} {t_stop:.6e} 0 {STEP:.4e}",
+              f"tran {STEP:.4e} {t_stop:.6e} 0 {STEP:.4e} uic",
               f"wrdata {data} " + " ".join(VECTORS + tuple(f"i(vm_{s}_{b})" for b, s in meters)),
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -156,23 +163,44 @@ GMIN_TRIES = (1e-9, 1e-10, 1e-8, 1e-11, 1e-7)
 OP_FAILED = re.compile(r"initial timepoint|Transient op failed|operating point could not", re.I)
 
 
-def nodesets(netlist, folder, deck):
-    """A first guess for every node of the whole deck, for its operating point.
+def solve(deck, folder, name):
+    """Node voltages of a deck's operating point, from ngspice's wrnodev."""
+    deck = re.sub(r"(?s)\.control.*\.endc", f".control\nop\nwrnodev {name}.txt\n.endc", deck)
+    ringtune.run_ngspice(deck, folder, name)
+    found = re.findall(r"(?m)^\.ic\s+v\(([^)#]+)\)\s*=\s*(\S+)", (Path(folder) / f"{name}.txt").read_text())
+    return dict(found)
 
-    From ngspice's own start the whole deck's operating point fails: the npn13G2 model's thermal
-    node goes to NaN on the way. Without self-heating (selft=0, in a copy of the netlist used for
-    this guess only) it converges, and that solution is the guess for the real one.
+
+def starting_state(header, netlist, folder, stand_in_deck):
+    """Node voltages to start the whole deck from, as .ic lines for a transient with uic.
+
+    The whole deck has no reliable operating point: the npn13G2 model's self-heating node goes to
+    NaN on ngspice's Newton path, and which decks fail changes with the smallest difference. Two
+    smaller solutions that do converge give every node: the deck with the bandgap's outputs fed
+    by resistors and no self-heating (selft=0, in a copy of the netlist used for this only), and
+    the bandgap alone. The transient starts there and settles the rest before the reference starts.
     """
     cold = Path(folder) / "cells_no_self_heating.spice"
-    text = Path(netlist).read_text()
-    cold.write_text(re.sub(r"(?im)^(x\S+(?:\s+\S+){4}\s+npn13G2)\b", r"\1 selft=0", text))
-    guess = deck.replace(f".include {netlist}", f".include {cold}")
-    guess = re.sub(r"(?s)\.control.*\.endc", ".control\nop\nwrnodev guess.txt\n.endc", guess)
-    ringtune.run_ngspice(guess, folder, "guess")
-    found = re.findall(r"(?m)^\.ic\s+v\(([^)#]+)\)\s*=\s*(\S+)", (Path(folder) / "guess.txt").read_text())
-    if len(found) < 100:
-        raise measure.MeasureError("too few nodes in the operating-point guess")
-    return "".join(f".nodeset v({name})={value}\n" for name, value in found)
+    cold.write_text(re.sub(r"(?im)^(x\S+(?:\s+\S+){4}\s+npn13G2)\b", r"\1 selft=0",
+                           Path(netlist).read_text()))
+    nodes = solve(stand_in_deck.replace(f".include {netlist}", f".include {cold}"), folder, "guess_loop")
+    nodes = {n: v for n, v in nodes.items() if ".xrbias_" not in n}
+    lines = ["bandgap alone", f".include {header}", f".include {netlist}", ".option gmin=1e-9",
+             "vsupply vdd 0 {vdd}", "vlogic vlogic 0 {vlogic}",
+             "xbg vdd vlogic 0 vbg vbg_ok " + " ".join(f"i{k}" for k in range(9)) + " bandgap"]
+    for k in range(9):
+        lines += [f"xq{k} i{k} i{k} e{k} 0 npn13G2 Nx=1", f"xr{k} e{k} 0 0 rppd w=0.5u l=9.35u"]
+    lines += [".control", ".endc", ".end", ""]
+    for name, value in solve("\n".join(lines), folder, "guess_bandgap").items():
+        if name.startswith("xbg."):
+            nodes["xdut." + name] = value
+        elif name == "vbg":
+            nodes["xdut.vbg"] = value
+    if len(nodes) < 100:
+        raise measure.MeasureError("too few nodes in the starting state")
+    for name in ("vctrl", "xdut.xlf.zero"):
+        nodes.pop(name, None)
+    return "".join(f".ic v({name})={value}\n" for name, value in nodes.items())
 
 
 def run_loop(text, folder, name, tries=GMIN_TRIES):
@@ -276,6 +304,7 @@ def main():
     ports = subckt_ports(Path(netlist).read_text())
     kaoli = Path("circuits/kaoli.spice").read_text()
     top, meters = metered_top(kaoli, ports)
+    stand_in, _ = metered_top(kaoli, ports, bias_stand_in=True)
 
     # 1. tune
     band, vctrl0, f_free = ringtune.tune(header, netlist, folder, F_OUT)
@@ -288,8 +317,9 @@ def main():
     # 2. align: injection on, pump off
     t_align = REF_START + ALIGN_CYCLES * T_REF
     bits = code_bits(band, TRIM_NOMINAL, 1, 0)
-    text = loop_deck(header, netlist, top, meters, bits, REF_START, t_align, vctrl0, "align.txt")
-    guess = nodesets(netlist, folder, text.replace("{gmin}", "1e-9"))
+    guess = starting_state(header, netlist, folder,
+                           loop_deck(header, netlist, stand_in, meters, bits, REF_START, t_align, vctrl0,
+                                     "guess.txt").replace("{gmin}", "1e-9"))
     text = loop_deck(header, netlist, top, meters, bits, REF_START, t_align, vctrl0, "align.txt", guess)
     _, gmin_align = run_loop(text, folder, "align")
     table = load(folder, "align.txt", meters)

@@ -37,7 +37,42 @@ Every figure is from the schematic (no block is drawn yet) unless it says model.
 bench and corner; the command is `signoff sim signoff/kaoli.toml BENCH --corner CORNER`, or the
 CI run (`signoff run signoff/kaoli.toml`).
 
-RESULTS_TABLE
+| figure | tt | slow | fast | limit | from | run |
+|---|---|---|---|---|---|---|
+| lowest band at vctrl 0.6 V (GHz) | 1.706 | 1.445 | 1.980 | <= 2.4 | schematic | osc |
+| highest band at vctrl 1.6 V (GHz) | 4.627 | 3.729 | 5.614 | >= 3.2 | schematic | osc |
+| least band overlap (%) | 70.8 | 64.2 | 78.2 | >= 10 | schematic | osc |
+| least fine range (% of f) | 11.7 | 8.9 | 16.1 | >= 7 (plan) | schematic | osc |
+| f_free shift with injection enabled (%) | 0 | 0 | 0 | <= 0.05 | schematic | osc |
+| hold range either way at 3.2 GHz (%) | unmet: no bench | | | >= 0.4 | | pending |
+| lock: ref_d to div peak to peak, last 10 cycles (ps) | LOCK_SETTLED | not run | not run | <= 2 | schematic | lock (CI) |
+| lock: power, both supplies (mW) | LOCK_POWER | | | <= 70 | schematic | lock (CI) |
+| lock: slip flag in lock | LOCK_SLIP | | | 0 | schematic | lock (CI) |
+| reference spur at 3.2 GHz (dBc) | unmet: needs the settling run | | | <= -35 | | pending |
+| largest npn13G2 VCE at 2.625 V, -40 and 125 C (V) | SOA_TT | SOA_SLOW | SOA_FAST | <= 1.6 | schematic | soa (CI) |
+| bandwidth, phase margin, step, jitter, agreement | unmet: no model bench | | | spec | | pending |
+| slip flag with 20 ps between detector inputs | 0 | 0 | 0 | 0 | schematic | pfd |
+| slip flag on a 312 ps error | 1 | 1 | 1 | 1 | schematic | pfd |
+| reference delay trim, largest step (ps) | 1.056 | 1.401 | 0.809 | <= 1.5 | schematic | refdelay |
+| reference delay trim reach, early / late (ps) | 65.6 / 64.3 | 87.7 / 86.1 | 47.6 / 46.6 | >= 71 (unmet) | schematic | refdelay |
+| bandgap vbg (V) | 1.1994 | 1.2000 | 1.2017 | 1.2 +- 2 % (plan) | schematic | bandgap |
+| output swing a side into 100 fF at 3.2 GHz (mV) | 420 | 390 | 437 | >= 300 (plan) | schematic | outbuf |
+| output duty at 3.2 GHz (%) | 50.26 | 50.20 | 50.30 | 50 +- 3 (plan) | schematic | outbuf |
+| pump current, codes 0 / 16 / 31 (uA) | 18.7 / 45.0 / 106.6 | 15.9 / 38.2 / 90.4 | not run | 20 / 46 / 110 (plan) | schematic | cp |
+| pump up/down mismatch, 0.6-1.6 V (%) | 0.65 | 0.95 | not run | <= 2 (plan) | schematic | cp |
+| window thresholds, high / low, rising (V) | 1.510 / 0.709 | 1.500 / 0.704 | 1.522 / 0.715 | 1.5 / 0.7 (plan) | schematic | vwin |
+| divider chain delay, ring crossing to div (ps) | 313 | 450 | 221 | | schematic | cml_div2 |
+| pulse width at band 21 (ps) | 158.7 | 234 | 111 | T_out/2 +- 15 % (plan; unmet at slow and fast) | schematic | pulsegen |
+| sampler decisions right at +-2, 5, 20 ps | 6 of 6 | 5 of 6 | 5 of 6 | 6 of 6 (plan) | schematic | sampler |
+| behavioural loop: ref_d to div peak to peak (ps) | 0.33 | | | <= 2 | model | benches/loop_bhv.sp (tests/test_loop_bhv.py) |
+| tracking loop wn, zeta, bandwidth, phase margin | 0.999 MHz, 1.13, 2.24 MHz, 65.3 deg | | | | model equations | `python3 model/loop.py` |
+
+Block figures are from `signoff sim signoff/kaoli.toml BENCH --corner CORNER` runs made while
+designing each block; the rows marked CI are from the CI run of `signoff run signoff/kaoli.toml`.
+"(plan)" marks a target of the architecture's block table rather than a row of the specification.
+The whole loop on transistors runs in about 50 minutes at the typical corner (tune, alignment and
+lock runs, about 50 k time steps at 50 steps an output period), so CI takes about an hour rather
+than the 30 minutes aimed at.
 
 Rows still unmet, and parts not built yet, are listed in signoff/pending with their reasons; CI
 prints that list.

@@ -246,10 +246,12 @@ logarithmically). Run: osc bench, fast.
 What failed: every whole-loop deck stopped at the operating point ("temperature limiting function
 received NaN", trouble in an npn13G2 of the bandgap or the pulse generator), with every gmin from
 1e-11 to 1e-7 and with KLU or Sparse. Cause: the npn13G2 model's self-heating node goes to NaN on
-the Newton path from ngspice's own starting point; each block alone converges. Fix: the bench
-first solves the same deck from a copy of the netlist with selft=0 on every npn13G2 and gives that
-solution as .nodeset to the real deck, which then converges with self-heating on. Run: lock bench
-at tt, hand runs of the alignment deck.
+the Newton path from ngspice's own starting point; each block alone converges. A first fix, a .nodeset guess from the same deck solved with selft=0,
+converged at tt by hand and failed at all three corners in CI, so the outcome hangs on the
+smallest difference between decks. Fix: the transient starts with uic from .ic values for every
+node, taken from two smaller solutions that do converge (the deck with the bandgap's outputs fed
+by rppd resistors and selft=0, and the bandgap alone); 12 ns settle before the first reference
+edge. Runs: lock bench at tt by hand; CI lock runs at tt, slow and fast.
 
 ## lock: control voltage dumped before the first reference edge
 What failed: the first transistor lock run settled to 15 ps peak to peak with a 281 ps static
