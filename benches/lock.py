@@ -151,7 +151,7 @@ def loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, dat
               guess + f".ic v(vctrl)={vctrl0:.4f} v(xdut.xlf.zero)={vctrl0:.4f}",
               "ikick xdut.o1n 0 pulse(0 50u 0 50p 50p 100p 1)",
               ".control",
-              f"tran {STEP:.4e} {t_stop:.6e} 0 {STEP:.4e} uic",
+              f"tran {STEP:.4e} {t_stop:.6e} 0 {STEP:.4e}",
               f"wrdata {data} " + " ".join(VECTORS + tuple(f"i(vm_{s}_{b})" for b, s in meters)),
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -172,13 +172,17 @@ def solve(deck, folder, name):
 
 
 def starting_state(header, netlist, folder, stand_in_deck):
-    """Node voltages to start the whole deck from, as .ic lines for a transient with uic.
+    """Node voltages to start the whole deck from, as .ic lines.
+
+    ngspice holds every node at its .ic value for the operating point, which then converges at
+    once, and lets them go when the transient starts.
 
     The whole deck has no reliable operating point: the npn13G2 model's self-heating node goes to
     NaN on ngspice's Newton path, and which decks fail changes with the smallest difference. Two
     smaller solutions that do converge give every node: the deck with the bandgap's outputs fed
     by resistors and no self-heating (selft=0, in a copy of the netlist used for this only), and
-    the bandgap alone. The transient starts there and settles the rest before the reference starts.
+    the bandgap alone. The transient settles what they leave out before the reference starts.
+    (Started with uic instead, the first time point failed on the same NaN.)
     """
     cold = Path(folder) / "cells_no_self_heating.spice"
     cold.write_text(re.sub(r"(?im)^(x\S+(?:\s+\S+){4}\s+npn13G2)\b", r"\1 selft=0",

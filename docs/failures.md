@@ -248,10 +248,12 @@ received NaN", trouble in an npn13G2 of the bandgap or the pulse generator), wit
 1e-11 to 1e-7 and with KLU or Sparse. Cause: the npn13G2 model's self-heating node goes to NaN on
 the Newton path from ngspice's own starting point; each block alone converges. A first fix, a .nodeset guess from the same deck solved with selft=0,
 converged at tt by hand and failed at all three corners in CI, so the outcome hangs on the
-smallest difference between decks. Fix: the transient starts with uic from .ic values for every
-node, taken from two smaller solutions that do converge (the deck with the bandgap's outputs fed
-by rppd resistors and selft=0, and the bandgap alone); 12 ns settle before the first reference
-edge. Runs: lock bench at tt by hand; CI lock runs at tt, slow and fast.
+smallest difference between decks. Started with uic from .ic values for every node, the first time point
+failed the same way. Fix: .ic values for every node, without uic, taken from two smaller
+solutions that do converge (the deck with the bandgap's outputs fed by rppd resistors and
+selft=0, and the bandgap alone); ngspice holds every node there for the operating point, which
+then converges at once, and 12 ns settle before the first reference edge. Runs: lock bench at tt
+by hand; CI lock runs at tt, slow and fast; a 1 ns run of the CI's alignment deck at tt.
 
 ## lock: control voltage dumped before the first reference edge
 What failed: the first transistor lock run settled to 15 ps peak to peak with a 281 ps static
