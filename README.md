@@ -49,7 +49,7 @@ CI run (`signoff run signoff/kaoli.toml`).
 | lock: power, both supplies (mW) | LOCK_POWER | | | <= 70 | schematic | lock (CI) |
 | lock: slip flag in lock | LOCK_SLIP | | | 0 | schematic | lock (CI) |
 | reference spur at 3.2 GHz (dBc) | unmet: needs the settling run | | | <= -35 | | pending |
-| largest npn13G2 VCE at 2.625 V, -40 and 125 C (V) | SOA_TT | SOA_SLOW | SOA_FAST | <= 1.6 | schematic | soa (CI) |
+| largest npn13G2 VCE at 2.625 V, -40 / 125 C (V) | no operating point / 1.548 | no operating point at either | no operating point / 1.538 | <= 1.6 (unmet: not measured everywhere) | schematic | soa (CI) |
 | bandwidth, phase margin, step, jitter, agreement | unmet: no model bench | | | spec | | pending |
 | slip flag with 20 ps between detector inputs | 0 | 0 | 0 | 0 | schematic | pfd |
 | slip flag on a 312 ps error | 1 | 1 | 1 | 1 | schematic | pfd |
@@ -90,7 +90,8 @@ Two commands do all the set-up and checking:
 committed plots from the typical corner's runs.
 
 The project needs ngspice 45, OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with the
-packages in requirements.txt, and `signoff`, the sign-off command installed on the design
+packages in requirements.txt (the loop model uses numpy and scipy; the Python Control Systems
+Library is not needed), and `signoff`, the sign-off command installed on the design
 machines. `signoff run` judges every row of the specification; the last line of its output is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
