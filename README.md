@@ -39,22 +39,22 @@ CI run (`signoff run signoff/kaoli.toml`).
 
 | figure | tt | slow | fast | limit | from | run |
 |---|---|---|---|---|---|---|
-| lowest band at vctrl 0.6 V (GHz) | 1.706 | 1.445 | 1.980 | <= 2.4 | schematic | osc |
-| highest band at vctrl 1.6 V (GHz) | 4.627 | 3.729 | 5.614 | >= 3.2 | schematic | osc |
-| least band overlap (%) | 70.8 | 64.2 | 78.2 | >= 10 | schematic | osc |
+| lowest band at vctrl 0.6 V (GHz) | 1.705 | 1.445 | 1.980 | <= 2.4 | schematic | osc (CI) |
+| highest band at vctrl 1.6 V (GHz) | 4.627 | 3.728 | 5.614 | >= 3.2 | schematic | osc (CI) |
+| least band overlap (%) | 71.1 | 64.2 | 78.2 | >= 10 | schematic | osc (CI) |
 | least fine range (% of f) | 11.7 | 8.9 | 16.1 | >= 7 (plan) | schematic | osc |
-| f_free shift with injection enabled (%) | 0 | 0 | 0 | <= 0.05 | schematic | osc |
+| f_free shift with injection enabled (%) | 0.0002 | 0 | 0 | <= 0.05 | schematic | osc (CI) |
 | hold range either way at 3.2 GHz (%) | unmet: no bench | | | >= 0.4 | | pending |
-| lock: ref_d to div peak to peak, last 10 cycles (ps) | LOCK_SETTLED | not run | not run | <= 2 | schematic | lock (CI) |
-| lock: power, both supplies (mW) | LOCK_POWER | | | <= 70 | schematic | lock (CI) |
-| lock: slip flag in lock | LOCK_SLIP | | | 0 | schematic | lock (CI) |
+| lock: ref_d to div peak to peak, last 10 cycles (ps) | 5000, unmet (vctrl lost at the start, see docs/failures.md) | no start state | no start state | <= 2 | schematic | lock (CI) |
+| lock: power, both supplies (mW) | 44.85 (ring free-running, not locked) | | | <= 70 | schematic | lock (CI) |
+| lock: slip flag over the last 10 cycles | 1, unmet (not locked) | no start state | no start state | 0 | schematic | lock (CI) |
 | reference spur at 3.2 GHz (dBc) | unmet: needs the settling run | | | <= -35 | | pending |
 | largest npn13G2 VCE at 2.625 V, -40 / 125 C (V) | no operating point / 1.548 | no operating point at either | no operating point / 1.538 | <= 1.6 (unmet: not measured everywhere) | schematic | soa (CI) |
 | bandwidth, phase margin, step, jitter, agreement | unmet: no model bench | | | spec | | pending |
-| slip flag with 20 ps between detector inputs | 0 | 0 | 0 | 0 | schematic | pfd |
-| slip flag on a 312 ps error | 1 | 1 | 1 | 1 | schematic | pfd |
-| reference delay trim, largest step (ps) | 1.056 | 1.401 | 0.809 | <= 1.5 | schematic | refdelay |
-| reference delay trim reach, early / late (ps) | 65.6 / 64.3 | 87.7 / 86.1 | 47.6 / 46.6 | >= 71 (unmet) | schematic | refdelay |
+| slip flag with 20 ps between detector inputs | 0 | 0 | 0 | 0 | schematic | pfd (CI) |
+| slip flag on a 312 ps error | 1 | 1 | 1 | 1 | schematic | pfd (CI) |
+| reference delay trim, largest step (ps) | 1.056 | 1.401 | 0.809 | <= 1.5 | schematic | refdelay (CI) |
+| reference delay trim reach, early / late (ps) | 65.6 / 64.3 | 87.7 / 86.1 | 47.6 / 46.6 | >= 71 (unmet) | schematic | refdelay (CI) |
 | bandgap vbg (V) | 1.1994 | 1.2000 | 1.2017 | 1.2 +- 2 % (plan) | schematic | bandgap |
 | output swing a side into 100 fF at 3.2 GHz (mV) | 420 | 390 | 437 | >= 300 (plan) | schematic | outbuf |
 | output duty at 3.2 GHz (%) | 50.26 | 50.20 | 50.30 | 50 +- 3 (plan) | schematic | outbuf |

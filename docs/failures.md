@@ -262,3 +262,12 @@ reached the detector 8 ns before the first reference edge; dn stayed on for near
 period and pulled vctrl from 1.008 V to 0.69 V, so the ring left the hold range and slipped.
 Fix: the pump is enabled, and the slip flag cleared, half a reference period after the first
 reference edge, as the sequencer must do on entering tracking. Run: lock bench at tt, hand run.
+
+## lock: control voltage lost at the first time step
+What failed: in the CI lock run at tt, vctrl fell from its preset 1.027 V to 0.09 V within the
+first time step of the alignment run, so the ring ran free at 2.74 GHz and never locked. Cause:
+the starting state came from an operating point of the stand-in deck solved with `op`, which does
+not apply .ic, so the filter floated to 12 mV there; the .ic lines then held the cap_cmim
+subcircuits' inner nodes at 12 mV against vctrl at 1.027 V, and through their 55 mohm series
+resistors they won. Fix (not yet run): solve the stand-in deck with vctrl held at the preset (or
+set every node of the filter to the preset in the starting state). Run: CI lock bench at tt.
