@@ -3,17 +3,17 @@
 
 A command bench (signoff sets SIGNOFF_*). Every run is at the corner's models, supplies and
 temperature, on circuits/kaoli.spice with each block's supplies metered:
-  1. tune: short ring runs on the ring's real loads pick the band and control voltage that put
-     the free-running frequency within 0.1 % of 16 f_ref;
-  2. align: injection on, pump off; finds the ring's injection-locked phase, the divided clock's
+  1. tune: short ring runs on the ring's real loads pick the band and a first control voltage;
+  2. preset: short runs of the whole deck with no reference edge finish the control voltage, so
+     that its own free-running frequency is within 0.02 % of 16 f_ref;
+  3. align: injection on, pump off; finds the ring's injection-locked phase, the divided clock's
      place against it, and the reference delay trim that centres the phase detector there;
-  3. lock: the same start with the reference 50 ps off that locked phase, pump and injection on,
-     for 44 reference cycles.
+  4. lock: the same start with the reference 50 ps off that locked phase, pump and injection on,
+     for 42 reference cycles.
 The preset's spur, static error and centring are printed as *_preset_* figures: the rows on those
 figures need the settling run of the fitted model, which is not built yet.
 """
 
-import math
 import os
 import re
 import sys
@@ -34,6 +34,13 @@ T_REF = 1 / F_REF
 STEP = T_OUT / 50
 EDGE = 100e-12                  # reference source rise and fall time
 PHASE_ERROR = 50e-12            # ring behind its locked phase at the first reference edge
+RAMP = 2e-9                     # supplies rise from zero at power-up
+T_POWER_UP = 30e-9              # the ring and dividers are running by then
+FREE_RUN = 12e-9                # preset runs from the starting state
+FREE_MEASURED = 6e-9
+PRESET_TOLERANCE = 2e-4         # the hold range is about 5e-3
+PRESET_STEPS = 4
+DECK_ERROR_LIMIT = 1e-3
 REF_START = 12e-9               # ring, dividers and self-heating settle before the first reference edge
 ALIGN_CYCLES = 10
 LOCK_CYCLES = 42
@@ -43,6 +50,7 @@ TRIM_NOMINAL = 64
 TRIM_CODES = 128
 
 SUPPLY_PORTS = ("vdd", "vlogic")
+SUPPLIES = (("vsupply vdd 0", "vdd"), ("vlogic vlogic 0", "vlogic"), ("vbench vbench 0", "vlogic"))
 TOP_PINS = ("vdd vlogic vss ref band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 "
             "trim0 trim1 trim2 trim3 trim4 trim5 trim6 preset0 preset1 trk_en inj_en div_rst_n "
             "slip_clr div early slip vwin_hi vwin_lo vbg_ok vctrl ckout_p ckout_n").split()
@@ -67,12 +75,10 @@ def subckt_ports(netlist_text):
     return ports
 
 
-def metered_top(kaoli_text, ports, bias_stand_in=False):
+def metered_top(kaoli_text, ports):
     """kaoli.spice as kaoli_metered: every block's vdd and vlogic brought out as a port of its own.
 
-    Returns the subcircuit text and the list of (block, supply) pairs in port order. With
-    bias_stand_in the bandgap's bias outputs come from rppd resistors, for the first guess of the
-    starting state only.
+    Returns the subcircuit text and the list of (block, supply) pairs in port order.
     """
     text = re.sub(r"\n\+", " ", kaoli_text)
     body, meters, head = [], [], None
@@ -94,12 +100,7 @@ def metered_top(kaoli_text, ports, bias_stand_in=False):
                 if port.lower() in SUPPLY_PORTS:
                     nodes[k] = f"{port.lower()}_{inst}"
                     meters.append((inst, port.lower()))
-            if bias_stand_in and cell == "bandgap":
-                supply, ground = nodes[names.index("vdd")], nodes[names.index("vss")]
-                body += [f"xrbias_{net} {supply} {net} {ground} rppd w=0.5u l=30u"
-                         for port, net in zip(names, nodes) if port.startswith("ibias")]
-            else:
-                body.append(" ".join(["x" + inst] + nodes + [cell]))
+            body.append(" ".join(["x" + inst] + nodes + [cell]))
         else:
             raise measure.MeasureError(f"kaoli.spice holds a device of its own: {line}")
     if head is None:
@@ -116,8 +117,14 @@ def code_bits(band, trim, inj_en, trk_en):
     return bits
 
 
-def loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, data, guess="", track_at=None):
+def loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, data, start=None, track_at=None,
+              power_up=False):
     """The whole loop: supplies through meters, reference through 50 ohm, codes through kit buffers.
+
+    With start, a dict of node voltages, every node is held there for the operating point, which
+    then converges at once; the filter's nodes are set to vctrl0 in every case. With power_up, the
+    supplies rise from zero instead, every other node starts at zero, and the last time point's
+    node voltages are written as .ic lines.
 
     With track_at, the pump is enabled and the slip flag cleared at that time, as the logic does on
     entering tracking; before the first reference edge the detector sees only divided-clock edges.
@@ -128,8 +135,9 @@ def loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, dat
     pins = ["0" if p == "vss" else p for p in TOP_PINS if p not in SUPPLY_PORTS]
     lines = [f"kaoli whole loop on transistors ({data})",
              f".include {header}", f".include {netlist}", top,
-             ".option method=trap gmin={gmin}",
-             "vsupply vdd 0 {vdd}", "vlogic vlogic 0 {vlogic}", "vbench vbench 0 {vlogic}"]
+             ".option method=trap gmin=1e-9"]
+    for source, level in SUPPLIES:
+        lines.append(f"{source} pwl(0 0 {RAMP:.1e} {{{level}}})" if power_up else f"{source} {{{level}}}")
     for block, supply in meters:
         lines.append(f"vm_{supply}_{block} {supply} {supply}_{block} 0")
     lines += [f"vrefsrc refsrc 0 pulse(0 {{vlogic}} {ref_delay:.6e} {EDGE:.1e} {EDGE:.1e} "
@@ -147,76 +155,135 @@ def loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, dat
     for pin in LOGIC_LOADS:
         lines.append(f"xl_{pin} nc_{pin} {pin} vbench 0 sg13g2_inv_1")
     lines += ["cpad_p ckout_p 0 100f", "cpad_n ckout_n 0 100f",
-              "xdut " + " ".join(pins + [f"{s}_{b}" for b, s in meters]) + " kaoli_metered",
-              guess + f".ic v(vctrl)={vctrl0:.4f} v(xdut.xlf.zero)={vctrl0:.4f}",
-              "ikick xdut.o1n 0 pulse(0 50u 0 50p 50p 100p 1)",
+              "xdut " + " ".join(pins + [f"{s}_{b}" for b, s in meters]) + " kaoli_metered"]
+    nodes = dict(start or {})
+    nodes.update({name: vctrl0 for name in filter_nodes(Path(netlist).read_text())})
+    lines += [f".ic v({name})={float(value):.6g}" for name, value in nodes.items()]
+    lines += ["ikick xdut.o1n 0 pulse(0 50u 0 50p 50p 100p 1)",
               ".control",
-              f"tran {STEP:.4e} {t_stop:.6e} 0 {STEP:.4e}",
-              f"wrdata {data} " + " ".join(VECTORS + tuple(f"i(vm_{s}_{b})" for b, s in meters)),
-              ".endc", ".end", ""]
+              f"tran {STEP:.4e} {t_stop:.6e} 0 {STEP:.4e}" + (" uic" if power_up else ""),
+              f"wrdata {data} " + " ".join(VECTORS + tuple(f"i(vm_{s}_{b})" for b, s in meters))]
+    if power_up:
+        lines.append(f"wrnodev {Path(data).stem}_state.txt")
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-# The operating point of the whole deck is fragile: the npn13G2 model's thermal node goes to NaN
-# on some Newton paths, and which gmin avoids it changes with the deck. Each value is tried in turn.
-GMIN_TRIES = (1e-9, 1e-10, 1e-8, 1e-11, 1e-7)
-OP_FAILED = re.compile(r"initial timepoint|Transient op failed|operating point could not", re.I)
+def filter_nodes(netlist_text):
+    """Every node of the filter at its control voltage: vctrl, its inner nets, and the cap_cmim plates.
+
+    The kit's cap_cmim has its plate behind 55 mohm on a node of its own ("1"), which must start
+    at the same voltage, or it pulls vctrl there within the first time step.
+    """
+    body = re.search(r"(?ims)^\.subckt\s+filter\s+(.*?)$(.*?)^\.ends", re.sub(r"\n\+", " ", netlist_text))
+    if body is None:
+        raise measure.MeasureError("the netlist has no filter subcircuit")
+    ports = body[1].split()
+    nodes = {"vctrl"}
+    for line in body[2].splitlines():
+        words = [w for w in line.split(";")[0].split() if "=" not in w]
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        nodes.update(f"xdut.xlf.{net}" for net in words[1:-2] if net not in ports)
+        if words[-1].lower() == "cap_cmim":
+            nodes.add(f"xdut.xlf.{words[0].lower()}.1")
+    return sorted(nodes)
+
+
+def node_voltages(path):
+    """Node voltages from a wrnodev file; device-internal nodes (with '#') are left out."""
+    return dict(re.findall(r"(?m)^\.ic\s+v\(([^)#]+)\)\s*=\s*(\S+)", Path(path).read_text()))
 
 
 def solve(deck, folder, name):
-    """Node voltages of a deck's operating point, from ngspice's wrnodev."""
+    """Node voltages of a deck's operating point."""
     deck = re.sub(r"(?s)\.control.*\.endc", f".control\nop\nwrnodev {name}.txt\n.endc", deck)
     ringtune.run_ngspice(deck, folder, name)
-    found = re.findall(r"(?m)^\.ic\s+v\(([^)#]+)\)\s*=\s*(\S+)", (Path(folder) / f"{name}.txt").read_text())
-    return dict(found)
+    return node_voltages(Path(folder) / f"{name}.txt")
 
 
-def starting_state(header, netlist, folder, stand_in_deck):
-    """Node voltages to start the whole deck from, as .ic lines.
-
-    ngspice holds every node at its .ic value for the operating point, which then converges at
-    once, and lets them go when the transient starts.
+def starting_state(header, netlist, folder, top, meters, bits, vctrl0):
+    """Node voltages to start the whole deck from.
 
     The whole deck has no reliable operating point: the npn13G2 model's self-heating node goes to
-    NaN on ngspice's Newton path, and which decks fail changes with the smallest difference. Two
-    smaller solutions that do converge give every node: the deck with the bandgap's outputs fed
-    by resistors and no self-heating (selft=0, in a copy of the netlist used for this only), and
-    the bandgap alone. The transient settles what they leave out before the reference starts.
-    (Started with uic instead, the first time point failed on the same NaN.)
+    NaN on ngspice's Newton path, and which decks fail changes with the smallest difference (a
+    stand-in deck with resistor bias converged at tt once and failed at slow, at fast and after a
+    change in the pump). So the deck is powered up from zero supplies, which converges, on a copy
+    of the netlist with self-heating off (selft=0). Its bandgap and the pump's bias would take
+    some hundred nanoseconds more to settle, so their nodes come from their own operating points,
+    solved alone in the state the power-up leaves them in (pump off, dn high). The whole deck then
+    starts with every node held there for its operating point, which converges at once, and
+    settles the rest before the reference starts.
     """
     cold = Path(folder) / "cells_no_self_heating.spice"
     cold.write_text(re.sub(r"(?im)^(x\S+(?:\s+\S+){4}\s+npn13G2)\b", r"\1 selft=0",
                            Path(netlist).read_text()))
-    nodes = solve(stand_in_deck.replace(f".include {netlist}", f".include {cold}"), folder, "guess_loop")
-    nodes = {n: v for n, v in nodes.items() if ".xrbias_" not in n}
-    lines = ["bandgap alone", f".include {header}", f".include {netlist}", ".option gmin=1e-9",
-             "vsupply vdd 0 {vdd}", "vlogic vlogic 0 {vlogic}",
-             "xbg vdd vlogic 0 vbg vbg_ok " + " ".join(f"i{k}" for k in range(9)) + " bandgap"]
+    ringtune.run_ngspice(loop_deck(header, str(cold), top, meters, bits, 2 * T_POWER_UP, T_POWER_UP, vctrl0,
+                                   "power_up.txt", power_up=True), folder, "power_up")
+    nodes = node_voltages(Path(folder) / "power_up_state.txt")
+    if len(nodes) < 100:
+        raise measure.MeasureError("too few nodes in the power-up state")
+
+    head = [f".include {header}", f".include {netlist}", ".option gmin=1e-9",
+            "vsupply vdd 0 {vdd}", "vlogic vlogic 0 {vlogic}"]
+    lines = ["bandgap alone"] + head
+    lines.append("xbg vdd vlogic 0 vbg vbg_ok " + " ".join(f"i{k}" for k in range(9)) + " bandgap")
     for k in range(9):
         lines += [f"xq{k} i{k} i{k} e{k} 0 npn13G2 Nx=1", f"xr{k} e{k} 0 0 rppd w=0.5u l=9.35u"]
     lines += [".control", ".endc", ".end", ""]
-    for name, value in solve("\n".join(lines), folder, "guess_bandgap").items():
+    for name, value in solve("\n".join(lines), folder, "bandgap_alone").items():
         if name.startswith("xbg."):
             nodes["xdut." + name] = value
         elif name == "vbg":
             nodes["xdut.vbg"] = value
-    if len(nodes) < 100:
-        raise measure.MeasureError("too few nodes in the starting state")
-    for name in ("vctrl", "xdut.xlf.zero"):
-        nodes.pop(name, None)
-    return "".join(f".ic v({name})={value}\n" for name, value in nodes.items())
+
+    levels = dict(up=0, dn=1, en=0, preset0=0, preset1=0, **{f"icp{k}": bits[f"icp{k}"] for k in range(5)})
+    lines = ["pump alone"] + head + ["xrb vdd ibias 0 rppd w=0.5u l=33.5u", f"vctrl vctrl 0 {vctrl0:.4f}"]
+    lines += [f"v{pin} {pin} 0 {{vlogic*{level}}}" for pin, level in levels.items()]
+    lines += ["xcp vdd vlogic 0 ibias up dn en icp0 icp1 icp2 icp3 icp4 preset0 preset1 vctrl cp",
+              ".control", ".endc", ".end", ""]
+    for name, value in solve("\n".join(lines), folder, "pump_alone").items():
+        if name.startswith("xcp."):
+            nodes["xdut." + name] = value
+    return nodes
 
 
-def run_loop(text, folder, name, tries=GMIN_TRIES):
-    """Run a whole-loop deck, retrying the operating point with another gmin when it fails."""
-    for gmin in tries:
-        try:
-            return ringtune.run_ngspice(text.replace("{gmin}", f"{gmin:g}"), folder, name), gmin
-        except ringtune.SimulationError:
-            log = (Path(folder) / f"{name}.log").read_text(errors="replace")
-            if not OP_FAILED.search(log):
-                raise
-    raise measure.MeasureError(f"{name}: no operating point with any gmin of {tries}")
+def deck_frequency(header, netlist, folder, top, meters, bits, state, vctrl, name):
+    """Free-running frequency of the whole deck from the starting state at vctrl, no reference edge."""
+    text = loop_deck(header, netlist, top, meters, bits, 2 * FREE_RUN, FREE_RUN, vctrl, f"{name}.txt", state)
+    ringtune.run_ngspice(text, folder, name)
+    ring = rising(load(folder, f"{name}.txt", meters), "v(xdut.o1p)-v(xdut.o1n)", 0.0)
+    ring = ring[ring > FREE_RUN - FREE_MEASURED]
+    if len(ring) < 10:
+        raise measure.MeasureError(f"{name}: the ring is not running")
+    return 1 / np.polyfit(np.arange(len(ring)), ring, 1)[0]
+
+
+def preset_in_deck(header, netlist, folder, top, meters, bits, state, vctrl0):
+    """Control voltage that puts the whole deck's free-running frequency at F_OUT, by secant steps.
+
+    The band and first vctrl come from ring runs biased through rppd; the whole deck's own bias
+    moves the frequency, so the preset is finished here, on the deck that runs (within
+    PRESET_TOLERANCE, else the bench fails at DECK_ERROR_LIMIT).
+    """
+    v0, f0 = vctrl0, deck_frequency(header, netlist, folder, top, meters, bits, state, vctrl0, "preset_0")
+    v1 = v0 + (0.05 if f0 < F_OUT else -0.05)
+    f1 = deck_frequency(header, netlist, folder, top, meters, bits, state, v1, "preset_1")
+    tries = [(v0, f0), (v1, f1)]
+    for k in range(2, 2 + PRESET_STEPS):
+        best = min(tries, key=lambda x: abs(x[1] / F_OUT - 1))
+        if abs(best[1] / F_OUT - 1) < PRESET_TOLERANCE or f1 == f0:
+            break
+        v2 = min(max(v1 + (F_OUT - f1) * (v1 - v0) / (f1 - f0), ringtune.VCTRL_LOW), ringtune.VCTRL_HIGH)
+        v0, f0, v1 = v1, f1, v2
+        f1 = deck_frequency(header, netlist, folder, top, meters, bits, state, v1, f"preset_{k}")
+        tries.append((v1, f1))
+    vctrl, f_free = min(tries, key=lambda x: abs(x[1] / F_OUT - 1))
+    if abs(f_free / F_OUT - 1) > DECK_ERROR_LIMIT:
+        raise measure.MeasureError(f"the whole deck runs {f_free / 1e9:.5f} GHz at its best preset, "
+                                   f"{abs(f_free / F_OUT - 1) * 1e6:.0f} ppm off")
+    kvco = (f1 - f0) / (v1 - v0)
+    return vctrl, f_free, kvco
 
 
 def rising(table, name, level):
@@ -308,24 +375,22 @@ def main():
     ports = subckt_ports(Path(netlist).read_text())
     kaoli = Path("circuits/kaoli.spice").read_text()
     top, meters = metered_top(kaoli, ports)
-    stand_in, _ = metered_top(kaoli, ports, bias_stand_in=True)
 
-    # 1. tune
-    band, vctrl0, f_free = ringtune.tune(header, netlist, folder, F_OUT)
-    if abs(f_free / F_OUT - 1) > 1e-3:
-        raise measure.MeasureError(f"no preset within 0.1 %: band {band}, {f_free / 1e9:.5f} GHz")
+    # 1. tune: band and a first control voltage from ring runs
+    band, vctrl_ring, f_ring = ringtune.tune(header, netlist, folder, F_OUT)
     step_per_code = trim_step(header, netlist, folder)
     if abs(step_per_code) < 0.1e-12:
         raise measure.MeasureError("refdelay trim does not move the delay")
 
-    # 2. align: injection on, pump off
-    t_align = REF_START + ALIGN_CYCLES * T_REF
+    # 2. starting state, then the preset finished on the whole deck
     bits = code_bits(band, TRIM_NOMINAL, 1, 0)
-    guess = starting_state(header, netlist, folder,
-                           loop_deck(header, netlist, stand_in, meters, bits, REF_START, t_align, vctrl0,
-                                     "guess.txt").replace("{gmin}", "1e-9"))
-    text = loop_deck(header, netlist, top, meters, bits, REF_START, t_align, vctrl0, "align.txt", guess)
-    _, gmin_align = run_loop(text, folder, "align")
+    state = starting_state(header, netlist, folder, top, meters, bits, vctrl_ring)
+    vctrl0, f_deck, kvco = preset_in_deck(header, netlist, folder, top, meters, bits, state, vctrl_ring)
+
+    # 3. align: injection on, pump off
+    t_align = REF_START + ALIGN_CYCLES * T_REF
+    text = loop_deck(header, netlist, top, meters, bits, REF_START, t_align, vctrl0, "align.txt", state)
+    ringtune.run_ngspice(text, folder, "align")
     table = load(folder, "align.txt", meters)
     ring = rising(table, "v(xdut.o1p)-v(xdut.o1n)", 0.0)
     edges = ref_edges(REF_START, t_align)
@@ -343,7 +408,7 @@ def main():
     e_last = edges[-2]
     n_align = int(np.searchsorted(ring, e_last + phi - T_OUT / 2))
 
-    # 3. the crossing that the first pulse meets (divider aligned) and the trim that centres the detector
+    # the crossing that the first pulse meets (divider aligned) and the trim that centres the detector
     shift = int(round(s_align / T_OUT))
     residual = s_align - shift * T_OUT
     trim = int(np.clip(TRIM_NOMINAL + round(residual / step_per_code), 0, TRIM_CODES - 1))
@@ -362,9 +427,8 @@ def main():
     # 4. lock
     t_stop = ref_delay + LOCK_CYCLES * T_REF + T_REF / 2
     text = loop_deck(header, netlist, top, meters, code_bits(band, trim, 1, 1),
-                     ref_delay, t_stop, vctrl0, "lock.txt", guess, track_at=ref_delay + T_REF / 2)
-    # the same gmin as the alignment run, so that both start from the same state
-    _, gmin_lock = run_loop(text, folder, "lock", (gmin_align,))
+                     ref_delay, t_stop, vctrl0, "lock.txt", state, track_at=ref_delay + T_REF / 2)
+    ringtune.run_ngspice(text, folder, "lock")
     table = load(folder, "lock.txt", meters)
     refd, offsets = pfd_offsets(table, vlogic)
     edges = ref_edges(ref_delay, t_stop)
@@ -372,7 +436,8 @@ def main():
     phi_lock = locked_phase(ring, edges[-SETTLED_CYCLES - 1:-1])
     phase_error = wrap(start_phase - phi_lock, T_OUT)
 
-    settled = measure.settled_pp(offsets, SETTLED_CYCLES)
+    # wrapped to +-T_ref/2: a lock with div just ahead of ref_d must not read as 5 ns peak to peak
+    settled = measure.settled_pp(wrap(offsets, T_REF), SETTLED_CYCLES)
     static = measure.static_error(wrap(offsets, T_REF), SETTLED_CYCLES)
     t_end = edges[-1]
     t0 = t_end - SETTLED_CYCLES * T_REF
@@ -412,13 +477,15 @@ def main():
     print(f"late_last10 = {int(10 - decisions[-10:].sum())}")
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl0:.4f}")
-    print(f"preset_error_ppm = {abs(f_free / F_OUT - 1) * 1e6:.0f}")
+    print(f"ring_tune_vctrl_v = {vctrl_ring:.4f}")
+    print(f"ring_tune_error_ppm = {abs(f_ring / F_OUT - 1) * 1e6:.0f}")
+    print(f"preset_error_ppm = {abs(f_deck / F_OUT - 1) * 1e6:.0f}")
     print(f"deck_free_error_ppm = {deck_error * 1e6:.0f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"trim_code = {trim}")
     print(f"carrier_ghz = {f_carrier / 1e9:.4f}")
     for (block, supply), amps in currents.items():
         print(f"i_{block}_{supply}_ma = {amps * 1e3:.3f}")
-    print(f"* gmin {gmin_align:g} (align), {gmin_lock:g} (lock)")
     print(f"run_minutes = {(time.time() - started) / 60:.1f}")
     plot(table, refd, offsets, Path(folder) / "lock.png", corner, band)
 

@@ -4,7 +4,7 @@
 * icp law: icp = 2 ie (14 + m)/13 with m = icp<2:0> and ie = 1.25 ua x (7, 11, 17, 27) for icp<4:3>,
 * so codes 0, 16, 31 are 18.8, 45.8, 109 ua by design at 100 ua ibias; steps 3.0 to 7.1 %, each half step <= 3.6 %
 * up and dn each steer a constant current between vctrl and a dump, so no source node moves;
-* open: the level shifters do not yet pass 80-100 ps pulses (docs/failures.md); preset draws up to 0.4 ma while on
+* the shifters stretch every up and dn pulse by the same ~100 ps; preset draws up to 0.4 ma while on
 
 .subckt cp vdd vlogic vss ibias up dn en icp0 icp1 icp2 icp3 icp4 preset0 preset1 vctrl
 
@@ -69,7 +69,9 @@ xno1 no1 downref vss vss sg13_hv_nmos w=80u l=1u ng=16 ad=15.2p as=16.7p pd=86.1
 xnd2 nd2 dndump no1 vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u              ; down dump switch, as the down switch
 xnd3 vdd vcn nd2 vss sg13_hv_nmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43u ps=53.6u           ; dump cascode: no1 stays where it is
 
-* up shifter: lv pull-downs under hv cascodes at vcas, cross-coupled hv pmos; upset falls while up and en
+* up shifter: lv pull-downs under hv cascodes at vcas, rppd pull-ups; upset falls while up and en
+* both shifters switch on at a falling (driven) node and off at a rising (resistive) one, so the late
+* edge stretches up and dn alike; a ratioed latch here swallowed the detector's pulses (docs/failures.md)
 xupenb upb up en vlogic vss sg13g2_nand2_2
 xupl1 upset up upl1 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u              ; up drives it straight, no gate delay
 xupl2 upl1 en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u              ; en in series at the bottom
@@ -77,8 +79,8 @@ xupk upl1 vlogic vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0
 xupl3 uprstl upb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u          ; pulls uprst down otherwise
 xupc1 upset_hv vcas upset vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u       ; cascode at vcas ~1.5 v: lv drain stays near 1 v
 xupc2 uprst_hv vcas uprstl vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u
-xupp1 upset_hv uprst_hv vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u       ; latch, weak against the pull-downs
-xupp2 uprst_hv upset_hv vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xupr1 vdd upset_hv vss rppd w=0.5u l=7.5u      ; 4 kohm (15 sq + heads): ~100 ps rise into ~25 ff, 0.6 ma while pulled down
+xupr2 vdd uprst_hv vss rppd w=0.5u l=7.5u      ; as xupr1
 xupi1n upgate1 upset_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u      ; two inverters to each switch gate
 xupi1p upgate1 upset_hv vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xupi2n upgate upgate1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u        ; up switch gate, low while up
@@ -88,7 +90,8 @@ xupi3p updump1 uprst_hv vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p 
 xupi4n updump updump1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u        ; dump switch gate, low while not up
 xupi4p updump updump1 vdd vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
 
-* down shifter, the same; dnrst rises while dn and en
+* down shifter, the same; dnset falls while dn and en, and three inverters reach each gate because
+* the down switch is an nmos
 xdnenb dnb dn en vlogic vss sg13g2_nand2_2
 xdnl1 dnset dn dnl1 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
 xdnl2 dnl1 en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
@@ -96,16 +99,20 @@ xdnk dnl1 vlogic vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0
 xdnl3 dnrstl dnb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
 xdnc1 dnset_hv vcas dnset vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u
 xdnc2 dnrst_hv vcas dnrstl vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u
-xdnp1 dnset_hv dnrst_hv vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xdnp2 dnrst_hv dnset_hv vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xdni1n dndump1 dnset_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xdni1p dndump1 dnset_hv vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xdni2n dndump dndump1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u        ; dump switch gate, low while dn
-xdni2p dndump dndump1 vdd vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-xdni3n downgate1 dnrst_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xdni3p downgate1 dnrst_hv vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xdni4n downgate downgate1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    ; down switch gate, high while dn
-xdni4p downgate downgate1 vdd vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+xdnr1 vdd dnset_hv vss rppd w=0.5u l=7.5u      ; as xupr1
+xdnr2 vdd dnrst_hv vss rppd w=0.5u l=7.5u      ; as xupr1
+xdni1n downgate1 dnset_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; first stage as xupi1: same load on dnset_hv as on upset_hv
+xdni1p downgate1 dnset_hv vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xdni2n downgate2 downgate1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdni2p downgate2 downgate1 vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xdni3n downgate downgate2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    ; down switch gate, high while dn
+xdni3p downgate downgate2 vdd vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+xdni4n dndump1 dnrst_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdni4p dndump1 dnrst_hv vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xdni5n dndump2 dndump1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdni5p dndump2 dndump1 vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xdni6n dndump dndump2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u        ; dump switch gate, low while dn
+xdni6p dndump dndump2 vdd vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
 
 * preset: ladder current 2 x 1.25 ua x (24 + 10 preset0 + 20 preset1) into 5 kohm
 xpon preseton preset0 preset1 vlogic vss sg13g2_or2_1

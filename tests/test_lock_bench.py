@@ -48,3 +48,22 @@ def test_metered_top_refuses_a_device_or_a_port_mismatch():
         lock.metered_top(KAOLI.replace("xb vlogic", "r1 y z 1k\nxb vlogic"), ports)
     with pytest.raises(measure.MeasureError):
         lock.metered_top(KAOLI.replace("xa vdd vss a y blk", "xa vdd vss a blk"), ports)
+
+
+FILTER = """.subckt filter vctrl vss
+xr vctrl zero vss rppd w=1u l=69.8u            ; 18 kohm
+xc1a zero vss cap_cmim w=57.7u l=57.7u         ; 5 pf
+xc2 vctrl vss cap_cmim w=25.8u
++ l=25.8u                                      ; 1 pf
+cw_vctrl vctrl vss 10f
+.ends filter
+"""
+
+
+def test_filter_nodes_are_its_nets_and_plates():
+    assert lock.filter_nodes(FILTER) == ["vctrl", "xdut.xlf.xc1a.1", "xdut.xlf.xc2.1", "xdut.xlf.zero"]
+
+
+def test_filter_nodes_refuses_a_netlist_without_the_filter():
+    with pytest.raises(measure.MeasureError):
+        lock.filter_nodes(FILTER.replace("filter", "loopfilter"))

@@ -269,5 +269,44 @@ first time step of the alignment run, so the ring ran free at 2.74 GHz and never
 the starting state came from an operating point of the stand-in deck solved with `op`, which does
 not apply .ic, so the filter floated to 12 mV there; the .ic lines then held the cap_cmim
 subcircuits' inner nodes at 12 mV against vctrl at 1.027 V, and through their 55 mohm series
-resistors they won. Fix (not yet run): solve the stand-in deck with vctrl held at the preset (or
-set every node of the filter to the preset in the starting state). Run: CI lock bench at tt.
+resistors they won. Fix: every node of the filter (vctrl, its inner net and the plate node of each
+cap_cmim) is set to the preset in the starting state, read from the filter's own subcircuit.
+Run: CI lock bench at tt; the fix in the lock bench at tt, hand run.
+
+## lock: stand-in deck with vctrl held had no operating point
+What failed: the first form of the fix above, a source holding vctrl at the preset in the stand-in
+deck, stopped that deck's operating point (timestep too small in the pulse generator's xqbias).
+Cause: the same fragile Newton path of the npn13G2 model; any change to the deck can move it.
+Fix: the stand-in deck is solved as before, with the filter floating, and only the starting
+state's filter nodes are changed. Run: lock bench at tt, signoff sim.
+
+## lock: power-up from zero supplies as the starting state
+What failed: the whole deck started with uic from zero and its supplies ramped over 2 ns ran
+at 6.25 ps steps, but vbg was still at 1.10 V after 65 ns and the pump's cascode bias vcas at
+0.13 V, so the level shifters could not switch; with 10 to 100 ps steps (trap or gear,
+self-heating on or off) the run stopped with "timestep too small" on a bias npn13G2 (pulsegen
+xqref, vwin xqm, outbuf xqt1) between 35 and 60 ns. Cause: the bandgap's start-up takes over
+100 ns, and the pump's bias starts from a current of a fraction of a microamp. Fix: not used; the
+bench keeps the stitched operating point. The slow start of the pump's bias is for the start-up
+sequence to wait out (the sequencer waits for vbg_ok). Runs: hand decks at tt.
+
+## lock: ring-deck preset 0.55 % slow in the whole deck
+What failed: the band and vctrl chosen on the ring deck (band 22, vctrl 1.027 V, 3.200 GHz with
+its bias through rppd) ran at 3.1826 GHz in the whole deck, 5400 ppm slow, beyond the hold
+range. Cause: the ring deck biases the tails through rppd from vdd, the whole deck through the
+bandgap. Fix: short runs of the whole deck with no reference edge finish vctrl by secant steps
+(1.062 V, 14 ppm); the bench fails when its best preset is over 1000 ppm off. Run: lock bench at
+tt, hand run with the tune skipped.
+
+## cp: up shifter stuck on in the whole loop
+What failed: in the lock run at tt vctrl rose 43 mV in the first five reference cycles (about
+180 fC a cycle, against 2 fC for the 50 ps error), the ring left the hold range, slipped one
+output period and locked again with the detector 303 ps off (settled 2.9 ps, slip flag set).
+With en low and dn held high before tracking starts, the down latch's nodes drifted and vctrl
+fell 11 mV in 12 ns. Cause: the ratioed latch shifters (see the entries above); with the
+detector's 390 ps pulses the up latch did not reset in time. Fix: the cross-coupled pmos are
+replaced by 4 kohm rppd pull-ups, and the down switch is driven through three inverters from the
+node that falls with dn, so both switches turn on at a driven edge and off at a resistive one
+and both pulses are stretched alike. Hand deck at tt with 400 ps pulses: both together +0.2 to
++0.7 fC, up 60 ps longer +3.0 fC, dn 60 ps longer -2.0 fC (2.7 fC expected). The shifters draw
+1.2 mA more. Runs: lock bench at tt, hand run; hand deck of the pump at tt.
