@@ -118,7 +118,7 @@ def code_bits(band, trim, inj_en, trk_en):
 
 
 def loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, data, start=None, track_at=None,
-              power_up=False):
+              clear_at=None, power_up=False):
     """The whole loop: supplies through meters, reference through 50 ohm, codes through kit buffers.
 
     With start, a dict of node voltages, every node is held there for the operating point, which
@@ -128,6 +128,7 @@ def loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, dat
 
     With track_at, the pump is enabled and the slip flag cleared at that time, as the logic does on
     entering tracking; before the first reference edge the detector sees only divided-clock edges.
+    With clear_at, the slip flag is cleared once more then, so that it shows only later slips.
     """
     bits = dict(bits)
     if track_at is not None:
@@ -147,7 +148,9 @@ def loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, dat
         lines += [f"vc_{pin} c_{pin} 0 {{vlogic*{level}}}", f"xd_{pin} {pin} c_{pin} vbench 0 sg13g2_buf_1"]
 
     clear = 2e-9 if track_at is None else track_at
-    lines += [f"vc_slip_clr c_slip_clr 0 pwl(0 {{vlogic}} {clear:.4e} {{vlogic}} {clear + 0.2e-9:.4e} 0)",
+    again = "" if clear_at is None else (f" {clear_at:.4e} 0 {clear_at + 0.1e-9:.4e} {{vlogic}}"
+                                         f" {clear_at + 0.3e-9:.4e} {{vlogic}} {clear_at + 0.4e-9:.4e} 0")
+    lines += [f"vc_slip_clr c_slip_clr 0 pwl(0 {{vlogic}} {clear:.4e} {{vlogic}} {clear + 0.2e-9:.4e} 0{again})",
               "xd_slip_clr slip_clr c_slip_clr vbench 0 sg13g2_buf_1"]
     if track_at is not None:
         lines += [f"vc_trk_en c_trk_en 0 pwl(0 0 {track_at:.4e} 0 {track_at + 0.1e-9:.4e} {{vlogic}})",
@@ -353,7 +356,7 @@ def plot(table, refd, offsets, path, corner, band):
     t, v = table["v(vctrl)"]
     ax1.plot(t * 1e9, v, lw=0.8)
     ax1.set_ylabel("vctrl (V)")
-    ax2.plot(refd[:len(offsets)] * 1e9, offsets * 1e12, "o-", ms=3, lw=0.8)
+    ax2.plot(refd[:len(offsets)] * 1e9, wrap(offsets, T_REF) * 1e12, "o-", ms=3, lw=0.8)
     ax2.set_ylabel("ref_d to div (ps)")
     ax2.set_xlabel("time (ns)")
     fig.suptitle(f"lock bench, {corner}, band {band}: whole loop, schematic", fontsize=9)
@@ -411,7 +414,9 @@ def main():
     # the crossing that the first pulse meets (divider aligned) and the trim that centres the detector
     shift = int(round(s_align / T_OUT))
     residual = s_align - shift * T_OUT
-    trim = int(np.clip(TRIM_NOMINAL + round(residual / step_per_code), 0, TRIM_CODES - 1))
+    trim = TRIM_NOMINAL + int(round(residual / step_per_code))
+    if not 0 <= trim < TRIM_CODES:
+        raise measure.MeasureError(f"the trim that centres the detector, {trim}, is outside 0-{TRIM_CODES - 1}")
     n_last = int(np.searchsorted(ring, free[-1]))
     wanted = (n_align + shift) % N_DIV
     ref_delay = start_phase = None
@@ -426,8 +431,9 @@ def main():
 
     # 4. lock
     t_stop = ref_delay + LOCK_CYCLES * T_REF + T_REF / 2
-    text = loop_deck(header, netlist, top, meters, code_bits(band, trim, 1, 1),
-                     ref_delay, t_stop, vctrl0, "lock.txt", state, track_at=ref_delay + T_REF / 2)
+    clear_at = ref_delay + (LOCK_CYCLES - SETTLED_CYCLES - 0.5) * T_REF
+    text = loop_deck(header, netlist, top, meters, code_bits(band, trim, 1, 1), ref_delay, t_stop, vctrl0,
+                     "lock.txt", state, track_at=ref_delay + T_REF / 2, clear_at=clear_at)
     ringtune.run_ngspice(text, folder, "lock")
     table = load(folder, "lock.txt", meters)
     refd, offsets = pfd_offsets(table, vlogic)
@@ -435,6 +441,9 @@ def main():
     ring = rising(table, "v(xdut.o1p)-v(xdut.o1n)", 0.0)
     phi_lock = locked_phase(ring, edges[-SETTLED_CYCLES - 1:-1])
     phase_error = wrap(start_phase - phi_lock, T_OUT)
+    if abs(phase_error) < PHASE_ERROR:
+        raise measure.MeasureError(f"the lock run started {abs(phase_error) * 1e12:.1f} ps off its locked phase, "
+                                   f"under {PHASE_ERROR * 1e12:.0f} ps")
 
     # wrapped to +-T_ref/2: a lock with div just ahead of ref_d must not read as 5 ns peak to peak
     settled = measure.settled_pp(wrap(offsets, T_REF), SETTLED_CYCLES)
@@ -462,7 +471,7 @@ def main():
     te, early = table["v(early)"]
     decisions = np.interp(edges[:-1] - 0.1e-9, te, early) > vlogic / 2
     ts, slip = table["v(slip)"]
-    slip_late = float(np.max(slip[ts > t0]) > vlogic / 2)
+    slip_late = float(np.max(slip[ts > clear_at + 0.5e-9]) > vlogic / 2)
 
     print(f"settled_ps = {settled * 1e12:.3f}")
     print(f"phase_error_ps = {abs(phase_error) * 1e12:.1f}")

@@ -70,9 +70,15 @@ CI run (`signoff run signoff/kaoli.toml`).
 Block figures are from `signoff sim signoff/kaoli.toml BENCH --corner CORNER` runs made while
 designing each block; the rows marked CI are from the CI run of `signoff run signoff/kaoli.toml`.
 "(plan)" marks a target of the architecture's block table rather than a row of the specification.
-The whole loop on transistors runs in about 50 minutes at the typical corner (tune, alignment and
-lock runs, about 50 k time steps at 50 steps an output period), so CI takes about an hour rather
-than the 30 minutes aimed at.
+
+The lock bench powers the whole deck up from zero supplies for 30 ns, takes the bandgap's and the
+pump's bias from their own operating points (they would take some hundred nanoseconds more to
+settle), and starts every later run from that state with each node held for its operating point;
+the whole deck has no operating point of its own in ngspice (docs/failures.md). Short runs of the
+whole deck then finish the control voltage that the ring runs found, an alignment run finds the
+injection-locked phase, and the lock run starts 50 ps or more off it with the pump on. Its runs
+add up to about 57 k time steps at 50 steps an output period; the bench takes about 30 minutes a
+corner, so CI takes about an hour on 8 cores rather than the 30 minutes aimed at.
 
 Rows still unmet, and parts not built yet, are listed in signoff/pending with their reasons; CI
 prints that list.

@@ -30,7 +30,7 @@ signoff/pending.
 | FC3 | the pump drops or stretches the detector's narrow pulses | Open: the cp bench passes 1.8 % of an 84 ps up pulse's charge (pulse_gain_pct). Pending under `pump-pulse-rows`. |
 | FC4 | the ring's control current is set against vdd | Open. Pending under `ring-supply-row`. |
 | FC5 | vbg_ok is a supply detector | Open. Pending under `vbg-ok-detector`. |
-| FC6 | the lock bench tunes on another circuit | The lock bench now finishes the preset on its own whole deck (secant runs with no reference edge, within 0.02 %) and exits non-zero when the deck's best preset is over 1000 ppm off; it prints ring_tune_error_ppm, preset_error_ppm and deck_free_error_ppm. The trim is still clipped to 0-127 silently and the test case with an offset bias is not written: pending under `lock-preset-case`. |
+| FC6 | the lock bench tunes on another circuit | The lock bench now finishes the preset on its own whole deck (secant runs with no reference edge, within 0.02 %) and exits non-zero when the deck's best preset is over 1000 ppm off; it prints ring_tune_error_ppm, preset_error_ppm and deck_free_error_ppm. It also fails when the trim that centres the detector falls outside 0-127. The test case with an offset bias is not written: pending under `lock-preset-case`. |
 | FC7 | the loop's bandwidth comes from the plan | Pending under `model-bench`. |
 | FC8 | simulation economy and start | The lock bench starts from one stitched state at every corner (docs/failures.md); lock rows at slow and fast are pending under `kaoli:spec:lock_corners`, and the two-run form under `model-bench`. |
 | FC9 | headroom at low supply and cold is in no corner | Pending under `soa-headroom-row`. |
