@@ -42,12 +42,15 @@ CI run (`signoff run signoff/kaoli.toml`).
 | lowest band at vctrl 0.6 V (GHz) | 1.705 | 1.445 | 1.980 | <= 2.4 | schematic | osc (CI) |
 | highest band at vctrl 1.6 V (GHz) | 4.627 | 3.728 | 5.614 | >= 3.2 | schematic | osc (CI) |
 | least band overlap (%) | 71.1 | 64.2 | 78.2 | >= 10 | schematic | osc (CI) |
-| least fine range (% of f) | 11.7 | 8.9 | 16.1 | >= 7 (plan) | schematic | osc |
+| least fine range (% of f) | 11.8 | 8.9 | 16.1 | >= 7 (plan) | schematic | osc (CI) |
 | f_free shift with injection enabled (%) | 0.0002 | 0 | 0 | <= 0.05 | schematic | osc (CI) |
 | hold range either way at 3.2 GHz (%) | unmet: no bench | | | >= 0.4 | | pending |
-| lock: ref_d to div peak to peak, last 10 cycles (ps) | 5000, unmet (vctrl lost at the start, see docs/failures.md) | no start state | no start state | <= 2 | schematic | lock (CI) |
-| lock: power, both supplies (mW) | 44.85 (ring free-running, not locked) | | | <= 70 | schematic | lock (CI) |
-| lock: slip flag over the last 10 cycles | 1, unmet (not locked) | no start state | no start state | 0 | schematic | lock (CI) |
+| lock: ref_d to div peak to peak, last 10 of 42 cycles (ps) | 0.352 | 0.266 | no figure (start 27 ps off lock, under 50 ps) | <= 2 | schematic | lock (CI) |
+| lock: start error against the locked phase (ps) | 84.7 | 55.9 | 27.1 | >= 50 (the bench fails under it) | schematic | lock (CI) |
+| lock: power, both supplies (mW) | 47.29 | 38.85 | | <= 70 at tt | schematic | lock (CI) |
+| lock: slip flag over the last 10 cycles | 0 | 1 (unmet) | | 0 | schematic | lock (CI) |
+| lock: mean ref_d to div offset, last 10 cycles (ps) | 20.1 | 51.6 | | 20 (stretch; from the preset, not the loop's equilibrium) | schematic | lock (CI) |
+| lock: minutes a corner | 38 | 41 | 45 | | | CI run on 8 cores with other work |
 | reference spur at 3.2 GHz (dBc) | unmet: needs the settling run | | | <= -35 | | pending |
 | largest npn13G2 VCE at 2.625 V, -40 / 125 C (V) | no operating point / 1.548 | no operating point at either | no operating point / 1.538 | <= 1.6 (unmet: not measured everywhere) | schematic | soa (CI) |
 | bandwidth, phase margin, step, jitter, agreement | unmet: no model bench | | | spec | | pending |
@@ -77,8 +80,10 @@ settle), and starts every later run from that state with each node held for its 
 the whole deck has no operating point of its own in ngspice (docs/failures.md). Short runs of the
 whole deck then finish the control voltage that the ring runs found, an alignment run finds the
 injection-locked phase, and the lock run starts 50 ps or more off it with the pump on. Its runs
-add up to about 57 k time steps at 50 steps an output period; the bench takes about 30 minutes a
-corner, so CI takes about an hour on 8 cores rather than the 30 minutes aimed at.
+add up to about 57 k time steps at 50 steps an output period; the bench took 38 to 45 minutes a
+corner in the CI run, and the whole `make test` 46 minutes on 8 cores (160 CPU-minutes, on a
+machine shared with other runs) rather than the 30 minutes aimed at. On 2 cores that is about
+90 minutes, inside CI's 120.
 
 Rows still unmet, and parts not built yet, are listed in signoff/pending with their reasons; CI
 prints that list.

@@ -310,3 +310,19 @@ node that falls with dn, so both switches turn on at a driven edge and off at a 
 and both pulses are stretched alike. Hand deck at tt with 400 ps pulses: both together +0.2 to
 +0.7 fC, up 60 ps longer +3.0 fC, dn 60 ps longer -2.0 fC (2.7 fC expected). The shifters draw
 1.2 mA more. Runs: lock bench at tt, hand run; hand deck of the pump at tt.
+
+## lock: start error under 50 ps at the fast corner
+What failed: at fast the ring's phase against the reference was still moving 13 to 24 ps a cycle
+at the end of the ten-cycle alignment run, so the lock run, placed 50 ps off the phase that run
+read, started 27 ps off its final lock and settled to 6.4 ps peak to peak in 42 cycles. At tt and
+slow the alignment had settled to within 1 to 3 ps a cycle and the start was 85 and 56 ps off.
+Cause: the injection pulls in more slowly at fast from the alignment run's start. Fix: open (a
+longer alignment run, or the locked phase extrapolated from its last cycles); the bench now fails
+when the start is under 50 ps off the locked phase. Run: lock bench at fast, signoff sim and CI.
+
+## lock: slip flag set at slow
+What failed: at slow the slip flag was set over the last ten cycles of the lock run, cleared just
+before them, while the loop stayed locked (0.27 ps peak to peak). Cause: not yet found; the
+detector holds a 52 ps static offset there, so one of up and dn is alone for about 52 ps each
+cycle, against a flag threshold of about 80 ps at tt that has not been measured at slow. Fix:
+open. Run: CI lock bench at slow.
