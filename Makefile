@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/kaoli.toml
 
-.PHONY: lock test unit osc soa plots bench-% model hold budget layout datasheet clean
+.PHONY: lock test unit osc soa swaps plots bench-% model hold budget layout datasheet clean
 
 lock:
 	$(SIM) lock --corner $(CORNER)
@@ -21,6 +21,10 @@ osc soa:
 
 bench-%:
 	$(SIM) $* --corner $(CORNER)
+
+# the behavioural loop with each block swapped for its transistor cell in turn, tt, outside CI
+swaps:
+	python3 benches/swap.py
 
 # small committed plots, redrawn from the typical corner's runs
 plots:

@@ -4,7 +4,6 @@ at a time and cumulatively, each swap run until it shows whether the loop still 
 
 import argparse
 import importlib.util
-import os
 import re
 import subprocess
 import sys
@@ -188,10 +187,6 @@ def loop_deck(transistors, *, t_first, t_stop, t_track, refdelay, band=None, vst
                 set_node.update(zip([f"trim{bit}" for bit in range(7)], code_nets(refdelay, 7)))
             else:
                 parameters = [f"delay={refdelay * 1e12:.3f}p"]
-        if cell == "pulsegen" and cell not in transistors and "sampler" in transistors:
-            # the sampler cell's clock followers get the pulse generator cell's edge rate (clk_s about
-            # 40 ps 20-80 %), not the 2 ps ramp that stopped a sampler swap with NaN in its bias diode
-            parameters = ["edge=60p"]
         if cell in transistors:
             name, parameters = cell, []
         else:
@@ -214,7 +209,7 @@ def loop_deck(transistors, *, t_first, t_stop, t_track, refdelay, band=None, vst
                  "ikick o1n vss pulse(0 50u 0 50p 50p 100p 1)",
                  "ikick_free f1n vss pulse(0 50u 0 50p 50p 100p 1)"]
     if start[1]:
-        deck += ["* the bipolar cells' inner nodes held for the operating point at their own solutions"]
+        deck += ["* bipolar cells' nodes held for the operating point at their own solutions"]
         deck += list(start[1])
     deck += [".control", "save " + " ".join(VECTORS), "run", "set wr_singlescale", "set wr_vecnames",
              f"wrdata {data} " + " ".join(VECTORS), ".endc", ".end", ""]
@@ -227,32 +222,39 @@ def prepare(folder):
     for old in folder.iterdir():
         if old.is_file():
             old.unlink()
-    init = ["set num_threads=1"]
+    # a failed operating point falls back on ngspice's transient op, which on these decks crawled for
+    # over 25 minutes; a one-step transient op makes it fail at once, and the next start is tried
+    init = ["set num_threads=1", "optran 1 1 1 1p 1p 0"]
     init += [f"osdi '{KIT}/libs.tech/ngspice/osdi/{name}.osdi'" for name in ("psp103", "r3_cmc")]
     init += [f"osdi '{BUILD / 'osdi' / name}.osdi'" for name in OSDI]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     return folder
 
 
+def troubled_cell(log, deck):
+    """The cell whose npn13G2 stopped a run, from ngspice's 'trouble with' line."""
+    trouble = re.search(r"trouble with (x[^.:\s]+)\.\S*npn13g2", log, re.I)
+    found = trouble and re.search(rf"(?m)^{re.escape(trouble[1])} .* (\w+)$", deck)
+    return found[1] if found else None
+
+
 def simulate(make_deck, folder, name, starts):
     """Run a deck from the first start, (gmin, held nodes), whose operating point converges."""
+    cell = None
     for start in starts:
         try:
             ringtune.run_ngspice(make_deck(start), folder, name)
             return start
         except ringtune.SimulationError as problem:
             log = (folder / f"{name}.log").read_text(errors="replace")
+            cell = troubled_cell(log, make_deck(start))
             if not OP_FAILED.search(log):
-                trouble = re.search(r"trouble with (x[^.:\s]+)\.\S*npn13g2", log, re.I)
-                cell = None
-                if trouble:
-                    found = re.search(rf"(?m)^{re.escape(trouble[1])} .* (\w+)$", make_deck(start))
-                    cell = found[1] if found else None
                 if cell:
                     raise ModelFailure(f"{problem}: npn13G2 model in {cell}", cell) from None
                 raise SwapError(str(problem)) from None
-    raise SwapError(f"{name}: no operating point, plain or from held inner nodes, with any gmin of "
-                    f"{ringtune.GMIN_TRIES}")
+    if cell:
+        raise ModelFailure(f"{name}: no operating point, stopped by the npn13G2 model in {cell}", cell)
+    raise SwapError(f"{name}: no operating point, plain or from held nodes")
 
 
 def solve(text, folder, name):
@@ -266,18 +268,19 @@ def solve(text, folder, name):
 
 
 def held_nodes(transistors, folder, options):
-    """.ic lines for the inner nodes of every bipolar cell, each solved alone.
+    """.ic lines from each bipolar cell solved alone: its inner nodes, and all of its nodes.
 
     The whole deck's operating point can fail in an npn13G2 (NaN in the model's temperature limiter,
     or no convergence), though each cell converges alone. Each bipolar cell is solved alone with its
-    bias feed and its inputs at the levels of the deck with it on its stand-in; ngspice holds its
-    inner nodes there for the whole deck's operating point and lets them go when the transient starts.
+    bias feed and its inputs at the levels of the deck with it on its stand-in; ngspice holds the
+    nodes there for the whole deck's operating point and lets them go when the transient starts.
+    Which set converges changes with the deck, so both are returned.
     """
     bipolar = {cell for cell in transistors if "npn13G2" in (ROOT / "circuits" / f"{cell}.spice").read_text()}
     levels = solve(loop_deck(transistors - bipolar, **options), folder, "levels")
     deck = loop_deck(transistors, **options)
     ports = stand_in_ports()
-    lines = []
+    inner, every = [], []
     for instance in re.findall(r"(?m)^x\S+ .*$", deck):
         words = instance.split()
         cell, nodes = words[-1], words[1:-1]
@@ -296,23 +299,26 @@ def held_nodes(transistors, folder, options):
         small += [instance, ".control", ".endc", ".end", ""]
         for gmin in (None,) + ringtune.GMIN_TRIES:
             try:
-                inner = solve("\n".join(small[:1] + ([f".options gmin={gmin:g}"] if gmin else []) + small[1:]),
+                alone = solve("\n".join(small[:1] + ([f".options gmin={gmin:g}"] if gmin else []) + small[1:]),
                               folder, f"alone_{words[0]}")
                 break
             except SwapError:
                 continue
         else:
-            raise SwapError(f"{cell} alone: no operating point with any gmin of {ringtune.GMIN_TRIES}")
-        lines += [f".ic v({node})={value}" for node, value in inner.items() if node.startswith(words[0] + ".")]
-    return lines
+            continue
+        driven = {"vdd", "vlogic", "vss"} | {net for port, net in zip(ports[cell], nodes) if port in CELL_INPUTS[cell]}
+        inner += [f".ic v({node})={value}" for node, value in alone.items() if node.startswith(words[0] + ".")]
+        every += [f".ic v({node})={value}" for node, value in alone.items() if node not in driven]
+    return inner, every
 
 
 def starts(transistors, folder, options):
-    """Operating-point starts to try in turn: the plain deck, then held inner nodes with each gmin."""
+    """Operating-point starts to try in turn, (gmin, held nodes): the plain deck, then held nodes."""
     yield None, ()
-    held = held_nodes(transistors, folder, options)
-    for gmin in (None,) + ringtune.GMIN_TRIES:
-        yield gmin, held
+    inner, every = held_nodes(transistors, folder, options)
+    for gmin in (None, ringtune.GMIN_TRIES[0]):
+        yield gmin, inner
+        yield gmin, every
 
 
 def load(folder, data):
@@ -326,16 +332,21 @@ def ring_crossings(columns):
     return model_measure.rising_crossings(columns["time"], columns["o1p"] - columns["o1n"], 0.0)
 
 
+def circular_mean(values, period):
+    """Mean of times taken modulo period, in (-period/2, period/2]: values either side of a wrap agree."""
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(values, float) / period)))
+    return angle * period / (2 * np.pi)
+
+
 def locked_phase(crossings, edges):
-    """Ring crossing after each reference edge, modulo T_out: circular mean and spread."""
+    """Ring crossing after each reference edge, modulo T_out: circular mean in [0, T_out) and spread."""
     phases = []
     for edge in edges:
         after = crossings[(crossings >= edge) & (crossings < edge + T_OUT)]
         if len(after) != 1:
             raise SwapError("no single ring crossing in an output period after a reference edge")
         phases.append(after[0] - edge)
-    angle = np.angle(np.mean(np.exp(2j * np.pi * np.array(phases) / T_OUT)))
-    phi = (angle % (2 * np.pi)) * T_OUT / (2 * np.pi)
+    phi = circular_mean(phases, T_OUT) % T_OUT
     spread = np.ptp((np.array(phases) - phi + T_OUT / 2) % T_OUT)
     return phi, spread
 
@@ -461,8 +472,8 @@ def align(transistors, folder, report, band, vstart, wanted, tries, cold):
     div = model_measure.rising_crossings(columns["time"], columns["div"], VLOGIC / 2)
     if len(ref_d) < ALIGN_CYCLES - 1:
         raise SwapError(f"alignment run: {len(ref_d)} ref_d edges")
-    # circular mean: a divided-clock edge half a reference period away may fall either side
-    offset = np.angle(np.mean(np.exp(2j * np.pi * model_measure.offsets(ref_d, div)[-4:] / T_REF))) * T_REF / (2 * np.pi)
+    # a divided-clock edge half a reference period away may fall either side
+    offset = circular_mean(model_measure.offsets(ref_d, div)[-4:], T_REF)
 
     # the divider turns by whole output periods, refdelay takes the rest
     shift = int(round(offset / T_OUT))
@@ -537,7 +548,7 @@ def attempt(transistors, folder, report, wanted, cold):
         tries = [start]
     t_first, refdelay, start = align(transistors, folder, report, band, vstart, wanted, tries, cold)
     if start[1]:
-        report.append(f"operating point from held inner nodes, gmin {start[0] or 'default'}")
+        report.append(f"operating point from {len(start[1])} held nodes, gmin {start[0] or 'default'}")
 
     t_stop = t_first + (LOCK_CYCLES - 0.5) * T_REF
     if not wanted():

@@ -97,7 +97,9 @@ Two commands do all the set-up and checking:
 | `make lock` | the whole loop on transistors at 3.2 GHz (typical corner; `CORNER=slow` or `fast` to change) |
 | `make test` | CI: the measurement tests, then `signoff run` on every configuration in signoff/, then signoff/pending |
 
-`make osc`, `make soa` and `make bench-NAME` run one bench at `CORNER`. `make plots` redraws the
+`make osc`, `make soa` and `make bench-NAME` run one bench at `CORNER`. `make swaps` runs the
+behavioural loop at tt with its blocks swapped for their transistor cells one at a time (about an
+hour; results in model/README.md). `make plots` redraws the
 committed plots from the typical corner's runs.
 
 The project needs ngspice 45, OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with the
