@@ -50,7 +50,7 @@ CI run (`signoff run signoff/kaoli.toml`).
 | lock: power, both supplies (mW) | 47.29 | 38.85 | | <= 70 at tt | schematic | lock (CI) |
 | lock: slip flag over the last 10 cycles | 0 | 1 (unmet) | | 0 | schematic | lock (CI) |
 | lock: mean ref_d to div offset, last 10 cycles (ps) | 20.1 | 51.6 | | 20 (stretch; from the preset, not the loop's equilibrium) | schematic | lock (CI) |
-| lock: minutes a corner | 38 | 41 | 45 | | | CI run on 8 cores with other work |
+| lock: minutes a corner | 42 | 45 | 48 | | | CI run on 8 cores with other work |
 | reference spur at 3.2 GHz (dBc) | unmet: needs the settling run | | | <= -35 | | pending |
 | largest npn13G2 VCE at 2.625 V, -40 / 125 C (V) | no operating point / 1.548 | no operating point at either | no operating point / 1.538 | <= 1.6 (unmet: not measured everywhere) | schematic | soa (CI) |
 | bandwidth, phase margin, step, jitter, agreement | unmet: no model bench | | | spec | | pending |
@@ -80,8 +80,8 @@ settle), and starts every later run from that state with each node held for its 
 the whole deck has no operating point of its own in ngspice (docs/failures.md). Short runs of the
 whole deck then finish the control voltage that the ring runs found, an alignment run finds the
 injection-locked phase, and the lock run starts 50 ps or more off it with the pump on. Its runs
-add up to about 57 k time steps at 50 steps an output period; the bench took 38 to 45 minutes a
-corner in the CI run, and the whole `make test` 46 minutes on 8 cores (160 CPU-minutes, on a
+add up to about 57 k time steps at 50 steps an output period; the bench took 42 to 48 minutes a
+corner in the CI run, and the whole `make test` 49 minutes on 8 cores (166 CPU-minutes, on a
 machine shared with other runs) rather than the 30 minutes aimed at. On 2 cores that is about
 90 minutes, inside CI's 120.
 

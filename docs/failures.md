@@ -326,3 +326,18 @@ before them, while the loop stayed locked (0.27 ps peak to peak). Cause: not yet
 detector holds a 52 ps static offset there, so one of up and dn is alone for about 52 ps each
 cycle, against a flag threshold of about 80 ps at tt that has not been measured at slow. Fix:
 open. Run: CI lock bench at slow.
+
+## swaps: transistor refdelay out of trim reach in the behavioural loop
+What failed: with refbuf and refdelay on transistors and the rest behavioural, the code that
+centres the detector was 196, past the 7-bit trim; at code 127 the detector sat 65 ps off and the
+slip flag was set. Cause: the transistor refdelay's fixed delay is matched to the transistor
+divider chain, not to the behavioural dividers' estimated delays. Fix: none in the swap deck; the
+swap stays on its stand-in in the later swaps, and the whole transistor loop centres at code 103
+at tt. Run: `make swaps`, tt.
+
+## swaps: ring swap stopped by the npn13G2 self-heating NaN
+What failed: with every block on transistors in the swap deck, the lock run stopped at 213.8 ns
+of about 215 ns ("temperature limiting function received NaN", then timestep too small). An
+earlier run of the same swap, before the last changes to the swap script, locked at 1.125 ps.
+Cause: the npn13G2 model's fragile Newton path. Fix: open; the lock bench, which has the same
+blocks, runs to the end at tt and slow. Run: `make swaps`, tt.

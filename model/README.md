@@ -46,3 +46,28 @@ The free-running error decays with a time constant of 3.56 us over the 1000-cycl
 (exponential fit, 10 ppm rms residual), against 3.41 us for the slow pole of loop.py's locked
 transfer. plots/loop_bhv_lock.png shows that run. Its slip flag was not read, but no offset in
 it exceeded 34.5 ps, under the 78 ps (T_out/4) that marks a slip.
+
+## Swaps
+
+`make swaps` (benches/swap.py) runs the behavioural loop at tt with its blocks replaced by their
+transistor cells one at a time, each swap keeping the earlier ones unless they broke lock. Each
+run finds the preset, the locked phase and the reference delay that centres the detector on its
+own deck, then starts 50 ps or more off lock for 40 reference cycles. Figures come from the
+schematic for the swapped blocks and from the model for the rest; the run is `make swaps` at tt
+on 2026-12-20, three swaps at a time on a shared machine.
+
+| swap | settled_ps | slip flag | minutes | locked |
+|---|---|---|---|---|
+| none (all behavioural) | 0.396 | 0 | 0.7 | yes |
+| refbuf | 0.489 | 0 | 0.9 | yes |
+| refdelay | 1.187 | 1 | 3.4 | no: the trim needed code 196, 71 ps past its reach |
+| pfd | 0.625 | 0 | 6.9 | yes |
+| cp | 0.584 | 0 | 14.0 | yes |
+| cml2cmos and tspc_div4 | 0.912 | 0 | 18.9 | yes |
+| cml_div2 | 0.801 | 0 | 21.6 | yes |
+| sampler | 0.674 | 0 | 26.7 | yes |
+| pulsegen | 1.134 | 0 | 32.0 | yes |
+| ring | | | | no figure: ngspice stopped at 213.8 of about 215 ns (npn13G2 self-heating NaN) |
+
+The refdelay swap stays on its stand-in in the later swaps. With every block on transistors the
+lock bench (benches/lock.py) locks at tt and slow (README).
