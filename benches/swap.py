@@ -37,6 +37,9 @@ ALIGN_CYCLES = 12
 SETTLED_CYCLES = 10
 SETTLED_LIMIT_PS = 2.0
 FREE_RUN = 12e-9
+# runs end this far into the reference period after their last edge, clear of the source's
+# breakpoints at half a period: an end on one stopped a run with a zero time step
+END = 0.4
 TRIM_NOMINAL = 64
 TRIM_CODES = 128
 
@@ -440,14 +443,14 @@ def align(transistors, folder, report, band, vstart, wanted, tries, cold):
     """
     ref_start = settle_time(transistors)
     refdelay = nominal_delay(transistors)
-    options = dict(t_first=ref_start, t_stop=ref_start + (ALIGN_CYCLES - 0.5) * T_REF, t_track=1.0,
+    options = dict(t_first=ref_start, t_stop=ref_start + (ALIGN_CYCLES - 1 + END) * T_REF, t_track=1.0,
                    refdelay=refdelay, band=band, vstart=vstart, cold=cold)
     tries = tries or starts(transistors, folder, options)
     t_align = ref_start
     for run in ("align", "align_again"):
         if not wanted():
             raise Stale
-        options.update(t_first=t_align, t_stop=t_align + (ALIGN_CYCLES - 0.5) * T_REF, data=f"{run}.txt")
+        options.update(t_first=t_align, t_stop=t_align + (ALIGN_CYCLES - 1 + END) * T_REF, data=f"{run}.txt")
         start = simulate(lambda start: loop_deck(transistors, start=start, **options), folder, run, tries)
         tries = [start]
         columns = load(folder, f"{run}.txt")
@@ -550,7 +553,7 @@ def attempt(transistors, folder, report, wanted, cold):
     if start[1]:
         report.append(f"operating point from {len(start[1])} held nodes, gmin {start[0] or 'default'}")
 
-    t_stop = t_first + (LOCK_CYCLES - 0.5) * T_REF
+    t_stop = t_first + (LOCK_CYCLES - 1 + END) * T_REF
     if not wanted():
         raise Stale
     simulate(lambda start: loop_deck(transistors, t_first=t_first, t_stop=t_stop, t_track=t_first + T_REF / 2,

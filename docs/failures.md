@@ -335,9 +335,8 @@ divider chain, not to the behavioural dividers' estimated delays. Fix: none in t
 swap stays on its stand-in in the later swaps, and the whole transistor loop centres at code 103
 at tt. Run: `make swaps`, tt.
 
-## swaps: ring swap stopped by the npn13G2 self-heating NaN
-What failed: with every block on transistors in the swap deck, the lock run stopped at 213.8 ns
-of about 215 ns ("temperature limiting function received NaN", then timestep too small). An
-earlier run of the same swap, before the last changes to the swap script, locked at 1.125 ps.
-Cause: the npn13G2 model's fragile Newton path. Fix: open; the lock bench, which has the same
-blocks, runs to the end at tt and slow. Run: `make swaps`, tt.
+## swaps: a run ending on a source breakpoint
+What failed: the ring swap's lock run stopped with "timestep = 0, trouble with node ref" at
+213.753 ns, after all 40 reference cycles were written. Cause: the run ended at the start of the
+reference's falling edge, one of the source's breakpoints. Fix: runs end 0.4 of a reference
+period after their last edge; the rerun locks at 0.896 ps. Run: `make swaps`, tt, ring swap.

@@ -54,7 +54,8 @@ transistor cells one at a time, each swap keeping the earlier ones unless they b
 run finds the preset, the locked phase and the reference delay that centres the detector on its
 own deck, then starts 50 ps or more off lock for 40 reference cycles. Figures come from the
 schematic for the swapped blocks and from the model for the rest; the run is `make swaps` at tt
-on 2026-12-20, three swaps at a time on a shared machine.
+on 2026-12-20/21, three swaps at a time on a shared machine; the last two rows are reruns
+with `--only` after runs were made to end 0.4 of a reference period after their last edge.
 
 | swap | settled_ps | slip flag | minutes | locked |
 |---|---|---|---|---|
@@ -67,7 +68,8 @@ on 2026-12-20, three swaps at a time on a shared machine.
 | cml_div2 | 0.801 | 0 | 21.6 | yes |
 | sampler | 0.674 | 0 | 26.7 | yes |
 | pulsegen | 1.134 | 0 | 32.0 | yes |
-| ring | | | | no figure: ngspice stopped at 213.8 of about 215 ns (npn13G2 self-heating NaN) |
+| ring (refdelay on its stand-in) | 0.896 | 0 | 40.8 | yes (band 22, vctrl 1.1023 V) |
+| refdelay again (every block on transistors) | 0.768 | 0 | 42.3 | yes (trim 89) |
 
 The refdelay swap stays on its stand-in in the later swaps. With every block on transistors the
 lock bench (benches/lock.py) locks at tt and slow (README).
