@@ -340,3 +340,33 @@ What failed: the ring swap's lock run stopped with "timestep = 0, trouble with n
 213.753 ns, after all 40 reference cycles were written. Cause: the run ended at the start of the
 reference's falling edge, one of the source's breakpoints. Fix: runs end 0.4 of a reference
 period after their last edge; the rerun locks at 0.896 ps. Run: `make swaps`, tt, ring swap.
+
+## swaps: stand-ins read the refbuf cell's edge a step late
+What failed: with the refbuf cell, single ref_d edges moved by up to 3.6 ps (settled 2.75 ps).
+Cause: the stand-ins' adc bridges fire at the first time point past vlogic/2, and the cell's fast
+edge crossed edge_watch's 0.1 V window within one 6.25 ps step. Fix: swap.py puts an edge_watch
+(0.25 ps steps within 0.3 V) on every cmos net a cell drives into a stand-in: 0.33-0.49 ps.
+Run: `make swaps`, tt, refbuf swap.
+
+## swaps: no operating point with the pump cell and vctrl held
+What failed: the cp swap's deck, with en low, stopped at the operating point with every gmin.
+Cause: holding both vctrl and C1's node by .ic; not traced inside the pump. Fix: swap decks hold
+only C1's node, and vctrl follows it through R. Run: hand decks of the cp swap, tt.
+
+## swaps: cml2cmos swap had no operating point
+What failed: NaN in xc2c.xqb at the operating point, with every gmin and with selft=0; the cell
+alone converges. Cause: the npn13G2 model's Newton path in the larger deck. Fix: bipolar cells
+are solved alone at the stand-in deck's levels and held by .ic for the operating point;
+ngspice's transient op is capped (optran), which ran over 25 minutes at its default.
+Run: `make swaps`, tt.
+
+## swaps: ring 1.2 % slow in the loop deck
+What failed: the ring-deck preset ran at 3.162 GHz in the swap deck and slipped every cycle.
+Cause: 17.0 kohm bias feeds against the tuning deck's 15.7 kohm, and other loads. Fix: the swap
+deck's own secant runs finish vctrl (1.1023 V, 3.20018 GHz). Run: `make swaps`, tt, ring swap.
+
+## swaps: sampler transient stopped by self-heating NaN
+What failed: before the pump change, the sampler swap stopped twice about 20 ps after a clk_s
+edge on NaN in xsampler.xqbias. Cause: the npn13G2 self-heating node. Fix: a swap whose
+transient stops on that model is rerun with that cell at selft=0 and says so (every sampler device
+under 0.5 mW); the recorded sweep did not need it. Run: sampler swap, tt, hand reruns.
