@@ -4,30 +4,45 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/kaoli.toml
 
-.PHONY: lock test unit osc soa swaps plots bench-% model hold budget layout datasheet clean
+# the Python environment (requirements.txt, pinned) and the behavioural models (OpenVAF), built
+# here so that a fresh clone needs no set-up by hand; every bench and test runs with it on PATH
+VENV := build/venv
+ENV := $(VENV)/.requirements
+OSDI := build/model
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-lock:
+.PHONY: lock test unit models osc soa swaps plots bench-% model hold budget layout datasheet clean
+
+$(ENV): requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+models:
+	$(MAKE) -C model osdi BUILD=$(CURDIR)/$(OSDI)
+
+lock: $(ENV)
 	$(SIM) lock --corner $(CORNER)
 
 test: unit
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-unit:
-	python3 -m pytest -q tests
+unit: $(ENV) models
+	python -m pytest -q tests
 
-osc soa:
+osc soa: $(ENV)
 	$(SIM) $@ --corner $(CORNER)
 
-bench-%:
+bench-%: $(ENV)
 	$(SIM) $* --corner $(CORNER)
 
 # the behavioural loop with each block swapped for its transistor cell in turn, tt, outside CI
-swaps:
-	python3 benches/swap.py
+swaps: $(ENV) models
+	python benches/swap.py
 
 # small committed plots, redrawn from the typical corner's runs
-plots:
+plots: $(ENV)
 	$(SIM) osc --corner tt && cp build/signoff/kaoli.sim.osc/spec/osc/tt/tuning.png docs/plots/tuning.png
 	$(SIM) lock --corner tt && cp build/signoff/kaoli.sim.lock/spec/lock/tt/lock.png docs/plots/lock.png
 

@@ -49,6 +49,8 @@ ICP_CODE = 16                   # about 46 uA
 TRIM_NOMINAL = 64
 TRIM_CODES = 128
 
+STAGES = 5
+
 SUPPLY_PORTS = ("vdd", "vlogic")
 SUPPLIES = (("vsupply vdd 0", "vdd"), ("vlogic vlogic 0", "vlogic"), ("vbench vbench 0", "vlogic"))
 TOP_PINS = ("vdd vlogic vss ref band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 "
@@ -57,6 +59,12 @@ TOP_PINS = ("vdd vlogic vss ref band0 band1 band2 band3 band4 icp0 icp1 icp2 icp
 LOGIC_LOADS = ("div", "early", "slip", "vwin_hi", "vwin_lo", "vbg_ok")
 VECTORS = ("v(xdut.ref_d)", "v(div)", "v(xdut.o1p)-v(xdut.o1n)", "v(ckout_p)-v(ckout_n)",
            "v(vctrl)", "v(early)", "v(slip)", "v(ref)")
+
+
+def stage(number, what, t_stop=None):
+    """Progress on stderr as the bench goes: which run, how many of how many, its step count."""
+    steps = f", {t_stop / STEP:.0f} steps" if t_stop else ""
+    print(f"lock: stage {number} of {STAGES}: {what}{steps}", file=sys.stderr, flush=True)
 
 
 def env(name):
@@ -380,6 +388,7 @@ def main():
     top, meters = metered_top(kaoli, ports)
 
     # 1. tune: band and a first control voltage from ring runs
+    stage(1, "band and control voltage from ring runs, and the trim's step")
     band, vctrl_ring, f_ring = ringtune.tune(header, netlist, folder, F_OUT)
     step_per_code = trim_step(header, netlist, folder)
     if abs(step_per_code) < 0.1e-12:
@@ -387,12 +396,15 @@ def main():
 
     # 2. starting state, then the preset finished on the whole deck
     bits = code_bits(band, TRIM_NOMINAL, 1, 0)
+    stage(2, "power-up of the whole deck, then the bandgap's and pump's own operating points", T_POWER_UP)
     state = starting_state(header, netlist, folder, top, meters, bits, vctrl_ring)
+    stage(3, f"preset by secant steps on the whole deck, up to {PRESET_STEPS + 2} runs each", FREE_RUN)
     vctrl0, f_deck, kvco = preset_in_deck(header, netlist, folder, top, meters, bits, state, vctrl_ring)
 
     # 3. align: injection on, pump off
     t_align = REF_START + ALIGN_CYCLES * T_REF
     text = loop_deck(header, netlist, top, meters, bits, REF_START, t_align, vctrl0, "align.txt", state)
+    stage(4, f"alignment, injection on and pump off, {ALIGN_CYCLES} reference cycles", t_align)
     ringtune.run_ngspice(text, folder, "align")
     table = load(folder, "align.txt", meters)
     ring = rising(table, "v(xdut.o1p)-v(xdut.o1n)", 0.0)
@@ -434,6 +446,7 @@ def main():
     clear_at = ref_delay + (LOCK_CYCLES - SETTLED_CYCLES - 0.5) * T_REF
     text = loop_deck(header, netlist, top, meters, code_bits(band, trim, 1, 1), ref_delay, t_stop, vctrl0,
                      "lock.txt", state, track_at=ref_delay + T_REF / 2, clear_at=clear_at)
+    stage(5, f"lock, pump and injection on, {LOCK_CYCLES} reference cycles", t_stop)
     ringtune.run_ngspice(text, folder, "lock")
     table = load(folder, "lock.txt", meters)
     refd, offsets = pfd_offsets(table, vlogic)

@@ -2,7 +2,7 @@ loop_bhv: behavioural kaoli loop at 3.2 GHz from a 200 MHz reference, N = 16
 
 * needs ring_bhv.osdi, cp_bhv.osdi and edge_watch.osdi (built from model/*.va), loaded by
 * osdi lines in .spiceinit
-* prints nothing itself: model/measure.py reads loop_bhv.dat
+* prints nothing itself: model/lockfig.py reads loop_bhv.dat
 * 40 reference cycles; tstop={1000*tref} shows the tracking loop settling
 
 .param fref=200e6 tref={1/fref} tout={tref/16}

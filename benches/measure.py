@@ -122,3 +122,72 @@ def mean_power(t, i, volts, t0, t1):
         raise MeasureError("power window outside the record")
     grid = np.linspace(t0, t1, 4001)
     return float(volts * np.trapezoid(np.interp(grid, t, i), grid) / (t1 - t0))
+
+
+# ---- the behavioural loop's lock figures (benches/loop_bhv.sp and the swap series) ----------
+
+LOOP_COLUMNS = ("time", "ref_d", "div", "vctrl", "f3p", "f3n", "slip")
+
+
+def read_named(path, first=LOOP_COLUMNS):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as a dict of arrays.
+
+    The header line must begin with the names in `first`; a file without them, without rows or
+    with a non-numeric or non-finite field is refused.
+    """
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as err:
+        raise MeasureError(f"{path}: {err}") from err
+    if tuple(names[:len(first)]) != tuple(first):
+        raise MeasureError(f"{path}: expected columns {' '.join(first)}, found {' '.join(names)}")
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {data.shape[1]} columns for {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite samples")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def nearest_offsets(ref_edges, div_edges):
+    """Signed time from each reference edge to the nearest divided-clock edge (positive: div lags)."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if len(div_edges) == 0:
+        raise MeasureError("no divided-clock edge")
+    position = np.searchsorted(div_edges, ref_edges)
+    before = div_edges[np.clip(position - 1, 0, len(div_edges) - 1)] - ref_edges
+    after = div_edges[np.clip(position, 0, len(div_edges) - 1)] - ref_edges
+    return np.where(np.abs(before) < np.abs(after), before, after)
+
+
+def loop_figures(columns, n=16, cycles=10, level=0.6):
+    """Lock figures of a behavioural loop run over its last `cycles` reference cycles.
+
+    columns: read_named's dict. The free-running frequency is that of the replica ring (f3p - f3n)
+    over the same cycles; f_free_error_ppm is against n times the mean reference frequency there.
+    """
+    time = columns["time"]
+    ref_edges = crossings(time, columns["ref_d"], level)
+    div_edges = crossings(time, columns["div"], level)
+    if len(ref_edges) < cycles + 2:
+        raise MeasureError(f"only {len(ref_edges)} ref_d edges, need {cycles + 2}")
+    error = nearest_offsets(ref_edges, div_edges)
+    last = error[-cycles:]
+    tref = np.mean(np.diff(ref_edges[-cycles - 1:]))
+    start = ref_edges[-cycles - 1]
+    free = crossings(time, columns["f3p"] - columns["f3n"], 0.0)
+    free = free[free >= start]
+    if len(free) < 2:
+        raise MeasureError("no free-running replica edges in the last cycles")
+    f_free = (len(free) - 1) / (free[-1] - free[0])
+    return {
+        "initial_error_ps": error[0] * 1e12,
+        "settled_ps": (last.max() - last.min()) * 1e12,
+        "static_error_ps": last.mean() * 1e12,
+        "f_free_ghz": f_free * 1e-9,
+        "f_free_error_ppm": (f_free * tref / n - 1) * 1e6,
+        "vctrl_v": columns["vctrl"][-1],
+        "slip_v": columns["slip"].max(),
+    }

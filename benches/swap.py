@@ -3,7 +3,6 @@
 at a time and cumulatively, each swap run until it shows whether the loop still locks."""
 
 import argparse
-import importlib.util
 import re
 import subprocess
 import sys
@@ -17,10 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import ringtune  # noqa: E402
 
-# model/measure.py under its own name: benches/ has a measure module too
-_spec = importlib.util.spec_from_file_location("model_measure", ROOT / "model" / "measure.py")
-model_measure = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(model_measure)
+import measure  # noqa: E402
 
 BENCH = ROOT / "benches" / "loop_bhv.sp"
 BUILD = ROOT / "build" / "swap"
@@ -326,13 +322,13 @@ def starts(transistors, folder, options):
 
 def load(folder, data):
     try:
-        return model_measure.read_wrdata(folder / data)
-    except (OSError, ValueError) as problem:
+        return measure.read_named(folder / data)
+    except measure.MeasureError as problem:
         raise SwapError(f"{folder.name}: {problem}") from None
 
 
 def ring_crossings(columns):
-    return model_measure.rising_crossings(columns["time"], columns["o1p"] - columns["o1n"], 0.0)
+    return measure.crossings(columns["time"], columns["o1p"] - columns["o1n"], 0.0)
 
 
 def circular_mean(values, period):
@@ -375,8 +371,8 @@ def trim_step(transistors, folder):
               "wrdata trim.txt ref_d_low ref_d_high", ".endc", ".end", ""]
     simulate(lambda start: "\n".join(lines), folder, "trim", [(None, ())])
     table = np.loadtxt(folder / "trim.txt", ndmin=2)
-    low = model_measure.rising_crossings(table[:, 0], table[:, 1], VLOGIC / 2)
-    high = model_measure.rising_crossings(table[:, 0], table[:, 2], VLOGIC / 2)
+    low = measure.crossings(table[:, 0], table[:, 1], VLOGIC / 2)
+    high = measure.crossings(table[:, 0], table[:, 2], VLOGIC / 2)
     if len(low) != 1 or len(high) != 1:
         raise SwapError("trim step: no single ref_d edge at codes 32 and 96")
     step = (high[0] - low[0]) / 64
@@ -471,12 +467,12 @@ def align(transistors, folder, report, band, vstart, wanted, tries, cold):
     else:
         raise SwapError("alignment runs: the ring did not settle on the injection")
 
-    ref_d = model_measure.rising_crossings(columns["time"], columns["ref_d"], VLOGIC / 2)
-    div = model_measure.rising_crossings(columns["time"], columns["div"], VLOGIC / 2)
+    ref_d = measure.crossings(columns["time"], columns["ref_d"], VLOGIC / 2)
+    div = measure.crossings(columns["time"], columns["div"], VLOGIC / 2)
     if len(ref_d) < ALIGN_CYCLES - 1:
         raise SwapError(f"alignment run: {len(ref_d)} ref_d edges")
     # a divided-clock edge half a reference period away may fall either side
-    offset = circular_mean(model_measure.offsets(ref_d, div)[-4:], T_REF)
+    offset = circular_mean(measure.nearest_offsets(ref_d, div)[-4:], T_REF)
 
     # the divider turns by whole output periods, refdelay takes the rest
     shift = int(round(offset / T_OUT))
@@ -562,10 +558,10 @@ def attempt(transistors, folder, report, wanted, cold):
              folder, "lock", [start])
     columns = load(folder, "lock.txt")
     try:
-        figures = model_measure.figures(columns, N_DIV, SETTLED_CYCLES, VLOGIC / 2)
-    except ValueError as problem:
+        figures = measure.loop_figures(columns, N_DIV, SETTLED_CYCLES, VLOGIC / 2)
+    except measure.MeasureError as problem:
         raise SwapError(f"lock run: {problem}") from None
-    cycles = len(model_measure.rising_crossings(columns["time"], columns["ref_d"], VLOGIC / 2))
+    cycles = len(measure.crossings(columns["time"], columns["ref_d"], VLOGIC / 2))
     slip = int(columns["slip"][-1] > VLOGIC / 2)
     figures.update(cycles=cycles, slip=slip,
                    locked=cycles >= LOCK_CYCLES and slip == 0 and figures["settled_ps"] <= SETTLED_LIMIT_PS)

@@ -3,17 +3,14 @@
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
-
-import importlib.util
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-# model/measure.py, loaded under its own name: benches/ has a measure module too
-_spec = importlib.util.spec_from_file_location("model_measure", ROOT / "model" / "measure.py")
-model_measure = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(model_measure)
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 HEADER = [
@@ -46,7 +43,7 @@ def run_folder():
 
 
 def test_behavioural_loop_locks(run_folder):
-    figures = model_measure.figures(model_measure.read_wrdata(run_folder / "loop_bhv.dat"))
+    figures = measure.loop_figures(measure.read_named(run_folder / "loop_bhv.dat"))
     assert abs(figures["initial_error_ps"]) >= 30
     assert figures["settled_ps"] <= 2.0
     assert figures["slip_v"] < 0.6

@@ -114,7 +114,6 @@ the pending list.
 | file | contents |
 |---|---|
 | docs/blocks.md | ports, connections and control codes |
-| docs/review.md | each design-review item and the test or run that covers it |
-| doc/design_review.rst | the second review's cases and their outcome |
+| docs/review.md | coverage of the design reviews: DR1-DR14, the first-cut review FC1-FC9 and the second review's five cases |
 | docs/failures.md | each design failure met: what failed, cause, fix, run |
 | signoff/pending | what is not met or not built, with reasons |

@@ -24,7 +24,7 @@ adc bridge fires at the ramp's breakpoint rather than at whichever time step fol
 threshold; the delays of the blocks are estimates until they are fitted to the block benches.
 
 benches/loop_bhv.sp runs the loop at 3.2 GHz from a 200 MHz reference and writes loop_bhv.dat;
-`python3 model/measure.py loop_bhv.dat` prints the lock figures, and `python3 model/loop.py`
+`python3 model/lockfig.py loop_bhv.dat` prints the lock figures (measured by benches/measure.py), and `python3 model/loop.py`
 prints the loop's first-cut numbers.
 
 ## Results
