@@ -102,10 +102,13 @@ behavioural loop at tt with its blocks swapped for their transistor cells one at
 hour; results in model/README.md). `make plots` redraws the
 committed plots from the typical corner's runs.
 
-The project needs ngspice 45, OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with the
-packages in requirements.txt (the loop model uses numpy and scipy; the Python Control Systems
-Library is not needed), and `signoff`, the sign-off command installed on the design
-machines. `signoff run` judges every row of the specification; the last line of its output is the
+The project needs ngspice 45, OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with its
+venv module, and `signoff`, the sign-off command installed on the design machines. Each make
+target builds what it needs on a fresh clone: a Python environment in build/venv from
+requirements.txt (pinned numpy, scipy, matplotlib and pytest; the Python Control Systems Library
+is not needed) and the behavioural models compiled by OpenVAF into build/model. `.ci/run`
+installs the system packages (make, rsync, python3-venv) and calls `make test`. The lock bench
+prints its stage as it goes (which run, how many of how many, its step count) on stderr. `signoff run` judges every row of the specification; the last line of its output is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
