@@ -1,5 +1,6 @@
-cp bench: pump current by code, up/down mismatch, pulse charge into the filter, presets, leakage
-* one pump into the real filter; for the dc figures a 1 ohm fixture holds vctrl, opened for the transient
+cp static deck (run by benches/cp.py): pump current by code, up/down mismatch, presets, leakage
+* one pump into the real filter; for the dc figures a 1 ohm fixture holds vctrl, opened for the transient;
+* the pulse charge comes from benches/cp.py's sweep, with the real pfd
 .param code=16
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vlogic}
@@ -11,28 +12,27 @@ vb1 b1_in 0 {vlogic*(floor(code/2)%2)}
 vb2 b2_in 0 {vlogic*(floor(code/4)%2)}
 vb3 b3_in 0 {vlogic*(floor(code/8)%2)}
 vb4 b4_in 0 {vlogic*(floor(code/16)%2)}
-xb0 b0 b0_in vlogic 0 sg13g2_buf_1
-xb1 b1 b1_in vlogic 0 sg13g2_buf_1
-xb2 b2 b2_in vlogic 0 sg13g2_buf_1
-xb3 b3 b3_in vlogic 0 sg13g2_buf_1
-xb4 b4 b4_in vlogic 0 sg13g2_buf_1
-ven en_in 0 dc 1.2
-xben en en_in vlogic 0 sg13g2_buf_1
+xb0 b0 b0_in vlogic 0 sg13g2_buf_2
+xb1 b1 b1_in vlogic 0 sg13g2_buf_2
+xb2 b2 b2_in vlogic 0 sg13g2_buf_2
+xb3 b3 b3_in vlogic 0 sg13g2_buf_2
+xb4 b4 b4_in vlogic 0 sg13g2_buf_2
+ven en_in 0 dc {vlogic}
+xben en en_in vlogic 0 sg13g2_buf_2
 
 * bias: 100 ua from vdd, as the bandgap's output
 xrb vdd ibias 0 rppd w=0.5u l=33.5u
 
-* up and dn from the pfd's flip-flops: kit buffers behind 30 ps source edges; the dc values hold them for the dc figures
-* 300 ns: up and dn together for 100 ps; 500 ns: up alone for 80 ps
-vup up_in 0 dc 0 pwl(0 0 300n 0 300.03n 1.2 300.11n 1.2 300.14n 0 500n 0 500.03n 1.2 500.09n 1.2 500.12n 0)
-vdn dn_in 0 dc 0 pwl(0 0 300n 0 300.03n 1.2 300.11n 1.2 300.14n 0)
+* up and dn held through kit buffers for the dc figures, low in the preset transient
+vup up_in 0 dc 0
+vdn dn_in 0 dc 0
 xbup up up_in vlogic 0 sg13g2_buf_2
 xbdn dn dn_in vlogic 0 sg13g2_buf_2
 * preset: 2 until 100 ns, released, then 1 from 1 us, 3 from 2 us, 2 from 3 us; released in the dc figures
 vp0 p0_in 0 dc 0 pwl(0 0 1u 0 1.0001u 1.2 3u 1.2 3.0001u 0)
 vp1 p1_in 0 dc 0 pwl(0 1.2 100n 1.2 100.1n 0 2u 0 2.0001u 1.2)
-xbp0 p0 p0_in vlogic 0 sg13g2_buf_1
-xbp1 p1 p1_in vlogic 0 sg13g2_buf_1
+xbp0 p0 p0_in vlogic 0 sg13g2_buf_2
+xbp1 p1 p1_in vlogic 0 sg13g2_buf_2
 
 xdut vddp vlogic 0 ibias up dn en b0 b1 b2 b3 b4 p0 p1 out cp
 vmeter out vctrl 0
@@ -41,11 +41,17 @@ xf vctrl 0 filter
 cring vctrl 0 50f
 rhold vctrl hold 1
 vhold hold 0 1.1
+* the pump's rest state: its latches and bias nodes, without which the operating point can fail
+.nodeset v(xdut.uset)=2.5 v(xdut.urst)=0 v(xdut.upcg)=2.5 v(xdut.updg)=1.0
++ v(xdut.dncg)=0 v(xdut.dndg)=1.1 v(xdut.vcp)=1.0 v(xdut.vcn)=1.1 v(xdut.po1)=2.15 v(xdut.no1)=0.25 v(xdut.vcas)=1.5
 
-.options method=trap
+.options method=trap rshunt=1e12  ; 1 pa a volt from every node: without it the operating points of the pump need the pseudo-transient start and come out wrong
 .control
 set mismatch = 0
 set leak = 0
+* residual: how far the kit buffers' outputs sit from their rails in each operating point; an
+* operating point that did not converge leaves them off (0.1 mV seen), and the bench then fails
+set residual = 0
 foreach c 0 31 16
   alterparam code=$c
   reset
@@ -54,6 +60,10 @@ foreach c 0 31 16
     alter vup dc = 1.2
     alter vdn dc = 0
     op
+    let r = abs(v(up) - v(vlogic)) + abs(v(dn))
+    if r > $residual
+      set residual = "$&r"
+    end
     let iu = i(vmeter)
     set iu = "$&iu"
     if $vc = 1.1
@@ -65,6 +75,10 @@ foreach c 0 31 16
     alter vup dc = 0
     alter vdn dc = 1.2
     op
+    let r = abs(v(up)) + abs(v(dn) - v(vlogic))
+    if r > $residual
+      set residual = "$&r"
+    end
     let mm = 100*abs($iu + i(vmeter))/(($iu - i(vmeter))/2)
     if mm > $mismatch
       set mismatch = "$&mm"
@@ -73,6 +87,10 @@ foreach c 0 31 16
       alter vup dc = 1.2
       alter ven dc = 0
       op
+      let r = abs(v(up) - v(vlogic)) + abs(v(en))
+      if r > $residual
+        set residual = "$&r"
+      end
       let lk = abs(i(vmeter))*1e9
       if lk > $leak
         set leak = "$&lk"
@@ -87,30 +105,20 @@ echo "icp_max_ua = $icp_31"
 echo "mismatch_max_pct = $mismatch"
 echo "leak_na = $leak"
 echo "idd_ma = $idd_16"
+let res_uv = $residual*1e6
+echo "op_residual_uv = $&res_uv"
 
-* transient at code 16 into the filter alone
+* presets at code 16 into the filter alone
 alter vup dc = 0
 alter vdn dc = 0
 alter rhold = 1e15
 tran 2p 4u 0 1n
-meas tran vl avg v(vlogic) from=0 to=4u
-let half = vl/2
-meas tran qboth integ i(vmeter) from=250n to=450n
-meas tran qup integ i(vmeter) from=450n to=650n
-meas tran tr when v(up)=$&half rise=2
-meas tran tf when v(up)=$&half fall=2
-let width = tf - tr
-let charge_both_fc = abs(qboth)*1e15
-let pulse_gain_pct = 100*qup/($icp_16*1e-6*width)
-let up_width_ps = width*1e12
 meas tran preset_lo_v find v(vctrl) at=2u
 meas tran preset_hi_v find v(vctrl) at=3u
 meas tran preset_mid_v find v(vctrl) at=4u
-echo "charge_both_fc = $&charge_both_fc"
-echo "pulse_gain_pct = $&pulse_gain_pct"
-echo "up_width_ps = $&up_width_ps"
 echo "preset_lo_v = $&preset_lo_v"
 echo "preset_mid_v = $&preset_mid_v"
 echo "preset_hi_v = $&preset_hi_v"
+echo "@@done"
 .endc
 .end

@@ -53,7 +53,7 @@ xbias_free vdd ib_free vss rppd w=1u l=65.9u
 
 * loop
 xrefbuf vlogic vss ref ref_buf refbuf_bhv
-xpulse vdd vlogic vss ib_pulse ref_buf high low low high low high inj_p inj_n clk_sp clk_sn
+xpulse vdd vlogic vss ib_pulse ref_buf high low low high low high vctrl inj_p inj_n clk_sp clk_sn
 + pulsegen_bhv
 xring vdd vlogic vss ib_ring vctrl low low high low high inj_p inj_n o1p o1n o2p o2n o3p o3n
 + ring_bhv

@@ -191,3 +191,241 @@ def loop_figures(columns, n=16, cycles=10, level=0.6):
         "vctrl_v": columns["vctrl"][-1],
         "slip_v": columns["slip"].max(),
     }
+
+
+def printed_figures(text, names):
+    """Values printed as "name = number" in a simulator's log, one for each of names.
+
+    A name printed twice keeps its last value; a missing name or a value that is not a finite
+    number is refused.
+    """
+    import re
+
+    found = {}
+    for name in names:
+        hits = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+        if not hits:
+            raise MeasureError(f"{name} not printed")
+        try:
+            value = float(hits[-1])
+        except ValueError as err:
+            raise MeasureError(f"{name} = {hits[-1]} is not a number") from err
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} = {hits[-1]} is not finite")
+        found[name] = value
+    return found
+
+
+def cycle_charges(t, i, starts, period):
+    """Charge of current i over each window [start, start + period), by the trapezoid rule.
+
+    Trap integration's alternating mode in a meter current sums to nothing here, as in the
+    simulator. The ends are interpolated; a window outside the samples is refused.
+    """
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if len(t) < 2 or len(t) != len(i) or np.any(np.diff(t) < 0) or not np.all(np.isfinite(i)):
+        raise MeasureError("current samples unusable")
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    # running integral at every sample, then interpolated at the window ends
+    q = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
+    out = []
+    for start in starts:
+        end = start + period
+        if start < t[0] or end > t[-1]:
+            raise MeasureError(f"window {start:.4g}-{end:.4g} s outside the samples")
+        out.append(_integral_to(t, i, q, end) - _integral_to(t, i, q, start))
+    return np.array(out)
+
+
+def _integral_to(t, i, q, x):
+    k = min(max(int(np.searchsorted(t, x, side="right")) - 1, 0), len(t) - 2)
+    dt = x - t[k]
+    slope = (i[k + 1] - i[k]) / (t[k + 1] - t[k]) if t[k + 1] > t[k] else 0.0
+    return q[k] + i[k] * dt + 0.5 * slope * dt * dt
+
+
+def charge_line(offsets, charges):
+    """Least-squares line of charge per cycle against offset: (slope, zero, largest residual).
+
+    zero is the offset where the line crosses zero charge. Fewer than 3 points, unequal lengths,
+    non-finite values, a single offset or a flat line are refused.
+    """
+    x = np.asarray(offsets, dtype=float)
+    y = np.asarray(charges, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 3:
+        raise MeasureError("charge line needs at least 3 (offset, charge) pairs")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("non-finite offset or charge")
+    if np.ptp(x) == 0:
+        raise MeasureError("all offsets equal")
+    slope, intercept = np.polyfit(x, y, 1)
+    if slope == 0:
+        raise MeasureError("charge does not change with offset")
+    residual = np.max(np.abs(y - (slope * x + intercept)))
+    return float(slope), float(-intercept / slope), float(residual)
+
+
+def first_after(times, t0):
+    """First of times at or after t0."""
+    times = np.asarray(times, dtype=float)
+    later = times[times >= t0]
+    if len(later) == 0:
+        raise MeasureError(f"no edge after {t0:.4g} s")
+    return float(later.min())
+
+
+def switching_time(t, i, t_in, plateau_from, plateau_to, share):
+    """Time from t_in until i first reaches share of its plateau.
+
+    The plateau is the mean of i over [t_in + plateau_from, t_in + plateau_to]; it must be
+    positive (pass -i for a sinking current). A current that never reaches it is refused.
+    """
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    window = (t >= t_in + plateau_from) & (t <= t_in + plateau_to)
+    if window.sum() < 2:
+        raise MeasureError("no samples on the plateau")
+    plateau = np.trapezoid(i[window], t[window]) / (t[window][-1] - t[window][0])
+    if not plateau > 0:
+        raise MeasureError("plateau current not positive")
+    after = t >= t_in
+    hits = crossings(t[after], i[after], share * plateau)
+    if len(hits) == 0 or hits[0] > t_in + plateau_to:
+        raise MeasureError("current never reaches its plateau")
+    return float(hits[0] - t_in)
+
+
+def injection_phases(ring_edges, pulses, period):
+    """The ring's phase at each injection pulse, read at its last edge before the pulse.
+
+    Returns (phase, cycles): phase = (t_edge - t_pulse) / period, in (-1, 0]; cycles = the ring
+    cycles from its first edge to the pulse, edges counted plus the fraction since the last one.
+    A pulse with no ring edge before it, or a gap of over 1.5 periods before it, is refused.
+    """
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    pulses = np.asarray(pulses, dtype=float)
+    if period <= 0 or len(pulses) == 0:
+        raise MeasureError("no pulse or no period")
+    index = np.searchsorted(ring_edges, pulses, side="right") - 1
+    if np.any(index < 0):
+        raise MeasureError("a pulse comes before the ring's first edge")
+    last = ring_edges[index]
+    if np.any(pulses - last > 1.5 * period):
+        raise MeasureError("the ring stopped before a pulse")
+    phase = (last - pulses) / period
+    return phase, index + (pulses - last) / period
+
+
+def injection_lock(phase, cycles, n_div, read=20, least=30, slip=0.5, drift=0.01):
+    """Whether the ring is locked over the last `read` pulses, and its settled phase there.
+
+    The ring's cycles at pulse k less n_div k must stay within `slip` cycles over the last `read`
+    pulses (no cycle slip), and their mean over the last five pulses within `drift` cycles of the
+    five before (settled). Fewer than `least` pulses are refused. Returns (locked, theta, spread,
+    trend): theta the circular mean of the last `read` phases in radians, spread the span of the
+    cycles less n_div k and trend the move of their mean, both in cycles.
+    """
+    phase = np.asarray(phase, dtype=float)
+    cycles = np.asarray(cycles, dtype=float)
+    if len(phase) != len(cycles) or len(phase) < max(least, read, 10):
+        raise MeasureError(f"{len(phase)} pulses, {max(least, read, 10)} needed")
+    excess = cycles - n_div * np.arange(len(cycles))
+    tail = excess[-read:]
+    spread = float(tail.max() - tail.min())
+    trend = float(abs(tail[-5:].mean() - tail[-10:-5].mean()))
+    theta = float(np.angle(np.mean(np.exp(2j * np.pi * phase[-read:]))))
+    return spread < slip and trend < drift, theta, spread, trend
+
+
+def hold_fit(x1, theta1, x2, theta2):
+    """The injection loop's gain K/w0 and zero phase from theta = theta0 + asin(x / h) at two offsets.
+
+    x1 and x2 are relative offsets of the reference (+ above the free-running frequency), theta1
+    and theta2 the settled phases in radians; theta must rise with x. Returns (h, theta0), h in
+    the unit of x. Raises where the phase falls as x rises, or moves more than a sine allows.
+    """
+    if x1 == x2:
+        raise MeasureError("two equal offsets")
+    if x1 < x2:
+        x1, theta1, x2, theta2 = x2, theta2, x1, theta1
+    delta = (theta1 - theta2 + math.pi) % (2 * math.pi) - math.pi
+    if delta <= 0:
+        raise MeasureError("the injection phase falls as the reference offset rises")
+    low = max(abs(x1), abs(x2))
+
+    def excess(h):
+        return math.asin(x1 / h) - math.asin(x2 / h) - delta
+
+    if excess(low) < 0:
+        raise MeasureError("the phase moves more between the offsets than a sine allows: no lock range fits")
+    high = low
+    while excess(high) > 0:
+        high *= 2
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    h = math.sqrt(low * high)
+    return h, theta1 - math.asin(x1 / h)
+
+
+def least_vce(t, vc, vb, ve, window=0.06):
+    """Least collector-emitter voltage of a transistor over the times that it conducts.
+
+    It conducts where its base-emitter voltage is within `window` volts of its largest over the
+    record (a sixth of its peak current at 125 C, a twentieth at -40 C). Returns (volts, time).
+    """
+    t, vc, vb, ve = (np.asarray(x, dtype=float) for x in (t, vc, vb, ve))
+    if not (len(t) == len(vc) == len(vb) == len(ve)) or len(t) < 2:
+        raise MeasureError("waveforms of unequal or too short length")
+    if not np.all(np.isfinite(vc + vb + ve)):
+        raise MeasureError("non-finite samples")
+    vbe = vb - ve
+    on = vbe >= vbe.max() - window
+    vce = np.where(on, vc - ve, np.inf)
+    index = int(np.argmin(vce))
+    return float(vce[index]), float(t[index])
+
+
+def pulse_width(t, v, t0, t1, min_height):
+    """Width and centre of the one pulse that v makes between t0 and t1, at half its height.
+
+    The half-height level lies midway between v's least and greatest values in the window; the
+    pulse is the first rising crossing of that level and the first falling crossing after it.
+    Raises MeasureError when the window lies outside the record, the height is under min_height,
+    or the window holds no whole pulse or more than one.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t0 < t[0] or t1 > t[-1] or t1 <= t0:
+        raise MeasureError("pulse window outside the record")
+    inside = (t >= t0) & (t <= t1)
+    low, high = v[inside].min(), v[inside].max()
+    if high - low < min_height:
+        raise MeasureError(f"pulse height {high - low:.3g} under {min_height:.3g}")
+    level = (low + high) / 2
+    tw, vw = t[inside], v[inside]
+    rises = crossings(tw, vw, level, rising=True)
+    falls = crossings(tw, vw, level, rising=False)
+    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+        raise MeasureError(f"{len(rises)} rising and {len(falls)} falling crossings: not one pulse")
+    return float(falls[0] - rises[0]), float((falls[0] + rises[0]) / 2)
+
+
+def width_error_pct(width, f_out):
+    """Signed error of a pulse width against half the output period 1/(2 f_out), in %."""
+    if width <= 0 or f_out <= 0:
+        raise MeasureError("width and frequency must be positive")
+    return 100 * (2 * width * f_out - 1)
+
+
+def worst_magnitude(values):
+    """The largest magnitude among values; refuses an empty list or a non-finite value."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to judge")
+    return float(np.abs(values).max())

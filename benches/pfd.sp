@@ -13,12 +13,12 @@ xgr gr sr vlogic vlogic vss sg13g2_and2_1  ; as the div gate, so both paths matc
 xgd gd sd en vlogic vss sg13g2_and2_1  ; drops one div edge when miss = 1
 xdr ref_d gr vlogic vss sg13g2_buf_2  ; refdelay ends in a kit inverter
 xdd div gd vlogic vss sg13g2_buf_2  ; the divider's kit-cell edge
-xdc slip_clr sc vlogic vss sg13g2_buf_1
+xdc slip_clr sc vlogic vss sg13g2_buf_2
 xdut vlogic_pfd vss ref_d div slip_clr up dn slip pfd
 * stand-in for the pump: its input gates (sg13g2_and2_2 on up and dn in circuits/cp.spice), enabled;
 * the whole pump and filter double this bench's time
 ve pe 0 {vlogic}
-xbe en_cp pe vlogic vss sg13g2_buf_1
+xbe en_cp pe vlogic vss sg13g2_buf_2
 xcu upe up en_cp vlogic vss sg13g2_and2_2
 xcd dne dn en_cp vlogic vss sg13g2_and2_2
 csl slip vss 3f  ; stand-in for the logic's synchroniser input until the logic is drawn

@@ -1,10 +1,20 @@
-* charge pump: 2.5 v cascoded current-steering pump, 5-bit geometric current trim, filter preset
+* charge pump: 2.5 v current-steering pump, 5-bit geometric current trim, filter preset
 * ports: vdd vlogic vss ibias up dn en icp0 icp1 icp2 icp3 icp4 preset0 preset1 vctrl
 * supply 2.5 v, controls 1.2 v; budget 0.3 ma besides the two output currents (2 icp, always flowing); bench cp
 * icp law: icp = 2 ie (14 + m)/13 with m = icp<2:0> and ie = 1.25 ua x (7, 11, 17, 27) for icp<4:3>,
-* so codes 0, 16, 31 are 18.8, 45.8, 109 ua by design at 100 ua ibias; steps 3.0 to 7.1 %, each half step <= 3.6 %
-* up and dn each steer a constant current between vctrl and a dump, so no source node moves;
-* the shifters stretch every up and dn pulse by the same ~100 ps; preset draws up to 0.4 ma while on
+* so codes 0, 16, 31 are 18.8, 45.8, 109 ua by design at 100 ua ibias; steps 3.0 to 7.1 %, each half step <= 3.6 %.
+* The range needed for a 2 mhz crossover, icp = 2 pi n 2 mhz/(r kvco) with n 16, r 18 kohm +-10 %
+* and kvco 0.07-0.1 f per v at 2.4-3.2 ghz (168-320 mhz/v), is 32-74 ua (35-67 ua at nominal r):
+* the trim covers it with ~1.7x to spare at the bottom and ~1.5x at the top, code 16 near its middle.
+* Why 2.5 v: vctrl stays 0.6-1.6 v from vss, beyond a 1.2 v pump's reach, so the pump keeps 2.5 v
+* and every steering gate is driven on both edges:
+* - up: a latch (hv pmos over 1.2 v-driven lv pull-downs) shifts up; each steering gate is pulled
+*   to its on level by a wide nmos from a latch side's driven fall, and released by a pmos;
+* - dn: lv inverters between vcn and vss drive the down gates from the 1.2 v pair straight.
+* Each source's current is steered by a pair of cascodes whose gates swing between the cascode
+* bias (on) and the rail (off): no node floats between pulses (a switch under a cascode left the
+* cascode's source to decay each cycle and cost up to 12 fc a pulse, docs/failures.md).
+* Both cascodes of a pair conduct at each change (make before break).
 
 .subckt cp vdd vlogic vss ibias up dn en icp0 icp1 icp2 icp3 icp4 preset0 preset1 vctrl
 
@@ -36,83 +46,85 @@ xsm2 upref icp1 nm2 vss sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76
 xnm3 nm3 mantissa vss vss sg13_hv_nmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u            ; icp2, four fingers
 xsm3 upref icp2 nm3 vss sg13_hv_nmos w=8u l=0.45u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u
 
-* cascode bias, 5 ua each
-xnb0 vcp ibias vss vss sg13_hv_nmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u                ; 5 ua
-xpcb vcp vcp vdd vdd sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                  ; weak diode: up source keeps ~0.5 v
-xpcb2 vcn vcp vdd vdd sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                 ; same 5 ua into the nmos diode
-xncb vcn vcn vss vss sg13_hv_nmos w=1u l=2.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                ; weak diode: down sink keeps ~0.35 v
-xpcb3 vcas vcp vdd vdd sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                  ; 5 ua into the shifter cascode bias
+* cascode bias: 40 ua into each of vcp and vcn, which the steering gates' drivers return their charge to
+* (~55 fc a cycle each, 11 ua at 200 mhz); 5 ua for vcas
+xnb0 vcp ibias vss vss sg13_hv_nmos w=64u l=2u ng=32 ad=12.2p as=12.8p pd=76.2u ps=80.8u             ; 40 ua
+xpcb vcp vcp vdd vdd sg13_hv_pmos w=8u l=2u ng=8 ad=1.36p as=1.7p pd=10.7u ps=13.4u                  ; 8 of the weak 1u/2u diode: up source keeps ~0.3 v
+xpcb2 vcn vcp vdd vdd sg13_hv_pmos w=8u l=2u ng=8 ad=1.36p as=1.7p pd=10.7u ps=13.4u                 ; same 40 ua into the nmos diode
+xncb vcn vcn vss vss sg13_hv_nmos w=8u l=2.5u ng=8 ad=1.36p as=1.7p pd=10.7u ps=13.4u                ; 8 of the weak 1u/2.5u diode: down sink keeps ~0.25 v
+xpcb3 vcas vcp vdd vdd sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                  ; 5 ua into the latches' cascode bias
 xncas1 vcas vcas ncas vss sg13_hv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u       ; two diodes near threshold: ~1.5 v, lv drains stay near 1 v
 xncas2 ncas ncas vss vss sg13_hv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 xccas vcas vss cap_cmim w=18.3u l=18.3u                                   ; 0.5 pf (335 um2): holds vcas against the cascodes' gate kicks
 
-* reference stacks at half the pump current, switches on as in the output
-xpr1 pr1 upref vdd vdd sg13_hv_pmos w=64u l=1u ng=8 ad=12.2p as=14.6p pd=67u ps=83.6u           ; half of the up source
-xpr2 pr2 vss pr1 vdd sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                  ; on, half of the up switch
-xpr3 upref vcp pr2 vdd sg13_hv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u         ; cascode, as the up cascode
-xpc1 pc1 upref vdd vdd sg13_hv_pmos w=64u l=1u ng=8 ad=12.2p as=14.6p pd=67u ps=83.6u           ; copy for the down reference
-xpc2 pc2 vss pc1 vdd sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xpc3 downref vcp pc2 vdd sg13_hv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u
-xnr3 downref vcn nr2 vss sg13_hv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u       ; cascode, as the down cascode
-xnr2 nr2 vdd nr1 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                 ; on, half of the down switch
-xnr1 nr1 downref vss vss sg13_hv_nmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43u ps=53.6u         ; half of the down sink
+* reference stacks at half the pump current, cascodes biased as the output's on side
+xpr1 pr1 upref vdd vdd sg13_hv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u         ; half of the up source
+xpr3 upref vcp pr1 vdd sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u         ; half of an up steering cascode
+xpc1 pc1 upref vdd vdd sg13_hv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u         ; copy for the down reference
+xpc3 downref vcp pc1 vdd sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u       ; as xpr3
+xnr3 downref vcn nr1 vss sg13_hv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u       ; half of a down steering cascode
+xnr1 nr1 downref vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u        ; half of the down sink
 
-* output: each source steered between vctrl and a dump by a switch pair
-xpo1 po1 upref vdd vdd sg13_hv_pmos w=128u l=1u ng=16 ad=24.3p as=26.7p pd=134u ps=151u         ; up source, 2 iref
-xpo2 po2 upgate po1 vdd sg13_hv_pmos w=8u l=0.4u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u               ; up switch, ~1 kohm on
-xpo3 vctrl vcp po2 vdd sg13_hv_pmos w=64u l=0.5u ng=8 ad=12.2p as=14.6p pd=67u ps=83.6u         ; up cascode, hides the switch from vctrl
-xpd2 pd2 updump po1 vdd sg13_hv_pmos w=8u l=0.4u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u               ; up dump switch, as the up switch
-xpd3 vss vcp pd2 vdd sg13_hv_pmos w=64u l=0.5u ng=8 ad=12.2p as=14.6p pd=67u ps=83.6u          ; dump cascode: po1 stays where it is
-xno3 vctrl vcn no2 vss sg13_hv_nmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43u ps=53.6u         ; down cascode
-xno2 no2 downgate no1 vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u            ; down switch, ~1 kohm on
-xno1 no1 downref vss vss sg13_hv_nmos w=80u l=1u ng=16 ad=15.2p as=16.7p pd=86.1u ps=96.7u        ; down sink, 2 iref
-xnd2 nd2 dndump no1 vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u              ; down dump switch, as the down switch
-xnd3 vdd vcn nd2 vss sg13_hv_nmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43u ps=53.6u           ; dump cascode: no1 stays where it is
+* output: each source's current steered between vctrl and a dump by a pair of cascodes whose gates
+* swing between the cascode bias (on) and the rail (off); the pair's sources are the source's drain,
+* always driven, so no node floats between pulses and each pulse starts from the same state
+xpo1 po1 upref vdd vdd sg13_hv_pmos w=32u l=1u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u         ; up source, 2 iref; ~0.25 v saturation at 110 ua, small drain
+xpo3 vctrl upcg po1 vdd sg13_hv_pmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u       ; up cascode and switch: on at vcp, off at vdd; w/l 32 leaves the source ~0.3 v at 110 ua
+xpd3 vss updg po1 vdd sg13_hv_pmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u         ; up dump, as xpo3: po1 stays where it is
+xno1 no1 downref vss vss sg13_hv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u        ; down sink, 2 iref; small drain, as the up source
+xno3 vctrl dncg no1 vss sg13_hv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u       ; down cascode and switch: on at vcn, off at vss; w/l 32 leaves the sink ~0.3 v at 110 ua
+xnd3 vdd dndg no1 vss sg13_hv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u         ; down dump, as xno3
+xccp vcp vdd cap_cmim w=73u l=73u                                      ; 8 pf (5329 um2, the cell limit): the gate drivers return each gate's charge here, ~4 mv a kick; 2 pf left the slope 35 % high
+xccn vcn vss cap_cmim w=73u l=73u                                      ; 8 pf, as xccp
 
-* up shifter: lv pull-downs under hv cascodes at vcas, rppd pull-ups; upset falls while up and en
-* both shifters switch on at a falling (driven) node and off at a rising (resistive) one, so the late
-* edge stretches up and dn alike; a ratioed latch here swallowed the detector's pulses (docs/failures.md)
-xupenb upb up en vlogic vss sg13g2_nand2_2
-xupl1 upset up upl1 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u              ; up drives it straight, no gate delay
-xupl2 upl1 en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u              ; en in series at the bottom
-xupk upl1 vlogic vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u         ; keeper: upl1 has a dc path while up and en are low
-xupl3 uprstl upb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u          ; pulls uprst down otherwise
-xupc1 upset_hv vcas upset vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u       ; cascode at vcas ~1.5 v: lv drain stays near 1 v
-xupc2 uprst_hv vcas uprstl vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u
-xupr1 vdd upset_hv vss rppd w=0.5u l=7.5u      ; 4 kohm (15 sq + heads): ~100 ps rise into ~25 ff, 0.6 ma while pulled down
-xupr2 vdd uprst_hv vss rppd w=0.5u l=7.5u      ; as xupr1
-xupi1n upgate1 upset_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u      ; two inverters to each switch gate
-xupi1p upgate1 upset_hv vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xupi2n upgate upgate1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u        ; up switch gate, low while up
-xupi2p upgate upgate1 vdd vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-xupi3n updump1 uprst_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xupi3p updump1 uprst_hv vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xupi4n updump updump1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u        ; dump switch gate, low while not up
-xupi4p updump updump1 vdd vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+* switch drive: up and dn each pass a nand with en and a complementary pair of like depth (one
+* branch an inverter, the other an always-on transmission gate), so on and off arrive together
+xenb_u ub up en vlogic vss sg13g2_nand2_2                                                            ; up and en, falls while up; as the down side, same load on up and dn
+xap_u ua ub vlogic vlogic sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u          ; branch a: inverter
+xan_u ua ub vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xtn_u ut vlogic ub vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u           ; branch b: always-on gate, about an inverter's delay
+xtp_u ut vss ub vlogic sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfp_u uoff ua vlogic vlogic sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u        ; high while not up; weak pmos: falls lead, the latch's pull-downs never overlap
+xfn_u uoff ua vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xgp_u uon ut vlogic vlogic sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u         ; high while up
+xgn_u uon ut vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* down shifter, the same; dnset falls while dn and en, and three inverters reach each gate because
-* the down switch is an nmos
-xdnenb dnb dn en vlogic vss sg13g2_nand2_2
-xdnl1 dnset dn dnl1 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
-xdnl2 dnl1 en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
-xdnk dnl1 vlogic vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u         ; keeper, as xupk
-xdnl3 dnrstl dnb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
-xdnc1 dnset_hv vcas dnset vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u
-xdnc2 dnrst_hv vcas dnrstl vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u
-xdnr1 vdd dnset_hv vss rppd w=0.5u l=7.5u      ; as xupr1
-xdnr2 vdd dnrst_hv vss rppd w=0.5u l=7.5u      ; as xupr1
-xdni1n downgate1 dnset_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; first stage as xupi1: same load on dnset_hv as on upset_hv
-xdni1p downgate1 dnset_hv vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xdni2n downgate2 downgate1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xdni2p downgate2 downgate1 vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xdni3n downgate downgate2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    ; down switch gate, high while dn
-xdni3p downgate downgate2 vdd vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-xdni4n dndump1 dnrst_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xdni4p dndump1 dnrst_hv vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xdni5n dndump2 dndump1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xdni5p dndump2 dndump1 vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xdni6n dndump dndump2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u        ; dump switch gate, low while dn
-xdni6p dndump dndump2 vdd vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+* up level shift: a latch of hv pmos over 1.2 v-driven lv pull-downs under hv cascodes; uset falls
+* at up's rise and urst at up's fall, each by its own pull-down (both edges driven); the pmos
+* then lift the other side
+xn1_u ux uon vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u             ; pulls uset down while up, full 1.2 v drive
+xc1_u uset vcas ux vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u          ; cascode at vcas ~1.5 v: lv drain stays under ~0.9 v
+xk1_u ux vlogic vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u         ; keeper: a dc path while off
+xn2_u uy uoff vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u            ; pulls urst down while not up
+xc2_u urst vcas uy vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
+xk2_u uy vlogic vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xp1_u uset urst vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u           ; ~1/4 of the pull-down: lifts uset once urst has fallen
+xp2_u urst uset vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* up steering gates, one from each latch side through two inverters alike: upcg falls to vcp when
+* uset falls (up's rise), updg falls to vcp when urst falls (up's fall); each driven (on) edge is
+* a wide pull to vcp, each release a weak pmos, so both cascodes conduct at each change and the
+* latch's slow pmos edges only set how long: alike at both changes, so the pulse keeps its width
+xha_p_u uha uset vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u          ; inverter from uset
+xha_n_u uha uset vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhb_p_u uhb urst vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u          ; inverter from urst, as xha
+xhb_n_u uhb urst vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xh1p_u upcg uha vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u           ; release, from vdd; comes after the latch has flipped, so after the other side's on edge
+xh1n_u upcg uha vcp vss sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u          ; on edge: pull to vcp, 1.4 v drive with body effect, so wide
+xh2p_u updg uhb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u           ; as xh1p_u
+xh2n_u updg uhb vcp vss sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u          ; as xh1n_u
+
+* down: the same nand and complementary pair, then lv inverters between vcn (~1 v) and vss drive
+* the down cascodes' gates straight; strong pmos, so each on edge leads and both conduct at a change
+xenb_d db dn en vlogic vss sg13g2_nand2_2
+xap_d da db vlogic vlogic sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xan_d da db vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xtn_d dt vlogic db vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xtp_d dt vss db vlogic sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfp_d dndg da vcn vcn sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u            ; dump gate, vcn while not dn; lv: 1 v of drive is plenty
+xfn_d dndg da vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u              ; release: weaker than the pmos
+xgp_d dncg dt vcn vcn sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u            ; down gate, vcn while dn
+xgn_d dncg dt vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  
 
 * preset: ladder current 2 x 1.25 ua x (24 + 10 preset0 + 20 preset1) into 5 kohm
 xpon preseton preset0 preset1 vlogic vss sg13g2_or2_1
@@ -136,8 +148,8 @@ xpg2 presetgate pshift vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p p
 
 * wire loads, removed when the block is drawn
 cw_vctrl vctrl vss 15f                         ; ~80 um of Metal2 to the filter and ring
-cw_upgate upgate vss 3f                        ; ~15 um of Metal1
-cw_updump updump vss 3f                        ; ~15 um of Metal1
-cw_downgate downgate vss 3f                    ; ~15 um of Metal1
-cw_dndump dndump vss 3f                        ; ~15 um of Metal1
+cw_upcg upcg vss 3f                        ; ~15 um of Metal1
+cw_updg updg vss 3f                        ; ~15 um of Metal1
+cw_dncg dncg vss 3f                    ; ~15 um of Metal1
+cw_dndg dndg vss 3f                        ; ~15 um of Metal1
 .ends cp

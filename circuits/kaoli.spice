@@ -11,7 +11,7 @@ xbg vdd vlogic vss vbg vbg_ok ibias_ring ibias_pg ibias_smp ibias_dv1 ibias_dv2 
 + ibias_cp ibias_vwin ibias_ob bandgap
 
 xrb vlogic vss ref ref_buf refbuf
-xpg vdd vlogic vss ibias_pg ref_buf inj_en band0 band1 band2 band3 band4 inj_p inj_n
+xpg vdd vlogic vss ibias_pg ref_buf inj_en band0 band1 band2 band3 band4 vctrl inj_p inj_n
 + clk_sp clk_sn pulsegen
 xrd vlogic vss ref_buf trim0 trim1 trim2 trim3 trim4 trim5 trim6 ref_d refdelay
 

@@ -8,7 +8,7 @@ xhi hi vlogic vss sg13g2_tiehi  ; d inputs high
 xfu upq ref_d hi rst_n vlogic vss sg13g2_dfrbpq_1  ; up on the reference edge, faster than dfrbp_1
 xfd dnq div hi rst_n vlogic vss sg13g2_dfrbpq_1  ; dn on the divider edge
 xna rb upq dnq vlogic vss sg13g2_nand2_1  ; both high: reset
-xrd rst_n rb vlogic vss sg13g2_buf_1  ; reset delay, holds reset until both flops have cleared
+xrd rst_n rb vlogic vss sg13g2_dlygate4sd3_1  ; reset delay: ~700 ps pulses at tt, above the pump's full-switching time (cp bench: reset_margin_ps)
 xou up upq vlogic vss sg13g2_buf_2  ; drives the pump's input gate
 xod dn dnq vlogic vss sg13g2_buf_2  ; drives the pump's input gate
 xdu upd upq vlogic vss sg13g2_dlygate4sd2_1  ; sampling delay after up, sets the ~80 ps threshold

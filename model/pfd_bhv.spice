@@ -1,7 +1,8 @@
 * pfd_bhv: behavioural tri-state pfd with reset delay and slip flag (stand-in for circuits/pfd.spice)
 * ports vlogic vss ref_d div slip_clr up dn slip; 1.2 V cmos in and out
 * slip is sticky: set when up or dn alone stays high longer than tslip, cleared by slip_clr
-.subckt pfd_bhv vlogic vss ref_d div slip_clr up dn slip delay=40p treset=120p tslip=78p edge=2p
+* treset 620p: pulses of delay + treset + delay ~700 ps, as circuits/pfd.spice at tt (pfd bench reset_delay_ps 697)
+.subckt pfd_bhv vlogic vss ref_d div slip_clr up dn slip delay=40p treset=620p tslip=78p edge=2p
 cref ref_d vss 3f                  ; input load of a kit flip-flop clock, estimate
 cdiv div vss 3f
 

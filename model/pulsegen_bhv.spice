@@ -1,9 +1,10 @@
 * pulsegen_bhv: behavioural injection pulse generator (stand-in for circuits/pulsegen.spice)
-* ports vdd vlogic vss ibias ref_buf inj_en band0..band4 inj_p inj_n clk_sp clk_sn
+* ports vdd vlogic vss ibias ref_buf inj_en band0..band4 vctrl inj_p inj_n clk_sp clk_sn
 * a cml pulse of the given width after each rising ref_buf edge while inj_en is high;
 * clk_s rises at the pulse centre, the injection's effective instant
-* the width is a parameter here: the band bits are not read
-.subckt pulsegen_bhv vdd vlogic vss ibias ref_buf inj_en band0 band1 band2 band3 band4
+* the width is a parameter here: the band bits and vctrl are not read (vctrl only matches the
+* transistor cell's port list, where it sets the replica stages' fine bias)
+.subckt pulsegen_bhv vdd vlogic vss ibias ref_buf inj_en band0 band1 band2 band3 band4 vctrl
 + inj_p inj_n clk_sp clk_sn delay=60p width=156.25p edge=2p
 rbias ibias vss 8k                 ; bias input stand-in, 0.8 V at 100 uA
 cref ref_buf vss 5f                ; input load of the transistor pulse generator, estimate
