@@ -221,9 +221,12 @@ def starting_state(header, netlist, folder, top, meters, bits, vctrl0):
     stand-in deck with resistor bias converged at tt once and failed at slow, at fast and after a
     change in the pump). So the deck is powered up from zero supplies, which converges, on a copy
     of the netlist with self-heating off (selft=0). Its bandgap and the pump's bias would take
-    some hundred nanoseconds more to settle, so their nodes come from their own operating points,
-    solved alone in the state the power-up leaves them in (pump off, dn high). The whole deck then
-    starts with every node held there for its operating point, which converges at once, and
+    some hundred nanoseconds more to settle, and the ring's cross-coupled bias line (0.6 pF from
+    about 50 uA) over ten, so their nodes come from their own operating points, solved alone in the
+    state the power-up leaves them in (pump off, dn high): the bandgap with the ring and the pulse
+    generator on its first two outputs, and the pump. The ring's signal nodes (outputs, pair
+    emitters, load taps) keep their power-up values, so that it starts running. The whole deck
+    then starts with every node held there for its operating point, which converges at once, and
     settles the rest before the reference starts.
     """
     cold = Path(folder) / "cells_no_self_heating.spice"
@@ -237,16 +240,23 @@ def starting_state(header, netlist, folder, top, meters, bits, vctrl0):
 
     head = [f".include {header}", f".include {netlist}", ".option gmin=1e-9",
             "vsupply vdd 0 {vdd}", "vlogic vlogic 0 {vlogic}"]
-    lines = ["bandgap alone"] + head
-    lines.append("xbg vdd vlogic 0 vbg vbg_ok " + " ".join(f"i{k}" for k in range(9)) + " bandgap")
-    for k in range(9):
+    lines = ["bandgap, ring and pulse generator alone"] + head
+    lines.append("xbg vdd vlogic 0 vbg vbg_ok ibias_ring ibias_pg " + " ".join(f"i{k}" for k in range(2, 9))
+                 + " bandgap")
+    for k in range(2, 9):
         lines += [f"xq{k} i{k} i{k} e{k} 0 npn13G2 Nx=1", f"xr{k} e{k} 0 0 rppd w=0.5u l=9.35u"]
-    lines += [".control", ".endc", ".end", ""]
-    for name, value in solve("\n".join(lines), folder, "bandgap_alone").items():
-        if name.startswith("xbg."):
+    lines += [f"v{pin} {pin} 0 {{vlogic*{bits[pin]}}}" for pin in ("band0", "band1", "band2", "band3", "band4",
+                                                                      "inj_en")]
+    lines += ["vref_buf ref_buf 0 0", f"vctrl vctrl 0 {vctrl0:.4f}",
+              "xring vdd vlogic 0 ibias_ring vctrl band0 band1 band2 band3 band4 inj_p inj_n o1p o1n o2p o2n o3p o3n ring",
+              "xpg vdd vlogic 0 ibias_pg ref_buf inj_en band0 band1 band2 band3 band4 vctrl inj_p inj_n clk_sp clk_sn "
+              "pulsegen", ".control", ".endc", ".end", ""]
+    signal = re.compile(r"^xring\.(o\d[pn]|e\d|t\d)")
+    for name, value in solve("\n".join(lines), folder, "bias_alone").items():
+        if name.startswith(("xbg.", "xpg.")) or (name.startswith("xring.") and not signal.match(name)):
             nodes["xdut." + name] = value
-        elif name == "vbg":
-            nodes["xdut.vbg"] = value
+        elif name in ("vbg", "ibias_ring", "ibias_pg"):
+            nodes["xdut." + name] = value
 
     levels = dict(up=0, dn=1, en=0, preset0=0, preset1=0, **{f"icp{k}": bits[f"icp{k}"] for k in range(5)})
     lines = ["pump alone"] + head + ["xrb vdd ibias 0 rppd w=0.5u l=33.5u", f"vctrl vctrl 0 {vctrl0:.4f}"]
