@@ -13,15 +13,16 @@ xl_c2c l_c2c 0 0 rppd w=0.5u l=19u
 xl_cp l_cp 0 0 rppd w=0.5u l=19u
 xl_vwin l_vwin 0 0 rppd w=0.5u l=19u
 
-* stand-in for ring stage 2: CML levels (vdd, vdd - 0.3 V) behind a 300 ohm load, 50 ps edges
-vhp srcp_high 0 pulse({vdd} {vdd - 0.3} 0 50p 50p 106.25p 312.5p)
-vhn srcn_high 0 pulse({vdd - 0.3} {vdd} 0 50p 50p 106.25p 312.5p)
-xrhp srcp_high ip_high 0 rppd w=2u l=2.2u
-xrhn srcn_high in_high 0 rppd w=2u l=2.2u
-vlp srcp_low 0 pulse({vdd} {vdd - 0.3} 0 50p 50p 158.33p 416.67p)
-vln srcn_low 0 pulse({vdd - 0.3} {vdd} 0 50p 50p 158.33p 416.67p)
-xrlp srcp_low ip_low 0 rppd w=2u l=2.2u
-xrln srcn_low in_low 0 rppd w=2u l=2.2u
+* stand-in for ring stage 2 (circuits/ring.spice): its full-switch levels (vdd, vdd - 0.59 V) behind its
+* fixed 675 ohm load (the band loads, in parallel at higher bands, are left out: the weaker drive), 80 ps edges
+vhp srcp_high 0 pulse({vdd} {vdd - 0.59} 0 80p 80p 76.25p 312.5p)
+vhn srcn_high 0 pulse({vdd - 0.59} {vdd} 0 80p 80p 76.25p 312.5p)
+xrhp srcp_high ip_high 0 rppd w=4u l=10.25u
+xrhn srcn_high in_high 0 rppd w=4u l=10.25u
+vlp srcp_low 0 pulse({vdd} {vdd - 0.59} 0 80p 80p 128.33p 416.67p)
+vln srcn_low 0 pulse({vdd - 0.59} {vdd} 0 80p 80p 128.33p 416.67p)
+xrlp srcp_low ip_low 0 rppd w=4u l=10.25u
+xrln srcn_low in_low 0 rppd w=4u l=10.25u
 
 * buffers, each with its own supply branch for the current figure
 vm_high vdd vdd_high 0
@@ -37,17 +38,18 @@ cnlow outn_low 0 100f
 
 .options method=trap
 .control
-* 50 steps a 3.2 GHz cycle; 24 cycles at 3.2 GHz and 18 at 2.4 GHz, the last 5 ns (16 and 12 cycles) measured
-tran 6.25p 7.5n
+* 50 steps a 3.2 GHz cycle; 40 cycles at 3.2 GHz and 30 at 2.4 GHz, the last 5 ns (16 and 12 cycles) measured;
+* the first 7.5 ns are six time constants of the input coupling (1.2 ns), which starts a half swing off
+tran 6.25p 12.5n
 
 foreach band high low
-  meas tran pmax max v(outp_$band) from=2.5n to=7.5n > /dev/null
-  meas tran pmin min v(outp_$band) from=2.5n to=7.5n > /dev/null
-  meas tran nmax max v(outn_$band) from=2.5n to=7.5n > /dev/null
-  meas tran nmin min v(outn_$band) from=2.5n to=7.5n > /dev/null
-  meas tran supply avg i(vm_$band) from=2.5n to=7.5n > /dev/null
-  meas tran rise_first when v(outp_$band)=v(outn_$band) rise=1 td=2.5n > /dev/null
-  meas tran rise_last when v(outp_$band)=v(outn_$band) rise=9 td=2.5n > /dev/null
+  meas tran pmax max v(outp_$band) from=7.5n to=12.5n > /dev/null
+  meas tran pmin min v(outp_$band) from=7.5n to=12.5n > /dev/null
+  meas tran nmax max v(outn_$band) from=7.5n to=12.5n > /dev/null
+  meas tran nmin min v(outn_$band) from=7.5n to=12.5n > /dev/null
+  meas tran supply avg i(vm_$band) from=7.5n to=12.5n > /dev/null
+  meas tran rise_first when v(outp_$band)=v(outn_$band) rise=1 td=7.5n > /dev/null
+  meas tran rise_last when v(outp_$band)=v(outn_$band) rise=9 td=7.5n > /dev/null
   meas tran fall_first when v(outp_$band)=v(outn_$band) fall=1 td=$&rise_first > /dev/null
   let swing_$band = 1e3 * min(pmax - pmin, nmax - nmin)
   let duty_$band = 100 * (fall_first - rise_first) / ((rise_last - rise_first) / 8)
