@@ -11,7 +11,7 @@ ENV := $(VENV)/.requirements
 OSDI := build/model
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: lock test unit models osc soa swaps plots bench-% model hold budget layout datasheet clean
+.PHONY: lock test unit models osc soa hold swaps plots bench-% model budget layout datasheet clean
 
 $(ENV): requirements.txt
 	python3 -m venv --system-site-packages $(VENV)
@@ -46,7 +46,10 @@ plots: $(ENV)
 	$(SIM) osc --corner tt && cp build/signoff/kaoli.sim.osc/spec/osc/tt/tuning.png docs/plots/tuning.png
 	$(SIM) lock --corner tt && cp build/signoff/kaoli.sim.lock/spec/lock/tt/lock.png docs/plots/lock.png
 
-model hold budget layout datasheet:
+hold: $(ENV)
+	HOLD_SWEEP=1 $(SIM) hold --corner $(subst ff,fast,$(subst ss,slow,$(CORNER)))
+
+model budget layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

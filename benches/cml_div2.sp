@@ -1,22 +1,30 @@
 cml_div2 bench: two dividers, cml2cmos, tspc_div4 and a pfd flop behind a ring stand-in
-* supplies ramp from zero so start-up is part of every run
+* supplies ramp from zero so the dividers' start-up is part of every run; the bandgap, whose start-up
+* takes hundreds of ns, sits on its own constant supply so the bias is there from the start
 vdd vdd 0 pwl(0 0 2n {vdd})
+vbgsup vdd_bg 0 {vdd}
 vlogic vlogic 0 pwl(0 0 2n {vlogic})
 vsense1 vdd vdd1 0
 vsense2 vdd vdd2 0
 
-* ring stage 3 stand-in: its 300 mV swing below vdd behind its load resistance
+* ring stage 3 stand-in (circuits/ring.spice): its full-switch levels (vdd, vdd - 0.59 V) behind its fixed
+* 675 ohm load (the band loads, in parallel at higher bands, are left out: the weaker drive); a sine: the
+* ring's outputs are nearly sinusoidal at 2-4.5 GHz
 .param fin=3.2g
-vsp vdd sp sin(0.15 0.15 {fin} 0 0 0)
-vsn vdd sn sin(0.15 0.15 {fin} 0 0 180)
-rsp sp o3p 250
-rsn sn o3n 250
+vsp vdd sp sin(0.295 0.295 {fin} 0 0 0)
+vsn vdd sn sin(0.295 0.295 {fin} 0 0 180)
+xrsp sp o3p 0 rppd w=4u l=10.25u
+xrsn sn o3n 0 rppd w=4u l=10.25u
 
-* bias: 100 uA and 67 uA from vdd, as the bandgap's outputs
-xrb1 vdd ib1 vss_sub rppd w=0.5u l=28u
-xrb2 vdd ib2 vss_sub rppd w=0.5u l=46u
-xrb3 vdd ib3 vss_sub rppd w=0.5u l=28u
-vsub vss_sub 0 0
+* bias from the bandgap (100 uA to the first divider, 67 uA to the second, 100 uA to cml2cmos);
+* ports not used here into stand-in 10 kohm loads
+xbg vdd_bg vlogic 0 vbg vbg_ok l_ring l_pg l_smp ib1 ib2 ib3 l_cp l_vwin l_ob bandgap
+xl_ring l_ring 0 0 rppd w=0.5u l=19u
+xl_pg l_pg 0 0 rppd w=0.5u l=19u
+xl_smp l_smp 0 0 rppd w=0.5u l=19u
+xl_cp l_cp 0 0 rppd w=0.5u l=19u
+xl_vwin l_vwin 0 0 rppd w=0.5u l=19u
+xl_ob l_ob 0 0 rppd w=0.5u l=19u
 
 * reset released through a kit buffer
 vrst rst_in 0 {vlogic}

@@ -1,18 +1,28 @@
 #!/usr/bin/env python3
-"""osc: the ring's band grid, fine range and Kvco on its real loads, injection held off.
+"""osc: the ring's band grid, fine range, Kvco, tail currents and supply sensitivity on its real loads.
 
 Every band runs free at both ends of the control window, 10 settling cycles and at least 10
-measured ones at 50 steps a cycle, with the pulse generator's held levels (see ringtune). Then the
-band nearest 3.2 GHz runs twice at 1.1 V with the real pulse generator and no reference edge,
-inj_en low and high, for the shift of f_free that enabling injection causes. Bias comes through
-rppd from vdd: with the bandgap the whole deck finds no operating point at the fast corner, and the
-ring's tails follow ibias only as its logarithm. Figures come from the schematic at signoff's
-corner. Writes tuning.png into $SIGNOFF_DIR. Any failed simulation or measurement exits non-zero.
+measured ones at 50 steps a cycle, the ring biased from the bandgap cell as in the top level and
+injection held off: the pulse generator's outputs are held at the levels the real cell gives at
+this corner (ringtune.held_levels), through its output resistance, since the cell is static with
+no reference edge and costs a third of each step. The band nearest 3.2 GHz then runs with the
+real pulse generator at VMID, with vdd 10 mV below and above the corner's value for the supply
+sensitivity (the whole deck's supply, bandgap included), and with inj_en low and high (no
+reference edge) for the shift of f_free that enabling injection causes. Runs start as ringtune
+describes: each from its own operating point, held at the deck's starting state (benches/start.py)
+only where that fails.
+
+Figures come from the schematic at signoff's corner. Writes tuning.png and bands.csv (each band's
+frequencies, Kvco and stage-1 tail currents) into $SIGNOFF_DIR. Any failed simulation or
+measurement exits non-zero.
 """
 
 import math
 import os
+import re
+import resource
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -21,6 +31,10 @@ import ringtune  # noqa: E402
 F_CENTRE = 3.2e9
 BANDS = range(32)
 SHIFT_CYCLES = 20
+SUPPLY_STEP = 0.01
+SUPPLY_CYCLES = 30
+GUESS_HIGH = 1.35
+ENDS_CYCLES = 44
 
 
 def env(name):
@@ -44,6 +58,33 @@ def overlap_pct(f_bottom, f_top):
     return worst
 
 
+def supply_pct_per_v(f_low, f_high, step):
+    """|df/f| per volt of vdd, in %/V, from runs at vdd - step and vdd + step."""
+    if step <= 0 or f_low <= 0 or f_high <= 0:
+        raise ValueError("supply sensitivity needs a positive step and frequencies")
+    return 100 * abs(f_high - f_low) / (0.5 * (f_high + f_low)) / (2 * step)
+
+
+def tail_devices(netlist_text, stage=1):
+    """Stage's signal and cross-coupled tail transistors of the ring (xq<stage>t*, xq<stage>x*).
+
+    Raises ValueError when the ring subcircuit has neither.
+    """
+    body = re.search(r"(?ims)^\s*\.subckt\s+ring\s.*?^\s*\.ends", netlist_text)
+    if body is None:
+        raise ValueError("the netlist has no ring subcircuit")
+    names = re.findall(rf"(?im)^\s*(xq{stage}[tx]\w*)\s[^;\n]*\bnpn13G2\b", body[0])
+    signal = [n.lower() for n in names if n.lower().startswith(f"xq{stage}t")]
+    cross = [n.lower() for n in names if n.lower().startswith(f"xq{stage}x")]
+    if not signal or not cross:
+        raise ValueError("no signal or cross-coupled tail transistors found in the ring")
+    return signal, cross
+
+
+def mean_over(values, column, mask):
+    return float(values[mask, column].mean())
+
+
 def plot(f_bottom, f_top, path, corner):
     import matplotlib
     matplotlib.use("Agg")
@@ -58,54 +99,116 @@ def plot(f_bottom, f_top, path, corner):
     axes.legend(loc="upper left", fontsize=7, frameon=False)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("f free-running (GHz)")
-    axes.set_title(f"ring tuning, bands 0-31, osc bench at {corner}, schematic", fontsize=9)
+    axes.set_title(f"ring tuning, bands 0-31 (tail current), osc bench at {corner}, schematic", fontsize=9)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
 
 
+def cpu_minutes():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def main():
+    started = time.time()
     folder = ringtune.prepare(env("SIGNOFF_DIR"))
     header, netlist, corner = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_CORNER")
+    netlist_text = Path(netlist).read_text(errors="replace")
+    for cell in ("bandgap", "pulsegen", "ring"):
+        if not ringtune.has_cell(netlist_text, cell):
+            sys.exit(f"osc: the netlist has no {cell} cell")
+    try:
+        signal, cross = tail_devices(netlist_text)
+    except ValueError as why:
+        sys.exit(f"osc: {why}")
+    probes = [f"@q.xring.{name}.qnpn13g2[ic]" for name in signal + cross]
 
     low, high = ringtune.VCTRL_LOW, ringtune.VCTRL_HIGH
     try:
-        levels, gmin = ringtune.held(header, netlist, folder)
-        scale = ringtune.probe(header, netlist, folder, levels=levels, gmin=gmin) / ringtune.nominal_frequency(16)
-        ends = ringtune.sweep(header, netlist, folder, [(band, vctrl, scale * ringtune.nominal_frequency(band, vctrl))
-                                                         for vctrl in (low, high) for band in (0, 31)],
-                              name="ends", levels=levels, gmin=gmin)
-        guess = {low: ends[:2], high: ends[2:]}
-        # the band capacitors are binary, so the period is near linear in band
-        points = [(band, vctrl, 1 / (1 / guess[vctrl][0] + band / 31 * (1 / guess[vctrl][1] - 1 / guess[vctrl][0])))
-                  for vctrl in (low, high) for band in range(1, 31)]
-        inner = ringtune.sweep(header, netlist, folder, points, name="bands", levels=levels, gmin=gmin)
-        f_bottom = [ends[0], *inner[:30], ends[1]]
-        f_top = [ends[2], *inner[30:], ends[3]]
+        nominal_vdd = ringtune.corner_values(header)["vdd"]
+        real = ringtune.deck_lines(header, netlist, 16, ringtune.VMID)
+        state_of = ringtune.StartingState(header, netlist, folder, real)
+        levels = ringtune.held_levels(header, netlist, folder, real, state_of)
+        lines = ringtune.deck_lines(header, netlist, 16, ringtune.VMID, levels=levels)
+        held_state = ringtune.StartingState(header, netlist, folder, lines, name="start_held")
+        options = dict(probes=probes)
+
+        # the ends' step is sized for the fast corner and their length for the slow one
+        ends = ringtune.run_points(header, netlist, folder, lines, held_state,
+                                   [({"band": band, "vctrl": vctrl}, GUESS_HIGH * ringtune.nominal_frequency(band, vctrl))
+                                    for vctrl in (low, high) for band in (0, 31)], name="ends",
+                                   cycles=ENDS_CYCLES, **options)
+        f_end = {(band, vctrl): ends[k][0] for k, (band, vctrl) in
+                 enumerate((b, v) for v in (low, high) for b in (0, 31))}
+        # tail current and load conductance both follow 22 + band, so f is near linear in band
+        points = []
+        for vctrl in (low, high):
+            for band in range(1, 31):
+                guess = f_end[0, vctrl] + band / 31 * (f_end[31, vctrl] - f_end[0, vctrl])
+                points.append(({"band": band, "vctrl": vctrl}, guess))
+        inner = ringtune.run_points(header, netlist, folder, lines, held_state, points, name="bands", **options)
+        runs = {}
+        for k, (band, vctrl) in enumerate((b, v) for v in (low, high) for b in (0, 31)):
+            runs[band, vctrl] = ends[k]
+        for (settings, _), found in zip(points, inner):
+            runs[settings["band"], settings["vctrl"]] = found
+        f_bottom = [runs[band, low][0] for band in BANDS]
+        f_top = [runs[band, high][0] for band in BANDS]
 
         middle = min(BANDS, key=lambda b: abs(math.log(math.sqrt(f_bottom[b] * f_top[b]) / F_CENTRE)))
         f_mid = math.sqrt(f_bottom[middle] * f_top[middle])
-        f_free = [ringtune.free_running(header, netlist, folder, middle, ringtune.VMID, f_guess=f_mid, inj_en=inj_en,
-                                        gmin=gmin, cycles=ringtune.SETTLE_CYCLES + SHIFT_CYCLES + 3,
-                                        name=f"shift_inj{inj_en}") for inj_en in (0, 1)]
+        supply = ringtune.run_matched(
+            header, netlist, folder, real, state_of,
+            [({"band": middle, "vctrl": ringtune.VMID, "vdd": nominal_vdd + sign * SUPPLY_STEP}, f_mid)
+             for sign in (-1, 1)],
+            name="supply", cycles=ringtune.SETTLE_CYCLES + SUPPLY_CYCLES + 2)
+        shift = ringtune.run_matched(
+            header, netlist, folder, real, state_of,
+            [({"band": middle, "vctrl": ringtune.VMID, "inj_en": inj_en}, f_mid) for inj_en in (0, 1)],
+            name="shift", cycles=ringtune.SETTLE_CYCLES + SHIFT_CYCLES + 2)
     except ringtune.SimulationError as why:
         sys.exit(f"osc: {why}")
 
     try:
         overlap = overlap_pct(f_bottom, f_top)
+        sensitivity = supply_pct_per_v(supply[0][0], supply[1][0], SUPPLY_STEP)
+        rows, swings = [], []
+        span = high - low
+        for band in BANDS:
+            row = [band, f_bottom[band] / 1e9, f_top[band] / 1e9, (f_top[band] - f_bottom[band]) / span / 1e6]
+            for vctrl in (low, high):
+                frequency, values = runs[band, vctrl]
+                mask = ringtune.measured_window(values[:, 0], values[:, 1])
+                swings.append(float(values[mask, 3].max() - values[mask, 3].min()))
+                tail = sum(mean_over(values, 5 + k, mask) for k in range(len(signal)))
+                tail_x = sum(mean_over(values, 5 + len(signal) + k, mask) for k in range(len(cross)))
+                row += [1e3 * tail, 1e3 * tail_x, 1e3 * mean_over(values, 4, mask)]
+            rows.append(row)
     except ValueError as why:
         sys.exit(f"osc: {why}")
     plot(f_bottom, f_top, folder / "tuning.png", corner)
+    names = ("band f_low_ghz f_high_ghz kvco_mhz_per_v tail_ma_at_low cross_ma_at_low ring_ma_at_low "
+             "tail_ma_at_high cross_ma_at_high ring_ma_at_high")
+    (folder / "bands.csv").write_text(",".join(names.split()) + "\n" + "".join(
+        ",".join(f"{x:.5g}" for x in row) + "\n" for row in rows))
 
-    span = ringtune.VCTRL_HIGH - ringtune.VCTRL_LOW
     print(f"f_low_ghz = {f_bottom[0] / 1e9:.4f}")
     print(f"f_high_ghz = {f_top[31] / 1e9:.4f}")
     print(f"overlap_min_pct = {overlap:.2f}")
     print(f"fine_min_pct = {min(200 * (t - b) / (t + b) for b, t in zip(f_bottom, f_top)):.2f}")
-    for band in BANDS:
-        print(f"kvco_b{band:02d}_mhz_per_v = {(f_top[band] - f_bottom[band]) / span / 1e6:.1f}")
-    print(f"inj_shift_pct = {100 * abs(f_free[1] - f_free[0]) / f_free[0]:.5f}")
+    print(f"swing_min_mv = {1e3 * min(swings):.1f}")
+    for row in rows:
+        print(f"kvco_b{row[0]:02d}_mhz_per_v = {row[3]:.1f}")
+    for row in rows:
+        print(f"tail_b{row[0]:02d}_ma = {row[4]:.4f}")
+    print(f"band_3g2 = {middle}")
+    print(f"ring_ma_3g2 = {0.5 * (rows[middle][6] + rows[middle][9]):.3f}")
+    print(f"supply_pct_per_v = {sensitivity:.3f}")
+    print(f"inj_shift_pct = {100 * abs(shift[1][0] - shift[0][0]) / shift[0][0]:.5f}")
+    print(f"run_minutes = {cpu_minutes():.2f}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,13 +1,24 @@
 """Short free-running runs of the ring with its real loads: deck, simulation, frequency.
 
-The osc bench sweeps every band with these functions, and the lock bench can use tune() to find
-the band and control voltage that put the free-running ring at a target frequency at its corner.
+The osc bench sweeps every band with these functions, and the lock, hold and pulse generator
+benches use tune() to find the band and control voltage that put the free-running ring at a
+target frequency at their corner.
 
-With injection off, the pulse generator and the bandgap only hold a static state, yet they cost
-over half of a run's time. So held() solves the whole deck once at the operating point with the
-real pulse generator, and a sweep holds inj_p, inj_n and clk_s at those levels through the pulse
-generator's own 350 ohm output resistance, biased through rppd from vdd. Runs that toggle inj_en,
-and tune(), keep the real pulse generator.
+The ring is biased from the bandgap cell as in circuits/kaoli.spice, and the pulse generator is
+the real cell with injection held off, or its outputs held at the levels it gives. Band bits,
+vctrl and the supply are changed between the runs of one session with alter, and each run starts
+from its own operating point, so every tail and thermal node starts at its own settings. Such a
+deck has no reliable operating point (the npn13G2 model's thermal node goes to NaN on ngspice's
+Newton path), so a run that fails is run again with other gmin values (at most 10 nS: 100 nS
+moves the bandgap and f by 0.4 %), then with the bandgap's nodes held at its own operating point
+(solved alone at the run's supply), and last from the deck's starting state as benches/start.py
+finds it (power-up from zero supplies with self-heating off, the bandgap's operating point put in,
+a settling run with self-heating on), every node held there for the operating point (.ic without
+uic). That start leaves the bandgap some hundred nanoseconds from settled: in it the ring's supply
+sensitivity read 24 %/V against 0.3 %/V from the deck's own operating point, so it is the last
+resort, and its runs settle 30 more cycles. Only a netlist without the bandgap cell (the swap
+series and the pulse generator bench tune the ring on a part of the top level) falls back to
+rppd from vdd for each block's 100 uA.
 """
 
 import math
@@ -25,22 +36,30 @@ STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # usable control window (the pump's compliance) and its middle
 VCTRL_LOW, VCTRL_HIGH, VMID = 0.6, 1.6, 1.1
 
-# band grid at tt and VMID, only to size the time step
-F_BAND0, F_BAND31 = 1.87e9, 4.41e9
+# the ring's law at tt and VMID: f ~ (fixed units + band), only for guesses and time steps
+FIXED_UNITS = 22
+F_UNIT = 82.3e6
+FINE_PER_VOLT = 0.14
 
 SETTLE_CYCLES = 10
 MEASURED_CYCLES = 10
 STEPS_PER_CYCLE = 50
-HELD_NETS = ("inj_p", "inj_n", "clk_sp", "clk_sn")
+HELD_LEVELS = {"inj_p": "{vdd-0.35}", "inj_n": "{vdd}", "clk_sp": "{vdd-0.35}", "clk_sn": "{vdd}"}
 
-# The npn13G2 model's thermal node goes to NaN on some Newton paths, at the operating point or in the
-# first switching edges, and which gmin avoids it changes with the deck. A failed run is retried alone
-# with the next value.
+# The npn13G2 model's thermal node goes to NaN on some Newton paths, and which gmin avoids it changes
+# with the deck. A failed run is retried alone with the next value.
 GMIN_TRIES = (1e-9, 1e-10, 1e-8, 1e-11, 1e-7)
+# 100 nS to ground moves the bandgap's high-impedance nodes and f by about 0.4 %: measured runs stop at 10 nS
+MEASURING_GMIN = (1e-9, 1e-10, 1e-8, 1e-11)
+HELD_EXTRA_CYCLES = 30
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"unable to open|no such vector|is not a valid|undefined parameter|too (few|many) parameters",
                     re.I | re.M)
+
+# nets driven by a source of the deck, or changed between runs: never held by .ic
+HELD_NETS = tuple(HELD_LEVELS)
+SOURCE_NETS = re.compile(r"^(vdd|vdd_ring|vlogic|vc|vss|band\d_in|inj_en_in|ref|vctrl|h_\w+)$")
 
 
 class SimulationError(RuntimeError):
@@ -48,24 +67,54 @@ class SimulationError(RuntimeError):
 
 
 def nominal_frequency(band, vctrl=VMID):
-    """Geometric guess between the end bands with a 12 %/V fine slope, for the time step only."""
-    return F_BAND0 * (F_BAND31 / F_BAND0) ** (band / 31) * (1 + 0.12 * (vctrl - VMID))
+    """The ring's law at tt: tail current and load conductance both ~ (22 + band), fine ~14 %/V."""
+    return F_UNIT * (FIXED_UNITS + band) * (1 + FINE_PER_VOLT * (vctrl - VMID))
 
 
 def has_cell(netlist_text, name):
     return re.search(rf"(?im)^\s*\.subckt\s+{name}\s", netlist_text) is not None
 
 
-def _bias_lines(netlist_text, bandgap):
-    """The real bandgap, or an rppd from vdd for about 100 uA into each block's ibias diode."""
-    if bandgap and has_cell(netlist_text, "bandgap"):
+def subckt_ports(netlist_text, name):
+    """Port names of a subcircuit, continuation lines included, or None."""
+    text = re.sub(r"\n\+", " ", netlist_text)
+    found = re.search(rf"(?im)^\s*\.subckt\s+{name}\s+(.*)$", text)
+    return None if found is None else [p.lower() for p in found[1].split() if "=" not in p]
+
+
+def instance(netlist_text, cell, name, nets):
+    """An instance line of cell, each port on the net that nets names for it, else on its own name."""
+    ports = subckt_ports(netlist_text, cell)
+    if ports is None:
+        raise SimulationError(f"the netlist has no {cell} subcircuit")
+    wired = {"vss": "0", **nets}
+    return f"{name} {' '.join(wired.get(port, port) for port in ports)} {cell}"
+
+
+def corner_values(header):
+    """vdd and vlogic of signoff's header (.param lines)."""
+    text = Path(header).read_text(errors="replace")
+    values = {}
+    for key in ("vdd", "vlogic"):
+        found = re.search(rf"(?im)^\s*\.param\s+{key}\s*=\s*([-+0-9.eE]+)", text)
+        if found is None:
+            raise SimulationError(f"{header}: no .param {key}")
+        values[key] = float(found[1])
+    return values
+
+
+def _bias_lines(netlist_text):
+    """The bandgap as in the top level, or rppd from vdd where the netlist has no bandgap cell."""
+    if has_cell(netlist_text, "bandgap"):
         lines = ["* bias from the bandgap; outputs without their block go into an ibias-like diode",
-                 "xbg vdd vlogic 0 vbg vbg_ok ibias_ring ibias_pg ibias_smp ibias_dv1 ibias_dv2 ibias_c2c "
-                 "ibias_cp ibias_vwin ibias_ob bandgap"]
-        for net in ("ibias_dv2", "ibias_c2c", "ibias_cp", "ibias_vwin"):
-            lines += [f"xq_{net} {net} {net} e_{net} 0 npn13G2 Nx=1", f"xr_{net} e_{net} 0 0 rppd w=0.5u l=9.35u"]
+                 instance(netlist_text, "bandgap", "xbg", {})]
+        fed = {"ibias_ring", "ibias_pg", "ibias_smp", "ibias_dv1", "ibias_ob"}
+        for port in subckt_ports(netlist_text, "bandgap"):
+            if port.startswith("ibias") and port not in fed:
+                lines += [f"xq_{port} {port} {port} e_{port} 0 npn13G2 Nx=1",
+                          f"xr_{port} e_{port} 0 0 rppd w=0.5u l=9.35u"]
         return lines
-    lines = ["* bias: 15.7 kohm of rppd from vdd, about 100 uA into each block's ibias diode"]
+    lines = ["* no bandgap cell in this netlist: 15.7 kohm of rppd from vdd, about 100 uA into each ibias"]
     for net in ("ibias_ring", "ibias_pg", "ibias_smp", "ibias_dv1", "ibias_ob"):
         lines.append(f"xr_{net} vdd {net} 0 rppd w=0.5u l=30u")
     return lines
@@ -74,93 +123,161 @@ def _bias_lines(netlist_text, bandgap):
 def _load_lines(netlist_text):
     lines = []
     if has_cell(netlist_text, "sampler"):
-        lines.append("xsmp vdd vlogic 0 ibias_smp clk_sp clk_sn o1p o1n early sampler")
+        lines.append(instance(netlist_text, "sampler", "xsmp", {"ibias": "ibias_smp", "ip": "o1p", "in": "o1n"}))
     else:
-        lines += ["* stand-in for the sampler until its cell exists: its input bases and its ibias diode",
+        lines += ["* stand-in for the sampler: its input bases and its ibias diode",
                   "cs_p o1p 0 10f", "cs_n o1n 0 10f", "cs_ck clk_sp clk_sn 10f",
                   "xq_smp ibias_smp ibias_smp e_smp 0 npn13G2 Nx=1", "xr_smp e_smp 0 0 rppd w=0.5u l=9.35u"]
     if has_cell(netlist_text, "outbuf"):
-        lines += ["xob vdd 0 ibias_ob o2p o2n ckout_p ckout_n outbuf", "cl_p ckout_p 0 100f", "cl_n ckout_n 0 100f"]
+        lines += [instance(netlist_text, "outbuf", "xob", {"ibias": "ibias_ob", "ip": "o2p", "in": "o2n"}),
+                  "cl_p ckout_p 0 100f", "cl_n ckout_n 0 100f"]
     else:
-        lines += ["* stand-in for the output buffer until its cell exists",
-                  "cb_p o2p 0 10f", "cb_n o2n 0 10f",
+        lines += ["* stand-in for the output buffer", "cb_p o2p 0 10f", "cb_n o2n 0 10f",
                   "xq_ob ibias_ob ibias_ob e_ob 0 npn13G2 Nx=1", "xr_ob e_ob 0 0 rppd w=0.5u l=9.35u"]
     if has_cell(netlist_text, "cml_div2"):
-        lines += ["xdv1 vdd 0 ibias_dv1 o3p o3n d1p d1n cml_div2",
-                  "* stand-in for the second divider's input", "cd_p d1p 0 10f", "cd_n d1n 0 10f"]
+        lines += [instance(netlist_text, "cml_div2", "xdv1",
+                           {"ibias": "ibias_dv1", "ip": "o3p", "in": "o3n", "op": "d1p", "on": "d1n"}),
+                  "* the second divider's input", "cd_p d1p 0 10f", "cd_n d1n 0 10f"]
     else:
-        lines += ["* stand-in for the divider until its cell exists",
-                  "cd_p o3p 0 10f", "cd_n o3n 0 10f",
+        lines += ["* stand-in for the divider", "cd_p o3p 0 10f", "cd_n o3n 0 10f",
                   "xq_dv ibias_dv1 ibias_dv1 e_dv 0 npn13G2 Nx=1", "xr_dv e_dv 0 0 rppd w=0.5u l=9.35u"]
     return lines
 
 
-def _injection_lines(netlist_text, inj_en, levels):
-    """The real pulse generator with no reference edge, or its held levels behind its 350 ohm loads."""
-    if levels is None and has_cell(netlist_text, "pulsegen"):
-        return [f"vie inj_en_in 0 {{vlogic*{inj_en}}}",
-                "xbie inj_en inj_en_in vlogic 0 sg13g2_buf_1",
+def _injection_lines(netlist_text, inj_en, vlogic, levels=None):
+    """The real pulse generator with no reference edge, or held levels behind 350 ohm.
+
+    levels are the pulse generator's outputs solved with the real cell (held_levels); without the
+    cell, its planned levels stand in.
+    """
+    if levels is not None:
+        lines = ["* the pulse generator's held levels, solved with the real cell at this corner"]
+        for net in HELD_LEVELS:
+            lines += [f"vh_{net} h_{net} 0 {levels[net]:.6f}", f"xrh_{net} h_{net} {net} 0 rppd w=2u l=2.42u"]
+        return lines + ["xq_pg ibias_pg ibias_pg e_pg 0 npn13G2 Nx=1", "xr_pg e_pg 0 0 rppd w=0.5u l=9.35u"]
+    if has_cell(netlist_text, "pulsegen"):
+        return [f"vie inj_en_in 0 {vlogic * inj_en:.4f}", "xbie inj_en inj_en_in vlogic 0 sg13g2_buf_1",
                 "vref ref 0 0",
                 "xrb vlogic 0 ref ref_buf refbuf" if has_cell(netlist_text, "refbuf")
                 else "xbref ref_buf ref vlogic 0 sg13g2_buf_1",
-                "xpg vdd vlogic 0 ibias_pg ref_buf inj_en band0 band1 band2 band3 band4 inj_p inj_n clk_sp clk_sn "
-                "pulsegen"]
-    if levels is None:
-        # no pulse generator yet: inj_p low and inj_n high at its planned 350 mV swing
-        levels = {"inj_p": "{vdd-0.35}", "inj_n": "{vdd}", "clk_sp": "{vdd-0.35}", "clk_sn": "{vdd}"}
-        lines = ["* the pulse generator's held state (inj_p low, inj_n high) until its cell exists"]
-    else:
-        lines = ["* the pulse generator's held levels, solved with the real cell at this corner"]
-    for net in HELD_NETS:
-        lines += [f"vh_{net} h_{net} 0 {levels[net]}", f"xrh_{net} h_{net} {net} 0 rppd w=2u l=2.42u"]
+                instance(netlist_text, "pulsegen", "xpg", {"ibias": "ibias_pg"})]
+    lines = ["* no pulse generator in this netlist: inj_p low and inj_n high at its 350 mV swing"]
+    for net, level in HELD_LEVELS.items():
+        lines += [f"vh_{net} h_{net} 0 {level}", f"xrh_{net} h_{net} {net} 0 rppd w=2u l=2.42u"]
     lines += ["xq_pg ibias_pg ibias_pg e_pg 0 npn13G2 Nx=1", "xr_pg e_pg 0 0 rppd w=0.5u l=9.35u"]
     return lines
 
 
-def deck(header, netlist, runs, *, inj_en=0, levels=None, bandgap=False, temp=None, operating_point=False,
-         gmin=GMIN_TRIES[0]):
-    """Free-running runs of the ring on its real loads, one transient each in one ngspice session.
+def deck_lines(header, netlist, band=16, vctrl=VMID, inj_en=0, levels=None):
+    """The ring on its real loads and bias, without .control: sources, instances, loads.
 
-    runs is a list of (band, vctrl, f_guess, cycles, name); band bits come through kit buffers and
-    vctrl through rppd. Each transient writes name.txt with v(o1p)-v(o1n) and the supply current.
+    Band bits and vctrl come through rppd (vctrl through 10 kohm, the filter's stand-in). With
+    levels, the pulse generator is replaced by its held outputs (injection off).
     """
     netlist_text = Path(netlist).read_text(errors="replace")
-    vlogic = float(os.environ.get("SIGNOFF_VLOGIC", "1.2"))
-    band, vctrl = runs[0][:2]
-    lines = [f"ring free-running, {len(runs)} runs from band {band} at vctrl {vctrl:.3f} V, inj_en {inj_en}",
-             f".include {header}", f".include {netlist}"]
-    if not has_cell(netlist_text, "sg13g2_buf_1"):
-        lines.append(f".include {STDCELLS}")
-    if temp is not None:
-        lines.append(f".temp {temp}")
-    # abstol and vntol: 0.1 nA and 10 uV move f by 1e-4 and save a tenth of the Newton iterations
-    lines += [f".option method=trap gmin={gmin:g} abstol=1e-10 vntol=1e-5", "",
-              "vsup vdd 0 {vdd}", "vlog vlogic 0 {vlogic}", "",
-              "* band bits through kit buffers"]
+    vlogic = corner_values(header)["vlogic"]
+    lines = ["vsup vdd 0 {vdd}", "vlog vlogic 0 {vlogic}", "",
+             "* band bits are static here: each through 1 kohm of rppd, a logic output's resistance"]
     for bit in range(5):
-        lines += [f"vb{bit} band{bit}_in 0 {vlogic * ((band >> bit) & 1)}",
-                  f"xbb{bit} band{bit} band{bit}_in vlogic 0 sg13g2_buf_1"]
+        lines += [f"vb{bit} band{bit}_in 0 {vlogic * ((band >> bit) & 1):.4f}",
+                  f"xbb{bit} band{bit}_in band{bit} 0 rppd w=1u l=3.6u"]
     lines += ["", "* control voltage through 10 kohm of rppd, the filter's stand-in",
               f"vct vc 0 {vctrl:.4f}", "xrct vc vctrl 0 rppd w=0.5u l=19u", ""]
-    lines += _bias_lines(netlist_text, bandgap) + [""]
-    lines += ["xring vdd vlogic 0 ibias_ring vctrl band0 band1 band2 band3 band4 inj_p inj_n o1p o1n o2p o2n o3p o3n "
-              "ring", ""]
-    lines += _injection_lines(netlist_text, inj_en, levels) + [""]
+    lines += _bias_lines(netlist_text) + [""]
+    lines += ["vmring vdd vdd_ring 0", instance(netlist_text, "ring", "xring", {"ibias": "ibias_ring", "vdd": "vdd_ring"}),
+              ""]
+    lines += _injection_lines(netlist_text, inj_en, vlogic, levels) + [""]
     lines += _load_lines(netlist_text) + [""]
     lines += ["* start-up kick into stage 1, over long before the settling cycles end",
-              "ikick o1n 0 pulse(0 50u 0 50p 50p 100p 1)", "", ".control"]
-    if operating_point:
-        lines.append("op")
-        for net in HELD_NETS:
-            lines += [f"let held_{net} = v({net})", f"echo held_{net} $&held_{net}"]
-    for band, vctrl, f_guess, cycles, name in ([] if operating_point else runs):
+              "ikick o1n 0 pulse(0 50u 0 50p 50p 100p 1)"]
+    return lines
+
+
+def starting_state(header, netlist, folder, lines, name="start"):
+    """Node voltages to start every run of this deck from (benches/start.py), source nets left out."""
+    import start
+
+    try:
+        state = start.initial_state(header, netlist, folder, lines, name=name)
+    except start.StartError as why:
+        raise SimulationError(str(why)) from None
+    return {node: value for node, value in state.items() if not SOURCE_NETS.match(node)}
+
+
+def bandgap_nodes(header, netlist, folder, lines, vdd=None):
+    """The bandgap's own operating point at this supply, as {node: volts} for .ic, or {} without one.
+
+    The cell is solved alone with each output into a bias diode (as benches/start.py does); holding
+    only its nodes leaves every other node to the deck's own operating point.
+    """
+    import start
+
+    line = next((entry for entry in lines if start.instance_model(entry) == "bandgap"), None)
+    if line is None:
+        return {}
+    name = f"bandgap_alone_{'nominal' if vdd is None else f'{vdd:.4f}'.replace('.', 'p')}"
+    with_supply = header
+    if vdd is not None:
+        with_supply = Path(folder) / f"{name}_header.spice"
+        with_supply.write_text(re.sub(r"(?im)^(\s*\.param\s+vdd\s*=\s*)[-+0-9.eE]+", rf"\g<1>{vdd:.5f}",
+                                      Path(header).read_text(errors="replace")))
+    try:
+        return start.bandgap_alone(str(with_supply), netlist, folder, line, name)
+    except start.StartError as why:
+        raise SimulationError(str(why)) from None
+
+
+def held_levels(header, netlist, folder, lines, state_of):
+    """The pulse generator's outputs at the deck's operating point with injection off, as {net: volts}.
+
+    Tries a plain operating point with each gmin, then one held at the deck's starting state.
+    """
+    for gmin, held in [(value, False) for value in GMIN_TRIES[:3]] + [(GMIN_TRIES[0], True)]:
+        solve = "tran 1p 2p" if held else "op"
+        echoes = [f"let held_{net} = mean(v({net}))\necho held_{net} $&held_{net}" for net in HELD_NETS]
+        text = session(header, netlist, lines, state_of() if held else {}, [], gmin=gmin).replace(
+            ".control", "\n".join([".control", solve, *echoes]), 1)
+        try:
+            log = run_ngspice(text, folder, "held", check=False)
+        except SimulationError:
+            continue
+        found = {net: re.search(rf"(?m)^held_{net}\s+([-+0-9.eE]+)\s*$", log) for net in HELD_NETS}
+        if not ERRORS.search(log) and all(found.values()):
+            return {net: float(value[1]) for net, value in found.items()}
+    raise SimulationError("held levels: no operating point of the deck")
+
+
+def session(header, netlist, lines, state, runs, *, gmin=GMIN_TRIES[0], probes=()):
+    """One ngspice session of free-running runs from the starting state, as deck text.
+
+    runs is a list of (settings, f_guess, cycles, name); settings is a dict with band, vctrl and
+    optionally vdd and inj_en, applied with alter before each transient. Each transient writes
+    name.txt with v(o1p)-v(o1n), i(vsup), v(o1p), the ring's own supply current and the probes.
+    """
+    netlist_text = Path(netlist).read_text(errors="replace")
+    values = corner_values(header)
+    text = [f"ring free-running, {len(runs)} runs", f".include {header}", f".include {netlist}"]
+    if not has_cell(netlist_text, "sg13g2_buf_1"):
+        text.append(f".include {STDCELLS}")
+    # abstol and vntol: 0.1 nA and 10 uV move f by 1e-4 and save a tenth of the Newton iterations
+    text += [f".option method=trap gmin={gmin:g} abstol=1e-10 vntol=1e-5", *lines]
+    text += [f".ic v({node})={value:.6g}" for node, value in sorted(state.items())]
+    text += [".control"]
+    if probes:
+        text.append(f"save all {' '.join(probes)}")
+    vectors = ["v(o1p)-v(o1n)", "i(vsup)", "v(o1p)", "i(vmring)", *probes]
+    for settings, f_guess, cycles, name in runs:
         step = 1 / f_guess / STEPS_PER_CYCLE
-        lines += [f"alter vb{bit} dc = {vlogic * ((band >> bit) & 1)}" for bit in range(5)]
-        lines += [f"alter vct dc = {vctrl:.4f}", f"echo @@start {name}",
-                  f"tran {step:.4e} {cycles * STEPS_PER_CYCLE * step:.4e} 0 {step:.4e}",
-                  f"wrdata {name}.txt v(o1p)-v(o1n) i(vsup)", f"echo @@end {name}", "destroy all"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+        band = settings["band"]
+        text += [f"alter vb{bit} dc = {values['vlogic'] * ((band >> bit) & 1):.4f}" for bit in range(5)]
+        text += [f"alter vct dc = {settings['vctrl']:.4f}",
+                 f"alter vsup dc = {settings.get('vdd', values['vdd']):.5f}"]
+        if "inj_en" in settings:
+            text.append(f"alter vie dc = {values['vlogic'] * settings['inj_en']:.4f}")
+        text += [f"echo @@start {name}", f"tran {step:.4e} {cycles * STEPS_PER_CYCLE * step:.4e} 0 {step:.4e}",
+                 f"wrdata {name}.txt {' '.join(vectors)}", f"echo @@end {name}", "destroy all"]
+    text += [".endc", ".end", ""]
+    return "\n".join(text)
 
 
 def prepare(folder):
@@ -198,52 +315,24 @@ def _run_failed(log, name):
     return part is None or ERRORS.search(part[1]) is not None
 
 
-def waveform(folder, name):
-    """(t, v, i) of one transient: v(o1p)-v(o1n) and the supply current."""
+def table(folder, name, columns=2):
+    """The wrdata table of one transient: time, then one value column for each vector."""
     data = Path(folder) / f"{name}.txt"
     if not data.exists():
         raise SimulationError(f"{name}: no waveform written")
-    table = np.loadtxt(data, ndmin=2)
-    if table.shape[0] < 10 or table.shape[1] < 4 or not np.all(np.isfinite(table)):
+    try:
+        values = np.loadtxt(data, ndmin=2)
+    except ValueError as why:
+        raise SimulationError(f"{name}: unreadable waveform ({why})") from None
+    if values.shape[0] < 10 or values.shape[1] < 2 * columns or not np.all(np.isfinite(values)):
         raise SimulationError(f"{name}: no usable waveform")
-    return table[:, 0], table[:, 1], table[:, 3]
+    return np.column_stack([values[:, 0], values[:, 1::2]])
 
 
-def held(header, netlist, folder, band=16, vctrl=VMID, *, inj_en=0, bandgap=False, temp=None):
-    """The pulse generator's held output levels at the operating point, and the gmin that solved it.
-
-    Levels are None without the cell. The gmin is the one to try first in runs of the same deck.
-    """
-    if not has_cell(Path(netlist).read_text(errors="replace"), "pulsegen"):
-        return None, GMIN_TRIES[0]
-    runs = [(band, vctrl, nominal_frequency(band), 1, "held")]
-    for gmin in GMIN_TRIES:
-        try:
-            log = run_ngspice(deck(header, netlist, runs, inj_en=inj_en, bandgap=bandgap, temp=temp, gmin=gmin,
-                                   operating_point=True), folder, f"held_inj{inj_en}", check=False)
-        except SimulationError:
-            continue
-        levels = {net: re.search(rf"(?m)^held_{net}\s+([-+0-9.eE]+)\s*$", log) for net in HELD_NETS}
-        if not ERRORS.search(log) and all(levels.values()):
-            return {net: f"{float(found[1]):.6f}" for net, found in levels.items()}, gmin
-    raise SimulationError(f"held levels: no operating point with any gmin of {GMIN_TRIES}")
-
-
-def probe(header, netlist, folder, band=16, vctrl=VMID, *, gmin=GMIN_TRIES[0], **options):
-    """A rough frequency from a short run, to size the time steps of a sweep at this corner."""
-    runs = [(band, vctrl, nominal_frequency(band), 10, "probe")]
-    (Path(folder) / "probe.txt").unlink(missing_ok=True)
-    for other in (gmin, *(value for value in GMIN_TRIES if value != gmin)):
-        if not _run_failed(run_ngspice(deck(header, netlist, runs, gmin=other, **options), folder, "probe",
-                                       check=False), "probe"):
-            break
-    else:
-        raise SimulationError(f"probe: failed with every gmin of {GMIN_TRIES}")
-    t, v, _ = waveform(folder, "probe")
-    edges = rising_crossings(t, v)
-    if len(edges) < 6:
-        raise SimulationError("probe: the ring did not start")
-    return 1 / np.median(np.diff(edges[len(edges) // 2:]))
+def waveform(folder, name):
+    """(t, v, i) of one transient: v(o1p)-v(o1n) and the supply current."""
+    values = table(folder, name)
+    return values[:, 0], values[:, 1], values[:, 2]
 
 
 def rising_crossings(t, v):
@@ -251,6 +340,15 @@ def rising_crossings(t, v):
     t, v = np.asarray(t, float), np.asarray(v, float)
     index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
     return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def measured_window(t, v, settle=SETTLE_CYCLES):
+    """Time span of the cycles after the first settle ones, as a boolean mask over t."""
+    edges = rising_crossings(t, v)
+    if len(edges) < settle + 2:
+        raise ValueError(f"{len(edges)} rising crossings, {settle + 2} needed")
+    t = np.asarray(t)
+    return (t >= edges[settle]) & (t <= edges[-1])
 
 
 def frequency(t, v, settle=SETTLE_CYCLES, measured=MEASURED_CYCLES, min_swing=0.1):
@@ -273,77 +371,163 @@ def frequency(t, v, settle=SETTLE_CYCLES, measured=MEASURED_CYCLES, min_swing=0.
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def sweep(header, netlist, folder, points, *, name="sweep", inj_en=0, levels=None, bandgap=False, temp=None,
-          cycles=None, gmin=GMIN_TRIES[0]):
-    """Free-running frequencies in Hz at points [(band, vctrl, f_guess or None)], one ngspice session.
+def run_points(header, netlist, folder, lines, state_of, points, *, name="sweep", cycles=None, probes=(),
+               gmin=GMIN_TRIES[0]):
+    """Free-running runs at points [(settings, f_guess or None)], one ngspice session.
 
-    A run that failed is run again alone with the next gmin; a run whose guess was too far off for
-    its cycles is run again alone with the step it showed.
+    Returns one (frequency in Hz, table) a point; the table has time, v(o1p)-v(o1n), i(vsup), v(o1p),
+    the ring's supply current and the probes. Each run starts from its own operating point, which
+    holds every tail and thermal node at its own settings. A run that failed is run again alone
+    with the other gmin values, then with every node held at the deck's starting state (state_of(),
+    found once) for its operating point; a run whose guess was too far off for its cycles is run
+    again alone with the step it showed.
     """
     cycles = cycles or SETTLE_CYCLES + MEASURED_CYCLES + 2
-    runs = [(band, vctrl, f_guess or nominal_frequency(band, vctrl), cycles,
-             f"{name}_b{band:02d}_v{vctrl:.3f}".replace(".", "p")) for band, vctrl, f_guess in points]
-    options = dict(inj_en=inj_en, levels=levels, bandgap=bandgap, temp=temp)
+    runs = []
+    for settings, f_guess in points:
+        tag = "_".join(f"{key}{value:g}".replace(".", "p").replace("-", "m") for key, value in settings.items())
+        guess = f_guess or nominal_frequency(settings["band"], settings["vctrl"])
+        runs.append((settings, guess, cycles, f"{name}_{tag}"))
     for run in runs:
         for suffix in ("", "_again", "_step"):
-            (Path(folder) / f"{run[4]}{suffix}.txt").unlink(missing_ok=True)
-    log = run_ngspice(deck(header, netlist, runs, gmin=gmin, **options), folder, name, check=False)
+            (Path(folder) / f"{run[3]}{suffix}.txt").unlink(missing_ok=True)
+    columns = 4 + len(probes)
+    log = run_ngspice(session(header, netlist, lines, {}, runs, gmin=gmin, probes=probes), folder, name,
+                      check=False)
     found = []
+    state = {}
     for run in runs:
-        failed = _run_failed(log, run[4]) or not (Path(folder) / f"{run[4]}.txt").exists()
-        tries = [other for other in GMIN_TRIES if other != gmin] if failed else ()
-        for other in tries:
-            again = run[4] + "_again"
-            log_again = run_ngspice(deck(header, netlist, [run[:4] + (again,)], gmin=other, **options), folder, again,
-                                    check=False)
+        how = (gmin, False)
+        failed = _run_failed(log, run[3]) or not (Path(folder) / f"{run[3]}.txt").exists()
+        tries = ([(other, False) for other in MEASURING_GMIN if other != gmin] + [(gmin, "bandgap"), (gmin, True)]
+                 if failed else ())
+        for other, held in tries:
+            again = run[3] + "_again"
+            if held is True and not state:
+                state = state_of()
+            start_nodes = {} if not held else state if held is True else bandgap_nodes(
+                header, netlist, folder, lines, run[0].get("vdd"))
+            log_again = run_ngspice(session(header, netlist, lines, start_nodes, [run[:3] + (again,)],
+                                            gmin=other, probes=probes), folder, again, check=False)
             if not _run_failed(log_again, again) and (Path(folder) / f"{again}.txt").exists():
-                run = run[:4] + (again,)
+                run, how = run[:3] + (again,), (other, held)
                 break
         else:
             if tries:
-                raise SimulationError(f"{run[4]}: failed with every gmin of {GMIN_TRIES}")
-        t, v, _ = waveform(folder, run[4])
+                raise SimulationError(f"{run[3]}: failed with every gmin of {MEASURING_GMIN} and from the starting state")
+        values = table(folder, run[3], columns)
         try:
-            found.append(frequency(t, v))
+            found.append((frequency(values[:, 0], values[:, 1]), values))
             continue
         except ValueError as why:
-            edges = rising_crossings(t, v)
+            edges = rising_crossings(values[:, 0], values[:, 1])
             if len(edges) < 4:
-                raise SimulationError(f"{run[4]}: {why}") from None
-        again = run[4] + "_step"
-        run_ngspice(deck(header, netlist, [run[:2] + (1 / np.median(np.diff(edges)), cycles + 2, again)],
-                         gmin=gmin, **options), folder, again)
-        t, v, _ = waveform(folder, again)
+                raise SimulationError(f"{run[3]}: {why}") from None
+        # guess too far off, or still settling: the step it showed and more settling cycles, 30 more from
+        # the starting state, whose fine-control mirror takes about 20 cycles to leave another band's state
+        again, extra = run[3] + "_step", HELD_EXTRA_CYCLES if how[1] is True else 10
+        start_nodes = {} if not how[1] else state if how[1] is True else bandgap_nodes(
+            header, netlist, folder, lines, run[0].get("vdd"))
+        run_ngspice(session(header, netlist, lines, start_nodes,
+                            [(run[0], 1 / np.median(np.diff(edges[len(edges) // 2:])), cycles + extra + 2, again)],
+                            gmin=how[0], probes=probes), folder, again)
+        values = table(folder, again, columns)
         try:
-            found.append(frequency(t, v))
+            found.append((frequency(values[:, 0], values[:, 1], settle=SETTLE_CYCLES + extra), values))
         except ValueError as why:
-            raise SimulationError(f"{run[4]}: {why}") from None
+            raise SimulationError(f"{run[3]}: {why}") from None
     return found
 
 
-def free_running(header, netlist, folder, band, vctrl, *, f_guess=None, name=None, **options):
+def run_matched(header, netlist, folder, lines, state_of, points, *, name="matched", cycles=None, probes=()):
+    """Runs at points that are compared with each other: one session, one gmin and start for all.
+
+    Tries every run from its own operating point and with the bandgap's nodes held at its own
+    operating point at each run's supply, over the gmin of MEASURING_GMIN, then the deck's starting
+    state, until every run passes. Returns one (frequency, table) a point.
+    """
+    cycles = cycles or SETTLE_CYCLES + MEASURED_CYCLES + 2
+    runs = []
+    for k, (settings, f_guess) in enumerate(points):
+        runs.append((settings, f_guess or nominal_frequency(settings["band"], settings["vctrl"]), cycles,
+                     f"{name}_{k}"))
+    columns = 4 + len(probes)
+    order = [(MEASURING_GMIN[0], False), (MEASURING_GMIN[0], "bandgap")]
+    order += [(value, False) for value in MEASURING_GMIN[1:]] + [(MEASURING_GMIN[1], "bandgap"), (MEASURING_GMIN[0], True)]
+    for gmin, held in order:
+        extra = HELD_EXTRA_CYCLES if held is True else 0
+        for run in runs:
+            (Path(folder) / f"{run[3]}.txt").unlink(missing_ok=True)
+        if held == "bandgap":
+            # each run in a session of its own, its bandgap solved at its own supply
+            logs = [run_ngspice(session(header, netlist, lines,
+                                        bandgap_nodes(header, netlist, folder, lines, run[0].get("vdd")), [run],
+                                        gmin=gmin, probes=probes), folder, f"{run[3]}_bandgap", check=False)
+                    for run in runs]
+            log = "".join(logs)
+        else:
+            log = run_ngspice(session(header, netlist, lines, state_of() if held else {},
+                                      [(s, f, c + extra, n) for s, f, c, n in runs], gmin=gmin, probes=probes),
+                              folder, name, check=False)
+        if any(_run_failed(log, run[3]) or not (Path(folder) / f"{run[3]}.txt").exists() for run in runs):
+            continue
+        found = []
+        for run in runs:
+            values = table(folder, run[3], columns)
+            try:
+                found.append((frequency(values[:, 0], values[:, 1], settle=SETTLE_CYCLES + extra), values))
+            except ValueError as why:
+                raise SimulationError(f"{run[3]}: {why}") from None
+        return found
+    raise SimulationError(f"{name}: some run failed with every gmin of {MEASURING_GMIN} and from the starting state")
+
+
+def sweep(header, netlist, folder, lines, state_of, points, **options):
+    """Free-running frequencies in Hz at points [(band, vctrl, f_guess or None)], one session."""
+    found = run_points(header, netlist, folder, lines, state_of,
+                       [({"band": band, "vctrl": vctrl}, f_guess) for band, vctrl, f_guess in points], **options)
+    return [f for f, _ in found]
+
+
+def free_running(header, netlist, folder, lines, state_of, band, vctrl, *, f_guess=None, name=None, **options):
     """Free-running frequency in Hz at one band and control voltage."""
     name = name or f"ring_b{band:02d}_v{vctrl:.3f}".replace(".", "p")
-    return sweep(header, netlist, folder, [(band, vctrl, f_guess)], name=name, **options)[0]
+    return sweep(header, netlist, folder, lines, state_of, [(band, vctrl, f_guess)], name=name, **options)[0]
 
 
-def tune(header, netlist, folder, f_target, *, temp=None, tolerance=1e-3, bandgap=False):
+class StartingState:
+    """The deck's starting state, found on first use only (a power-up costs about 3500 steps)."""
+
+    def __init__(self, header, netlist, folder, lines, name="start"):
+        self.arguments = (header, netlist, folder, lines, name)
+        self.state = None
+
+    def __call__(self):
+        if self.state is None:
+            self.state = starting_state(*self.arguments)
+        return self.state
+
+
+def tune(header, netlist, folder, f_target, *, temp=None, tolerance=1e-3, bandgap=True):
     """Band and control voltage that give f_free = f_target at this corner, from short ring runs.
 
-    These runs keep the real pulse generator. With bandgap=True they keep the real bandgap too, whose
-    deck found no operating point at the fast corner; through rppd the tails move by about a quarter
-    of ibias's relative error (widlar), so f by about 0.05 of it.
+    The runs use the deck of deck_lines() (the bandgap and the real pulse generator where the
+    netlist has them), each from its own operating point. temp and bandgap are kept for callers of the
+    first cut: the corner's temperature is the header's, and the bandgap is used where it exists.
 
     The band is the one whose frequency at VMID is nearest f_target, found by bisection (frequency
     rises with band); vctrl then follows by secant steps inside the window. Returns (band, vctrl, f).
     """
-    _, gmin = held(header, netlist, folder, bandgap=bandgap, temp=temp)
+    del temp, bandgap
+    band0 = min(range(32), key=lambda b: abs(nominal_frequency(b) - f_target))
+    lines = deck_lines(header, netlist, band0, VMID)
+    state_of = StartingState(header, netlist, folder, lines, name="tune_start")
     cache = {}
 
     def at(band, vctrl):
         key = (band, round(vctrl, 4))
         if key not in cache:
-            cache[key] = free_running(header, netlist, folder, band, vctrl, bandgap=bandgap, temp=temp, gmin=gmin,
+            cache[key] = free_running(header, netlist, folder, lines, state_of, band, vctrl,
                                       name=f"tune_{len(cache):02d}")
         return cache[key]
 

@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
-"""soa: the largest collector-emitter voltage of any npn13G2 in the analog blocks.
+"""soa: the largest collector-emitter voltage of any npn13G2 in the analog blocks, and the least
+of those carrying a CML tail or signal current.
 
 Every CML block runs at its top current and switching, wired as in circuits/kaoli.spice: the ring
 in its fastest band at the top of the control window, the pulse generator pulsing at 200 MHz with
 injection on, both dividers dividing, the pump at its top current code. The npn13G2 instances are
 found by walking the cells' subcircuits in $SIGNOFF_NETLIST, and each one's v(c) - v(e) is read
-through its hierarchical node names. Prints vce_max_v and names the device on a comment line.
-A missing cell, a failed simulation or a netlist with no npn13G2 exits non-zero.
+through its hierarchical node names. The run starts from start.initial_state. Prints vce_max_v
+over every device, and vce_min_v over the devices of the CML blocks that are not diode-connected,
+each at the times it conducts; comment lines name the devices. A missing cell, a failed
+simulation or a netlist with no npn13G2 exits non-zero.
 """
 
 import os
@@ -14,7 +17,15 @@ import re
 import subprocess
 import sys
 
+import time
+from pathlib import Path
+
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import ringtune  # noqa: E402
+import start  # noqa: E402
 
 CELLS = ("bandgap", "pulsegen", "ring", "sampler", "cml_div2", "cml2cmos", "cp", "vwin", "outbuf")
 F_REF = 200e6
@@ -23,21 +34,34 @@ STEP = 5e-12                # about 50 steps a cycle at the fastest band
 STOP = 12e-9                # two reference cycles, about 50 ring cycles
 SETTLE = 1e-9               # kick of the first switching edges left out
 VCTRL_TOP = 1.6             # top of the control window
+# blocks whose npn13G2 carry CML tail or signal current; the others' are bias and reference devices
+CML_CELLS = ("ring", "sampler", "cml_div2", "cml2cmos", "outbuf")
 
-# block instances as in circuits/kaoli.spice; hi and lo are buffered 1.2 V code lines
-INSTANCES = [
-    ("xbg", "bandgap", "vdd vlogic 0 vbg vbg_ok ibias_ring ibias_pg ibias_smp ibias_dv1 ibias_dv2 "
-                       "ibias_c2c ibias_cp ibias_vwin ibias_ob"),
-    ("xpg", "pulsegen", "vdd vlogic 0 ibias_pg ref_buf hi hi hi hi hi hi inj_p inj_n clk_sp clk_sn"),
-    ("xring", "ring", "vdd vlogic 0 ibias_ring vctrl hi hi hi hi hi inj_p inj_n o1p o1n o2p o2n o3p o3n"),
-    ("xsmp", "sampler", "vdd vlogic 0 ibias_smp clk_sp clk_sn o1p o1n early"),
-    ("xob", "outbuf", "vdd 0 ibias_ob o2p o2n ckout_p ckout_n"),
-    ("xdv1", "cml_div2", "vdd 0 ibias_dv1 o3p o3n d1p d1n"),
-    ("xdv2", "cml_div2", "vdd 0 ibias_dv2 d1p d1n d2p d2n"),
-    ("xc2c", "cml2cmos", "vdd vlogic 0 ibias_c2c d2p d2n d4"),
-    ("xcp", "cp", "vdd vlogic 0 ibias_cp up dn hi hi hi hi hi hi lo lo vpump"),
-    ("xvw", "vwin", "vdd vlogic 0 ibias_vwin vctrl vwin_hi vwin_lo"),
-]
+# blocks of circuits/kaoli.spice in the run, and their cells
+BLOCKS = [("xbg", "bandgap"), ("xpg", "pulsegen"), ("xring", "ring"), ("xsmp", "sampler"), ("xob", "outbuf"),
+          ("xdv1", "cml_div2"), ("xdv2", "cml_div2"), ("xc2c", "cml2cmos"), ("xcp", "cp"), ("xvw", "vwin")]
+# code lines at their top settings through buffered 1.2 V lines hi and lo; the pump drives a filter stand-in
+CODES = {**{f"band{k}": "hi" for k in range(5)}, **{f"icp{k}": "hi" for k in range(5)},
+         "inj_en": "hi", "trk_en": "hi", "preset0": "lo", "preset1": "lo", "vss": "0"}
+
+
+def kaoli_instances(kaoli_text):
+    """(instance, cell, nets) of BLOCKS as circuits/kaoli.spice connects them, codes on hi and lo."""
+    lines = {}
+    for line in re.sub(r"\n\+", " ", kaoli_text).splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0].lower() in dict(BLOCKS):
+            lines[words[0].lower()] = words
+    found = []
+    for inst, cell in BLOCKS:
+        if inst not in lines or lines[inst][-1].lower() != cell:
+            sys.exit(f"soa: circuits/kaoli.spice has no {inst} of {cell}")
+        nets = [CODES.get(net.lower(), net) for net in lines[inst][1:-1]]
+        if inst == "xcp":
+            nets = ["vpump" if net == "vctrl" else net for net in nets]
+        found.append((inst, cell, " ".join(nets)))
+    return found
+
 
 # CML nets each block drives, for stand-ins while a block is missing: (p, n, frequency)
 DRIVES = {
@@ -91,7 +115,7 @@ def instance_parts(words):
 
 
 def find_npn(subckts, cell, path, netmap, found):
-    """Append (device path, collector net, emitter net) for every npn13G2 under cell."""
+    """Append (device path, collector, emitter, base, cell) for every npn13G2 under cell."""
     ports, body = subckts[cell]
 
     def net(node):
@@ -103,7 +127,7 @@ def find_npn(subckts, cell, path, netmap, found):
         nodes, model = instance_parts(words)
         name = f"{path}.{words[0]}"
         if model == "npn13g2":
-            found.append((name, net(nodes[0]), net(nodes[2])))
+            found.append((name, net(nodes[0]), net(nodes[2]), net(nodes[1]), cell))
         elif model in subckts:
             child_ports = subckts[model][0]
             child_map = {port: net(node) for port, node in zip(child_ports, nodes)}
@@ -135,16 +159,14 @@ def cml_stand_in(p, n, freq, vdd):
     ]
 
 
-def deck(header, netlist, vdd, vlogic, present, probes, data_path):
+def deck_lines(vdd, vlogic, present, instances):
+    """Sources, blocks and stand-ins of the soa deck, for start.initial_state and the run."""
     lines = [
-        "soa: every CML block at its top current and switching",
-        f".include {header}",
-        f".include {netlist}",
         f"vdd vdd 0 {vdd}",
         f"vlogic vlogic 0 {vlogic}",
         "",
         "* code lines through kit buffers: every band and pump bit high, presets released",
-        "vcode_hi code_hi 0 {vlogic}".replace("{vlogic}", str(vlogic)),
+        f"vcode_hi code_hi 0 {vlogic}",
         "xcode_hi hi code_hi vlogic 0 sg13g2_buf_1",
         "xcode_lo lo 0 vlogic 0 sg13g2_buf_1",
         "",
@@ -169,30 +191,38 @@ def deck(header, netlist, vdd, vlogic, present, probes, data_path):
         lines += ["* stand-in for the pads", "cpad_p ckout_p 0 100f", "cpad_n ckout_n 0 100f"]
     if "cml2cmos" in present:
         lines += ["* stand-in for the TSPC divider's clock input", "cd4 d4 0 5f"]
-    for inst, cell, nets in INSTANCES:
+    for inst, cell, nets in instances:
         bias = [net for net in nets.split() if net.startswith("ibias_")]
         if cell not in present and bias:
-            lines += [f"* stand-in for a missing cell: its bias input",
+            lines += ["* stand-in for a missing cell: its bias input",
                       f"xrl_{inst} {bias[0]} 0 0 rppd w=0.5u l=19u"]
     if "pulsegen" not in present:
-        lines += [f"* stand-in for a missing cell: injection off",
-                  f"xrinj_p vdd inj_p 0 rppd w=2u l=2.2u",
-                  f"xrinj_n inj_n 0 0 rppd w=1u l=20u"]
+        lines += ["* stand-in for a missing cell: injection off",
+                  "xrinj_p vdd inj_p 0 rppd w=2u l=2.2u",
+                  "xrinj_n inj_n 0 0 rppd w=1u l=20u"]
     for cell, pairs in DRIVES.items():
         if cell in present:
             continue
         for p, n, freq in pairs:
             lines += cml_stand_in(p, n, freq, vdd)
     lines.append("")
-    for inst, cell, nets in INSTANCES:
+    for inst, cell, nets in instances:
         if cell in present:
             lines.append(f"{inst} {nets} {cell}")
-    nodes = sorted({node for _, c, e in probes for node in (c, e) if node != "0"})
+    return lines
+
+
+def deck(header, netlist, lines, state, probes, data_path):
+    """The measured run: every node starts from state, self-heating on."""
+    nodes = sorted({node for probe in probes for node in probe[1:4] if node != "0"})
     saves = " ".join(f"v({node})" for node in nodes)
-    lines += [
-        "",
-        "* the whole-block operating point needs help at 125 C: 1 pA/V from every node to ground",
-        ".options method=trap rshunt=1e12",
+    text = [
+        "soa: every CML block at its top current and switching",
+        f".include {header}",
+        f".include {netlist}",
+        ".options method=trap gmin=1e-9",
+        *lines,
+        *start.ic_lines(state),
         f".save {saves}",
         ".control",
         f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
@@ -202,46 +232,60 @@ def deck(header, netlist, vdd, vlogic, present, probes, data_path):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(text) + "\n", nodes
 
 
 def main():
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
-    work = env("SIGNOFF_DIR")
+    work = str(ringtune.prepare(env("SIGNOFF_DIR")))
     vdd = float(env("SIGNOFF_VDD"))
     vlogic = float(os.environ.get("SIGNOFF_VLOGIC", "1.2"))
+    started = time.time()
 
     subckts = parse_subckts(open(netlist).read())
     present = [cell for cell in CELLS if cell in subckts and os.path.exists(f"circuits/{cell}.spice")]
     missing = [cell for cell in CELLS if cell not in present]
-    instances = [entry for entry in INSTANCES if entry[1] in present]
+    every = kaoli_instances(open("circuits/kaoli.spice").read())
+    instances = [entry for entry in every if entry[1] in present]
+    for inst, cell, nets in instances:
+        if len(subckts[cell][0]) != len(nets.split()):
+            sys.exit(f"soa: {inst} has {len(nets.split())} nets for the {len(subckts[cell][0])} ports of {cell}")
     probes = top_npn(subckts, instances)
     if not probes:
         sys.exit("soa: no npn13G2 instance found in the netlist")
 
+    lines = deck_lines(vdd, vlogic, present, every)
+    print(f"# start: power-up and settling at vdd {vdd} V, {env('SIGNOFF_TEMP')} C", flush=True)
+    try:
+        state = start.initial_state(header, netlist, work, lines, step=STEP)
+    except (start.StartError, ringtune.SimulationError) as why:
+        sys.exit(f"soa: {why}")
+
     data_path = os.path.join(work, "soa.dat")
     deck_path = os.path.join(work, "soa.sp")
     log_path = os.path.join(work, "soa.log")
+    text, nodes = deck(header, netlist, lines, state, probes, data_path)
     with open(deck_path, "w") as handle:
-        handle.write(deck(header, netlist, vdd, vlogic, present, probes, data_path))
+        handle.write(text)
     if os.path.exists(data_path):
         os.remove(data_path)
+    print(f"# run: {int(STOP / STEP)} steps, {len(probes)} npn13G2", flush=True)
     with open(log_path, "w") as log:
         proc = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
                               cwd=work)
     text = open(log_path).read()
-    if proc.returncode != 0 or re.search(r"^\s*Error|Timestep too small|simulation\(s\) aborted",
-                                         text, re.M) or not os.path.exists(data_path):
+    if proc.returncode != 0 or ringtune.ERRORS.search(text) or not os.path.exists(data_path):
         sys.exit(f"soa: ngspice failed; see {log_path}")
 
     with open(data_path) as handle:
         names = handle.readline().split()
     data = np.loadtxt(data_path, skiprows=1, ndmin=2)
-    if data.shape[0] < 10:
-        sys.exit("soa: the run returned too few points")
+    if data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        sys.exit("soa: the run returned too few points or non-finite values")
     column = {name.lower(): index for index, name in enumerate(names)}
     keep = data[:, 0] >= SETTLE
+    time_kept = data[keep, 0]
 
     def wave(node):
         if node == "0":
@@ -253,20 +297,32 @@ def main():
             sys.exit(f"soa: node {node} is missing from the run's output")
         return data[keep, column[key]]
 
-    worst, by_instance = None, {}
-    for device, collector, emitter in probes:
+    worst, least, by_instance = None, None, {}
+    for device, collector, emitter, base, cell in probes:
         vce = wave(collector) - wave(emitter)
         index = int(np.argmax(vce))
         if worst is None or vce[index] > worst[0]:
-            worst = (vce[index], device, data[keep, 0][index])
+            worst = (vce[index], device, time_kept[index])
         instance = device.split(".")[0]
         if vce[index] > by_instance.get(instance, (-1.0, ""))[0]:
             by_instance[instance] = (vce[index], device)
+        if cell in CML_CELLS and base != collector:
+            try:
+                value, when = measure.least_vce(time_kept, wave(collector), wave(base), wave(emitter))
+            except measure.MeasureError as why:
+                sys.exit(f"soa: {device}: {why}")
+            if least is None or value < least[0]:
+                least = (value, device, when)
     for instance, (value, device) in by_instance.items():
         print(f"# {instance}: {value:.3f} V in {device}")
     print(f"# worst device {worst[1]} at {worst[2] * 1e9:.3f} ns, {len(probes)} npn13G2 checked "
           f"in {' '.join(present)}")
+    if least is None:
+        sys.exit("soa: no npn13G2 of a CML block found for vce_min_v")
+    print(f"# least conducting vce: {least[1]} at {least[2] * 1e9:.3f} ns")
     print(f"vce_max_v = {worst[0]:.4f}")
+    print(f"vce_min_v = {least[0]:.4f}")
+    print(f"run_minutes = {(time.time() - started) / 60:.1f}")
     if missing:
         print(f"# missing cells: {' '.join(missing)}")
         sys.exit(1)

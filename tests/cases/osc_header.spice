@@ -1,0 +1,4 @@
+* tt
+.temp 27
+.param vdd=2.5
+.param vlogic=1.2

@@ -370,3 +370,303 @@ What failed: before the pump change, the sampler swap stopped twice about 20 ps 
 edge on NaN in xsampler.xqbias. Cause: the npn13G2 self-heating node. Fix: a swap whose
 transient stops on that model is rerun with that cell at selft=0 and says so (every sampler device
 under 0.5 mW); the recorded sweep did not need it. Run: sampler swap, tt, hand reruns.
+
+## ring: tail reference and beta helper over 1.6 V at fast
+What failed: with an npn beta helper on the tail line, the reference transistor's vce was two vbe,
+1.68 V at fast (-40 C), and the helper's own vce 1.598 V; the injection tail's was 1.579 V.
+Cause: stacked vbe at cold and vdd 2.625 V. Fix: 1.5 kohm in the reference's collector, 5 kohm
+in the helper's and 920 ohm in the injection tail's; 1.55, 1.34 and 1.27 V. Run: hand operating
+point of circuits/ring.spice at fast, schematic.
+
+## osc: runs held at a starting state drifted and read a wrong supply sensitivity
+What failed: runs whose operating point held every node at the deck's starting state (power-up
+and settle, benches/start.py) took about five times a plain operating point, drifted by over 2 %
+for 17 cycles away from the start's band, and read the ring's supply sensitivity as 24 %/V.
+Cause: that start leaves the bandgap some hundred nanoseconds from settled, so its current still
+moves with vdd (2 % of ring current per 10 mV). With the deck's own operating point the same runs
+read 0.25-0.4 %/V. Fix: each run from its own operating point; then the bandgap's nodes held at
+its own operating point at the run's supply; the starting state last, with 30 more settling
+cycles. Run: osc, tt and slow, and hand runs of the supply pair at tt, schematic.
+
+## osc: gmin of 100 nS moved the bandgap
+What failed: a supply run retried at gmin 1e-7 ran 0.45 % fast against its pair at 1e-9, giving
+22.5 %/V. Cause: 100 nS from every node to ground loads the bandgap's high-impedance nodes. Fix:
+measured runs retry only down to 10 nS, and compared runs (supply, injection shift) share one
+gmin and one start. Run: osc, tt, schematic.
+
+## cp
+### cp: a switch under each cascode leaves the cascode's source to decay between pulses
+What failed: with the 4 kohm pull-up shifters replaced by a latch (hv pmos over lv pull-downs under
+hv cascodes) and both switch pairs driven on both edges, the cp bench driven by the real pfd gave
+the zero of charge per cycle 80 to 125 ps off and the slope 57 % high at tt (385 ps pulses), 9 %
+high with 700 ps pulses, and 700 ps from the up input to 90 % of Icp. Cause: while a pump is off
+its output cascode keeps draining its own source node (po2) into vctrl below threshold, 0.3 V in
+a cycle on ~40 fF, and each pulse first recharges it from the source (up to 12 fC, 270 ps of Icp);
+the up and down sides, and their dump sides, decay by different amounts. Shrinking the cascodes
+and sources (64u to 16u, 128u to 32u) shortened the settling but left the offset. Fix: the
+steering pair is the cascode pair itself (gates between the cascode bias and the rail), so the
+pair's sources are the source's drain and no node floats. Runs: hand decks h1-h8 of the cp sweep, tt.
+
+### cp: the steering gates' drivers pump charge into the cascode bias
+What failed: with the cascodes switched by their gates, vcp rose and vcn fell ~25 mV a cycle
+until the sources cut off (vcp 1.43 V after 130 ns). Cause: each on edge returns the gate's charge
+(~27 fC) to the bias node, ~55 fC a cycle on each side (11 uA at 200 MHz), more than the 5 uA
+diodes. Fix: 40 uA diodes and 8 pF on vcp and vcn (2 pF left the slope 35 % high, 8 pF 24 %).
+Runs: hand decks h9-h16 of the cp sweep, tt, with a meter in the driver's supply.
+
+### cp: operating points need the pseudo-transient start and come out wrong
+What failed: the sweep's start with C1 at 1.1 V failed (NaN from the first iteration) and the
+static deck's operating points after gmin and source stepping failed came out with 50-100 uA
+through a pump that was off (v(dn) 1.2001 V behind a kit buffer: not a solution). Cause: not
+traced; the pump's op needs the stepping methods at every point. Fix: .nodeset of the latch and
+bias nodes in the sweep and rshunt=1e12 (1 pA a volt) in both decks: every point then converges
+by source stepping and the currents agree across the window. Run: cp bench at tt, hand decks dbg4-dbg9.
+
+### cp: the up level shift is slower than the detector's pulse, and the charge slope is 18-25 % high
+What failed (open): the cp bench with the real pfd gives slope_err_pct 22 % and zero_ps 23 ps at
+tt, 25 % and 21 ps at slow, 18 % and 24 ps at fast (5 ps steps; 20 ps steps agreed within 1 % and
+1 ps); the up side reaches 90 % of Icp 0.61-1.16 ns after its input (the latch's 1.2 V-driven
+pull-downs under hv cascodes, then a 16u pull to vcp with 1.4 V of drive), longer than the
+detector's ~0.7 ns pulse (a second reset delay cell, 1.06 ns pulses, left the slope 17 % high).
+The slope error is on both sides of zero alike; its cause is not traced (candidates: the 4-8 mV
+kicks on vcp/vcn, the cascodes' gate feedthrough into vctrl). Next: a faster up shift (the up
+steering pair driven by an lv-switched current into a pmos diode, or a pmos pair with an nwell at
+a vdd-1.2 V rail), then the slope. Runs: cp bench tt, slow, fast (2026-12-21), schematic.
+
+## pulsegen: width from open-loop CMOS delay (first-cut review FC2)
+What failed: the first cut's width (two starved 1.2 V stages plus gate delays) was +44 to +52 % off
+T_out/2 at slow and -26 to -32 % at fast. Cause: nothing in it follows the ring's RC. Fix: the
+width is the delay of replica ring stages (a quarter of the ring's stage, on its band code and vctrl);
+row pulse_width on the pulsegen bench. Run: pulsegen bench, first-cut review.
+
+## pulsegen: three replica stages were 65 % too long
+What failed: a line of three replica stages (of the first, capacitor-band ring) gave 263.7 ps
+against T_out/2 = 159.4 ps (+65 %). Cause: each line stage switches from a settled full swing, so it
+is about 1.5 ring stage delays (the ring's stages never settle). Fix: the pulse runs over two line
+stages, and the replica's node capacitor is trimmed at tt: tt +1.1 %, -1.1 %. Run: hand decks and
+pulsegen bench, tt, schematic, 2026-12-21.
+
+## pulsegen: injector half on with inj_en low
+What failed: 31 % of the injector's tail flowed with inj_en low, and the pulse reached 0.26 of
+0.38 mA. Cause: hv nmos switches gated from vlogic under the output pairs: 1.14-1.2 V of gate left the
+npn tails in saturation, so the pairs carried half the fixed pair's current. Fix: inj_en shifted to
+2.5 V levels (resistor-loaded hv nmos), every switch gated from 2.5 V, the fixed pair through an equal
+switch: 1.7 % with inj_en low, 1.4 % between pulses. Run: pulsegen bench, tt, schematic, 2026-12-21.
+
+## pulsegen: rppd bias gave the replica half its current
+What failed: ibias_pg through 15.7 kohm of rppd from vdd (the first cut's bench bias) gave 53 uA, not
+100 uA, into the ring-style bias input, so the replica ran at half swing. Cause: the new input sits at
+two vbe plus 0.15 V (1.66 V), not one vbe. Fix: the bench biases from the bandgap cell as the top
+level does, started by benches/start.py. Run: hand deck, tt, 2026-12-21.
+
+## cp
+### cp: the static deck's operating points still go wrong at fast
+What failed (open): at fast, with rshunt, three of the 30 operating points still come out with
+up at 151 or 153 uA or -58 uA where its neighbours give 22.6 and 129.7 uA (mismatch_max_pct 149);
+the kit buffers' outputs sit 0.18 mV off their rails there. Cause: not traced (as the entry above).
+Fix so far: the deck prints op_residual_uv and the bench fails above 10 uV (0.16 uV at tt), so a
+wrong point is no figure. Run: cp bench at fast, hand deck fdbg.
+
+
+## hold and soa: no operating point for the ring-level decks
+What failed: the first soa deck found no operating point at four of its six corner and
+temperature points (the npn13G2 thermal node went to NaN in the bandgap). Cause: ngspice's Newton
+path through the npn13G2 model in a deck of several bipolar blocks. Fix: benches/start.py powers the
+deck up from zero supplies with self-heating off, puts in the bandgap's own operating point, and
+settles it for 30 ns with self-heating on, every node held by .ic for that run's operating point;
+the soa bench then ran at all six points and at 2.375 V, -40 C. Run: soa bench, tt, slow, fast.
+
+## start: settling run lost an npn13G2
+What failed: the settling run stopped on "timestep too small" at the fast corner (xdv1.xq12) and,
+with a 20 ps step, at tt (xbg.xqa). Cause: the thermal nodes were left for the operating point to
+find with every other node held, and the step was larger than the 6.25 ps that the lock bench's
+power-up had proven. Fix: the thermal nodes start from zero, held like every other node, and the
+start runs at 6.25 ps. Run: hold bench, fast.
+
+## hold: band search by switching bands from one start
+What failed: free-running runs at bands 8, 16 and 24 from a start at band 16 gave 3.915, 3.454
+and 3.932 GHz at tt. Cause: the band-switched ring settles slowly after its band bits change (2 uA
+pull-ups in its level shifters, a 21 kohm and 0.6 pF filter on its tail line), and the band-16
+state itself had not settled after 10 ns. Fix: every band that the search tries gets its own start,
+and the start settles for 30 ns. Run: hold bench, tt, hand decks.
+
+## hold: vctrl pulled down by the uncharged filter
+What failed: the ring drifted 0.65 % over 9 ns in the first free-running runs. Cause: the
+power-up is too short to charge C1 (20 pF behind 18 kohm), so the state held vctrl at 1.049 V
+against its 1.1 V source and the ring's fine bias followed on release. Fix: start.initial_state
+takes held nodes for the settling run (the filter's nodes at vctrl), and the hold deck sets vctrl
+through 1 kohm, so a new vctrl settles in about 2 ns. Run: hold bench, tt, hand decks.
+
+## soa: collector-emitter voltage of the band-switched ring and the tails at low supply
+What failed: with the band-switched ring, vce_max_v is 2.28 V at tt 125 C, 2.12 V at slow -40 C
+and 1.75 V at fast 125 C, over the model card's 1.6 V (xring.xq3xf in the slow and fast logs); and
+vce_min_v at 2.375 V, -40 C is 0.080 V at tt, 0.060 V at slow and 0.076 V at fast, under 0.3 V
+(xob.xqt1, the output buffer's tail, in the fast log). Cause: not traced; these are the ring's and the output buffer's designs.
+Fix: open, for the ring's and the output buffer's designers. Run: soa bench, tt, slow, fast,
+schematic, ring md5 3d5a3185, pulse generator md5 1ad2b27f.
+
+## hold: no lock 0.4 % below the free-running frequency at slow
+What failed: at slow (band 26, vctrl 1.1441 V, f_free 3.2000 GHz) the run with the reference
+0.4 % below f_free/16 slipped (1.8 cycles over the last 20 reference cycles), while the run 0.4 %
+above locked; hold_up and hold_down are 0 there. Cause: not traced; the hold range below the
+free-running frequency is short of 0.4 % at slow with this ring and pulse generator. Fix: open,
+for the ring's and pulse generator's designers. Run: hold bench, slow, schematic, 2026-12-21.
+
+## hold: the fit misses the edges of the range at fast
+What failed: `make hold CORNER=ff` fitted 0.575 % to the runs at +-0.4 %; its sweep (run by hand
+from the same state after the target was stopped for time) lost lock at +0.52 % and held at
+-0.63 %, and the run at +0.63 % stopped at 12.46 ns (timestep too small) with every gmin tried.
+Cause: the range is not symmetric about the free-running frequency, which a two-point sine fit
+cannot show; the stopped run is not traced. Fix: open; docs/hold.md records the sweep.
+Run: hold bench and hand session, fast, schematic, 2026-12-21.
+
+## outbuf: tail out of headroom at 2.375 V, -40 C
+What failed: the soa bench read the output buffer's tail xob.xqt1 at VCE 0.076 V at 2.375 V,
+-40 C, fast (row soa_headroom, at least 0.3 V); a hand operating point with both inputs at the
+ring's crossing (vdd - 0.295 V) gave 0.053 V at tt. Cause: the dc-coupled stack. From the
+crossing, the follower's vbe (0.89 V) and the pair's (0.90 V) leave 0.30 V at the tail node when
+cold, and the tail's 0.25 V degeneration takes most of it; no degeneration or common drop gives
+0.3 V back, and driving the pair without followers would load the ring's o2 with the pair's
+Miller input. Fix: the followers reach the pair through 0.2 pF cap_cmim, and the pair's bases are
+biased through 5 kohm from the ibias line, now 0.5 V (xrx, 5 kohm at 100 uA) over the tails' bias
+diode, so the tail keeps about 0.5 V whatever vdd and the ring's level; the 0.55 V common drop
+stays for the 1.6 V limit at 2.625 V. Least VCE in the buffer at 2.375 V, -40 C: 0.49 V fast,
+0.46 V slow (soa bench, schematic, 2026-12-21); largest at 2.625 V: 1.52 V (slow, 125 C). The
+bench's stand-in for ring stage 2 moved to the redesigned ring's levels (vdd, vdd - 0.59 V) behind
+675 ohm, and its run to 12.5 ns so that the coupling (1.2 ns) settles before the measured 5 ns.
+Run: hand decks at 2.375/2.625 V and -40/125 C at tt, slow, fast; outbuf bench tt, slow, fast;
+soa bench fast and slow, schematic, 2026-12-21.
+
+## lock: the whole deck ran 6 % fast at its preset with the band-switched ring
+What failed: with the band-switched ring, the lock bench's whole deck ran 3.60 GHz at the ring
+deck's preset (band 15, vctrl 1.104 V, 3.204 GHz in the ring deck) and still 3.41 GHz at 0.6 V;
+the bench stopped at 62607 ppm. Cause: after the 30 ns power-up the ring's cross-coupled
+reference line (nx, 0.6 pF charged by ia - iv, about 50 uA) sat at 0.07 V against 0.93 V at its
+operating point, and took over 12 ns to come up, so the preset runs measured a ring with no
+cross-coupled current. Fix: the starting state takes the bandgap, the ring's bias (every ring node
+but its outputs, pair emitters and load taps) and the pulse generator from one operating point of
+those three blocks alone; the first preset run then gave 3.2036 GHz at 1.104 V. Run: `signoff sim
+signoff/kaoli.toml lock --corner tt`, hand copies of the tree at ring md5 bce1f11b, 2026-12-21.
+
+## hold (second pass)
+
+### hold: over its budget of 10 CPU-minutes a corner
+What failed: the hold bench took 22.7 minutes at tt and 18.5 at slow (schematic, 2026-12-21, run A,
+ring md5 bce1f11b) against 10. Cause: every transient starts with an operating point held by .ic
+that ngspice reaches only by dynamic gmin stepping, 25 to 40 s each on this machine (about 250
+Newton iterations at some 160 ms, against 4 ms an iteration in the transient), 6 to 8 of them a
+corner; ringtune's law guessed band 17 at every corner, 2 to 9 bands off, so each corner paid a
+second start (2.2 to 3 minutes) and free-running run; and the two hold runs (300 ns) cost about
+2 s a simulated nanosecond, near 10 minutes alone. 25 steps a cycle instead of 40 saved little
+(23 ms a step at 12.5 ps against 17 at 6.25 ps) and lost an npn13G2 (next entry). Fix so far: the
+second tuning try by the ring's fine slope (2 to 3 tries instead of 3 to 5), one retry of a failed
+run instead of four, no vctrl try where no band reaches 3.2 GHz, each stage printed with its step
+count and run_minutes. Open: the start and the hold runs' operating points (a start of the whole
+deck at its settled state without an operating point, uic, stopped an npn13G2 at the first step
+with vctrl's filter left out of the state), and a first band guess from the deck itself.
+
+### hold: the run at +0.4 % lost an npn13G2 at 25 steps a cycle
+What failed: at tt (run A) the run at +0.4 % stopped at 12.58 ns, "timestep too small" after the
+npn13G2 temperature limiter received NaN (the stand-in diode xq_ibias_vwin named), with gmin 1,
+0.1, 10 and 0.01 nS; with the reference 0.3 ns later it stopped 0.6 ns after the first reference
+edge. Cause: a time step of 12.5 ps across an injection pulse; the same deck at 7.8 ps ran past
+13 ns. Fix: tuning and hold runs take 40 steps a cycle again. Run: hold bench and hand decks, tt.
+
+### hold: a measured run retried at 100 nS of gmin
+What failed: after four failed tries, the bench ran the +0.4 % run at tt with gmin 100 nS and
+printed 0.7976 % from it. Cause: the retries took ringtune.GMIN_TRIES, whose last value moves the
+bandgap and f by 0.4 % (ringtune's MEASURING_GMIN leaves it out), so the reference offset of that
+run was not the one set. Fix: one retry, at 0.1 nS (RETRY_GMIN); that figure is void.
+
+### hold: no lock 0.4 % below the free-running frequency at slow (again)
+What failed: run A at slow (band 26, vctrl 1.1785 V, f_free 3.200253 GHz, 25 steps a cycle): the
+run at -0.4 % slips (1.89 cycles over the last 20 reference cycles), +0.4 % locks; both figures
+are 0 (fit through both phases 0.425 %). Cause: not traced; the range is not centred on the
+free-running frequency at slow. Fix: open, for the ring's and pulse generator's designers.
+
+### hold: the ring being changed reaches no band at 3.2 GHz
+What failed: with circuits/ring.spice md5 0585b822 (in its designer's hands, 05:21), band 17 ran
+1.8897 GHz and band 31 2.0104 GHz at 1.1 V at tt; at fast, band 17 2.8656 GHz and band 22 2.5380 GHz
+(slower than band 17), and band 22's free-running run stopped once on an npn13G2 NaN at 3.52 ns
+(ran at 0.1 nS). Cause: that ring's bands, not traced here. Fix: none in the bench, which now stops
+when a band is twice the control window away; both runs were stopped by hand. Run: hold, tt, fast.
+
+### start: the bandgap solved at the header's supply, thermal nodes at zero
+What failed: start.py solved the bandgap alone at the header's {vdd} whatever the deck's supply
+(the soa deck runs it at 2.375 V, a ring deck at vdd +-10 mV), and its final state held the
+bandgap as the 30 ns settling run left it: the ring helper saw the ring current move 2 % per
+10 mV of vdd and periods drift for about 17 cycles. Cause: the supply came from the header, not
+the deck, and the bandgap's slow nodes (cascode bias, error amplifier, start-up) settle over
+hundreds of nanoseconds. Fix: the bandgap is solved at the deck's own supply values (its source
+lines), its thermal nodes included, and the final state takes its operating point again with
+each bias output held at the settled deck's voltage. Run: hold bench, tt, slow (runs A to C).
+
+## ring: cross-coupled tail off at the top of vctrl, injector saturated at 2.375 V
+What failed: xring.xq3xf at 2.28 V (tt, 125 C) and 1.75 V (fast, 125 C), and xring.xqi1 at 0.14 V at
+2.375 V, -40 C (soa bench, before this change). Cause: at vctrl 1.6 V the cross-coupled reference
+(ia - iv) reached zero, so the cross-coupled tails carried nothing and their emitters floated a small
+vbe under the outputs; the injection pair's bases sat at the pulse generator's levels near vdd, so with
+o1n 0.7 V under vdd its collector fell to its emitter. Fix: a 10 uA floor into the cross-coupled
+reference (xqfl, xmp5, xmp6); the injection pair's bases 0.12 vdd under the pulse generator's outputs
+through compensated dividers; xqr's collector resistor 3 kohm. Hand decks (ring on sampler, output
+buffer and divider, bandgap bias, injection pulsing, 8 ns; tt, slow, fast; 2.375/2.625 V, -40/125 C;
+bands 0 and 31; schematic, 2026-12-21): least VCE in the ring at 2.375 V, -40 C 0.39 V (xq1c).
+
+## ring: cross-coupled tails still over 1.6 V at 2.625 V, 125 C (open)
+What failed: with the floor, the cross-coupled tails reach 1.74 V on (xq3xf, band 31, vctrl 1.6 V) and
+1.84 V off (xq3x0-x4, band 0), fast, 125 C, 2.625 V (hand decks as above, schematic, 2026-12-21).
+Cause: the outputs sit 0.3 V under vdd and the cross-coupled emitters one vbe (0.6-0.75 V hot) under
+them; an off unit's emitter is at vss and a floor-current tail has no degeneration drop. Tried: each
+load branch hung from vdd through its own common-mode resistor (0.35 V at every band, band-independent
+because each resistor scales with its branch): every npn13G2 of the ring stayed at or under 1.57 V
+(hand decks) but the ring's outputs, the sampler's, output buffer's and divider's inputs, fell 0.35 V
+and the soa bench at tt, -40 C, 2.625 V gave xdv1.xqtm at 0.05 V (vce_min) and xring.xqi2 1.68 V with
+the pulse generator's real levels, so that version was not kept. Fix: open; needs the divider's and
+output buffer's headroom agreed with the ring's common mode, or the band units switched in their
+collectors rather than their bases.
+
+## ring: supply sensitivity at slow still +3 %/V
+What failed: f rises +3.5 %/V at slow, band 26, vctrl 1.1 V (ringtune.run_matched, vdd +-10 mV, real
+pulse generator, hand deck, schematic, 2026-12-21); band 0 gives -0.40 %/V and tt band 16 +1.2 %/V.
+Cause: the bias line nt rises 0.43 mV per 20 mV of vdd (the tail currents +9 %/V; the bandgap's
+ibias_ring), and the band units' tails a further +13 %/V through the drop of their base current in
+the hv nmos pass switches (xmts<k>); the load switches' on-resistance (10 % of a band branch) falls as
+their gate drive rises. Tried: switch gates at vgl = vdd - 1.8 V from an 18 kohm rppd: +3.0 %/V, since
+the drop follows the same bias current; vgl = vdd - 2 vbe: the switches too weak at slow, 125 C (band 26
+fell to about 1.7 GHz); a gate drive from a resistor also settled in over 40 ns from power-up (about 1 pF
+of switch gates), past the starting state's 30 ns. Fix: open: a bias current with less supply
+dependence and wider pass switches (xmts<k>), then the osc bench at tt, slow, fast.
+
+## cml_div2: first divider's tails at 0.16-0.17 V at 2.375 V, -40 C
+What failed: xdv1.xqtm and xdv1.xqts at VCE 0.16-0.17 V at 2.375 V, -40 C at tt, slow and fast (soa bench,
+against soa_headroom >= 0.3 V); a hand deck of the old divider (bandgap bias, 0.59 V ring stand-in, tt,
+2.375 V, -40 C, schematic, 2026-12-21) gave 0.197 V on the tails and 0.215 V on the follower tails xqtp/xqtn.
+Cause: dc-coupled clock inputs put the clock pairs' emitters two cold vbe (about 0.9 V each) under the
+ring's crossing at vdd - 0.3 V, less the tails' 0.17 V of degeneration; the redesigned ring's 0.59 V swing
+also took the follower tails' collectors down. Fix: the followers reach the clock pairs through 0.2 pF
+cap_cmim, the pairs' bases biased from the ibias pin, 6.2 kohm (xrx) over the tails' base line, so the
+tails' VCE at the crossing is ibias x xrx whatever vdd and the input's level; resistor pull-downs for the
+followers and a 400 ohm common collector drop. Hand decks (tt, slow, fast; 2.375/2.625 V, -40/125 C; 4.3 GHz
+stand-in; measured 16-24 ns; schematic, 2026-12-21): least conducting VCE at 2.375 V, -40 C 0.441 V tt,
+0.439 V slow, 0.449 V fast (xdv1 clock pair); largest VCE 1.518 V (xdv2.xq11, fast, 2.625 V, 125 C).
+Tried first: xrx 5.6 kohm (first clock pair 0.34 V) and 4.7 kohm (second divider's off clock device
+1.618 V at fast, 2.625 V, 125 C, once the coupling had settled: the early 6-12 ns window had read 1.556 V).
+
+## cml_div2: ring stage 3's load 0.19 fF larger with the coupled clock inputs (open)
+What failed: the first divider's small-signal input at o3p, 3.4 GHz, tt, 2.5 V, 27 C (ac hand deck, bandgap
+bias, schematic, 2026-12-21): 2.15 fF and -8.7 uS, against 1.96 fF and -10.9 uS before the coupling; the
+brief asked for no more load on o3. Cause: the followers' collectors 0.17 V lower (xrfc, more Cbc) and
+their emitter network (coupling cap, its plates' wire loads, resistor pull-down). Tried: collector to vdd
+2.11 fF; 0.1 pF coupling 2.11 fF; current-source follower tails as before 2.07 fF, with the collector at
+vdd 2.03 fF; pull-down 5.2 or 8 kohm 2.17/2.16 fF. Fix: open; 0.19 fF is about 0.2 % of ring stage 3's
+node (about 110 fF, estimated from 3.2 GHz and 675 ohm), for the ring's owner to accept or not.
+
+## ring: the follow-up version was not kept
+What failed: the ring's follow-up (10 uA floor under the cross-coupled reference, injector
+bases 0.12 vdd under the pulse generator's levels, injection current a 30 % share of each band's
+tail) was left without an osc figure: its ring deck found no operating point at tt (NaN in the
+bandgap), and an intermediate version of it reached no band at 3.2 GHz in the hold bench (top
+band 2.01 GHz at tt). Cause: not traced in the time left. Fix: the committed ring is the first
+band-switched version (md5 bce1f11b), whose osc, hold and lock runs are recorded; the follow-up's
+three ideas stay as the next attempts on soa_vce, soa_headroom and hold at slow (signoff/pending).
+Run: hand ring decks and `signoff sim signoff/kaoli.toml hold --corner tt`, 2026-12-21.

@@ -8,7 +8,7 @@ signoff/pending.
 |---|---|---|
 | DR1 | centring was open-loop | The sampler (circuits/sampler.spice) and the 7-bit reference-delay trim (circuits/refdelay.spice) are built; the lock bench prints the sampler's decisions (early_first5, late_first5, early_last10, late_last10). The centring integrator (logic) and the settling run that converges the trim are pending under `logic-bench` and `model-bench`. |
 | DR2 | the lock run read the preset, not the loop | The lock bench prints its spur, static error and centring from the preset as spur_preset_dbc, static_error_preset_ps and centring_preset_ppm only; the rows spur, spur_mismatch and centring wait for the settling run, pending under `kaoli:spec:spur`, `kaoli:spec:spur_mismatch`, `kaoli:spec:centring`. |
-| DR3 | the injector could not inject | Steering injector on stage 1 of circuits/ring.spice; osc prints inj_shift_pct, held by the project row inj_shift (<= 0.05 %). The hold rows wait for the hold bench (`hold-bench`). |
+| DR3 | the injector could not inject | Steering injector on stage 1 of circuits/ring.spice; osc prints inj_shift_pct, held by the project row inj_shift (<= 0.05 %). The hold bench (benches/hold.py) gives hold_up and hold_down at every corner. |
 | DR4 | pump trim made bandwidth follow the reference | Geometric icp<4:0> in circuits/cp.spice (cp bench: icp_min_ua, icp_mid_ua, icp_max_ua). The f_ref register, the trim rule and the bandwidth rows wait for the logic and the model bench (`logic-bench`, `model-bench`). |
 | DR5 | lock detection blind to the injection loop | circuits/vwin.spice (vwin bench thresholds) and the slip detector in circuits/pfd.spice, which times only up or dn alone (pfd bench: slip_in_lock, slip_on_slip; project rows slip_quiet and slip_caught; lock bench: slip_in_lock, project row lock_slip_quiet). The logic cases wait for `logic-bench`. |
 | DR6 | band grid did not close | The rows range_low, range_high and band_overlap from the osc bench at every corner. The recorded sweep of f_free over temperature is pending under `temperature-sweep`. |
@@ -17,7 +17,7 @@ signoff/pending.
 | DR9 | power under-budgeted | The row power from the lock bench, which also prints each block's supply current (i_BLOCK_vdd_ma, i_BLOCK_vlogic_ma). |
 | DR10 | CI time | The lock bench prints run_minutes; step counts are fixed by cycles (50 a period). |
 | DR11 | per-corner parameters for the logic bench | Pending under `logic-bench` and `model-bench`. |
-| DR12 | hold bench read theta at the wrong edge | Pending under `hold-bench`. |
+| DR12 | hold bench read theta at the wrong edge | benches/hold.py reads theta at the last ring edge before each pulse (measure.injection_phases, with its tests in tests/test_hold.py); `make hold CORNER=ff` sweeps the offset to the range's edges, recorded in docs/hold.md. |
 | DR13 | injection-on crossover misstated | A text correction in the plan; nothing to test. The model's equations (model/loop.py) use wn^2/K. |
 | DR14 | centring at 2.4 GHz unjudged | Pending under `model-bench` (settled spur at 2.4 and 3.2 GHz). |
 
@@ -25,15 +25,15 @@ signoff/pending.
 
 | item | fault | covered by |
 |---|---|---|
-| FC1 | the ring's bands switch capacitors, not tail current | Open: the ring keeps its switched-capacitor bands. Pending under `ring-tail-bands`; the osc rows at every corner will show the redesign. |
-| FC2 | the pulse width is open-loop CMOS delay | Open: the width misses T_out/2 +-15 % at slow and fast (pulsegen bench). Pending under `pulse-width-row`. |
-| FC3 | the pump drops or stretches the detector's narrow pulses | Open: the cp bench passes 1.8 % of an 84 ps up pulse's charge (pulse_gain_pct). Pending under `pump-pulse-rows`. |
-| FC4 | the ring's control current is set against vdd | Open. Pending under `ring-supply-row`. |
+| FC1 | the ring's bands switch capacitors, not tail current | circuits/ring.spice: band<4:0> switches bandgap-referenced tail units (22 fixed + binary, 40 uA each), each with its own load pair so that I x R holds the swing; the capacitor bank is gone. The osc bench biases the ring from the bandgap cell and prints each band's tail current and Kvco (bands.csv, tail_bXX, kvco_bXX) with rows range_low, range_high, band_overlap and inj_shift at every corner. |
+| FC2 | the pulse width is open-loop CMOS delay | circuits/pulsegen.spice: the width is the delay of two replica ring stages at a quarter of the ring's current, switched by the same band bits and biased by the same vctrl; clk_s comes from the middle stage. Project row pulse_width (pulsegen bench, <= 15 % against 1/(2 f_out) at the 2.4 and 3.2 GHz operating points found by ringtune at the corner). |
+| FC3 | the pump drops or stretches the detector's narrow pulses | circuits/cp.spice: the cascodes steer the current, with both edges of every steering gate driven by transistors; the PFD's reset delay is a kit delay cell (about 0.7 ns at tt). The cp bench (benches/cp.py) drives the pump from the real pfd over -60 to +60 ps in 5 ps steps into the real filter: project rows pump_slope (slope within 10 % of Icp), pump_zero (zero within 2 ps), pump_full_switch (reset delay above the pump's full-switching time) and pump_mismatch (2 %). |
+| FC4 | the ring's control current is set against vdd | The ring's V-to-I is an nmos with rppd degeneration on vss, the filter's rail; the pump's presets and vwin's window stay vss-referenced levels. Project row ring_supply from the osc bench (vdd +-10 mV at the band for 3.2 GHz, <= 1.5 %/V at every corner). |
 | FC5 | vbg_ok is a supply detector | Open. Pending under `vbg-ok-detector`. |
 | FC6 | the lock bench tunes on another circuit | The lock bench now finishes the preset on its own whole deck (secant runs with no reference edge, within 0.02 %) and exits non-zero when the deck's best preset is over 1000 ppm off; it prints ring_tune_error_ppm, preset_error_ppm and deck_free_error_ppm. It also fails when the trim that centres the detector falls outside 0-127. The test case with an offset bias is not written: pending under `lock-preset-case`. |
 | FC7 | the loop's bandwidth comes from the plan | Pending under `model-bench`. |
 | FC8 | simulation economy and start | The lock bench starts from one stitched state at every corner (docs/failures.md); lock rows at slow and fast are pending under `kaoli:spec:lock_corners`, and the two-run form under `model-bench`. |
-| FC9 | headroom at low supply and cold is in no corner | Pending under `soa-headroom-row`. |
+| FC9 | headroom at low supply and cold is in no corner | Project row soa_headroom from the soa bench at vdd 2.375 V, -40 C at every corner (least VCE of a tail or signal npn13G2 carrying current, >= 0.3 V); the soa bench now starts at all its points with benches/start.py. |
 
 ## Second review: five failing cases worked through the plan
 

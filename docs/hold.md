@@ -1,0 +1,143 @@
+# Injection hold range
+
+The hold bench (benches/hold.py, bench `hold`) measures the injected ring's hold range at
+3.2 GHz on transistors. Its deck is the ring as it sits in the loop: bandgap, reference buffer,
+pulse generator, ring, sampler, output buffer and first divider, connected as in
+circuits/kaoli.spice, with the loop filter on vctrl and the pump off. vctrl is set through 1 kohm,
+which holds the loop's slow states for the run. The reference comes from a 50 ohm source with
+100 ps edges through the reference buffer.
+
+Every run starts from the state that benches/start.py finds: a power-up from zero supplies with
+self-heating off, the bandgap's own operating point put in (solved alone at the deck's own
+supply, thermal nodes included), and a 30 ns settling run with self-heating on; the bandgap's
+nodes of the final state are then its own operating point once more, at the deck's supply and
+with each bias output at the voltage that the settled deck gives it, so that a run started from
+the state finds the bandgap settled at once. Every measured run keeps the kit's self-heating.
+Tuning and hold runs take one step, 40 steps a cycle of 3.2 GHz (7.8 ps), so the ring is tuned
+at the step that the hold runs use. The bench prints each stage as it goes (which run, n of m,
+its step count) with run_minutes and cpu_minutes (the finished ngspice runs' CPU), and at the end
+run_minutes, cpu_minutes and steps_per_cycle.
+
+## Method
+
+1. The band is guessed from the ring's law in benches/ringtune.py and kept once vctrl can reach
+   3.2 GHz from its frequency at 1.1 V. Steps on vctrl, injection enabled and no reference edge,
+   then put the free-running frequency within 0.05 % of 3.2 GHz on this deck: the first by the
+   ring's fine slope (ringtune's 14 %/V), then secant steps, at most five tries.
+2. The reference runs at f_free/16 x (1 + x) for x = +0.4 % and -0.4 %, 30 reference cycles
+   each, in one ngspice session.
+3. theta is the phase of the last ring edge (stage 1, rising) before each injection pulse
+   (inj_p - inj_n rising), against the pulse, over the last 20 cycles. It rises with x.
+4. K/w0 and the zero phase are fitted to theta = theta0 + asin(x w0/K) at the two offsets.
+5. A run locks when the ring's cycle count at each pulse, less 16 per reference cycle, spans
+   under half a cycle over the last 20 cycles, and its mean over the last five cycles has moved
+   under 0.01 cycle from the five before. up_pct and down_pct are the fitted K/w0 where both
+   runs lock, else 0, since the fit needs both settled phases.
+
+`make hold CORNER=ff` runs the same bench at the fast corner and then sweeps x to 0.9 and 1.1
+times the fitted range on each side (30 reference cycles each, one session) as a check of the fit.
+
+## Results
+
+### Second pass, 2026-12-21: cost and the runs of this form
+
+Schematic, hand-started copies of the checkout (`signoff sim signoff/kaoli.toml hold --corner C`
+in /tmp/holdA_*, /tmp/holdB_*, /tmp/holdC_*), on a machine loaded with other helpers' runs
+(load 2 to 9 on 8 cores). Run A: the bench at 25 steps a cycle with gmin retries up to 100 nS;
+runs B and C: the bench as committed here (40 steps a cycle, one retry at 0.1 nS); bench md5
+7aee5805 (hold.py), 3b39ec80 (start.py), pulse generator md5 2dfcc1bd4d54258b1b0bd2b7c584ceac.
+
+| run | corner | ring md5 | band | vctrl (V) | f_free (GHz) | theta +0.4 % (deg) | theta -0.4 % (deg) | fit (%) | locked +/- | up/down (%) | minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| A | tt | bce1f11b | 15 | 1.1206 | 3.199606 | 58.82 (at 100 nS, void) | -1.38 | (0.7976, void) | yes / yes | no valid figure | 22.7 |
+| A | slow | bce1f11b | 26 | 1.1785 | 3.200253 | 76.29 | (-63.99) | 0.4253 | yes / no | 0 / 0 | 18.5 |
+| B | tt | 0585b822 | 31 | - | 2.0104 at 1.1 V | - | - | - | - | no figure (stopped) | 7.7 |
+| B | fast | 0585b822 | 17, 22 | - | 2.8656, 2.5380 at 1.1 V | - | - | - | - | no figure (stopped) | 7.1 |
+| C | tt | bce1f11b | 14 | 1.2550 | 3.199926 | 83.96 | -8.04 | 0.5561 | yes / yes | 0.5561 / 0.5561 | 21.8 |
+| C | fast | bce1f11b | 6 | 1.3034 | 3.199936 | 90.95 | 33.09 | 0.8268 | yes / yes | 0.8268 / 0.8268 | 22.6 |
+
+Run C at fast (hold.py md5 83dd535f, which adds only the stop where no band can reach 3.2 GHz):
+band 17 then 6, four tuning tries, both runs lock (spread 0.0002 cycle); 22.6 minutes.
+No run of this form at slow yet: run A (25 steps a cycle) is the latest slow figure.
+
+Run C at tt (40 steps a cycle, 39426 steps in the hold session, three tuning tries, two starts:
+band 17 then 14): both runs lock, spread 0.0023 and 0.0022 cycle over the last 20 reference cycles,
+no trend; 21.8 minutes, of which the hold session took 12.5.
+
+Run A at tt: the run at +0.4 % stopped at 12.58 ns (timestep too small, the temperature limiter
+of an npn13G2 fed NaN, the bench's stand-in diode xq_ibias_vwin named) with gmin 1, 0.1, 10 and
+0.01 nS, and ran at 100 nS; ringtune measured that 100 nS moves the bandgap and f by 0.4 %, so
+that theta and the fit are void, and the bench no longer tries 100 nS. The same deck run by hand
+with the reference 0.3 ns later stopped 0.6 ns after the first reference edge; at 40 steps a
+cycle it ran past 13 ns. The bench now takes 40 steps a cycle.
+
+Run A at slow: the run at -0.4 % slips (1.89 cycles of spread over the last 20 reference cycles,
+0.59 cycle of trend), as in the first pass, while +0.4 % locks (spread 0.0097 cycle); the fit
+through both phases gives 0.425 %, but a fit with an unlocked phase has no meaning, so both
+figures are 0. The range sits above the free-running frequency at slow.
+
+Run B at tt: with the ring as it stood at 05:21 (md5 0585b822, being changed by its designer), band
+17 ran 1.8897 GHz and band 31, the top band, 2.0104 GHz at vctrl 1.1 V: no band reaches 3.2 GHz,
+and the bench now stops there instead of trying vctrl. The run was stopped by hand at that point.
+
+The start's state is settled at once: in run A at tt, the free-running run at the start's own
+vctrl (band 15, 1.1 V) ran 3.19089, 3.19091, 3.19079, 3.19071 and 3.19092 GHz in 2 ns windows from
+2 to 12 ns (within 0.007 %), where a run at a new vctrl (tune_0, 1.1206 V) moved from 3.19416 to
+3.19981 GHz over 8 ns, the ring's fine bias following vctrl.
+
+Where the time goes (run A at slow, 18.5 minutes): each band tried costs a start (power-up 1920
+steps, settling 4800 steps at 6.25 ps, 2.2 to 3 minutes) and a free-running run; the ring's law
+in ringtune.py guessed band 17 at every corner, 2 to 9 bands off, so every corner started twice
+(6.5 minutes); tuning 1.7 minutes (two tries); the hold session 10.3 minutes (24639 steps). Each
+transient begins with an operating point held by .ic, which ngspice reaches only by dynamic gmin
+stepping: 25 to 40 s each (about 250 Newton iterations at some 160 ms, against 4 ms an iteration
+in the transient, by ngspice's rusage on the free-running deck), 6 to 8 of them a corner. The hold
+runs themselves, 2 x 30 reference cycles, cost about 2 s a simulated nanosecond here at 12.5 ps
+steps: near 10 minutes alone. The bench is not within 10 CPU-minutes a corner.
+
+### First pass
+
+Schematic, 2026-12-21, with circuits/ring.spice md5 3d5a3185cc10c0cd390eba589eb27143 and
+circuits/pulsegen.spice md5 1ad2b27f9866a35eb10443daa9d90f10 (the band-switched ring and the
+pulse generator with its vctrl port, as they stood in the working tree that day).
+
+| corner | run | band | vctrl (V) | f_free (GHz) | theta at +0.4 % (deg) | theta at -0.4 % (deg) | K/w0 (%) | locked +/- |
+|---|---|---|---|---|---|---|---|---|
+| tt | `signoff sim ... hold --corner tt` | 15 | 1.1917 | 3.200341 | 118.38 | 13.16 | 0.503 | yes / yes |
+| slow | `signoff sim ... hold --corner slow` | 26 | 1.1441 | 3.200000 | 70.90 | (-55.30) | 0 | yes / no |
+| fast | `make hold CORNER=ff` | 8 | 0.8630 | 3.199994 | 157.19 | 69.09 | 0.575 | yes / yes |
+
+At slow the run at -0.4 % did not lock: the ring's cycle count against the reference spread over
+1.8 cycles in the last 20 reference cycles, so it slips, and both figures are 0. That run printed
+up_pct = 0.4485 under the bench's earlier rule, which kept the figure on the side that locked; a
+fit with an unlocked phase has no meaning, and the bench now prints 0 for both.
+
+The tt run took 18.1 minutes, the slow run 18.6 and the fast run about 26 on a machine loaded with other
+runs, over the 10 CPU-minutes a corner that the bench aims at; the hold session's 39420 steps are
+most of it, at 15 to 35 ms a step with this ring and pulse generator.
+
+An earlier form of the bench (band and vctrl from ringtune.tune, 50 steps a cycle, 32 reference
+cycles) gave 0.501 % at tt on the first-cut ring (circuits/ring.spice md5
+952435b93c1b996e6ea7524cd6701f7c, capacitor bands), theta 91.55 and -14.40 degrees, in 13.6 minutes.
+
+The fast run printed band 7: an error of the bench's band search at that time, which returned
+its next guess with the deck of band 8; the deck that ran was band 8. It is fixed in the bench.
+
+## Sweep of make hold
+
+The sweep of the fast run above (x = +0.63, -0.63, +0.52 and -0.52 %, 0.9 and 1.1 times the
+fitted 0.575 %) was stopped after the main figures, to free the machine for the slow corner's run.
+It was then run by hand as the same session: the same deck, the state the run had started from
+(band 8), vctrl 0.8630 V and f_free 3.199994 GHz, 30 reference cycles each, 2026-12-21.
+
+| x (%) | locked | theta (deg) | fit's theta (deg) |
+|---|---|---|---|
+| +0.633 | no figure: the run stopped at 12.46 ns (timestep too small) | | beyond the fit |
+| +0.518 | no, slips (0.93 cycle spread, the phase walks 0.6 cycle in five cycles) | | 177.3 |
+| -0.518 | yes | 57.28 | 48.98 |
+| -0.633 | yes | 46.27 | beyond the fit |
+
+The fit does not describe the edges at fast. The range is one-sided: the ring loses lock between
++0.40 and +0.52 % and still holds at -0.63 %, while the two-point fit gives 0.575 % on both sides.
+The run at +0.63 % stopped at the same instant with gmin 1e-9 and 1e-10 and with the bench's
+stand-in bias diodes at selft=0, naming a different npn13G2 each time; its cause is not traced.
