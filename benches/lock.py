@@ -283,9 +283,9 @@ def deck_frequency(header, netlist, folder, top, meters, bits, state, vctrl, nam
 def preset_in_deck(header, netlist, folder, top, meters, bits, state, vctrl0):
     """Control voltage that puts the whole deck's free-running frequency at F_OUT, by secant steps.
 
-    The band and first vctrl come from ring runs biased through rppd; the whole deck's own bias
-    moves the frequency, so the preset is finished here, on the deck that runs (within
-    PRESET_TOLERANCE, else the bench fails at DECK_ERROR_LIMIT).
+    The band and first vctrl come from ring runs (ring, pulse generator, loads and the bandgap);
+    the whole deck's own loads and start move the frequency, so the preset is finished here, on the
+    deck that runs (within PRESET_TOLERANCE, else the bench fails at DECK_ERROR_LIMIT).
     """
     v0, f0 = vctrl0, deck_frequency(header, netlist, folder, top, meters, bits, state, vctrl0, "preset_0")
     v1 = v0 + (0.05 if f0 < F_OUT else -0.05)

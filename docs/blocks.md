@@ -8,9 +8,11 @@ circuits/kaoli.spice connects them and holds no device of its own.
 - Supplies: `vdd` 2.5 V analog, `vlogic` 1.2 V logic, `vss` ground, each +-5 %.
 - Control bits (band, icp, trim, preset, inj_en, en, rst_n, slip_clr) are 1.2 V CMOS. A block that
   needs a bit at 2.5 V holds its own level shifter.
-- Bias: every `ibias` port sinks 100 uA, sourced by the bandgap from `vdd` through a PMOS mirror.
-  Inside the block it enters a diode-connected npn13G2 with rppd degeneration, which sets the tails.
-  The node sits at one diode drop plus the degeneration, far below `vdd` minus the mirror's headroom.
+- Bias: every `ibias` port sinks 100 uA (67 uA for the second divider), sourced by the bandgap
+  from `vdd` through a cascoded PMOS mirror. Inside the block it enters a diode-connected npn13G2
+  with rppd degeneration, which sets the tails; in the ring, the pulse generator's replica and the
+  dividers the node sits higher (about 1.66 V: a reference with a beta helper, or the dividers'
+  and output buffer's lifted bias line), still below `vdd` minus the mirror's headroom.
 - CML outputs are differential pairs `NAMEp`/`NAMEn`; a CML high is `vdd`.
 - MOS on 2.5 V nets are the kit's sg13_hv devices; sg13_lv only on 1.2 V nets.
 - Buses are flattened into ports with the bit number appended (`band0` .. `band4`, LSB first).
@@ -21,7 +23,7 @@ circuits/kaoli.spice connects them and holds no device of its own.
 |---|---|
 | bandgap | vdd vlogic vss vbg vbg_ok ibias_ring ibias_pg ibias_smp ibias_dv1 ibias_dv2 ibias_c2c ibias_cp ibias_vwin ibias_ob |
 | refbuf | vlogic vss ref ref_buf |
-| pulsegen | vdd vlogic vss ibias ref_buf inj_en band0 band1 band2 band3 band4 inj_p inj_n clk_sp clk_sn |
+| pulsegen | vdd vlogic vss ibias ref_buf inj_en band0 band1 band2 band3 band4 vctrl inj_p inj_n clk_sp clk_sn |
 | ring | vdd vlogic vss ibias vctrl band0 band1 band2 band3 band4 inj_p inj_n o1p o1n o2p o2n o3p o3n |
 | sampler | vdd vlogic vss ibias clk_sp clk_sn ip in early |
 | cml_div2 | vdd vss ibias ip in op on |
@@ -50,13 +52,13 @@ circuits/kaoli.spice connects them and holds no device of its own.
 | div | tspc_div4 | pfd, logic |
 | ref_d | refdelay | pfd |
 | up, dn | pfd | cp |
-| vctrl | cp | filter, ring, vwin |
+| vctrl | cp | filter, ring, pulsegen (replica stages' fine bias), vwin |
 
 ## Codes
 
 | field | meaning |
 |---|---|
-| band<4:0> | ring tail band, 0 slowest, 31 fastest; the pulse width follows it |
+| band<4:0> | ring tail band: 22 fixed plus band units of 40 uA a stage, each with its own load pair; 0 slowest, 31 fastest; the pulse generator's replica stages switch the same units at a quarter of the current |
 | icp<4:0> | pump current, geometric steps, 0 about 20 uA, 31 about 110 uA |
 | trim<6:0> | reference delay trim, 64 at the nominal delay, one code at most 1.5 ps |
 | preset<1:0> | 0 released, 1 Vmid - 0.25 V, 2 Vmid (1.1 V), 3 Vmid + 0.25 V |

@@ -670,3 +670,16 @@ band 2.01 GHz at tt). Cause: not traced in the time left. Fix: the committed rin
 band-switched version (md5 bce1f11b), whose osc, hold and lock runs are recorded; the follow-up's
 three ideas stay as the next attempts on soa_vce, soa_headroom and hold at slow (signoff/pending).
 Run: hand ring decks and `signoff sim signoff/kaoli.toml hold --corner tt`, 2026-12-21.
+
+## lock: the offset still drifts over the last ten cycles with the new pump
+What failed: with the band-switched ring, the replica pulse generator and the cascode-steered
+pump, the whole loop locked at tt (slip flag 0, start 61 ps off) but its ref_d-to-div offset
+drifted by 0.22 ps a reference cycle through the run (-13.1 ps at cycle 10 to -19.0 ps at cycle
+42), so the last ten cycles span 2.057 ps against the row's 2 ps. Cause: the pump's charge per
+cycle crosses zero at -23 ps (cp bench, row pump_zero), while the bench sets the trim so that the
+detector sits near 0 ps; the tracking loop then walks the free-running frequency, and the phase
+with it, towards the pump's zero at the slow pole's pace (microseconds), which no run of 42
+cycles reaches. Fix: not made in this session: the pump's zero within 2 ps (row pump_zero), or a
+start at the loop's equilibrium found by short runs (net pump charge per cycle zero), as the
+specification's lock figure allows. Run: `signoff sim signoff/kaoli.toml lock --corner tt`, copy of
+the tree at ring md5 bce1f11b, 2026-12-21.
