@@ -74,9 +74,10 @@ Block figures are from `signoff sim signoff/kaoli.toml BENCH --corner CORNER` ru
 designing each block; the rows marked CI are from the CI run of `signoff run signoff/kaoli.toml`.
 "(plan)" marks a target of the architecture's block table rather than a row of the specification.
 
-The lock bench powers the whole deck up from zero supplies for 30 ns, takes the bandgap's and the
-pump's bias from their own operating points (they would take some hundred nanoseconds more to
-settle), and starts every later run from that state with each node held for its operating point;
+The lock bench powers the whole deck up from zero supplies for 30 ns, takes the bandgap's, the
+ring's bias, the pulse generator's and the pump's nodes from their own operating points (they
+would take tens to hundreds of nanoseconds more to settle), and starts every later run from that
+state with each node held for its operating point;
 the whole deck has no operating point of its own in ngspice (docs/failures.md). Short runs of the
 whole deck then finish the control voltage that the ring runs found, an alignment run finds the
 injection-locked phase, and the lock run starts 50 ps or more off it with the pump on. Its runs
@@ -97,7 +98,9 @@ Two commands do all the set-up and checking:
 | `make lock` | the whole loop on transistors at 3.2 GHz (typical corner; `CORNER=slow` or `fast` to change) |
 | `make test` | CI: the measurement tests, then `signoff run` on every configuration in signoff/, then signoff/pending |
 
-`make osc`, `make soa` and `make bench-NAME` run one bench at `CORNER`. `make swaps` runs the
+`make osc`, `make soa` and `make bench-NAME` run one bench at `CORNER`; `make hold CORNER=ff`
+runs the hold bench and sweeps the reference offset to the edges of the hold range (results in
+docs/hold.md). `make swaps` runs the
 behavioural loop at tt with its blocks swapped for their transistor cells one at a time (about an
 hour; results in model/README.md). `make plots` redraws the
 committed plots from the typical corner's runs.
