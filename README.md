@@ -39,36 +39,48 @@ CI run (`signoff run signoff/kaoli.toml`).
 
 | figure | tt | slow | fast | limit | from | run |
 |---|---|---|---|---|---|---|
-| lowest band at vctrl 0.6 V (GHz) | 1.705 | 1.445 | 1.980 | <= 2.4 | schematic | osc (CI) |
-| highest band at vctrl 1.6 V (GHz) | 4.627 | 3.728 | 5.614 | >= 3.2 | schematic | osc (CI) |
-| least band overlap (%) | 71.1 | 64.2 | 78.2 | >= 10 | schematic | osc (CI) |
-| least fine range (% of f) | 11.8 | 8.9 | 16.1 | >= 7 (plan) | schematic | osc (CI) |
-| f_free shift with injection enabled (%) | 0.0002 | 0 | 0 | <= 0.05 | schematic | osc (CI) |
-| hold range either way at 3.2 GHz (%) | unmet: no bench | | | >= 0.4 | | pending |
-| lock: ref_d to div peak to peak, last 10 of 42 cycles (ps) | 0.352 | 0.266 | no figure (start 27 ps off lock, under 50 ps) | <= 2 | schematic | lock (CI) |
-| lock: start error against the locked phase (ps) | 84.7 | 55.9 | 27.1 | >= 50 (the bench fails under it) | schematic | lock (CI) |
-| lock: power, both supplies (mW) | 47.29 | 38.85 | | <= 70 at tt | schematic | lock (CI) |
-| lock: slip flag over the last 10 cycles | 0 | 1 (unmet) | | 0 | schematic | lock (CI) |
-| lock: mean ref_d to div offset, last 10 cycles (ps) | 20.1 | 51.6 | | 20 (stretch; from the preset, not the loop's equilibrium) | schematic | lock (CI) |
-| lock: minutes a corner | 42 | 45 | 48 | | | CI run on 8 cores with other work |
+| lowest band at vctrl 0.6 V (GHz) | 1.702 | 1.350 | no figure (bench unfinished after 45 min) | <= 2.4 | schematic | osc (CI) |
+| highest band at vctrl 1.6 V (GHz) | 4.823 | 3.657 | no figure | >= 3.2 | schematic | osc (CI) |
+| least band overlap (%) | 62.87 | 60.67 | no figure | >= 10 | schematic | osc (CI) |
+| least fine range (% of f) | 10.54 | 9.20 | no figure | >= 7 (plan) | schematic | osc (CI) |
+| least ring swing a side (mV) | 296.4 | 304.0 | no figure | >= 250 (plan) | schematic | osc (CI) |
+| ring supply sensitivity at the band for 3.2 GHz (%/V) | 1.040 | 3.360 (unmet) | no figure | <= 1.5 (project row ring_supply) | schematic | osc (CI) |
+| f_free shift with injection enabled (%) | 0.00029 | 0.00029 | no figure | <= 0.05 | schematic | osc (CI) |
+| hold range either way at 3.2 GHz (%) | 0.5563 | 0 (the -0.4 % run slips; unmet) | 0.8270 | >= 0.4 | schematic | hold (CI) |
+| pulse width against 1/(2 f_out), worse of 2.4 and 3.2 GHz (%) | 1.18 | no figure (ring tuning failed at band 26) | 2.28 | <= 15 (project row pulse_width) | schematic | pulsegen (CI) |
+| pump charge slope against Icp, real pfd, -60..+60 ps (% off) | 22.2 (unmet) | 25.1 (unmet) | no figure (operating point) | <= 10 (project row pump_slope) | schematic | cp (CI) |
+| pump charge zero crossing (ps) | -23.2 (unmet) | -20.6 (unmet) | no figure | within +-2 (project row pump_zero) | schematic | cp (CI) |
+| reset delay less the pump's full-switching time (ps) | -116 (unmet) | -159 (unmet) | no figure | >= 0 (project row pump_full_switch) | schematic | cp (CI) |
+| pump up/down mismatch (%) | 1.99 | 2.62 (unmet) | no figure | <= 2 (project row pump_mismatch) | schematic | cp (CI) |
+| lock: ref_d to div peak to peak, last 10 of 42 cycles (ps) | 2.086 (unmet: drifts 0.22 ps a cycle) | no figure (ring tuning failed) | no figure (pump operating point) | <= 2 | schematic | lock (CI) |
+| lock: start error against the locked phase (ps) | 61.2 | | | >= 50 (the bench fails under it) | schematic | lock (CI) |
+| lock: power, both supplies (mW) | 44.82 | | | <= 70 at tt | schematic | lock (CI) |
+| lock: slip flag over the last 10 cycles | 0 | | | 0 | schematic | lock (CI) |
+| lock: minutes a corner | 50.5 | | | | | CI run on 8 cores |
 | reference spur at 3.2 GHz (dBc) | unmet: needs the settling run | | | <= -35 | | pending |
-| largest npn13G2 VCE at 2.625 V, -40 / 125 C (V) | no operating point / 1.548 | no operating point at either | no operating point / 1.538 | <= 1.6 (unmet: not measured everywhere) | schematic | soa (CI) |
+| largest npn13G2 VCE at 2.625 V, -40 / 125 C (V) | 1.742 / 1.918 | 1.732 / 1.906 | 1.751 / 1.927 | <= 1.6 (unmet) | schematic | soa (CI) |
+| least VCE of a conducting tail or signal npn13G2 at 2.375 V, -40 C (V) | 0.439 | 0.429 | 0.447 | >= 0.3 (project row soa_headroom) | schematic | soa (CI) |
+| output swing a side into 100 fF at 3.2 / 2.4 GHz (mV) | 460 / 462 | 403 / 403 | 498 / 504 | >= 300 (project rows) | schematic | outbuf (CI) |
+| output duty at 3.2 / 2.4 GHz (%) | 50.01 / 49.96 | 49.94 / 49.95 | 50.05 / 49.97 | 50 +- 3 (project rows) | schematic | outbuf (CI) |
+| output buffer current (mA) | 2.81 | 2.32 | 3.29 | <= 4 (project row) | schematic | outbuf (CI) |
 | bandwidth, phase margin, step, jitter, agreement | unmet: no model bench | | | spec | | pending |
 | slip flag with 20 ps between detector inputs | 0 | 0 | 0 | 0 | schematic | pfd (CI) |
 | slip flag on a 312 ps error | 1 | 1 | 1 | 1 | schematic | pfd (CI) |
 | reference delay trim, largest step (ps) | 1.056 | 1.401 | 0.809 | <= 1.5 | schematic | refdelay (CI) |
 | reference delay trim reach, early / late (ps) | 65.6 / 64.3 | 87.7 / 86.1 | 47.6 / 46.6 | >= 71 (unmet) | schematic | refdelay (CI) |
 | bandgap vbg (V) | 1.1994 | 1.2000 | 1.2017 | 1.2 +- 2 % (plan) | schematic | bandgap |
-| output swing a side into 100 fF at 3.2 GHz (mV) | 420 | 390 | 437 | >= 300 (plan) | schematic | outbuf |
-| output duty at 3.2 GHz (%) | 50.26 | 50.20 | 50.30 | 50 +- 3 (plan) | schematic | outbuf |
-| pump current, codes 0 / 16 / 31 (uA) | 18.7 / 45.0 / 106.6 | 15.9 / 38.2 / 90.4 | not run | 20 / 46 / 110 (plan) | schematic | cp |
-| pump up/down mismatch, 0.6-1.6 V (%) | 0.65 | 0.95 | not run | <= 2 (plan) | schematic | cp |
 | window thresholds, high / low, rising (V) | 1.510 / 0.709 | 1.500 / 0.704 | 1.522 / 0.715 | 1.5 / 0.7 (plan) | schematic | vwin |
-| divider chain delay, ring crossing to div (ps) | 313 | 450 | 221 | | schematic | cml_div2 |
-| pulse width at band 21 (ps) | 158.7 | 234 | 111 | T_out/2 +- 15 % (plan; unmet at slow and fast) | schematic | pulsegen |
+| divider chain delay, ring crossing to div (ps) | 307 | 440 | 217 | | schematic | cml_div2 |
 | sampler decisions right at +-2, 5, 20 ps | 6 of 6 | 5 of 6 | 5 of 6 | 6 of 6 (plan) | schematic | sampler |
 | behavioural loop: ref_d to div peak to peak (ps) | 0.33 | | | <= 2 | model | benches/loop_bhv.sp (tests/test_loop_bhv.py) |
-| tracking loop wn, zeta, bandwidth, phase margin | 0.999 MHz, 1.13, 2.24 MHz, 65.3 deg | | | | model equations | `python3 model/loop.py` |
+| tracking loop wn, zeta, bandwidth, phase margin | 0.999 MHz, 1.13, 2.24 MHz, 65.3 deg | | | | model equations (plan's Kvco and Icp, not refitted to the new ring) | `python3 model/loop.py` |
+
+Bench CPU-minutes a corner in the CI run (8 cores, shared with the other benches): osc 20.6 (tt),
+18.4 (slow), unfinished after 45 (fast); hold 24.4, 23.9, 26.8; soa 17-20 for its three points;
+pulsegen 11.3 (tt), 13.4 (fast); cp 6.3, 5.1; lock 50.5 (tt). The whole CI run took 51 minutes of
+wall time and about 369 CPU-minutes, over the 200 aimed at (on two cores it would take about three
+hours); osc, hold and soa are each over their 10 CPU-minutes a corner (signoff/pending,
+bench-economy).
 
 Block figures are from `signoff sim signoff/kaoli.toml BENCH --corner CORNER` runs made while
 designing each block; the rows marked CI are from the CI run of `signoff run signoff/kaoli.toml`.
@@ -81,10 +93,9 @@ state with each node held for its operating point;
 the whole deck has no operating point of its own in ngspice (docs/failures.md). Short runs of the
 whole deck then finish the control voltage that the ring runs found, an alignment run finds the
 injection-locked phase, and the lock run starts 50 ps or more off it with the pump on. Its runs
-add up to about 57 k time steps at 50 steps an output period; the bench took 42 to 48 minutes a
-corner in the CI run, and the whole `make test` 49 minutes on 8 cores (166 CPU-minutes, on a
-machine shared with other runs) rather than the 30 minutes aimed at. On 2 cores that is about
-90 minutes, inside CI's 120.
+add up to about 57 k time steps at 50 steps an output period; the bench took 50.5 minutes at tt in
+the CI run. The plots docs/plots/lock.png and docs/plots/tuning.png come from that CI run's lock
+and osc benches at tt.
 
 Rows still unmet, and parts not built yet, are listed in signoff/pending with their reasons; CI
 prints that list.
