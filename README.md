@@ -78,8 +78,8 @@ CI run (`signoff run signoff/kaoli.toml`).
 Bench CPU-minutes a corner in the CI run (8 cores, shared with the other benches): osc 20.6 (tt),
 18.4 (slow), unfinished after 45 (fast); hold 24.4, 23.9, 26.8; soa 17-20 for its three points;
 pulsegen 11.3 (tt), 13.4 (fast); cp 6.3, 5.1; lock 50.5 (tt). The whole CI run took 51 minutes of
-wall time and about 369 CPU-minutes, over the 200 aimed at (on two cores it would take about three
-hours); osc, hold and soa are each over their 10 CPU-minutes a corner (signoff/pending,
+wall time and about 369 CPU-minutes (the last one, of the same design, 46 minutes and about 329),
+over the 200 aimed at (on two cores it would take close to three hours); osc, hold and soa are each over their 10 CPU-minutes a corner (signoff/pending,
 bench-economy).
 
 Block figures are from `signoff sim signoff/kaoli.toml BENCH --corner CORNER` runs made while
