@@ -25,6 +25,8 @@ import os
 import re
 import sys
 import time
+
+import numpy as np
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -43,11 +45,12 @@ STEP_MAX = 5e-12         # largest time step, sized by steps: 1000 a cycle; 20 p
 STATIC = ["icp_min_ua", "icp_mid_ua", "icp_max_ua", "mismatch_max_pct", "leak_na", "idd_ma",
           "preset_lo_v", "preset_mid_v", "preset_hi_v", "op_residual_uv"]
 OP_RESIDUAL_UV = 10      # kit buffers' outputs this far from their rails: an operating point that did not converge
-COLUMNS = ["i", "up", "dn", "ref_d", "div"]
+COLUMNS = ["i", "up", "dn", "ref_d", "div", "vctrl"]
+VSTART, VSTART_TOL = 1.1, 0.05  # the filter starts at Vmid; an operating point that lost the .ic (seen at fast) is no figure
 # the pump's rest state: its latches and bias nodes, without which the operating point can fail
 NODESET = (".nodeset v(xdut.uset)=2.5 v(xdut.urst)=0 v(xdut.upcg)=2.5 "
-           "v(xdut.updg)=1.0 v(xdut.dncg)=0 v(xdut.dndg)=1.1 v(xdut.vcp)=1.0 v(xdut.vcn)=1.1 v(xdut.po1)=2.15 "
-           "v(xdut.no1)=0.25 v(xdut.vcas)=1.5")
+           "v(xdut.updg)=1.0 v(xdut.dncg)=0 v(xdut.dndg)=1.1 v(xdut.vcp)=1.0 v(xdut.vsw)=1.05 v(xdut.dumpu)=1.08 v(xdut.dumpd)=1.0 v(xdut.po1)=2.15 "
+           "v(xdut.no1)=0.25 v(xdut.vcas)=1.5 v(xdut.pshift)=2.4 v(xdut.pshiftb)=0 v(xdut.presetgate)=0")
 ERRORS = re.compile(r"(?im)^.*(error|singular matrix|timestep too small|no convergence|aborted).*$")
 
 
@@ -109,10 +112,13 @@ xf vctrl 0 filter
 cring vctrl 0 50f  ; the ring's control input
 .ic v(xf.zero)=1.1
 {NODESET}
+* the detector idle and the filter at Vmid: without them the operating point fell to the transient op,
+* which dropped the .ic and started vctrl at 0.41-0.46 V (fast, slow)
+.nodeset v(vctrl)=1.1 v(xf.zero)=1.1 v(xpfd.rst_n)=1.2 v(up)=0 v(dn)=0
 .options method=trap rshunt=1e12  ; 1 pa a volt from every node: the off switches' nodes float in the operating point
 .control
 tran 1p {stop:.6e} 0 {STEP_MAX:.3e}
-wrdata sweep.txt i(vmeter) v(up) v(dn) v(ref_d) v(div)
+wrdata sweep.txt i(vmeter) v(up) v(dn) v(ref_d) v(div) v(vctrl)
 echo "@@done"
 .endc
 .end
@@ -153,6 +159,9 @@ def sweep_figures(folder, icp, vlogic):
     if len(ref) != len(runs) or len(div) != len(runs):
         raise measure.MeasureError(f"{len(ref)} reference and {len(div)} divided-clock edges, {len(runs)} expected")
     sweep = slice(1, 1 + len(OFFSETS_PS))
+    v_start = float(np.interp(runs[1][0], *data["vctrl"]))
+    if abs(v_start - VSTART) > VSTART_TOL:
+        raise measure.MeasureError(f"vctrl {v_start:.3f} V at the sweep's first edge, not {VSTART} V: the filter's start was lost")
     offsets = (div - ref)[sweep]
     starts = [t_ref - PERIOD / 3 for t_ref, _ in runs[sweep]]
     charges = measure.cycle_charges(t, i, starts, PERIOD)

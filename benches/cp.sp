@@ -43,14 +43,16 @@ rhold vctrl hold 1
 vhold hold 0 1.1
 * the pump's rest state: its latches and bias nodes, without which the operating point can fail
 .nodeset v(xdut.uset)=2.5 v(xdut.urst)=0 v(xdut.upcg)=2.5 v(xdut.updg)=1.0
-+ v(xdut.dncg)=0 v(xdut.dndg)=1.1 v(xdut.vcp)=1.0 v(xdut.vcn)=1.1 v(xdut.po1)=2.15 v(xdut.no1)=0.25 v(xdut.vcas)=1.5
++ v(xdut.dncg)=0 v(xdut.dndg)=1.1 v(xdut.vcp)=1.0 v(xdut.vsw)=1.05 v(xdut.dumpu)=1.08 v(xdut.dumpd)=1.0 v(xdut.po1)=2.15 v(xdut.no1)=0.25 v(xdut.vcas)=1.5
++ v(xdut.pshift)=2.4 v(xdut.pshiftb)=0 v(xdut.presetgate)=0
 
 .options method=trap rshunt=1e12  ; 1 pa a volt from every node: without it the operating points of the pump need the pseudo-transient start and come out wrong
 .control
 set mismatch = 0
 set leak = 0
-* residual: how far the kit buffers' outputs sit from their rails in each operating point; an
-* operating point that did not converge leaves them off (0.1 mV seen), and the bench then fails
+* residual: how far the kit buffers' outputs sit from their rails in each operating point, and the
+* preset switch's gate from vss (presets are released here); an operating point that did not converge
+* leaves them off (0.1 mV seen; at tt one came back with the preset gate at vdd), and the bench then fails
 set residual = 0
 foreach c 0 31 16
   alterparam code=$c
@@ -60,7 +62,22 @@ foreach c 0 31 16
     alter vup dc = 1.2
     alter vdn dc = 0
     op
-    let r = abs(v(up) - v(vlogic)) + abs(v(dn))
+    let r = abs(v(up) - v(vlogic)) + abs(v(dn)) + abs(v(xdut.presetgate))
+    * a point whose buffers sit off their rails did not converge: again from a vctrl 0.1 and 0.3 mV away
+    * (the pump's output conductance moves its current by picoamperes), then the residual judges
+    if r > 1e-5
+      let vcx = $vc + 1e-4
+      alter vhold dc = $&vcx
+      op
+      let r = abs(v(up) - v(vlogic)) + abs(v(dn)) + abs(v(xdut.presetgate))
+      if r > 1e-5
+        let vcx = $vc + 3e-4
+        alter vhold dc = $&vcx
+        op
+        let r = abs(v(up) - v(vlogic)) + abs(v(dn)) + abs(v(xdut.presetgate))
+      end
+      alter vhold dc = $vc
+    end
     if r > $residual
       set residual = "$&r"
     end
@@ -75,7 +92,22 @@ foreach c 0 31 16
     alter vup dc = 0
     alter vdn dc = 1.2
     op
-    let r = abs(v(up)) + abs(v(dn) - v(vlogic))
+    let r = abs(v(up)) + abs(v(dn) - v(vlogic)) + abs(v(xdut.presetgate))
+    * a point whose buffers sit off their rails did not converge: again from a vctrl 0.1 and 0.3 mV away
+    * (the pump's output conductance moves its current by picoamperes), then the residual judges
+    if r > 1e-5
+      let vcx = $vc + 1e-4
+      alter vhold dc = $&vcx
+      op
+      let r = abs(v(up)) + abs(v(dn) - v(vlogic)) + abs(v(xdut.presetgate))
+      if r > 1e-5
+        let vcx = $vc + 3e-4
+        alter vhold dc = $&vcx
+        op
+        let r = abs(v(up)) + abs(v(dn) - v(vlogic)) + abs(v(xdut.presetgate))
+      end
+      alter vhold dc = $vc
+    end
     if r > $residual
       set residual = "$&r"
     end
@@ -87,7 +119,22 @@ foreach c 0 31 16
       alter vup dc = 1.2
       alter ven dc = 0
       op
-      let r = abs(v(up) - v(vlogic)) + abs(v(en))
+      let r = abs(v(up) - v(vlogic)) + abs(v(en)) + abs(v(xdut.presetgate))
+      * a point whose buffers sit off their rails did not converge: again from a vctrl 0.1 and 0.3 mV away
+      * (the pump's output conductance moves its current by picoamperes), then the residual judges
+      if r > 1e-5
+        let vcx = $vc + 1e-4
+        alter vhold dc = $&vcx
+        op
+        let r = abs(v(up) - v(vlogic)) + abs(v(en)) + abs(v(xdut.presetgate))
+        if r > 1e-5
+          let vcx = $vc + 3e-4
+          alter vhold dc = $&vcx
+          op
+          let r = abs(v(up) - v(vlogic)) + abs(v(en)) + abs(v(xdut.presetgate))
+        end
+        alter vhold dc = $vc
+      end
       if r > $residual
         set residual = "$&r"
       end

@@ -8,8 +8,12 @@ temperature, on circuits/kaoli.spice with each block's supplies metered:
      that its own free-running frequency is within 0.02 % of 16 f_ref;
   3. align: injection on, pump off; finds the ring's injection-locked phase, the divided clock's
      place against it, and the reference delay trim that centres the phase detector there;
-  4. lock: the same start with the reference 50 ps off that locked phase, pump and injection on,
-     for 42 reference cycles.
+  4. equilibrium: one short run from the locked phase, pump on, at the centring trim and 24 codes
+     from it, gives the detector offset at which the pump's net charge per cycle is zero, and so the
+     trim at which the ring is centred and the tracking loop is at rest (the loop's equilibrium,
+     design review DR2; the pump's zero is not 0 ps, row pump_zero);
+  5. lock: the same start at that trim with the reference 50 ps off the locked phase, pump and
+     injection on, for 42 reference cycles.
 The preset's spur, static error and centring are printed as *_preset_* figures: the rows on those
 figures need the settling run of the fitted model, which is not built yet.
 """
@@ -45,17 +49,21 @@ REF_START = 12e-9               # ring, dividers and self-heating settle before 
 ALIGN_CYCLES = 10
 LOCK_CYCLES = 42
 SETTLED_CYCLES = 10
+EQ_CYCLES = 4                   # reference cycles at each of the two trims of the equilibrium run
+EQ_TRIM_STEP = 24               # codes between them, about 24 ps at the detector
 ICP_CODE = 16                   # about 46 uA
 TRIM_NOMINAL = 64
 TRIM_CODES = 128
 
-STAGES = 5
+STAGES = 6
 
 SUPPLY_PORTS = ("vdd", "vlogic")
 SUPPLIES = (("vsupply vdd 0", "vdd"), ("vlogic vlogic 0", "vlogic"), ("vbench vbench 0", "vlogic"))
 TOP_PINS = ("vdd vlogic vss ref band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 "
             "trim0 trim1 trim2 trim3 trim4 trim5 trim6 preset0 preset1 trk_en inj_en div_rst_n "
             "slip_clr div early slip vwin_hi vwin_lo vbg_ok vctrl ckout_p ckout_n").split()
+PUMP_TAP = (("cp", "vctrl"),)   # the pump's output, metered into the filter's net
+PUMP_OUT = "vctrl_cp"
 LOGIC_LOADS = ("div", "early", "slip", "vwin_hi", "vwin_lo", "vbg_ok")
 VECTORS = ("v(xdut.ref_d)", "v(div)", "v(xdut.o1p)-v(xdut.o1n)", "v(ckout_p)-v(ckout_n)",
            "v(vctrl)", "v(early)", "v(slip)", "v(ref)")
@@ -83,13 +91,15 @@ def subckt_ports(netlist_text):
     return ports
 
 
-def metered_top(kaoli_text, ports):
+def metered_top(kaoli_text, ports, taps=PUMP_TAP):
     """kaoli.spice as kaoli_metered: every block's vdd and vlogic brought out as a port of its own.
 
+    Each (cell, port) in taps is brought out too, as port_instance after the supplies, so that a
+    meter at the top reads that block's current into its net (the pump's output into the filter).
     Returns the subcircuit text and the list of (block, supply) pairs in port order.
     """
     text = re.sub(r"\n\+", " ", kaoli_text)
-    body, meters, head = [], [], None
+    body, meters, tapped, head = [], [], [], None
     for line in text.splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -108,12 +118,15 @@ def metered_top(kaoli_text, ports):
                 if port.lower() in SUPPLY_PORTS:
                     nodes[k] = f"{port.lower()}_{inst}"
                     meters.append((inst, port.lower()))
+                elif (cell, port.lower()) in taps:
+                    nodes[k] = f"{port.lower()}_{inst}"
+                    tapped.append(nodes[k])
             body.append(" ".join(["x" + inst] + nodes + [cell]))
         else:
             raise measure.MeasureError(f"kaoli.spice holds a device of its own: {line}")
     if head is None:
         raise measure.MeasureError("kaoli.spice has no .subckt line")
-    pins = [p for p in head if p not in SUPPLY_PORTS] + [f"{s}_{b}" for b, s in meters]
+    pins = [p for p in head if p not in SUPPLY_PORTS] + [f"{s}_{b}" for b, s in meters] + tapped
     return ".subckt kaoli_metered " + " ".join(pins) + "\n" + "\n".join(body) + "\n.ends\n", meters
 
 
@@ -126,7 +139,7 @@ def code_bits(band, trim, inj_en, trk_en):
 
 
 def loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, data, start=None, track_at=None,
-              clear_at=None, power_up=False):
+              clear_at=None, power_up=False, changes=None):
     """The whole loop: supplies through meters, reference through 50 ohm, codes through kit buffers.
 
     With start, a dict of node voltages, every node is held there for the operating point, which
@@ -137,6 +150,7 @@ def loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, dat
     With track_at, the pump is enabled and the slip flag cleared at that time, as the logic does on
     entering tracking; before the first reference edge the detector sees only divided-clock edges.
     With clear_at, the slip flag is cleared once more then, so that it shows only later slips.
+    With changes, a dict of pin: (time, level), those code pins step to a new level at that time.
     """
     bits = dict(bits)
     if track_at is not None:
@@ -153,7 +167,13 @@ def loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, dat
               f"{T_REF / 2 - EDGE:.6e} {T_REF:.6e})",
               "rsrc refsrc ref 50"]
     for pin, level in bits.items():
-        lines += [f"vc_{pin} c_{pin} 0 {{vlogic*{level}}}", f"xd_{pin} {pin} c_{pin} vbench 0 sg13g2_buf_1"]
+        if changes and pin in changes and changes[pin][1] != level:
+            at, after = changes[pin]
+            drive = (f"pwl(0 {{vlogic*{level}}} {at:.4e} {{vlogic*{level}}} {at + 0.1e-9:.4e} "
+                     f"{{vlogic*{after}}})")
+        else:
+            drive = f"{{vlogic*{level}}}"
+        lines += [f"vc_{pin} c_{pin} 0 {drive}", f"xd_{pin} {pin} c_{pin} vbench 0 sg13g2_buf_1"]
 
     clear = 2e-9 if track_at is None else track_at
     again = "" if clear_at is None else (f" {clear_at:.4e} 0 {clear_at + 0.1e-9:.4e} {{vlogic}}"
@@ -166,14 +186,15 @@ def loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, dat
     for pin in LOGIC_LOADS:
         lines.append(f"xl_{pin} nc_{pin} {pin} vbench 0 sg13g2_inv_1")
     lines += ["cpad_p ckout_p 0 100f", "cpad_n ckout_n 0 100f",
-              "xdut " + " ".join(pins + [f"{s}_{b}" for b, s in meters]) + " kaoli_metered"]
+              f"vm_pump {PUMP_OUT} vctrl 0",
+              "xdut " + " ".join(pins + [f"{s}_{b}" for b, s in meters] + [PUMP_OUT]) + " kaoli_metered"]
     nodes = dict(start or {})
     nodes.update({name: vctrl0 for name in filter_nodes(Path(netlist).read_text())})
     lines += [f".ic v({name})={float(value):.6g}" for name, value in nodes.items()]
     lines += ["ikick xdut.o1n 0 pulse(0 50u 0 50p 50p 100p 1)",
               ".control",
               f"tran {STEP:.4e} {t_stop:.6e} 0 {STEP:.4e}" + (" uic" if power_up else ""),
-              f"wrdata {data} " + " ".join(VECTORS + tuple(f"i(vm_{s}_{b})" for b, s in meters))]
+              f"wrdata {data} " + " ".join(VECTORS + tuple(f"i(vm_{s}_{b})" for b, s in meters) + ("i(vm_pump)",))]
     if power_up:
         lines.append(f"wrnodev {Path(data).stem}_state.txt")
     lines += [".endc", ".end", ""]
@@ -313,7 +334,7 @@ def rising(table, name, level):
 
 
 def load(folder, data, meters):
-    names = list(VECTORS) + [f"{s}_{b}" for b, s in meters]
+    names = list(VECTORS) + [f"{s}_{b}" for b, s in meters] + ["pump"]
     return measure.read_wrdata(str(Path(folder) / data), names)
 
 
@@ -364,6 +385,81 @@ def trim_step(header, netlist, folder):
     if len(lo) < 2 or len(hi) < 2:
         raise measure.MeasureError("refdelay gave no edges")
     return (hi[-1] - lo[-1]) / 64
+
+
+def first_edge(free, t_free, phi, phase_error, n_last, wanted):
+    """Delay of the first reference edge: phase_error ahead of the locked phase phi on the ring
+    crossing that the divider, once aligned, counts as its first (wanted, modulo N_DIV)."""
+    for j in range(1, 64):
+        t_cross = free[-1] + j * t_free
+        delay = t_cross - phi - phase_error - EDGE / 2
+        if delay >= REF_START and (n_last + j - wanted) % N_DIV == 0:
+            return delay
+    raise measure.MeasureError("no ring crossing to place the first reference edge on")
+
+
+def equilibrium_trim(header, netlist, folder, top, meters, band, trim, step_per_code, vctrl0, state, ref_delay,
+                     vlogic):
+    """The centring trim at the loop's equilibrium, from one short run of the whole deck.
+
+    The run starts at the ring's locked phase (no phase error), injection and pump on, at the
+    trim that centres the detector (pump on from half a cycle after the first reference edge), and
+    steps the trim by EQ_TRIM_STEP codes after EQ_CYCLES cycles.
+    The pump's output current is integrated over each reference cycle (windows centred on the
+    reference edges, the pump quiet at their ends) and fitted against the detector's offset at the
+    same edge, leaving the first cycle after each start or step: the zero of that line is the
+    offset at which the net pump charge per cycle is zero. The trim that puts the detector there
+    with the ring centred is the tracking loop's and the centring loop's joint equilibrium.
+    Returns (trim, zero offset, fitted charge slope in A).
+    """
+    other = trim + EQ_TRIM_STEP if trim + EQ_TRIM_STEP < TRIM_CODES else trim - EQ_TRIM_STEP
+    edges = ref_edges(ref_delay, ref_delay + 2 * EQ_CYCLES * T_REF)
+    t_step = edges[EQ_CYCLES] + T_REF / 4
+    t_stop = edges[2 * EQ_CYCLES] + T_REF / 2 + 0.1e-9
+    bits = code_bits(band, trim, 1, 1)
+    changes = {f"trim{k}": (t_step, (other >> k) & 1) for k in range(7)}
+    text = loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, "equilibrium.txt", state,
+                     track_at=ref_delay + T_REF / 2, changes=changes)
+    stage(5, f"equilibrium: pump on at trims {trim} and {other}, {2 * EQ_CYCLES} reference cycles", t_stop)
+    ringtune.run_ngspice(text, folder, "equilibrium")
+    offsets, charges = equilibrium_points(load(folder, "equilibrium.txt", meters), edges, vlogic)
+    slope, zero, _ = measure.charge_line(offsets, charges)
+    at_trim, at_other = offsets[:EQ_CYCLES - 1], offsets[EQ_CYCLES - 1:]
+    return equilibrium_code(trim, other, at_trim, at_other, zero, step_per_code), zero, slope
+
+
+def equilibrium_points(table, edges, vlogic):
+    """(detector offsets, pump charges) of the equilibrium run's cycles, the first cycle at each
+    trim left out: edge 0 meets the pump still off, edge 1's window the pump's enable (0.6 fC
+    against 1.6-1.9 fC in the cycles after it at tt), edge EQ_CYCLES + 1 the trim's step."""
+    refd = rising(table, "v(xdut.ref_d)", vlogic / 2)
+    div = rising(table, "v(div)", vlogic / 2)
+    t, i = table["pump"]
+    offsets, charges = [], []
+    for k, e in enumerate(edges[:2 * EQ_CYCLES + 1]):
+        if k in (0, 1, EQ_CYCLES + 1):
+            continue
+        near = refd[(refd > e) & (refd < e + T_REF / 2)]
+        if len(near) == 0:
+            raise measure.MeasureError(f"equilibrium: no detector reference edge after {e * 1e9:.2f} ns")
+        offsets.append(measure.nearest_offsets(near[:1], div)[0])
+        charges.append(measure.cycle_charges(t, i, [e - T_REF / 2], T_REF)[0])
+    return offsets, charges
+
+
+def equilibrium_code(trim, other, offsets_trim, offsets_other, zero, step_per_code):
+    """Trim code that puts the detector's offset at zero (the pump's zero), by the line through the
+    mean offsets measured at the codes trim and other; refused when the trim moved the detector by
+    under half the step that the refdelay run gives, or when the code is outside the trim."""
+    at_trim = np.mean(offsets_trim)
+    per_code = (np.mean(offsets_other) - at_trim) / (other - trim)     # the detector's offset per code, this run
+    if abs(per_code) < 0.5 * abs(step_per_code):
+        raise measure.MeasureError(f"equilibrium: the trim moved the detector {per_code * 1e12:.2f} ps a code, "
+                                   f"against {step_per_code * 1e12:.2f} ps from the refdelay run")
+    new = trim + int(round((zero - at_trim) / per_code))
+    if not 0 <= new < TRIM_CODES:
+        raise measure.MeasureError(f"the trim at the loop's equilibrium, {new}, is outside 0-{TRIM_CODES - 1}")
+    return new
 
 
 def plot(table, refd, offsets, path, corner, band):
@@ -441,22 +537,21 @@ def main():
         raise measure.MeasureError(f"the trim that centres the detector, {trim}, is outside 0-{TRIM_CODES - 1}")
     n_last = int(np.searchsorted(ring, free[-1]))
     wanted = (n_align + shift) % N_DIV
-    ref_delay = start_phase = None
-    for j in range(1, 64):
-        t_cross = free[-1] + j * t_free
-        delay = t_cross - phi - PHASE_ERROR - EDGE / 2
-        if delay >= REF_START and (n_last + j - wanted) % N_DIV == 0:
-            ref_delay, start_phase = delay, phi + PHASE_ERROR
-            break
-    if ref_delay is None:
-        raise measure.MeasureError("no ring crossing to place the first reference edge on")
 
-    # 4. lock
+    # 4. equilibrium: the trim at which the pump's net charge per cycle is zero with the ring centred
+    trim_centred = trim
+    trim, zero, charge_slope = equilibrium_trim(header, netlist, folder, top, meters, band, trim, step_per_code,
+                                                vctrl0, state, first_edge(free, t_free, phi, 0.0, n_last, wanted),
+                                                vlogic)
+
+    # 5. lock
+    ref_delay = first_edge(free, t_free, phi, PHASE_ERROR, n_last, wanted)
+    start_phase = phi + PHASE_ERROR
     t_stop = ref_delay + LOCK_CYCLES * T_REF + T_REF / 2
     clear_at = ref_delay + (LOCK_CYCLES - SETTLED_CYCLES - 0.5) * T_REF
     text = loop_deck(header, netlist, top, meters, code_bits(band, trim, 1, 1), ref_delay, t_stop, vctrl0,
                      "lock.txt", state, track_at=ref_delay + T_REF / 2, clear_at=clear_at)
-    stage(5, f"lock, pump and injection on, {LOCK_CYCLES} reference cycles", t_stop)
+    stage(6, f"lock, pump and injection on, {LOCK_CYCLES} reference cycles", t_stop)
     ringtune.run_ngspice(text, folder, "lock")
     table = load(folder, "lock.txt", meters)
     refd, offsets = pfd_offsets(table, vlogic)
@@ -515,6 +610,9 @@ def main():
     print(f"deck_free_error_ppm = {deck_error * 1e6:.0f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"trim_code = {trim}")
+    print(f"trim_centred_code = {trim_centred}")
+    print(f"pump_zero_in_loop_ps = {zero * 1e12:.2f}")
+    print(f"pump_slope_in_loop_ua = {charge_slope * 1e6:.2f}")
     print(f"carrier_ghz = {f_carrier / 1e9:.4f}")
     for (block, supply), amps in currents.items():
         print(f"i_{block}_{supply}_ma = {amps * 1e3:.3f}")

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """osc: the ring's band grid, fine range, Kvco, tail currents and supply sensitivity on its real loads.
 
-Every band runs free at both ends of the control window, 10 settling cycles and at least 10
-measured ones at 50 steps a cycle, the ring biased from the bandgap cell as in the top level and
+Every band runs free at both ends of the control window at 50 steps a cycle (the four ends 10
+settling and at least 10 measured cycles, the other bands 8 and 6, one ngspice session a sweep), the ring biased from the bandgap cell as in the top level and
 injection held off: the pulse generator's outputs are held at the levels the real cell gives at
 this corner (ringtune.held_levels), through its output resistance, since the cell is static with
 no reference edge and costs a third of each step. The band nearest 3.2 GHz then runs with the
@@ -35,6 +35,10 @@ SUPPLY_STEP = 0.01
 SUPPLY_CYCLES = 30
 GUESS_HIGH = 1.35
 ENDS_CYCLES = 44
+# the inner bands: 8 settling and 6 measured cycles gave every band's frequency within 1.6e-4 of 10 and 10
+# (8 and 8 within 1.2e-4; osc at slow, 2026-12-21, bands 1-11 and the four ends), for 27 % fewer steps
+BAND_SETTLE = 8
+BAND_MEASURED = 6
 
 
 def env(name):
@@ -133,7 +137,7 @@ def main():
         levels = ringtune.held_levels(header, netlist, folder, real, state_of)
         lines = ringtune.deck_lines(header, netlist, 16, ringtune.VMID, levels=levels)
         held_state = ringtune.StartingState(header, netlist, folder, lines, name="start_held")
-        options = dict(probes=probes)
+        options = dict(probes=probes, klu=True)
 
         # the ends' step is sized for the fast corner and their length for the slow one
         ends = ringtune.run_points(header, netlist, folder, lines, held_state,
@@ -148,12 +152,15 @@ def main():
             for band in range(1, 31):
                 guess = f_end[0, vctrl] + band / 31 * (f_end[31, vctrl] - f_end[0, vctrl])
                 points.append(({"band": band, "vctrl": vctrl}, guess))
-        inner = ringtune.run_points(header, netlist, folder, lines, held_state, points, name="bands", **options)
-        runs = {}
+        inner = ringtune.run_points(header, netlist, folder, lines, held_state, points, name="bands",
+                                    cycles=BAND_SETTLE + BAND_MEASURED + 2, settle=BAND_SETTLE,
+                                    measured=BAND_MEASURED, **options)
+        runs, settled = {}, {}
         for k, (band, vctrl) in enumerate((b, v) for v in (low, high) for b in (0, 31)):
-            runs[band, vctrl] = ends[k]
+            runs[band, vctrl], settled[band, vctrl] = ends[k], ringtune.SETTLE_CYCLES
         for (settings, _), found in zip(points, inner):
             runs[settings["band"], settings["vctrl"]] = found
+            settled[settings["band"], settings["vctrl"]] = BAND_SETTLE
         f_bottom = [runs[band, low][0] for band in BANDS]
         f_top = [runs[band, high][0] for band in BANDS]
 
@@ -180,7 +187,7 @@ def main():
             row = [band, f_bottom[band] / 1e9, f_top[band] / 1e9, (f_top[band] - f_bottom[band]) / span / 1e6]
             for vctrl in (low, high):
                 frequency, values = runs[band, vctrl]
-                mask = ringtune.measured_window(values[:, 0], values[:, 1])
+                mask = ringtune.measured_window(values[:, 0], values[:, 1], settled[band, vctrl])
                 swings.append(float(values[mask, 3].max() - values[mask, 3].min()))
                 tail = sum(mean_over(values, 5 + k, mask) for k in range(len(signal)))
                 tail_x = sum(mean_over(values, 5 + len(signal) + k, mask) for k in range(len(cross)))

@@ -22,6 +22,7 @@ the reference runs, and run_minutes. Any failed simulation or measurement exits 
 
 import os
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -47,6 +48,12 @@ VECTORS = ("i(vinj)", "v(clk_sp)-v(clk_sn)", "i(vpg)", "v(ref_buf)", "v(inj_p)-v
 NAMES = ("inj", "clk", "ipg", "ref", "diff")
 # nets driven by a source of the deck or changed between runs: never held by .ic
 SOURCE_NETS = re.compile(r"^(vdd|vdd_pg|vlogic|vc|vctrl|ref_src|band\d(_in)?|en_in|inj_en|si|inj_c)$")
+
+
+def cpu_minutes():
+    """CPU minutes of this process and its finished children (the ngspice runs)."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def env(name):
@@ -120,7 +127,8 @@ def deck(header, netlist, lines, state, points, npns, vlogic, gmin=ringtune.GMIN
     text = [f"pulse generator at {len(points)} ring operating points", f".include {header}", f".include {netlist}"]
     if not ringtune.has_cell(netlist_text, "sg13g2_buf_1"):
         text.append(f".include {ringtune.STDCELLS}")
-    text += [f".option method=trap gmin={gmin:g} abstol=1e-10 vntol=1e-5", *lines, *start.ic_lines(state),
+    text += [f".option method=trap gmin={gmin:g} abstol=1e-10 vntol=1e-5 {ringtune.OP_OPTIONS}", *lines,
+             *start.ic_lines(state),
              ".control"]
     vce = [f"{node(c)}-{node(e)}" for _, c, e in npns]
     for band, vctrl, f_out, name in points:
@@ -245,7 +253,9 @@ def main():
     print(f"inj_idle_pct = {100 * max(idles) / INJ_TAIL:.3f}")
     print(f"inj_off_pct = {100 * off / INJ_TAIL:.3f}")
     print(f"vce_max_v = {vce:.3f}")
-    print(f"run_minutes = {(time.time() - started) / 60:.2f}")
+    # CPU of this script and of every ngspice it ran, the bench-economy measure; wall time beside it
+    print(f"run_minutes = {cpu_minutes():.2f}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
 
 
 if __name__ == "__main__":

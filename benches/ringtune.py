@@ -8,8 +8,8 @@ The ring is biased from the bandgap cell as in circuits/kaoli.spice, and the pul
 the real cell with injection held off, or its outputs held at the levels it gives. Band bits,
 vctrl and the supply are changed between the runs of one session with alter, and each run starts
 from its own operating point, so every tail and thermal node starts at its own settings. Such a
-deck has no reliable operating point (the npn13G2 model's thermal node goes to NaN on ngspice's
-Newton path), so a run that fails is run again with other gmin values (at most 10 nS: 100 nS
+deck's plain Newton solve fails from ngspice's first guess, and its gmin stepping sent an npn13G2
+thermal node to NaN on some paths until it stepped by 3 (OP_OPTIONS); a run that still fails is run again with other gmin values (at most 10 nS: 100 nS
 moves the bandgap and f by 0.4 %), then with the bandgap's nodes held at its own operating point
 (solved alone at the run's supply), and last from the deck's starting state as benches/start.py
 finds it (power-up from zero supplies with self-heating off, the bandgap's operating point put in,
@@ -52,6 +52,13 @@ GMIN_TRIES = (1e-9, 1e-10, 1e-8, 1e-11, 1e-7)
 # 100 nS to ground moves the bandgap's high-impedance nodes and f by about 0.4 %: measured runs stop at 10 nS
 MEASURING_GMIN = (1e-9, 1e-10, 1e-8, 1e-11)
 HELD_EXTRA_CYCLES = 30
+FIRST_TUNE_GUESS, FIRST_TUNE_CYCLES = 1.2, 36
+# The operating point: the plain Newton solve fails on these decks from ngspice's first guess, and
+# ngspice's dynamic gmin stepping, dividing the added conductance by 10 a step, sent an npn13G2
+# thermal node to NaN in 2 to 3 of 8 ring decks at slow (bands 0, 7, 31; the tune's band 7), after
+# which true gmin and source stepping failed too. Steps of 3 kept every one of those 8 on its path
+# (hand decks of the osc sweep at slow, 2026-12-21), at no cost in time.
+OP_OPTIONS = "gminfactor=3"
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"unable to open|no such vector|is not a valid|undefined parameter|too (few|many) parameters",
@@ -247,7 +254,12 @@ def held_levels(header, netlist, folder, lines, state_of):
     raise SimulationError("held levels: no operating point of the deck")
 
 
-def session(header, netlist, lines, state, runs, *, gmin=GMIN_TRIES[0], probes=()):
+def stop_time(step, steps):
+    """A transient's stop time, written as exactly steps times step (both as ngspice reads them)."""
+    return f"{round(steps) * float(f'{step:.4e}'):.10g}"
+
+
+def session(header, netlist, lines, state, runs, *, gmin=GMIN_TRIES[0], probes=(), klu=False):
     """One ngspice session of free-running runs from the starting state, as deck text.
 
     runs is a list of (settings, f_guess, cycles, name); settings is a dict with band, vctrl and
@@ -260,21 +272,28 @@ def session(header, netlist, lines, state, runs, *, gmin=GMIN_TRIES[0], probes=(
     if not has_cell(netlist_text, "sg13g2_buf_1"):
         text.append(f".include {STDCELLS}")
     # abstol and vntol: 0.1 nA and 10 uV move f by 1e-4 and save a tenth of the Newton iterations
-    text += [f".option method=trap gmin={gmin:g} abstol=1e-10 vntol=1e-5", *lines]
+    text += [f".option method=trap gmin={gmin:g} abstol=1e-10 vntol=1e-5 {OP_OPTIONS}", *lines]
+    if klu and not state:
+        # KLU: 18 % less time than Sparse on 8 sweep runs of the held-level deck at slow (hand decks), all
+        # solved; with the real pulse generator one operating point in two failed with KLU at tt (osc,
+        # supply pair), so it is the sweep's choice. KLU can't hold a node that only OSDI resistors
+        # touch (.ic), so a session started from a state keeps Sparse.
+        text.append(".option klu")
     text += [f".ic v({node})={value:.6g}" for node, value in sorted(state.items())]
-    text += [".control"]
-    if probes:
-        text.append(f"save all {' '.join(probes)}")
+    # only what wrdata writes: saving every node of the deck at every step costs time for nothing
+    text += [".control", f"save {' '.join(['o1p', 'o1n', 'vsup#branch', 'vmring#branch', *probes])}"]
     vectors = ["v(o1p)-v(o1n)", "i(vsup)", "v(o1p)", "i(vmring)", *probes]
     for settings, f_guess, cycles, name in runs:
-        step = 1 / f_guess / STEPS_PER_CYCLE
+        # the step as printed, and a stop time a whole number of those steps: a stop rounded apart from
+        # the steps left a last step of 20 fs, which ngspice rejected (timestep too small) at slow, band 26
+        step = float(f"{1 / f_guess / STEPS_PER_CYCLE:.4e}")
         band = settings["band"]
         text += [f"alter vb{bit} dc = {values['vlogic'] * ((band >> bit) & 1):.4f}" for bit in range(5)]
         text += [f"alter vct dc = {settings['vctrl']:.4f}",
                  f"alter vsup dc = {settings.get('vdd', values['vdd']):.5f}"]
         if "inj_en" in settings:
             text.append(f"alter vie dc = {values['vlogic'] * settings['inj_en']:.4f}")
-        text += [f"echo @@start {name}", f"tran {step:.4e} {cycles * STEPS_PER_CYCLE * step:.4e} 0 {step:.4e}",
+        text += [f"echo @@start {name}", f"tran {step:.4e} {stop_time(step, cycles * STEPS_PER_CYCLE)} 0 {step:.4e}",
                  f"wrdata {name}.txt {' '.join(vectors)}", f"echo @@end {name}", "destroy all"]
     text += [".endc", ".end", ""]
     return "\n".join(text)
@@ -372,7 +391,7 @@ def frequency(t, v, settle=SETTLE_CYCLES, measured=MEASURED_CYCLES, min_swing=0.
 
 
 def run_points(header, netlist, folder, lines, state_of, points, *, name="sweep", cycles=None, probes=(),
-               gmin=GMIN_TRIES[0]):
+               gmin=GMIN_TRIES[0], settle=SETTLE_CYCLES, measured=MEASURED_CYCLES, klu=False):
     """Free-running runs at points [(settings, f_guess or None)], one ngspice session.
 
     Returns one (frequency in Hz, table) a point; the table has time, v(o1p)-v(o1n), i(vsup), v(o1p),
@@ -382,7 +401,7 @@ def run_points(header, netlist, folder, lines, state_of, points, *, name="sweep"
     found once) for its operating point; a run whose guess was too far off for its cycles is run
     again alone with the step it showed.
     """
-    cycles = cycles or SETTLE_CYCLES + MEASURED_CYCLES + 2
+    cycles = cycles or settle + measured + 2
     runs = []
     for settings, f_guess in points:
         tag = "_".join(f"{key}{value:g}".replace(".", "p").replace("-", "m") for key, value in settings.items())
@@ -392,7 +411,7 @@ def run_points(header, netlist, folder, lines, state_of, points, *, name="sweep"
         for suffix in ("", "_again", "_step"):
             (Path(folder) / f"{run[3]}{suffix}.txt").unlink(missing_ok=True)
     columns = 4 + len(probes)
-    log = run_ngspice(session(header, netlist, lines, {}, runs, gmin=gmin, probes=probes), folder, name,
+    log = run_ngspice(session(header, netlist, lines, {}, runs, gmin=gmin, probes=probes, klu=klu), folder, name,
                       check=False)
     found = []
     state = {}
@@ -417,7 +436,7 @@ def run_points(header, netlist, folder, lines, state_of, points, *, name="sweep"
                 raise SimulationError(f"{run[3]}: failed with every gmin of {MEASURING_GMIN} and from the starting state")
         values = table(folder, run[3], columns)
         try:
-            found.append((frequency(values[:, 0], values[:, 1]), values))
+            found.append((frequency(values[:, 0], values[:, 1], settle=settle, measured=measured), values))
             continue
         except ValueError as why:
             edges = rising_crossings(values[:, 0], values[:, 1])
@@ -433,7 +452,7 @@ def run_points(header, netlist, folder, lines, state_of, points, *, name="sweep"
                             gmin=how[0], probes=probes), folder, again)
         values = table(folder, again, columns)
         try:
-            found.append((frequency(values[:, 0], values[:, 1], settle=SETTLE_CYCLES + extra), values))
+            found.append((frequency(values[:, 0], values[:, 1], settle=settle + extra, measured=measured), values))
         except ValueError as why:
             raise SimulationError(f"{run[3]}: {why}") from None
     return found
@@ -515,32 +534,44 @@ def tune(header, netlist, folder, f_target, *, temp=None, tolerance=1e-3, bandga
     netlist has them), each from its own operating point. temp and bandgap are kept for callers of the
     first cut: the corner's temperature is the header's, and the bandgap is used where it exists.
 
-    The band is the one whose frequency at VMID is nearest f_target, found by bisection (frequency
-    rises with band); vctrl then follows by secant steps inside the window. Returns (band, vctrl, f).
+    The band is the one whose frequency at VMID is nearest f_target: each measured band gives the
+    next by the ring's law (f follows FIXED_UNITS + band) taken through its own measured point, so
+    2 or 3 runs find it where a bisection took 5 or 6; vctrl then follows, the first step by the
+    law's fine slope and then by secant steps inside the window. Returns (band, vctrl, f).
     """
     del temp, bandgap
     band0 = min(range(32), key=lambda b: abs(nominal_frequency(b) - f_target))
     lines = deck_lines(header, netlist, band0, VMID)
     state_of = StartingState(header, netlist, folder, lines, name="tune_start")
     cache = {}
+    # the law's frequencies scaled by the last measured run's own ratio: the law is for tt, and a run
+    # sized by it alone at slow held too few cycles and ran again (a second operating point and run)
+    scale = [1.0]
 
     def at(band, vctrl):
         key = (band, round(vctrl, 4))
         if key not in cache:
+            law = nominal_frequency(band, vctrl)
+            # the first run, sized by the law alone, keeps 50 steps a cycle for a ring 20 % faster than the law
+            # and enough cycles for one 20 % slower (slow runs at about 0.8 of it, fast at 1.1)
+            first = {} if cache else {"cycles": FIRST_TUNE_CYCLES}
             cache[key] = free_running(header, netlist, folder, lines, state_of, band, vctrl,
-                                      name=f"tune_{len(cache):02d}")
+                                      f_guess=(scale[0] if cache else FIRST_TUNE_GUESS) * law,
+                                      name=f"tune_{len(cache):02d}", **first)
+            scale[0] = cache[key] / law
         return cache[key]
 
-    low, high = 0, 31
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle, VMID) > f_target:
-            high = middle
-        else:
-            low = middle
-    band = min((low, high), key=lambda b: abs(math.log(at(b, VMID) / f_target)))
+    band = next_band(band0, at(band0, VMID), f_target)
+    measured = {band0}
+    while band not in measured:
+        measured.add(band)
+        band = next_band(band, at(band, VMID), f_target)
+    band = min(measured, key=lambda b: abs(math.log(at(b, VMID) / f_target)))
     v0, f0 = VMID, at(band, VMID)
-    v1 = VMID + (0.2 if f0 < f_target else -0.2)
+    if abs(f0 / f_target - 1) < tolerance:
+        return band, v0, f0
+    step = (f_target / f0 - 1) / FINE_PER_VOLT
+    v1 = min(max(VMID + math.copysign(min(max(abs(step), 0.05), 0.4), step), VCTRL_LOW), VCTRL_HIGH)
     f1 = at(band, v1)
     for _ in range(6):
         if abs(f1 / f_target - 1) < tolerance or f1 == f0:
@@ -548,3 +579,14 @@ def tune(header, netlist, folder, f_target, *, temp=None, tolerance=1e-3, bandga
         v2 = min(max(v1 + (f_target - f1) * (v1 - v0) / (f1 - f0), VCTRL_LOW), VCTRL_HIGH)
         v0, f0, v1, f1 = v1, f1, v2, at(band, v2)
     return band, v1, f1
+
+
+def next_band(band, f_band, f_target):
+    """The band that the ring's law, taken through the measured point (band, f_band), puts nearest f_target.
+
+    f follows FIXED_UNITS + band at a given vctrl; the result stays in 0-31.
+    """
+    if f_band <= 0 or f_target <= 0:
+        raise ValueError("next_band needs positive frequencies")
+    wanted = FIXED_UNITS + band
+    return min(range(32), key=lambda b: abs(math.log((FIXED_UNITS + b) / wanted * f_band / f_target)))

@@ -155,7 +155,7 @@ def bandgap_alone(header, netlist, folder, line, name, *, supplies=None, outputs
     outputs = outputs or {}
     fixed = {"vdd": "vdd", "vlogic": "vlogic", "vss": "0"}
     lines = [f"bandgap alone ({name})", f".include {header}", f".include {netlist}",
-             ".option gmin=1e-9", f"vsup vdd 0 {supplies['vdd']}", f"vlog vlogic 0 {supplies['vlogic']}"]
+             f".option gmin=1e-9 {ringtune.OP_OPTIONS}", f"vsup vdd 0 {supplies['vdd']}", f"vlog vlogic 0 {supplies['vlogic']}"]
     for port in ports:
         if port in outputs:
             lines.append(f"vo_{port} {port} 0 {outputs[port]:.6g}")

@@ -10,11 +10,19 @@
 * and every steering gate is driven on both edges:
 * - up: a latch (hv pmos over 1.2 v-driven lv pull-downs) shifts up; each steering gate is pulled
 *   to its on level by a wide nmos from a latch side's driven fall, and released by a pmos;
-* - dn: lv inverters between vcn and vss drive the down gates from the 1.2 v pair straight.
+* - dn: lv inverters between vsw and vss drive the down gates from the 1.2 v pair straight.
 * Each source's current is steered by a pair of cascodes whose gates swing between the cascode
 * bias (on) and the rail (off): no node floats between pulses (a switch under a cascode left the
 * cascode's source to decay each cycle and cost up to 12 fc a pulse, docs/failures.md).
 * Both cascodes of a pair conduct at each change (make before break).
+* The charge per cycle's zero (cp bench, real pfd): the source's drain (po1, no1) must sit alike whichever
+* side of a pair conducts, or each pulse moves its ~50 ff by the difference: with the dumps on the rails
+* (up to vss, down to vdd) no1 sat 22 mv higher in the dump state than into vctrl at 1.1 v, ~1 fc a pulse,
+* most of the zero's -23 ps (with ideal gate drives at equal timing the zero was still -22.7 ps at any
+* gate swing). So each dump ends in a diode at about vctrl's middle (xdu, xdd), and both pairs' on
+* level is one rail, vsw, shared with the reference stacks' cascodes: the up drivers return their gates'
+* charge into it as the down drivers draw a like charge out at the same edges, where on the separate
+* vcp and vcn bias diodes the drivers had pumped 170 mv apart over 130 ns (docs/failures.md).
 
 .subckt cp vdd vlogic vss ibias up dn en icp0 icp1 icp2 icp3 icp4 preset0 preset1 vctrl
 
@@ -46,12 +54,10 @@ xsm2 upref icp1 nm2 vss sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76
 xnm3 nm3 mantissa vss vss sg13_hv_nmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u            ; icp2, four fingers
 xsm3 upref icp2 nm3 vss sg13_hv_nmos w=8u l=0.45u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u
 
-* cascode bias: 40 ua into each of vcp and vcn, which the steering gates' drivers return their charge to
+* latch cascode bias: vcp, 40 ua, mirrored into vcas (the steering drivers and reference cascodes are on vsw)
 * (~55 fc a cycle each, 11 ua at 200 mhz); 5 ua for vcas
 xnb0 vcp ibias vss vss sg13_hv_nmos w=64u l=2u ng=32 ad=12.2p as=12.8p pd=76.2u ps=80.8u             ; 40 ua
-xpcb vcp vcp vdd vdd sg13_hv_pmos w=8u l=2u ng=8 ad=1.36p as=1.7p pd=10.7u ps=13.4u                  ; 8 of the weak 1u/2u diode: up source keeps ~0.3 v
-xpcb2 vcn vcp vdd vdd sg13_hv_pmos w=8u l=2u ng=8 ad=1.36p as=1.7p pd=10.7u ps=13.4u                 ; same 40 ua into the nmos diode
-xncb vcn vcn vss vss sg13_hv_nmos w=8u l=2.5u ng=8 ad=1.36p as=1.7p pd=10.7u ps=13.4u                ; 8 of the weak 1u/2.5u diode: down sink keeps ~0.25 v
+xpcb vcp vcp vdd vdd sg13_hv_pmos w=8u l=2u ng=8 ad=1.36p as=1.7p pd=10.7u ps=13.4u                  ; 8 of the weak 1u/2u diode
 xpcb3 vcas vcp vdd vdd sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                  ; 5 ua into the latches' cascode bias
 xncas1 vcas vcas ncas vss sg13_hv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u       ; two diodes near threshold: ~1.5 v, lv drains stay near 1 v
 xncas2 ncas ncas vss vss sg13_hv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
@@ -59,23 +65,32 @@ xccas vcas vss cap_cmim w=18.3u l=18.3u                                   ; 0.5 
 
 * reference stacks at half the pump current, cascodes biased as the output's on side
 xpr1 pr1 upref vdd vdd sg13_hv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u         ; half of the up source
-xpr3 upref vcp pr1 vdd sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u         ; half of an up steering cascode
+xpr3 upref vsw pr1 vdd sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u         ; half of an up steering cascode
 xpc1 pc1 upref vdd vdd sg13_hv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u         ; copy for the down reference
-xpc3 downref vcp pc1 vdd sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u       ; as xpr3
-xnr3 downref vcn nr1 vss sg13_hv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u       ; half of a down steering cascode
+xpc3 downref vsw pc1 vdd sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u       ; as xpr3
+xnr3 downref vsw nr1 vss sg13_hv_nmos w=12u l=0.5u ng=2 ad=2.28p as=4.08p pd=12.6u ps=25u   ; half of a down steering cascode
 xnr1 nr1 downref vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u        ; half of the down sink
 
 * output: each source's current steered between vctrl and a dump by a pair of cascodes whose gates
 * swing between the cascode bias (on) and the rail (off); the pair's sources are the source's drain,
 * always driven, so no node floats between pulses and each pulse starts from the same state
 xpo1 po1 upref vdd vdd sg13_hv_pmos w=32u l=1u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u         ; up source, 2 iref; ~0.25 v saturation at 110 ua, small drain
-xpo3 vctrl upcg po1 vdd sg13_hv_pmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u       ; up cascode and switch: on at vcp, off at vdd; w/l 32 leaves the source ~0.3 v at 110 ua
-xpd3 vss updg po1 vdd sg13_hv_pmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u         ; up dump, as xpo3: po1 stays where it is
+xpo3 vctrl upcg po1 vdd sg13_hv_pmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u       ; up cascode and switch: on at vsw, off at vdd; w/l 32 leaves the source ~0.3 v at 110 ua
+xpd3 dumpu updg po1 vdd sg13_hv_pmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u       ; up dump, as xpo3: po1 stays where it is
+xdu dumpu dumpu vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; the up dump's drain near vctrl's middle (1.08 v at code 16, tt) instead of vss: po1 then sits alike whichever side conducts (see header); it moves with the code
 xno1 no1 downref vss vss sg13_hv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u        ; down sink, 2 iref; small drain, as the up source
-xno3 vctrl dncg no1 vss sg13_hv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u       ; down cascode and switch: on at vcn, off at vss; w/l 32 leaves the sink ~0.3 v at 110 ua
-xnd3 vdd dndg no1 vss sg13_hv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u         ; down dump, as xno3
-xccp vcp vdd cap_cmim w=73u l=73u                                      ; 8 pf (5329 um2, the cell limit): the gate drivers return each gate's charge here, ~4 mv a kick; 2 pf left the slope 35 % high
-xccn vcn vss cap_cmim w=73u l=73u                                      ; 8 pf, as xccp
+xno3 vctrl dncg no1 vss sg13_hv_nmos w=24u l=0.5u ng=3 ad=4.56p as=6.96p pd=25.2u ps=41.7u   ; down cascode and switch: on at vsw, off at vss; w/l 48 keeps the sink in saturation at 110 ua (w/l 32 on vsw: 3.3 % mismatch at code 31, tt)
+xnd3 dumpd dndg no1 vss sg13_hv_nmos w=24u l=0.5u ng=3 ad=4.56p as=6.96p pd=25.2u ps=41.7u       ; down dump, as xno3
+xdd dumpd dumpd vdd vdd sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; the down dump's drain near vctrl's middle (0.99 v at code 16, tt) instead of vdd, as xdu
+xbu dumpu vcp vdd vdd sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                  ; 5 ua through the up dump's diode always: its node defined while the dump is off
+xbd dumpd ibias vss vss sg13_hv_nmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u            ; 5 ua through the down dump's diode always, as xbu
+* switch rail: both pairs' on level, shared: each up on edge returns its gate's charge (~1.4 v x ~40 ff)
+* into vsw while the down on edge draws a like charge out of it at the same time, so the kicks cancel
+* at zero offset and the rest averages a few ua (the separate vcp and vcn diodes of 40 ua each were
+* pumped 170 mv apart over 130 ns); the reference stacks' cascodes sit on it too, so they see the on level
+xsw1 vsw vsw vdd vdd sg13_hv_pmos w=8u l=2u ng=8 ad=1.36p as=1.7p pd=10.7u ps=13.4u   ; diode stack, 36 ua: vsw 1.08 v at tt; the up source keeps ~0.3 v at 110 ua
+xsw2 vsw vsw vss vss sg13_hv_nmos w=6u l=2u ng=6 ad=1.36p as=1.7p pd=10.7u ps=13.4u   ; as xsw1; 6 of its 8 fingers put vsw a little higher than a symmetric stack, for the down sink's headroom
+xccp vsw vss cap_cmim w=73u l=73u                                      ; 8 pf (5329 um2, the cell limit): what is left of the kicks, a few mv
 
 * switch drive: up and dn each pass a nand with en and a complementary pair of like depth (one
 * branch an inverter, the other an always-on transmission gate), so on and off arrive together
@@ -101,29 +116,29 @@ xk2_u uy vlogic vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.
 xp1_u uset urst vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u           ; ~1/4 of the pull-down: lifts uset once urst has fallen
 xp2_u urst uset vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* up steering gates, one from each latch side through two inverters alike: upcg falls to vcp when
-* uset falls (up's rise), updg falls to vcp when urst falls (up's fall); each driven (on) edge is
-* a wide pull to vcp, each release a weak pmos, so both cascodes conduct at each change and the
+* up steering gates, one from each latch side through two inverters alike: upcg falls to vsw when
+* uset falls (up's rise), updg falls to vsw when urst falls (up's fall); each driven (on) edge is
+* a wide pull to vsw, each release a weak pmos, so both cascodes conduct at each change and the
 * latch's slow pmos edges only set how long: alike at both changes, so the pulse keeps its width
 xha_p_u uha uset vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u          ; inverter from uset
 xha_n_u uha uset vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xhb_p_u uhb urst vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u          ; inverter from urst, as xha
 xhb_n_u uhb urst vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xh1p_u upcg uha vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u           ; release, from vdd; comes after the latch has flipped, so after the other side's on edge
-xh1n_u upcg uha vcp vss sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u          ; on edge: pull to vcp, 1.4 v drive with body effect, so wide
+xh1n_u upcg uha vsw vss sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u          ; on edge: pull to vsw, 1.4 v drive with body effect, so wide
 xh2p_u updg uhb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u           ; as xh1p_u
-xh2n_u updg uhb vcp vss sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u          ; as xh1n_u
+xh2n_u updg uhb vsw vss sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u          ; as xh1n_u
 
-* down: the same nand and complementary pair, then lv inverters between vcn (~1 v) and vss drive
+* down: the same nand and complementary pair, then lv inverters between vsw (~1 v) and vss drive
 * the down cascodes' gates straight; strong pmos, so each on edge leads and both conduct at a change
 xenb_d db dn en vlogic vss sg13g2_nand2_2
 xap_d da db vlogic vlogic sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xan_d da db vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xtn_d dt vlogic db vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xtp_d dt vss db vlogic sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xfp_d dndg da vcn vcn sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u            ; dump gate, vcn while not dn; lv: 1 v of drive is plenty
+xfp_d dndg da vsw vsw sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u            ; dump gate, vsw while not dn; lv: 1 v of drive is plenty
 xfn_d dndg da vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u              ; release: weaker than the pmos
-xgp_d dncg dt vcn vcn sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u            ; down gate, vcn while dn
+xgp_d dncg dt vsw vsw sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u            ; down gate, vsw while dn
 xgn_d dncg dt vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  
 
 * preset: ladder current 2 x 1.25 ua x (24 + 10 preset0 + 20 preset1) into 5 kohm
@@ -139,10 +154,10 @@ xpp2 presetlevel presetmirror vdd vdd sg13_hv_pmos w=128u l=2u ng=32 ad=24.3p as
 xrp presetlevel vss vss rppd w=1u l=19.3u                                   ; 5 kohm (19.2 sq): 0.85, 1.1, 1.35 v
 xpsw vctrl presetgate presetlevel vss sg13_hv_nmos w=20u l=0.45u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u  ; ~1 kohm at 1.35 v: with the 5 kohm ladder, 1 us settles the filter within 20 mv
 xponb presetonb preseton vlogic vss sg13g2_inv_1
-xpls1 pshift preseton vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u           ; slow level shifter is enough here
-xpls2 pshiftb presetonb vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-xpls3 pshift pshiftb vdd vdd sg13_hv_pmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpls4 pshiftb pshift vdd vdd sg13_hv_pmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpls1 pshift preseton vss vss sg13_hv_nmos w=12u l=0.45u ng=1 ad=4.08p as=4.08p pd=24.7u ps=24.7u   ; slow level shifter is enough here; 12u against the 0.5u/1u pmos for a wide margin at slow (operating points came back with the preset on)
+xpls2 pshiftb presetonb vss vss sg13_hv_nmos w=12u l=0.45u ng=1 ad=4.08p as=4.08p pd=24.7u ps=24.7u   ; as xpls1
+xpls3 pshift pshiftb vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; weak, so the pull-downs always win
+xpls4 pshiftb pshift vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; as xpls3
 xpg1 presetgate pshift vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpg2 presetgate pshift vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 

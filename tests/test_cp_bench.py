@@ -113,7 +113,7 @@ def ramp(t, edges_up, edges_down, vlogic=1.2, edge=20e-12):
     return vlogic * v
 
 
-def synthetic_sweep(folder, gain, zero, swap=False, delay=150e-12, reset=400e-12, switch=200e-12):
+def synthetic_sweep(folder, gain, zero, swap=False, delay=150e-12, reset=400e-12, switch=200e-12, vctrl=1.1):
     """A sweep file as the bench writes it: a pump of gain x Icp whose charge is zero at offset zero."""
     runs = cp.cycles()
     t = np.arange(0, runs[-1][0] + 1.5e-9, 1e-12)
@@ -128,7 +128,8 @@ def synthetic_sweep(folder, gain, zero, swap=False, delay=150e-12, reset=400e-12
     i_up = pulses(t, [a + switch for a in up_on], [e - a for a, e in zip(up_on, end)], gain * ICP)
     i_dn = pulses(t, [a + switch - zero for a in dn_on], [e - a + zero for a, e in zip(dn_on, end)], gain * ICP)
     i = i_dn - i_up if swap else i_up - i_dn
-    cols = [i, up, dn, ramp(t, ref, [r + 2.5e-9 for r in ref]), ramp(t, div, [d + 2.5e-9 for d in div])]
+    cols = [i, up, dn, ramp(t, ref, [r + 2.5e-9 for r in ref]), ramp(t, div, [d + 2.5e-9 for d in div]),
+            np.full_like(t, vctrl)]
     data = np.column_stack([c for col in cols for c in (t, col)])
     np.savetxt(folder / "sweep.txt", data)
 
@@ -163,3 +164,11 @@ def test_sweep_figures_refuse_a_garbled_file(tmp_path):
         cp.sweep_figures(tmp_path, ICP, 1.2)
     with pytest.raises(measure.MeasureError):
         cp.sweep_figures(tmp_path / "missing", ICP, 1.2)
+
+
+def test_sweep_figures_refuse_a_lost_filter_start(tmp_path):
+    synthetic_sweep(tmp_path, 1.0, 0.0, vctrl=0.406)  # the fast corner's operating point once left vctrl here
+    with pytest.raises(measure.MeasureError):
+        cp.sweep_figures(tmp_path, ICP, 1.2)
+    synthetic_sweep(tmp_path, 1.0, 0.0, vctrl=1.14)  # within 50 mV of Vmid: a figure
+    assert cp.sweep_figures(tmp_path, ICP, 1.2)["zero_ps"] == pytest.approx(0.0, abs=0.05)

@@ -67,3 +67,20 @@ def test_filter_nodes_are_its_nets_and_plates():
 def test_filter_nodes_refuses_a_netlist_without_the_filter():
     with pytest.raises(measure.MeasureError):
         lock.filter_nodes(FILTER.replace("filter", "loopfilter"))
+
+
+def test_equilibrium_code_moves_the_detector_to_the_pumps_zero():
+    # the detector's offset falls 1 ps a code: 0 ps at code 60, -24 ps at code 84
+    a, b = [0.1e-12, -0.1e-12, 0.0], [-24e-12, -23.9e-12]
+    assert lock.equilibrium_code(60, 84, a, b, -23e-12, 1e-12) == 83
+    assert lock.equilibrium_code(60, 84, a, b, 0.0, 1e-12) == 60
+    # the other sign of the trim's action, and a step of 2 ps a code
+    assert lock.equilibrium_code(60, 84, [0.0], [24e-12], -23e-12, 1e-12) == 37
+    assert lock.equilibrium_code(60, 84, [0.0], [-48e-12], -23e-12, 2e-12) == 72
+
+
+def test_equilibrium_code_refuses_a_dead_trim_or_a_clipped_code():
+    with pytest.raises(measure.MeasureError):
+        lock.equilibrium_code(60, 84, [0.0], [-2e-12], -23e-12, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        lock.equilibrium_code(100, 124, [0.0], [-24e-12], -40e-12, 1e-12)

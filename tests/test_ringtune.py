@@ -81,3 +81,48 @@ def test_failed_run_found_in_a_session_log():
 def test_overlap_undefined_for_a_flat_band():
     with pytest.raises(ValueError):
         osc.overlap_pct([1.0, 1.1], [1.0, 1.2])
+
+
+def test_stop_time_is_a_whole_number_of_printed_steps():
+    # band 26 at slow: 1100 steps of 5.0628 ps; the stop rounded on its own (5.5691 ns) left 20 fs over
+    step = 1 / 3.9504e9 / 50
+    stop = float(ringtune.stop_time(step, 1100))
+    printed = float(f"{step:.4e}")
+    assert stop / printed == pytest.approx(1100, abs=1e-6)
+    assert abs(stop - 5.5691e-9) > 1e-15
+    assert float(ringtune.stop_time(6.25e-12, 1920)) == pytest.approx(12e-9, rel=1e-12)
+
+
+def test_stop_time_not_off_by_a_factor():
+    assert float(ringtune.stop_time(1e-11, 200)) == pytest.approx(2e-9, rel=1e-12)
+    assert float(ringtune.stop_time(1e-11, 100)) != pytest.approx(2e-9, rel=1e-3)
+
+
+def test_session_runs_end_on_their_steps(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=2.375\n.param vlogic=1.14\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring a b\n.ends ring\n.subckt sg13g2_buf_1 a b c d\n.ends\n")
+    text = ringtune.session(header, netlist, [], {}, [({"band": 26, "vctrl": 1.1}, 3.9504e9, 22, "r26")])
+    tran = [line.split() for line in text.splitlines() if line.startswith("tran ")]
+    assert len(tran) == 1
+    step, stop, _, largest = (float(x) for x in tran[0][1:5])
+    assert step == largest
+    assert stop / step == pytest.approx(22 * ringtune.STEPS_PER_CYCLE, abs=1e-6)
+    assert ringtune.OP_OPTIONS in text
+
+
+def test_next_band_by_the_law_through_the_measured_point():
+    # f ~ 22 + band: band 15 at 3.5 GHz puts 3.2 GHz at 37 * 3.2 / 3.5 - 22 = 11.8, band 12
+    assert ringtune.next_band(15, 3.5e9, 3.2e9) == 12
+    # the other side: band 15 at 2.9 GHz puts 3.2 GHz at 18.8, band 19
+    assert ringtune.next_band(15, 2.9e9, 3.2e9) == 19
+    # a band on its target stays; the ends clamp
+    assert ringtune.next_band(26, 3.19e9, 3.2e9) == 26
+    assert ringtune.next_band(31, 2.0e9, 3.2e9) == 31
+    assert ringtune.next_band(0, 3.0e9, 2.4e9) == 0
+
+
+def test_next_band_rejects_no_frequency():
+    with pytest.raises(ValueError):
+        ringtune.next_band(10, 0.0, 3.2e9)

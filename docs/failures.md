@@ -683,3 +683,230 @@ cycles reaches. Fix: not made in this session: the pump's zero within 2 ps (row 
 start at the loop's equilibrium found by short runs (net pump charge per cycle zero), as the
 specification's lock figure allows. Run: `signoff sim signoff/kaoli.toml lock --corner tt`, copy of
 the tree at ring md5 bce1f11b, 2026-12-21.
+
+## cp (third pass)
+
+### cp: the charge per cycle's zero at -23 ps was the dumps' drain voltage, not timing
+What failed: pump_zero -23.2 ps at tt (cp bench, committed pump, rerun 2026-12-21). Measured in hand
+decks of the sweep with meters in the four branches (tt, code 16, schematic): each of up and dn gives
+~30 fC a cycle at zero offset (29.89 and 28.92 fC: both run for the detector's ~700 ps); the zero was
+-24.1, -19.6 and -34.5 ps at codes 0, 16 and 31 (7-cycle fits), so neither a fixed skew nor a fixed
+charge. With the four steering gates driven by ideal sources at equal timing (diagnosis only) the zero
+stayed -22.3 ps, and -22.7 ps with gate swings cut to 0.8 V: not the drivers, not feedthrough. Cause:
+the down sink's drain no1 sat at 0.2746 V with the current in the dump (drain at vdd) and 0.2530 V
+into vctrl at 1.1 V, so each pulse took ~1 fC from its ~50 fF; po1 moved 4.7 mV only. Fix: each dump
+ends in a diode near vctrl's middle (xdu, xdd): with ideal drives +3.8 ps, with the real ones -3.9 ps
+(7-cycle fit). Runs: hand decks c0/c16/c31, id16, id16c (ideal drives), d16, tt, 2026-12-21.
+
+### cp: the drivers pumped vcp and vcn apart, so the zero drifted through the sweep
+What failed: with the diode dumps, the charge at zero offset rose from 0.02 to 0.98 fC over 26 cycles
+at tt (cp bench: zero -9.1 ps at tt, -4.1 ps at slow, 2026-12-21): vcp rose 1.015 -> 1.18 V and vcn
+fell 1.113 -> 0.965 V in 130 ns, still moving. Cause: the up drivers return each gate's charge (~1.4 V
+x ~40 fF, twice a cycle) into vcp and the down drivers draw theirs from vcn; the 40 uA diodes restore
+them over tens of ns. Fix: one switch rail vsw (a 36 uA diode stack with the 8 pF) for both pairs' on
+level and for the reference stacks' cascodes; the up kicks go in as the down kicks come out at the
+same edges. Charge at zero offset then steady at 0.16 fC from the first cycle. vcn is gone.
+Runs: hand decks w16, w16b, w16c, tt.
+
+### cp: one on level cost the down sink its headroom
+What failed: with vsw at 1.04 V, mismatch_max_pct 3.30 % at tt (code 31, vctrl 1.6 V: up 106.2, down
+109.8 uA), where the separate vcn had given 1.99 %; no1 fell to 0.145 V. Tried: both pairs and the
+down sink twice as wide with vsw raised (xsw2 6 fingers): mismatch 1.22 % at tt but zero +20.3 ps,
+slope 13.8 %, reset margin -151 ps (not kept). Kept: down pair 24u (w/l 48), its reference half 12u,
+xsw2 6 of 8 fingers (vsw 1.08 V): 1.75 % at tt, 0.83 % at fast, 3.34 % at slow (2.62 % before).
+Open at slow: the up source's headroom at 2.375 V and the down sink's pull against each other.
+
+### cp bench: wrong operating points and a lost filter start
+What failed: (1) the static deck's op at fast failed outright (transient op, timestep too small) with
+the committed pump, and other points came back with the preset switch's gate at vdd (up 117-183 uA,
+mismatch 112 % at tt) with the buffers on their rails (residual 2.8 uV, under the 10 uV gate);
+(2) the sweep's op fell through gmin and source stepping to the transient op, which ignored the .ic,
+so the fast and slow sweeps ran with vctrl at 0.41-0.46 V (zero -27.2 ps at fast was that). Fix: the
+residual includes the preset gate, a failed point is tried again from vctrl 0.1 and 0.3 mV away;
+the preset level shifter's pull-downs are 12u against 0.5u/1u pmos; the sweep sets .nodeset of the
+detector's idle state and the filter, and fails when vctrl is more than 50 mV off 1.1 V at its first
+edge (test in tests/test_cp_bench.py). Runs: cp bench fast, slow; hand decks op_t, sop, tt/slow/fast.
+
+### cp: figures after the third pass (open)
+cp bench, schematic, 2026-12-21 (tt, fast at 10:10 UTC, slow as below): zero_ps 3.07 / 6.39 / 1.80 ps
+(tt/slow/fast; was 23.2 / 20.6 / none), slope_err_pct 8.0 / 8.0 / 7.3 % (was 22.2 / 25.1), reset_margin_ps
+-96 / -144 / -82 ps (was -116 / -159), mismatch_max_pct 1.75 / 3.34 / 0.83 % (was 1.99 / 2.62),
+run_minutes 4.5 / 6.4 / 4.4. Still open: the remaining zero at tt and slow (the up path's latch,
+~790 ps from its input to 90 % at tt, is slower than the detector's 696 ps pulse, and its on and off
+edges are set by weak releases), the full switching (next: a fast up drive: both steering gates moved
+by equal driven edges from the 1.2 V side), and the mismatch at slow.
+
+## ring benches (ringtune, osc, pulsegen)
+
+### ringtune: "no operating point for band 26 at 1.1 V" at slow was a stop time 20 fs past the last step
+What failed: ringtune.tune at slow (pulsegen and lock benches, CI run) stopped on band 26, vctrl
+1.1 V, after every gmin and the held start. Cause: not the operating point: each try solved it and
+then stopped at the run's last time point ("timestep too small" at 5.5691 ns on xpg.xq0b, and on
+xring.xq3c in the held retry), because the stop time was rounded to four digits on its own
+(5.5691 ns) while the step was 5.0628 ps: 1100 steps end at 5.56908 ns, and ngspice could not take
+the 20 fs left. Every retry had the same stop time. Fix: the step is rounded first and the stop time
+written as a whole number of those steps (ringtune.stop_time). The pulsegen bench at slow then found
+band 26 at 1.1 V (3.1906 GHz) and printed width_err_pct 12.59 % (copy of the tree, 2026-12-21,
+schematic).
+
+### ringtune: operating points of the ring decks lost an npn13G2 thermal node in gmin stepping
+What failed: at slow, 3 of 8 free-running runs of the osc sweep's deck (held pulse generator levels;
+bands 0, 7, 26, 31 at 0.6 and 1.6 V) found no operating point with Sparse and 2 with KLU: dynamic
+gmin stepping, true gmin and source stepping all failed after "the temperature limiting function
+received NaN", and the transient op stopped on xbg.xqa. Cause: the plain Newton solve of these decks
+fails from ngspice's first guess on every deck tried (with self-heating off everywhere too, and from
+a .nodeset at the deck's own solution), so every operating point comes from dynamic gmin stepping,
+whose default factor of 10 a step sent a thermal node to NaN on some paths. Fix: ".option
+gminfactor=3" on the ring decks (ringtune.OP_OPTIONS, also start.py's bandgap alone): all 8 solved,
+with Sparse and with KLU, in about the same time (hand decks, slow, 2026-12-21). Tried and not kept:
+.nodeset of every node at a neighbouring band's or the deck's own solution (plain solve still failed,
+gmin steps at 16 to 65 ms an iteration against 4), .ic held at the deck's own solution (248 gmin
+steps at 130 ms an iteration), rshunt 1 pS, itl1 2000, noopiter (no gain), self-heating off in the
+bandgap and the bench's bias diodes only (band 7 at slow still failed).
+
+### osc: the real pulse generator's deck still finds no operating point at fast (open)
+What failed: in the osc bench at fast (2026-12-21, copy of the tree, schematic) the supply pair and
+the injection pair (ringtune.run_matched, real pulse generator and bandgap) failed their plain
+operating points with gminfactor=3 at 1 nS (Sparse), then with the bandgap's nodes held at its own
+solution, then at 0.1, 10 and 0.01 nS, and ran only from the deck's starting state (start.py):
+8.5 minutes for the supply pair, and a supply sensitivity of 9.14 %/V that is not a figure to trust
+(the starting state leaves the bandgap hundreds of nanoseconds from settled; see "osc: runs held at a
+starting state drifted"). The trouble device is xbg.xqa in every failed log; with selft=0 on xqa
+alone (12 uW) one of the two supply points solved and the other did not. Cause: not traced. Fix:
+open; next is a start of these two pairs from the sweep's own solved operating point of the same
+band (the held-level deck solves at fast: 60 of 60 inner runs, one after a retry).
+
+### osc: over its 10 CPU-minutes a corner
+What failed: osc took 20.6 (tt) and 18.4 (slow) CPU-minutes in the CI run and did not finish at fast
+within 45. Cause: failed runs went through further tries each, and every sweep run was 22 cycles
+of Sparse. Fix so far: the two entries above; KLU for the sweep sessions (18 % less than Sparse on
+the same 8 runs; the compared pairs keep Sparse, since one of their operating points in two failed
+with KLU at tt, and KLU can't hold by .ic a node that only OSDI resistors touch); the 60 inner band
+runs at 8 settling and 6 measured cycles (every band within 1.6e-4 of 10 and 10 at slow); only the
+vectors that wrdata writes are saved. Measured (copy of the tree, 2026-12-21, schematic): 13.6 CPU-minutes at
+slow (8.5 in the 60-run sweep, two runs retried after KLU found no operating point), 13.9 at tt (with
+8 and 8 cycles and a failed supply pair), 31.2 at fast (17.6 s a sweep run, 12 minutes in the failed
+pairs above). Figures within their noise of the CI run at slow (1.3496/3.6568 GHz, 60.61 %, 3.363 %/V,
+0.00029 %); the supply pair read 3.128 %/V at slow when it ran with the bandgap's nodes held, so that
+figure moves by about 0.2 %/V with the start. Open: still over 10 at every corner; next are the
+operating points (about a third of each sweep run) and the pairs at fast.
+
+### ringtune.tune: every run at slow was run twice
+What failed: the tune's runs at slow were each run a second time (the pulsegen bench took 11.5
+CPU-minutes at slow). Cause: runs were sized by the tt law, and at slow the ring runs at about 0.8
+of it, so 22 of the law's cycles held too few; the band search was a bisection (5 or 6 runs). Fix:
+the first run is sized for a ring 20 % faster or slower than the law, later runs by the last
+measured ratio; the next band comes from the law through the measured point (2 or 3 runs); vctrl's
+first step from the law's fine slope, none where the band is already within tolerance at 1.1 V.
+pulsegen at slow then took 7.69 CPU-minutes.
+
+## ring (attempts of 2026-12-21)
+
+### ring: soa_vce, attempt 1: a cascode over every tail (not kept: ring 14 % slower)
+What failed: soa_vce, 1.918 V at tt, 125 C, 2.625 V (soa bench, schematic, ring md5 bce1f11b, pulse
+generator 2dfcc1bd; xpg.xq2xf 1.918 V, xring.xq3xf 1.741 V). Cause: with band 31 and vctrl 1.6 V the
+cross-coupled tails carry little or nothing, so their common collector sits a small vbe under the
+outputs and the tail's emitter near vss; in the pulse generator's replica (a quarter current, Nx=1 pairs
+that settle at vdd) every tail, the helper xqh (1.70 V) and the dummy stage's tail xq3tf (1.72 V) are
+over 1.6 V too. Tried: one npn13G2 cascode over each stage's signal tails (Nx=4, ring; Nx=1, replica) and
+one over its cross-coupled tails (Nx=1), bases on a line vcb = one vbe + 0.75 V (200 uA, 100 uA in the
+replica, mirrored off the tail line into a diode and 3.75/7.5 kohm), so every tail, on or off, keeps
+about 0.5-0.6 V and its cascode the rest; the replica's helper collector resistor 5 -> 10 kohm. soa
+bench, tt, 125 C, 2.625 V: 1.534 V (worst now xdv2.xq11; ring 1.454 V xqh, pulse generator 1.467 V
+xqnb). Not kept: osc bench at tt gave f_low 1.442 GHz and f_high 4.328 GHz against 1.702 and 4.823
+(band 16 at 0.6 V 2.724 against 3.180 GHz, -14 %), since the cascode hides the tail collectors'
+capacitance (about 65 fF at 1.5 V on each signal tail node, 16 fF on each cross-coupled one) that the
+stage's edges draw on. Run: soa bench and osc bench, tt, schematic, 2026-12-21 (ring d0d75393,
+pulse generator ab07e5b7).
+
+### ring: soa_vce, attempt 2: the cascodes with that capacitance put back (open: ring_supply 1.51 %/V)
+Tried: attempt 1 plus cap_cmim on each pair-emitter node: 54 fF on the ring's signal tail nodes and
+14 fF on its cross-coupled ones (the hidden collectors less the cascode's own, from an ac deck of
+the tail devices at 1.5 V, tt), 62/14 fF in the replica and 21 fF on its dummy stage. osc bench at tt:
+f_low 1.717 GHz, f_high 4.871 GHz, overlap 62.51 %, band 16 at 0.6 V 3.215 GHz (+1.1 %), Kvco
+426/441 MHz/V at bands 15/16 (421/439 in another helper's osc run of ring bce1f11b at tt the same
+day), swing_min 292 mV (296), inj_shift 0.00031 %; but ring_supply 1.510 %/V against 1.5 (1.04-1.06
+before). soa bench at tt: vce_max_v 1.535 V at 125 C, 2.625 V (xdv2.xq11; the ring's and the replica's
+worst under 1.47 V), 1.543 V at -40 C, 2.625 V (xring.xqr, unchanged); soa_headroom 0.427 V at
+-40 C, 2.375 V (xring.xq2t0). Cause of the supply figure not traced; the cascode line's current
+comes from a pmos mirror whose output follows vdd (L = 2 um), and the tails now sit at 0.5 V of vce.
+Not run: osc at slow, soa at slow and fast, the pulsegen bench (the replica's stage changed too, so
+pulse_width must be re-read), hold and lock. Fix: open; next, the cascode line's current from a
+cascoded or longer mirror, then ring_supply at tt and slow. Run: osc and soa benches, tt, schematic,
+2026-12-21 (ring 9d0bffb6, pulse generator 615c74b8; /tmp/ring_d/ring_s2.patch).
+
+### ring: hold at slow, attempt 1: injection current a quarter of the band's tail (not kept: no change)
+What failed: hold_up/hold_down 0 at slow (the run 0.4 % below f_free slips). Tried: the injection tail
+split like a stage's tail: 22 fixed units of 10 uA from the tail line plus band<4:0> binary units on
+the band tail lines (a quarter of each stage tail at its density), 0.38 mA at band 16 as before and
+0.46 mA at band 26 (read from the settled state at slow: +21 %). hold bench at slow (band 26,
+vctrl 1.1544 V, f_free 3.200101 GHz): +0.4 % locked at theta 77.6 deg (76.3 before), -0.4 % slipped
+(1.33 cycles spread); fit 0.405 % (0.425 % before): both figures 0. Cause: not traced; K did not follow
+the injection current, so the current is not what limits the range at slow. A 9 ns hand rerun of the
++0.4 % deck with the injector probed: xqi1 keeps 0.51 V of vce or more in the pulse and carries up to
+420 of the 460 uA (xqi2 11 uA), so the injector is not saturated either; inj_p - inj_n peaks at
+0.16 V. Next: the pulse's width and place at slow (12.5 % off in an earlier hand run) against the ring.
+Fix: open. Run: hold bench, slow, schematic, 2026-12-21 (ring 19a274ba, pulse generator 2dfcc1bd).
+
+## hold and soa (bench economy, third pass)
+
+### hold and soa: each operating point held by .ic cost 30-55 s of CPU
+What failed: every transient of the hold and soa decks began with an operating point of 253 Newton
+iterations, 33 s on the hold deck and 52-55 s on the soa deck, against 3.6-5.3 ms an iteration in
+their transients (ngspice rusage on hand copies of the CI decks of 2026-12-21, tt); hold paid seven a
+corner, soa three a point. Cause: the plain Newton try fails after 100 iterations and dynamic gmin
+stepping follows, and with about 1000 nodes held by .ic each iteration of that operating point is
+some 40 times slower than a transient's (perf: 64 % of it in one loop of ngspice itself, 1 % in the
+PSP model). Fix: `.option noopiter` (straight to gmin stepping: 153 iterations, 27.7 s against 34 s
+on the hold deck), and one operating point where there were several: soa settling and measuring in
+one transient gave the same figures at 17.1-18.2 CPU-minutes a corner against 17.4-18.6 (not kept:
+the gain was lost in the load, and soa would leave the ring-level benches' one start); hold's free-running part and both offsets in one transient (stop when, alter,
+resume) were tried and not kept (below). KLU (`.option klu`) refuses the .ic rows ("KLU mode cannot
+create a new element").
+Run: hand decks in /tmp, hold and soa benches, tt, schematic, 2026-12-21.
+
+### hold: free-running frequency read 8 ns after a vctrl step
+What failed: the deck started and settled at the vctrl that the CI run had tuned at tt (band 14,
+1.2548 V, 3.199978 GHz in its tuning run) ran 3.2037 GHz, 1166 ppm high. Cause: the tuning runs
+start from a state at 1.1 V and read the ring 8 to 12 ns after the step, while its fine bias still
+moves for some 30 ns (0.12 % to go after 0.155 V); the hold runs started from that state too, so the
+ring drifted through them. Fix: open in the tree. The tried form (docs/hold.md, third pass) read
+every frequency on a start settled at its own vctrl: started at the band and vctrl of an earlier
+run, and where it missed, anew at the vctrl that the ring's slope gave; settled so, tt gave 0.5617 %
+(40 steps a cycle) against the CI run's 0.5563 %. Run: `signoff sim ... hold --corner tt`,
+schematic, 2026-12-21.
+
+### hold: the one-transient session lost an npn13G2 at an injection pulse
+What failed: the tried hold session (free-running part, then +0.4 % and -0.4 % in one transient,
+stop when, alter, resume) stopped, timestep too small, 0.6 ns after a reference edge of the +0.4 %
+part, where the injection pulse comes, the temperature limiter of the bench's stand-in diode
+xq_ibias_vwin receiving NaN: tt at 40 steps a cycle (45.07 ns, 1 nS), at 25 (50.04 ns, 1 nS), at 32
+(89.9 ns at 1 nS and 65.0 ns at 0.1 nS: no figure), fast at 32 (99.8 ns, 1 nS); five of nine
+sessions. The second pass's form (each offset a transient from its own operating point) lost none
+of the CI run's six at 40 steps a cycle. Cause: not traced; what the one transient changes for that
+device (the reference altered while the transient is stopped, the ring settled at its own vctrl,
+noopiter) is not separated. Fix: the one-transient form was not kept; benches/hold.py is the second
+pass's. Run: hold bench in copies of the tree, tt, fast, schematic, 2026-12-21.
+
+### soa: 14 ns of settling read the ring 0.54 V higher
+What failed: soa at tt, 2.625 V, 125 C with 14 ns of settling with self-heating on after the
+power-up (in place of the start's 30 ns and a measured run): vce_max 2.279 V in xring.xq3xf against
+1.918 V (xpg.xq2xf) and xring's 1.741 V. Cause: the ring's cross-coupled reference line nx, xq3xf's
+base, sits at 0.05 V after the power-up and reaches 0.73 V only some 25 ns into the run; the tail is
+off until then. Fix: none kept; the one-transient soa run needs 31 ns of settling, as the start and
+measured run have (figures equal to 0.3 mV); a start with the ring's bias at its operating point, as the lock bench's, would save some
+17 ns a point. Run: soa bench, tt, 2.625 V, 125 C, schematic, 2026-12-21.
+
+## lock: a start at the loop's equilibrium
+What failed: the lock run at tt drifted 0.22 ps a reference cycle (entry above): the bench set the
+trim so that the detector sat at 0 ps with the ring centred, where the pump's net charge is not zero.
+Measured in the loop (equilibrium run, tt, committed pump before its third pass): +1.6 to +1.9 fC a
+cycle at -6 to -9 ps and +0.28 fC at -38 ps, a line of 48.1 uA crossing zero at -43.4 ps, twice the
+cp bench's -23 ps (the loop's detector is fed by refdelay and the divider chain, and vctrl sat at
+1.114 V; not traced further). The first cycle after the pump's enable gave 0.6 fC and is left out.
+Fix: the bench finds the trim at the loop's equilibrium by one short run of the whole deck (pump on,
+two trims 24 codes apart, four cycles each, the pump's output current metered into the filter) and
+starts the lock run there (trim 83 against the centred 54). The lock run then settled to 1.382 ps
+peak to peak (row lock_typical, limit 2), slip flag 0, 44.83 mW, start 54.2 ps off. Run: `signoff
+sim signoff/kaoli.toml lock --corner tt`, copy of the tree with the pump before its third pass,
+2026-12-21, schematic; 65.5 minutes of wall time on the shared machine.

@@ -39,6 +39,71 @@ times the fitted range on each side (30 reference cycles each, one session) as a
 
 ## Results
 
+### Third pass, 2026-12-21: one session a corner (tried, not kept)
+
+Schematic, hand-started copies of the checkout (`signoff sim signoff/kaoli.toml hold --corner C`
+in /tmp/hs_*), ring md5 bce1f11b, on a machine loaded with other helpers' runs (load 5 to 7 on 8
+cores). run_minutes is CPU (the bench and its ngspice runs).
+
+Where the CPU went before (the CI run of 2026-12-21, tt, 21.6 CPU-minutes; ngspice rusage on hand
+copies of its decks): each of its seven transients began with an operating point held by .ic, 253
+Newton iterations and 33 s (the plain Newton try failing after 100, then dynamic gmin stepping, each
+iteration slowed some 40 times by the .ic rows of about 1000 nodes), about 4 minutes in all; two
+starts (band 17 then 14: 2.6 minutes each) and their free-running runs; two tuning runs; the hold
+session's 39425 steps at 15 to 20 ms (4.2 Newton iterations a step, 80 % of it in the device
+models), 12 minutes.
+
+What was tried (a copy of benches/hold.py; the bench in the tree is the second pass's):
+- one start, at the band and vctrl that tuned the deck at the corner before (FIRST_GUESS), in place
+  of a guess from ringtune's law at 1.1 V that missed by 3 to 11 bands at every corner;
+- one ngspice session, one transient: the free-running part (0.5 + 4 ns, read in the session with
+  meas), then +0.4 % and -0.4 %, 30 reference cycles each, stopped and resumed between them; one
+  operating point in place of three to five, with noopiter (153 iterations in place of 253), and the
+  start's settling run with noopiter too;
+- 32 steps a cycle in place of 40 (figure 0.5603 % against 0.5617 % at tt, below);
+- every frequency read on a state settled at its own vctrl (docs/failures.md, "free-running
+  frequency read 8 ns after a vctrl step"): a miss starts anew at the vctrl by the ring's slope.
+
+| run | corner | steps a cycle | band | vctrl (V) | f_free (GHz) | x as run (%) | theta +/- (deg) | fit (%) | locked +/- | starts | sessions | run_minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CI run | tt | 40 | 14 | 1.2548 | 3.199978 | +-0.4 | 83.93 / -8.02 | 0.5563 | yes / yes | 2 | 7 transients | 21.6 |
+| CI run | slow | 40 | 26 | 1.1452 | 3.200047 | +-0.4 | 80.52 / (-75.88) | (0.4086) | yes / no | 2 | 7 transients | 21.1 |
+| CI run | fast | 40 | 6 | 1.3035 | 3.199989 | +-0.4 | 90.93 / 33.08 | 0.8270 | yes / yes | 2 | 8 transients | 23.6 |
+| hs_c | tt | 40 | 14 | 1.2466 | 3.199821 | +0.4032 / -0.3968 | 101.63 / 10.80 | 0.5617 | yes / yes | 1 | 2 (first lost an npn13G2 at 45 ns, 1 nS; again at 0.1 nS) | 15.0 |
+| hs_32 | tt | 32 | 14 | 1.2540 | 3.200474 | +0.4033 / -0.3969 | 101.20 / 10.07 | 0.5603 | yes / yes | 2 (+2 tuning runs) | 2 | 16.8 |
+| hs_25 | tt | 25 | 14 | 1.2646 | - | - | - | - | - | 1 | lost an npn13G2 at 50.04 ns at 1 nS; stopped by hand during the retry | - |
+| hs_c | slow | 32 | 26 | 1.1590 | 3.198829 | +0.3964 / -0.4036 | 65.53 / (-61.92) | (0.4462) | yes / no | 2 | 2 | 16.0 |
+| hs_tt | tt | 32 | 14 | 1.2530 | - | - | - | no figure | - | 1 | 2: lost an npn13G2 at 89.9 ns (1 nS) and at 65.0 ns (0.1 nS) | 10.4 |
+| hs_fast | fast | 32 | 6 | 1.3057 | 3.200021 | +0.3989 / -0.4010 | 94.82 / 34.16 | 0.7921 | yes / yes | 3 | 4 (two short at 1.2991 and 1.3087 V: 3.195708 and 3.201972 GHz; the third lost an npn13G2 at 99.8 ns at 1 nS, ran at 0.1 nS) | 30.5 |
+
+Cost of the form: a corner with one start and one session that runs through takes about 13
+CPU-minutes at 32 steps a cycle on this load (start 2.2 to 3.1 minutes, then about 10.5 minutes for
+the session's 32200 steps at 18 to 20 ms), against 21 to 24 in the CI run; within 10 it would need
+about 25 steps a cycle or a cheaper step. Each missed guess adds a start and a short session (about
+3 minutes), and each lost session its share again.
+
+Why not kept: in one transient the +0.4 % part lost an npn13G2 (timestep too small, NaN into the
+temperature limiter of the bench's stand-in diode xq_ibias_vwin, 0.6 ns after a reference edge, at
+the injection pulse) in five of nine full sessions, at tt with both gmin (docs/failures.md); the
+second pass's form, each offset a transient of its own from its own operating point, lost none of
+the CI run's six. benches/hold.py stays the second pass's.
+
+What the form showed:
+- The figure moves when the ring is measured settled: at tt 0.5617 % (40 steps a cycle) and
+  0.5603 % (32) against the CI run's 0.5563 %, at fast 0.7921 % against 0.8270 %; theta moved by
+  about +18 degrees at tt and +4 at fast on both sides. The second pass's bench reads f_free 8 to
+  12 ns after a vctrl step from 1.1 V and starts each hold run from the state at 1.1 V, so its ring
+  still moves during the hold runs (0.12 % left at 8 ns after 0.155 V at tt; docs/failures.md). At
+  slow the -0.4 % run slips as before (1.88 cycles), +0.4 % locks.
+- 32 steps a cycle in place of 40 moved the tt figure by 0.0014 % (0.25 %) and theta by under one
+  degree.
+- The guesses from ringtune's law at 1.1 V missed by 3 to 11 bands; the first guess of the band and
+  vctrl of an earlier run at the corner, with vctrl by the ring's slope after a miss, found a
+  settled f_free within 0.05 % in one to three starts.
+- The session's own meas of f_free (ten periods from 0.5 ns) and the bench's (every edge of the
+  free-running part) differed by about 30 ppm, so the offsets as run were 0.3964 to 0.4036 %; the
+  fit takes them as run.
+
 ### Second pass, 2026-12-21: cost and the runs of this form
 
 Schematic, hand-started copies of the checkout (`signoff sim signoff/kaoli.toml hold --corner C`
@@ -141,3 +206,38 @@ The fit does not describe the edges at fast. The range is one-sided: the ring lo
 +0.40 and +0.52 % and still holds at -0.63 %, while the two-point fit gives 0.575 % on both sides.
 The run at +0.63 % stopped at the same instant with gmin 1e-9 and 1e-10 and with the bench's
 stand-in bias diodes at selft=0, naming a different npn13G2 each time; its cause is not traced.
+
+## The soa bench's cost (third pass, 2026-12-21)
+
+benches/soa.py runs once for each point of its rows (2.625 V at -40 and 125 C, 2.375 V at -40 C),
+three a corner. Before (the CI run of 2026-12-21, tt, 125 C, 6.1 CPU-minutes): a power-up from zero
+supplies with self-heating off (2400 steps of 5 ps, 31 s), the start's settling run (an operating
+point of about 55 s and 6000 steps, 209 s), the bandgap solved again, and a measured run from that
+state (an operating point and 2400 steps, 122 s). Tried (not kept): the same power-up and bandgap, then one
+transient with self-heating on, 31 ns of settling and the 11 ns window read (8400 steps of 5 ps,
+one operating point with noopiter): the same steps, one operating point fewer.
+
+Figures at tt (`signoff sim signoff/kaoli.toml soa --corner tt -j 1`, /tmp/hs_soaA, schematic,
+2026-12-21) against the CI run's: vce_max_v 1.7415 / 1.9185 / 1.5486 V (CI 1.7417 / 1.9183 /
+1.5487) and vce_min_v 0.4692 / 0.2911 / 0.4392 V (CI 0.4691 / 0.2910 / 0.4392) at 2.625 V -40 C,
+2.625 V 125 C and 2.375 V -40 C; each block's largest within 1 mV of the CI log's. CPU 6.6, 5.1 and
+5.4 minutes (load 7 on 8 cores), 17.1 a corner against the CI run's 17.4 (4.8, 6.1, 6.5): the
+operating point saved is lost in the load, and the bench would leave the one start of the ring-level
+benches (benches/start.py), so benches/soa.py stays as it was. Slow (/tmp/hs_soa2): vce_max_v 1.7313 / 1.9064 / 1.5604 V
+(CI 1.7315 / 1.9063 / 1.5603), vce_min_v 0.4562 / 0.3127 / 0.4301 V (CI 0.4561 / 0.3129 / 0.4294),
+6.1 + 5.3 + 5.8 = 17.2 CPU-minutes (CI 17.4). Fast (/tmp/hs_soa3): vce_max_v 1.7510 / 1.9267 / 1.5393 V (CI 1.7512 / 1.9267 /
+1.5392), vce_min_v 0.4790 / 0.2974 / 0.4465 V (CI 0.4789 / 0.2975 / 0.4469), 6.3 + 5.7 + 6.2 = 18.2
+CPU-minutes (CI 18.6). Every run schematic, 2026-12-21.
+
+Tried at tt, 2.625 V, 125 C (one run each):
+- 14 ns of settling in place of 31: vce_max_v 2.279 V in xring.xq3xf, the ring's cross-coupled
+  reference line nx still rising (0.05 V after the power-up, 0.59 V at 20 ns, 0.73 V from about
+  25 ns; docs/failures.md); 3.0 CPU-minutes.
+- 6.25 ps steps in place of 5 ps: vce_max_v 1.9182 V, vce_min_v 0.3059 V against 0.2911 V: the
+  least conducting VCE of the ring's xq1c is a dip that the coarser step misses; 3.1 CPU-minutes.
+- Half the window (5.5 ns, from the 5 ps run's data): vce_min_v 0.3019 V against 0.2911 V at
+  125 C: one reference cycle does not hold the least.
+So the soa bench keeps 5 ps, 31 ns and 11 ns, and is not within 10 CPU-minutes a corner (15 to
+20). Next: a start with the ring's bias at its own operating point (as the lock bench's start),
+which would leave some 14 ns of settling for the thermal nodes (about 5800 steps a point, near 3.5
+CPU-minutes).
