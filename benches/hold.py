@@ -25,7 +25,6 @@ fitted range on each side, 30 reference cycles each.
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -207,15 +206,12 @@ STARTED = time.time()
 
 def minutes():
     """(wall, CPU) minutes since the bench started, CPU of the finished ngspice runs and this script."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    return (time.time() - STARTED) / 60, cpu / 60
+    return (time.time() - STARTED) / 60, ringtune.cpu_minutes()
 
 
 def stage(text):
     wall, cpu = minutes()
-    print(f"# [run_minutes {wall:.1f}, cpu_minutes {cpu:.1f}] {text}", flush=True)
+    print(f"# [wall_minutes {wall:.1f}, run_minutes {cpu:.1f}] {text}", flush=True)
 
 
 def streamed(text, folder, name):
@@ -387,8 +383,8 @@ def main():
                   f"deg, fit {np.degrees(predicted):.2f} deg, spread {spread:.4f}, trend {trend:.4f} cycles")
     wall, cpu = minutes()
     print(f"steps_per_cycle = {STEPS_PER_CYCLE}")
-    print(f"run_minutes = {wall:.1f}")
-    print(f"cpu_minutes = {cpu:.1f}")
+    print(f"run_minutes = {cpu:.1f}")
+    print(f"wall_minutes = {wall:.1f}")
 
 
 if __name__ == "__main__":

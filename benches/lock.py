@@ -380,11 +380,18 @@ def trim_step(header, netlist, folder):
     ringtune.run_ngspice("\n".join(lines), folder, "trim")
     table = measure.read_wrdata(str(Path(folder) / "trim.txt"), ["in", "lo", "hi"])
     vl = float(env("SIGNOFF_VLOGIC")) / 2
-    lo = rising(table, "lo", vl)
-    hi = rising(table, "hi", vl)
+    return delay_per_code(rising(table, "lo", vl), rising(table, "hi", vl), 64)
+
+
+def delay_per_code(lo, hi, codes):
+    """Delay per code between two delayed copies of one clock, from each lo edge and the hi edge
+    nearest it (at slow the late copy's last edge falls past the run's end, so the lists' last
+    edges are not a pair); the median of at least two pairs."""
+    lo, hi = np.asarray(lo, dtype=float), np.asarray(hi, dtype=float)
     if len(lo) < 2 or len(hi) < 2:
         raise measure.MeasureError("refdelay gave no edges")
-    return (hi[-1] - lo[-1]) / 64
+    pairs = hi[np.argmin(np.abs(hi[None, :] - lo[:, None]), axis=1)] - lo
+    return float(np.median(pairs)) / codes
 
 
 def first_edge(free, t_free, phi, phase_error, n_last, wanted):
@@ -616,7 +623,8 @@ def main():
     print(f"carrier_ghz = {f_carrier / 1e9:.4f}")
     for (block, supply), amps in currents.items():
         print(f"i_{block}_{supply}_ma = {amps * 1e3:.3f}")
-    print(f"run_minutes = {(time.time() - started) / 60:.1f}")
+    print(f"run_minutes = {ringtune.cpu_minutes():.1f}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.1f}")
     plot(table, refd, offsets, Path(folder) / "lock.png", corner, band)
 
 

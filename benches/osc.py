@@ -20,7 +20,6 @@ measurement exits non-zero.
 import math
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -108,11 +107,6 @@ def plot(f_bottom, f_top, path, corner):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
-
-
-def cpu_minutes():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def main():
@@ -214,7 +208,7 @@ def main():
     print(f"ring_ma_3g2 = {0.5 * (rows[middle][6] + rows[middle][9]):.3f}")
     print(f"supply_pct_per_v = {sensitivity:.3f}")
     print(f"inj_shift_pct = {100 * abs(shift[1][0] - shift[0][0]) / shift[0][0]:.5f}")
-    print(f"run_minutes = {cpu_minutes():.2f}")
+    print(f"run_minutes = {ringtune.cpu_minutes():.2f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
 
 

@@ -22,7 +22,6 @@ the reference runs, and run_minutes. Any failed simulation or measurement exits 
 
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -48,12 +47,6 @@ VECTORS = ("i(vinj)", "v(clk_sp)-v(clk_sn)", "i(vpg)", "v(ref_buf)", "v(inj_p)-v
 NAMES = ("inj", "clk", "ipg", "ref", "diff")
 # nets driven by a source of the deck or changed between runs: never held by .ic
 SOURCE_NETS = re.compile(r"^(vdd|vdd_pg|vlogic|vc|vctrl|ref_src|band\d(_in)?|en_in|inj_en|si|inj_c)$")
-
-
-def cpu_minutes():
-    """CPU minutes of this process and its finished children (the ngspice runs)."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def env(name):
@@ -254,7 +247,7 @@ def main():
     print(f"inj_off_pct = {100 * off / INJ_TAIL:.3f}")
     print(f"vce_max_v = {vce:.3f}")
     # CPU of this script and of every ngspice it ran, the bench-economy measure; wall time beside it
-    print(f"run_minutes = {cpu_minutes():.2f}")
+    print(f"run_minutes = {ringtune.cpu_minutes():.2f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
 
 

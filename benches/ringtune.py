@@ -24,6 +24,7 @@ rppd from vdd for each block's 100 uA.
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 from pathlib import Path
@@ -297,6 +298,12 @@ def session(header, netlist, lines, state, runs, *, gmin=GMIN_TRIES[0], probes=(
                  f"wrdata {name}.txt {' '.join(vectors)}", f"echo @@end {name}", "destroy all"]
     text += [".endc", ".end", ""]
     return "\n".join(text)
+
+
+def cpu_minutes():
+    """CPU minutes of this process and its finished children (the ngspice runs): a bench's run_minutes."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def prepare(folder):

@@ -322,7 +322,8 @@ def main():
     print(f"# least conducting vce: {least[1]} at {least[2] * 1e9:.3f} ns")
     print(f"vce_max_v = {worst[0]:.4f}")
     print(f"vce_min_v = {least[0]:.4f}")
-    print(f"run_minutes = {(time.time() - started) / 60:.1f}")
+    print(f"run_minutes = {ringtune.cpu_minutes():.1f}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.1f}")
     if missing:
         print(f"# missing cells: {' '.join(missing)}")
         sys.exit(1)

@@ -84,3 +84,13 @@ def test_equilibrium_code_refuses_a_dead_trim_or_a_clipped_code():
         lock.equilibrium_code(60, 84, [0.0], [-2e-12], -23e-12, 1e-12)
     with pytest.raises(measure.MeasureError):
         lock.equilibrium_code(100, 124, [0.0], [-24e-12], -40e-12, 1e-12)
+
+
+def test_delay_per_code_pairs_each_edge_with_its_own():
+    lo = np.array([1.2e-9, 6.2e-9, 11.2e-9])
+    # the late copy, 64 ps later, has lost its last edge past the run's end
+    assert lock.delay_per_code(lo, lo[:2] + 64e-12, 64) == pytest.approx(1e-12)
+    assert lock.delay_per_code(lo, lo + 128e-12, 64) == pytest.approx(2e-12)
+    assert lock.delay_per_code(lo + 64e-12, lo, 64) == pytest.approx(-1e-12)
+    with pytest.raises(measure.MeasureError):
+        lock.delay_per_code(lo[:1], lo[:1], 64)

@@ -108,13 +108,3 @@ def test_npn_nodes_maps_ports_and_inner_nets():
             "+ inj_p inj_n clk_sp clk_sn\nxq1 inj_p ap eoa vss npn13G2 Nx=1  ; comment\n"
             "xm1 a b c vss sg13_lv_nmos w=1u l=0.13u\n.ends pulsegen\n")
     assert pulsegen.npn_nodes(text) == [("xq1", "inj_p", "xpg.eoa")]
-
-
-def test_run_minutes_count_the_childrens_cpu():
-    import subprocess
-    before = pulsegen.cpu_minutes()
-    # a child that spends about 0.3 s of CPU: counted once it has finished, as ngspice runs are
-    subprocess.run([sys.executable, "-c", "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.3: pass"],
-                   check=True)
-    spent = 60 * (pulsegen.cpu_minutes() - before)
-    assert 0.25 < spent < 1.5

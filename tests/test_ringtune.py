@@ -126,3 +126,14 @@ def test_next_band_by_the_law_through_the_measured_point():
 def test_next_band_rejects_no_frequency():
     with pytest.raises(ValueError):
         ringtune.next_band(10, 0.0, 3.2e9)
+
+
+def test_run_minutes_count_the_childrens_cpu():
+    import subprocess
+    before = ringtune.cpu_minutes()
+    # a child that spends about 0.3 s of CPU: counted once it has finished, as ngspice runs are
+    subprocess.run([sys.executable, "-c", "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.3: pass"],
+                   check=True)
+    spent = 60 * (ringtune.cpu_minutes() - before)
+    assert 0.25 < spent < 1.5
+

@@ -92,9 +92,11 @@ would take tens to hundreds of nanoseconds more to settle), and starts every lat
 state with each node held for its operating point;
 the whole deck has no operating point of its own in ngspice (docs/failures.md). Short runs of the
 whole deck then finish the control voltage that the ring runs found, an alignment run finds the
-injection-locked phase, and the lock run starts 50 ps or more off it with the pump on. Its runs
-add up to about 57 k time steps at 50 steps an output period; the bench took 50.5 minutes at tt in
-the CI run. The plots docs/plots/lock.png and docs/plots/tuning.png come from that CI run's lock
+injection-locked phase, and one short run with the pump on at two trims (the pump's output current
+metered into the filter) finds the trim at which the pump's net charge per cycle is zero with the
+ring centred: the loop's equilibrium (design review DR2). The lock run starts there, 50 ps or more
+off the locked phase, with the pump on. Its runs add up to about 66 k time steps at 50 steps an
+output period. The plots docs/plots/lock.png and docs/plots/tuning.png come from that CI run's lock
 and osc benches at tt.
 
 Rows still unmet, and parts not built yet, are listed in signoff/pending with their reasons; CI

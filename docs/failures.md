@@ -910,3 +910,23 @@ starts the lock run there (trim 83 against the centred 54). The lock run then se
 peak to peak (row lock_typical, limit 2), slip flag 0, 44.83 mW, start 54.2 ps off. Run: `signoff
 sim signoff/kaoli.toml lock --corner tt`, copy of the tree with the pump before its third pass,
 2026-12-21, schematic; 65.5 minutes of wall time on the shared machine.
+
+## lock: the refdelay step read off a wrong pair of edges at slow
+What failed: the lock bench at slow stopped in its equilibrium run ("the trim moved the detector
+-1.86 ps a code, against -76.75 ps from the refdelay run"; CI run of 2026-12-21, killed before its
+end). Cause: trim_step took the last rising edge of each of two delayed copies of a 12 ns clock;
+at slow the later copy's last edge falls past the run's end, so the two last edges were a period
+apart, and the centring trim was computed with that step too. Fix: each early edge is paired with
+the late edge nearest it (lock.delay_per_code, tested with a lost last edge). Run: `signoff run
+signoff/kaoli.toml` (CI), lock bench at slow, schematic.
+
+## lock: the pump's zero in the loop sits about 20 ps from the cp bench's
+Seen (open): the equilibrium runs give the pump's net charge per cycle crossing zero at -43.4 ps
+with the pump before its third pass (cp bench -23.2 ps) and at -24.8 ps with the third pass's pump
+(cp bench -3.07 ps), at tt: the same -20 ps apart both times. Likely cause, not yet measured: the
+detector's two inputs reach its flip-flops with unequal edges (ref_d from refdelay's output stage,
+div from the TSPC divider; the cp bench drives both through kit and2 and buf_2 gates), so the two
+flip-flops switch at different points of edges whose mid-points the bench compares. Next: equal
+input buffers inside the pfd, then the cp bench driven through the loop's own refdelay and divider
+outputs. The lock bench starts at the loop's equilibrium, so its lock does not rest on this.
+Runs: equilibrium runs of the lock bench at tt (a copy of the tree and the CI run of 2026-12-21).

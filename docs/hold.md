@@ -15,8 +15,8 @@ with each bias output at the voltage that the settled deck gives it, so that a r
 the state finds the bandgap settled at once. Every measured run keeps the kit's self-heating.
 Tuning and hold runs take one step, 40 steps a cycle of 3.2 GHz (7.8 ps), so the ring is tuned
 at the step that the hold runs use. The bench prints each stage as it goes (which run, n of m,
-its step count) with run_minutes and cpu_minutes (the finished ngspice runs' CPU), and at the end
-run_minutes, cpu_minutes and steps_per_cycle.
+its step count) with wall_minutes and run_minutes (CPU of the bench and its finished ngspice runs), and at the end
+run_minutes, wall_minutes and steps_per_cycle.
 
 ## Method
 

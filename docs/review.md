@@ -7,7 +7,7 @@ signoff/pending.
 | item | fault | covered by |
 |---|---|---|
 | DR1 | centring was open-loop | The sampler (circuits/sampler.spice) and the 7-bit reference-delay trim (circuits/refdelay.spice) are built; the lock bench prints the sampler's decisions (early_first5, late_first5, early_last10, late_last10). The centring integrator (logic) and the settling run that converges the trim are pending under `logic-bench` and `model-bench`. |
-| DR2 | the lock run read the preset, not the loop | The lock bench prints its spur, static error and centring from the preset as spur_preset_dbc, static_error_preset_ps and centring_preset_ppm only; the rows spur, spur_mismatch and centring wait for the settling run, pending under `kaoli:spec:spur`, `kaoli:spec:spur_mismatch`, `kaoli:spec:centring`. |
+| DR2 | the lock run read the preset, not the loop | The lock bench starts its lock run at the trim of the loop's equilibrium, found by one short run of the whole deck in which the pump's net charge per cycle is fitted against the detector's offset (printed as pump_zero_in_loop_ps and trim_code); the vctrl and C1 voltage come from the preset, not from a settling run, so it still prints its spur, static error and centring from that start as spur_preset_dbc, static_error_preset_ps and centring_preset_ppm only; the rows spur, spur_mismatch and centring wait for the settling run, pending under `kaoli:spec:spur`, `kaoli:spec:spur_mismatch`, `kaoli:spec:centring`. |
 | DR3 | the injector could not inject | Steering injector on stage 1 of circuits/ring.spice; osc prints inj_shift_pct, held by the project row inj_shift (<= 0.05 %). The hold bench (benches/hold.py) gives hold_up and hold_down at every corner. |
 | DR4 | pump trim made bandwidth follow the reference | Geometric icp<4:0> in circuits/cp.spice (cp bench: icp_min_ua, icp_mid_ua, icp_max_ua). The f_ref register, the trim rule and the bandwidth rows wait for the logic and the model bench (`logic-bench`, `model-bench`). |
 | DR5 | lock detection blind to the injection loop | circuits/vwin.spice (vwin bench thresholds) and the slip detector in circuits/pfd.spice, which times only up or dn alone (pfd bench: slip_in_lock, slip_on_slip; project rows slip_quiet and slip_caught; lock bench: slip_in_lock, project row lock_slip_quiet). The logic cases wait for `logic-bench`. |
@@ -27,7 +27,7 @@ signoff/pending.
 |---|---|---|
 | FC1 | the ring's bands switch capacitors, not tail current | circuits/ring.spice: band<4:0> switches bandgap-referenced tail units (22 fixed + binary, 40 uA each), each with its own load pair so that I x R holds the swing; the capacitor bank is gone. The osc bench biases the ring from the bandgap cell and prints each band's tail current and Kvco (bands.csv, tail_bXX, kvco_bXX) with rows range_low, range_high, band_overlap and inj_shift at every corner. |
 | FC2 | the pulse width is open-loop CMOS delay | circuits/pulsegen.spice: the width is the delay of two replica ring stages at a quarter of the ring's current, switched by the same band bits and biased by the same vctrl; clk_s comes from the middle stage. Project row pulse_width (pulsegen bench, <= 15 % against 1/(2 f_out) at the 2.4 and 3.2 GHz operating points found by ringtune at the corner). |
-| FC3 | the pump drops or stretches the detector's narrow pulses | circuits/cp.spice: the cascodes steer the current, with both edges of every steering gate driven by transistors; the PFD's reset delay is a kit delay cell (about 0.7 ns at tt). The cp bench (benches/cp.py) drives the pump from the real pfd over -60 to +60 ps in 5 ps steps into the real filter: project rows pump_slope (slope within 10 % of Icp), pump_zero (zero within 2 ps), pump_full_switch (reset delay above the pump's full-switching time) and pump_mismatch (2 %). |
+| FC3 | the pump drops or stretches the detector's narrow pulses | circuits/cp.spice: the cascodes steer the current, with both edges of every steering gate driven by transistors; the PFD's reset delay is a kit delay cell (about 0.7 ns at tt). The cp bench (benches/cp.py) drives the pump from the real pfd over -60 to +60 ps in 5 ps steps into the real filter: project rows pump_slope (slope within 10 % of Icp), pump_zero (zero within 2 ps), pump_full_switch (reset delay above the pump's full-switching time) and pump_mismatch (2 %). The dumps end in diodes near the control window's middle and both pairs share one on level (vsw), which took the zero from -23 ps to -3 ps at tt (docs/failures.md, cp third pass). |
 | FC4 | the ring's control current is set against vdd | The ring's V-to-I is an nmos with rppd degeneration on vss, the filter's rail; the pump's presets and vwin's window stay vss-referenced levels. Project row ring_supply from the osc bench (vdd +-10 mV at the band for 3.2 GHz, <= 1.5 %/V at every corner). |
 | FC5 | vbg_ok is a supply detector | Open. Pending under `vbg-ok-detector`. |
 | FC6 | the lock bench tunes on another circuit | The lock bench now finishes the preset on its own whole deck (secant runs with no reference edge, within 0.02 %) and exits non-zero when the deck's best preset is over 1000 ppm off; it prints ring_tune_error_ppm, preset_error_ppm and deck_free_error_ppm. It also fails when the trim that centres the detector falls outside 0-127. The test case with an offset bias is not written: pending under `lock-preset-case`. |
