@@ -39,24 +39,25 @@ CI run (`signoff run signoff/kaoli.toml`).
 
 | figure | tt | slow | fast | limit | from | run |
 |---|---|---|---|---|---|---|
-| lowest band at vctrl 0.6 V (GHz) | 1.702 | 1.350 | no figure (bench unfinished after 45 min) | <= 2.4 | schematic | osc (CI) |
-| highest band at vctrl 1.6 V (GHz) | 4.823 | 3.657 | no figure | >= 3.2 | schematic | osc (CI) |
-| least band overlap (%) | 62.87 | 60.67 | no figure | >= 10 | schematic | osc (CI) |
-| least fine range (% of f) | 10.54 | 9.20 | no figure | >= 7 (plan) | schematic | osc (CI) |
-| least ring swing a side (mV) | 296.4 | 304.0 | no figure | >= 250 (plan) | schematic | osc (CI) |
-| ring supply sensitivity at the band for 3.2 GHz (%/V) | 1.040 | 3.360 (unmet) | no figure | <= 1.5 (project row ring_supply) | schematic | osc (CI) |
-| f_free shift with injection enabled (%) | 0.00029 | 0.00029 | no figure | <= 0.05 | schematic | osc (CI) |
+| lowest band at vctrl 0.6 V (GHz) | 1.702 | 1.350 | 2.140 | <= 2.4 | schematic | osc (CI) |
+| highest band at vctrl 1.6 V (GHz) | 4.823 | 3.657 | 6.286 | >= 3.2 | schematic | osc (CI) |
+| least band overlap (%) | 62.73 | 60.61 | 66.45 | >= 10 | schematic | osc (CI) |
+| least fine range (% of f) | 10.54 | 9.20 | 12.05 | >= 7 (plan) | schematic | osc (CI) |
+| least ring swing a side (mV) | 296.4 | 304.0 | 285.1 | >= 250 (plan) | schematic | osc (CI) |
+| ring supply sensitivity at the band for 3.2 GHz (%/V) | 1.041 | 3.363 (unmet) | 9.143 (unmet, not valid: the supply pair's operating points failed and its start left the bandgap unsettled) | <= 1.5 (project row ring_supply) | schematic | osc (CI) |
+| f_free shift with injection enabled (%) | 0.00029 | 0.00029 | 0.00027 | <= 0.05 | schematic | osc (CI) |
 | hold range either way at 3.2 GHz (%) | 0.5563 | 0 (the -0.4 % run slips; unmet) | 0.8270 | >= 0.4 | schematic | hold (CI) |
-| pulse width against 1/(2 f_out), worse of 2.4 and 3.2 GHz (%) | 1.18 | no figure (ring tuning failed at band 26) | 2.28 | <= 15 (project row pulse_width) | schematic | pulsegen (CI) |
-| pump charge slope against Icp, real pfd, -60..+60 ps (% off) | 22.2 (unmet) | 25.1 (unmet) | no figure (operating point) | <= 10 (project row pump_slope) | schematic | cp (CI) |
-| pump charge zero crossing (ps) | -23.2 (unmet) | -20.6 (unmet) | no figure | within +-2 (project row pump_zero) | schematic | cp (CI) |
-| reset delay less the pump's full-switching time (ps) | -116 (unmet) | -159 (unmet) | no figure | >= 0 (project row pump_full_switch) | schematic | cp (CI) |
-| pump up/down mismatch (%) | 1.99 | 2.62 (unmet) | no figure | <= 2 (project row pump_mismatch) | schematic | cp (CI) |
-| lock: ref_d to div peak to peak, last 10 of 42 cycles (ps) | 2.086 (unmet: drifts 0.22 ps a cycle) | no figure (ring tuning failed) | no figure (pump operating point) | <= 2 | schematic | lock (CI) |
-| lock: start error against the locked phase (ps) | 61.2 | | | >= 50 (the bench fails under it) | schematic | lock (CI) |
-| lock: power, both supplies (mW) | 44.82 | | | <= 70 at tt | schematic | lock (CI) |
+| pulse width against 1/(2 f_out), worse of 2.4 and 3.2 GHz (%) | 1.32 | 12.59 | 2.33 | <= 15 (project row pulse_width) | schematic | pulsegen (CI) |
+| pump charge slope against Icp, real pfd, -60..+60 ps (% off) | 8.03 | 7.95 | 7.28 | <= 10 (project row pump_slope) | schematic | cp (CI) |
+| pump charge zero crossing (ps) | -3.07 (unmet) | -6.39 (unmet) | -1.80 | within +-2 (project row pump_zero) | schematic | cp (CI) |
+| reset delay less the pump's full-switching time (ps) | -96 (unmet) | -144 (unmet) | -82 (unmet) | >= 0 (project row pump_full_switch) | schematic | cp (CI) |
+| pump up/down mismatch (%) | 1.75 | 3.34 (unmet) | 0.83 | <= 2 (project row pump_mismatch) | schematic | cp (CI) |
+| lock: ref_d to div peak to peak, last 10 of 42 cycles (ps) | 0.153 | no figure (the equilibrium search found a trim outside the trim: the injection lock still pulls in) | no figure (the bench's start was 49.9 ps off lock, under its 50; the run's own data give 0.095) | <= 2 | schematic | lock (CI) |
+| lock: start error against the locked phase (ps) | 50.1 | | 49.9 | >= 50 (the bench fails under it) | schematic | lock (CI) |
+| lock: trim at the loop's equilibrium (centred trim) and the pump's zero there (ps) | 67 (53), -24.8 | (13) | 94 start, -14.8 | | schematic | lock (CI) |
+| lock: power, both supplies (mW) | 44.93 | | | <= 70 at tt | schematic | lock (CI) |
 | lock: slip flag over the last 10 cycles | 0 | | | 0 | schematic | lock (CI) |
-| lock: minutes a corner | 50.5 | | | | | CI run on 8 cores |
+| lock: CPU-minutes a corner | 57.1 | 32 (stopped in stage 5) | 61 (wall) | | | CI run on 8 cores |
 | reference spur at 3.2 GHz (dBc) | unmet: needs the settling run | | | <= -35 | | pending |
 | largest npn13G2 VCE at 2.625 V, -40 / 125 C (V) | 1.742 / 1.918 | 1.732 / 1.906 | 1.751 / 1.927 | <= 1.6 (unmet) | schematic | soa (CI) |
 | least VCE of a conducting tail or signal npn13G2 at 2.375 V, -40 C (V) | 0.439 | 0.429 | 0.447 | >= 0.3 (project row soa_headroom) | schematic | soa (CI) |
@@ -75,12 +76,14 @@ CI run (`signoff run signoff/kaoli.toml`).
 | behavioural loop: ref_d to div peak to peak (ps) | 0.33 | | | <= 2 | model | benches/loop_bhv.sp (tests/test_loop_bhv.py) |
 | tracking loop wn, zeta, bandwidth, phase margin | 0.999 MHz, 1.13, 2.24 MHz, 65.3 deg | | | | model equations (plan's Kvco and Icp, not refitted to the new ring) | `python3 model/loop.py` |
 
-Bench CPU-minutes a corner in the CI run (8 cores, shared with the other benches): osc 20.6 (tt),
-18.4 (slow), unfinished after 45 (fast); hold 24.4, 23.9, 26.8; soa 17-20 for its three points;
-pulsegen 11.3 (tt), 13.4 (fast); cp 6.3, 5.1; lock 50.5 (tt). The whole CI run took 51 minutes of
-wall time and about 369 CPU-minutes (the last one, of the same design, 46 minutes and about 329),
-over the 200 aimed at (on two cores it would take close to three hours); osc, hold and soa are each over their 10 CPU-minutes a corner (signoff/pending,
-bench-economy).
+Bench CPU-minutes a corner (tt / slow / fast) in the CI run of commit 193e425 (8 cores, shared
+with the other benches; run_minutes, CPU of the bench and its ngspice runs): osc 15.4 / 13.7 / 29.4;
+hold 25.0 / 23.7 / 27.3; soa 19.0 / 17.3 / 17.9 for its three points; pulsegen 6.8 / 5.8 / 8.5; cp
+4.1 / 4.8 / 3.9; lock 57.1 / 32 (stopped in its fifth stage) / 61 (wall). The whole CI run took 76
+minutes of wall time and about 389 CPU-minutes (from /proc/stat over the run, nothing else
+running), over the 200 aimed at: on two cores it would take over three hours. osc, hold and soa are
+each over their 10 CPU-minutes a corner, and the lock bench alone takes about 57 a corner
+(signoff/pending, bench-economy and ci-budget).
 
 Block figures are from `signoff sim signoff/kaoli.toml BENCH --corner CORNER` runs made while
 designing each block; the rows marked CI are from the CI run of `signoff run signoff/kaoli.toml`.
@@ -96,8 +99,8 @@ injection-locked phase, and one short run with the pump on at two trims (the pum
 metered into the filter) finds the trim at which the pump's net charge per cycle is zero with the
 ring centred: the loop's equilibrium (design review DR2). The lock run starts there, 50 ps or more
 off the locked phase, with the pump on. Its runs add up to about 66 k time steps at 50 steps an
-output period. The plots docs/plots/lock.png and docs/plots/tuning.png come from that CI run's lock
-and osc benches at tt.
+output period. The plots docs/plots/lock.png and docs/plots/tuning.png come from the lock and osc
+benches at tt in the CI run of commit 193e425 (made by their benches; `make plots` redraws them).
 
 Rows still unmet, and parts not built yet, are listed in signoff/pending with their reasons; CI
 prints that list.

@@ -930,3 +930,18 @@ flip-flops switch at different points of edges whose mid-points the bench compar
 input buffers inside the pfd, then the cp bench driven through the loop's own refdelay and divider
 outputs. The lock bench starts at the loop's equilibrium, so its lock does not rest on this.
 Runs: equilibrium runs of the lock bench at tt (a copy of the tree and the CI run of 2026-12-21).
+
+## lock: at slow the injection lock is still pulling in when the equilibrium run starts
+What failed (open): the lock bench at slow stopped in its equilibrium run: "the trim at the loop's
+equilibrium, 160, is outside 0-127" (CI run of commit 193e425, 2026-12-21). In its alignment run
+(injection on, pump off) the detector's offset moved 27, 20, 15, 11, 8, 6, 5, 5 and 4 ps in
+successive reference cycles (a ratio near 0.75 a cycle), so after 10 cycles the locked phase read
+from the last five was not yet reached; in the equilibrium run the ring kept moving 4-5 ps a cycle
+at both trims, and the charge per cycle was no line of the offset (-3.0, -0.6, +0.5 fC at -1, -4,
+-9 ps; -0.8 to -1.2 fC at -52 to -62 ps; fitted slope 3.5 uA against 54 uA at tt). Cause: the
+injection's pull at slow is weak (the hold range at slow is 0.41 % by its fit, and the run 0.4 %
+below f_free slips, rows hold_up/hold_down), so the lock's own time constant is several reference
+cycles; the pump's full switching also outlasts the detector's pulse by 144 ps at slow. Fix: not
+made; next, the alignment run until the offset moves under 0.5 ps a cycle (sized by a step count
+from the measured ratio), or a stronger injection at slow (hold rows). Run: `signoff run
+signoff/kaoli.toml` (CI), lock bench at slow, schematic.
