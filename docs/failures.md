@@ -945,3 +945,23 @@ cycles; the pump's full switching also outlasts the detector's pulse by 144 ps a
 made; next, the alignment run until the offset moves under 0.5 ps a cycle (sized by a step count
 from the measured ratio), or a stronger injection at slow (hold rows). Run: `signoff run
 signoff/kaoli.toml` (CI), lock bench at slow, schematic.
+
+## lock: at slow the ring runs 0.5 % slow between pulses once the reference runs
+What failed (open): a copy of the lock bench with 20 alignment cycles in place of 10 (and the
+start 55 ps off lock) at slow: the detector's offset moved -26.6, -20.4, -15.0, -10.6, -7.9, -6.3,
+then a steady -3.5 to -4.2 ps each reference cycle to the end, so the ring never locked, and the
+bench stopped ("the trim that centres the detector, -15, is outside 0-127"). The preset on the same
+deck, with no reference edge, had put f_free within 19 ppm of 16 f_ref (vctrl 1.1535 V), and vctrl
+held 1.1533-1.1537 V through the alignment run; yet the ring's period between pulses (crossings in
+the middle 60 % of each reference cycle) was 0.52-0.55 % long in cycles 5 to 19. At tt the same
+reading in the locked run is 0.38 % (centring_preset_ppm 3806, CI run of 193e425). So with the
+reference running, the ring's own frequency falls by some 0.4-0.5 %, more than the injection's
+hold at slow (0.41 % by its fit), and most of it at tt (0.56 %). Row inj_shift (injection enabled,
+no reference edge, 0.00029 %) does not see it, and the hold bench's f_free is read without
+reference edges too. Cause: not traced; candidates are the pulse generator's replica or injector
+disturbing the ring's bias or tail lines at each pulse, and a slow tail of the injected current
+after the pulse. Next: the ring's period between pulses against its free-running period in a hold
+run at tt, with the replica's and injector's currents metered. This likely explains hold at slow
+and the lock at slow; the centring row (500 ppm) will need it. Run: `signoff sim
+signoff/kaoli.toml lock --corner slow` on a copy of 1b6d48b with ALIGN_CYCLES 20 and PHASE_ERROR
+55 ps, 2026-12-21, schematic.
