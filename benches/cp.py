@@ -3,11 +3,12 @@
 
 Two decks, each one ngspice session:
 - static (benches/cp.sp): pump current at codes 0, 16 and 31, up/down mismatch over the control
-  window 0.6-1.6 V, leakage with en low and supply current from operating points with vctrl held,
+  window 0.6-1.6 V, leakage with en low and supply current from dc sweeps of the held vctrl,
   then the presets into the real filter;
 - sweep (written here): the real pfd drives the pump at code 16 into the real filter, which starts
   at Vmid (C1's node at 1.1 V) and moves under 3 mV. Reference and divided clock come from kit
-  gates (an and2 and a buf_2 each, as the pfd bench) behind 50 ps source edges, 200 MHz. One
+  gates (an and2 and a buf_2 each, as the pfd bench) behind 50 ps source edges, 200 MHz; the static
+  codes are DC levels through 1 kohm. One
   warm-up cycle, then one cycle at each offset of the divided clock after the reference, -60 to
   +60 ps in 5 ps steps, then one cycle with up alone for 2 ns and, after a quiet one, one with dn
   alone for 2 ns.
@@ -31,6 +32,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import ringtune  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CODE = 16
@@ -41,6 +43,7 @@ HIGH = 2.45e-9           # clock high time
 OFFSETS_PS = list(range(-60, 61, 5))
 LONG = 2e-9              # up or dn alone, for the switching times; long enough for the slow corner
 FULL = 0.9               # share of the plateau current that counts as switched
+SOURCE_R = 1e3           # ohm: a static code's source, a logic output's resistance (as the lock bench's codes)
 STEP_MAX = 5e-12         # largest time step, sized by steps: 1000 a cycle; 20 ps gave the same slope and zero within 1 % and 1 ps, switching times 80 ps short
 STATIC = ["icp_min_ua", "icp_mid_ua", "icp_max_ua", "mismatch_max_pct", "leak_na", "idd_ma",
           "preset_lo_v", "preset_mid_v", "preset_hi_v", "op_residual_uv"]
@@ -51,6 +54,7 @@ VSTART, VSTART_TOL = 1.1, 0.05  # the filter starts at Vmid; an operating point 
 NODESET = (".nodeset v(xdut.uset)=2.5 v(xdut.urst)=0 v(xdut.upcg)=2.5 "
            "v(xdut.updg)=1.0 v(xdut.dncg)=0 v(xdut.dndg)=1.1 v(xdut.vcp)=1.0 v(xdut.vsw)=1.05 v(xdut.dumpu)=1.08 v(xdut.dumpd)=1.0 v(xdut.po1)=2.15 "
            "v(xdut.no1)=0.25 v(xdut.vcas)=1.5 v(xdut.pshift)=2.4 v(xdut.pshiftb)=0 v(xdut.presetgate)=0")
+DRIVERS = ["sg13g2_buf_2", "sg13g2_and2_1"]  # the kit gates of the bench's drivers
 ERRORS = re.compile(r"(?im)^.*(error|singular matrix|timestep too small|no convergence|aborted).*$")
 
 
@@ -76,25 +80,45 @@ def clock_pwl(edges):
     return "pwl(" + " ".join(points) + ")"
 
 
-def sweep_deck(header, netlist):
+def drivers(netlist, folder):
+    """A file of the drivers' kit cells that the blocks' netlist lacks, copied from the kit's library."""
+    text = Path(netlist).read_text(errors="replace")
+    library = None
+    cells = []
+    for name in DRIVERS:
+        if ringtune.has_cell(text, name):
+            continue
+        library = library or ringtune.STDCELLS.read_text(errors="replace")
+        found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b", library)
+        if found is None:
+            raise measure.MeasureError(f"{name} is not in {ringtune.STDCELLS}")
+        cells.append(found[0])
+    path = Path(folder) / "drivers.spice"
+    path.write_text("\n".join(cells) + "\n")
+    return path
+
+
+def sweep_deck(header, netlist, cells):
     runs = cycles()
     stop = runs[-1][0] + 1.5e-9
-    bits = "\n".join(f"vb{k} b{k}_in 0 {{vlogic*{(CODE >> k) & 1}}}\nxb{k} b{k} b{k}_in vlogic 0 sg13g2_buf_2"
+    bits = "\n".join(f"vb{k} b{k}_in 0 {{vlogic*{(CODE >> k) & 1}}}\nrb{k} b{k}_in b{k} {SOURCE_R:g}"
                      for k in range(5))
     return f"""cp sweep: the real pfd drives the pump at code {CODE} into the real filter held near Vmid
 .include {header}
 .include {netlist}
+.include {cells}
 vdd vdd 0 {{vdd}}
 vlogic vlogic 0 {{vlogic}}
 vlogicp vlogic vlogic_pfd 0
+* static codes: DC levels through a logic output's resistance (kit buffers here cost 36 MOS a step)
 {bits}
 ven en_in 0 {{vlogic}}
-xben en en_in vlogic 0 sg13g2_buf_2
+rben en_in en {SOURCE_R:g}
 vp p_in 0 0
-xbp0 p0 p_in vlogic 0 sg13g2_buf_2
-xbp1 p1 p_in vlogic 0 sg13g2_buf_2
+rbp0 p_in p0 {SOURCE_R:g}
+rbp1 p_in p1 {SOURCE_R:g}
 vc sc 0 {{vlogic}}
-xbc slip_clr sc vlogic 0 sg13g2_buf_2  ; slip flag held clear
+rbc sc slip_clr {SOURCE_R:g}  ; slip flag held clear
 * bias: 100 ua from vdd, as the bandgap's output
 xrb vdd ibias 0 rppd w=0.5u l=33.5u
 * clocks: source edges through kit gates, as the pfd bench (the divider's and refdelay's kit-cell edges)
@@ -110,10 +134,11 @@ xdut vdd vlogic 0 ibias up dn en b0 b1 b2 b3 b4 p0 p1 out cp
 vmeter out vctrl 0
 xf vctrl 0 filter
 cring vctrl 0 50f  ; the ring's control input
-.ic v(xf.zero)=1.1
+.ic v(xf.zero)=1.1 v(up)=0 v(dn)=0
 {NODESET}
 * the detector idle and the filter at Vmid: without them the operating point fell to the transient op,
-* which dropped the .ic and started vctrl at 0.41-0.46 V (fast, slow)
+* which dropped the .ic and started vctrl at 0.41-0.46 V (fast, slow); up and dn held low as well: the
+* detector's reset loop also has a balanced solution at mid-rail
 .nodeset v(vctrl)=1.1 v(xf.zero)=1.1 v(xpfd.rst_n)=1.2 v(up)=0 v(dn)=0
 .options method=trap rshunt=1e12  ; 1 pa a volt from every node: the off switches' nodes float in the operating point
 .control
@@ -125,9 +150,9 @@ echo "@@done"
 """
 
 
-def static_deck(header, netlist):
+def static_deck(header, netlist, cells):
     body = (ROOT / "benches" / "cp.sp").read_text().splitlines()
-    return "\n".join([body[0], f".include {header}", f".include {netlist}"] + body[1:]) + "\n"
+    return "\n".join([body[0], f".include {header}", f".include {netlist}", f".include {cells}"] + body[1:]) + "\n"
 
 
 def run(text, folder, name):
@@ -203,12 +228,13 @@ def main():
     started = time.process_time()
     wall = time.time()
     try:
-        log = run(static_deck(header, netlist), folder, "static")
+        cells = drivers(netlist, folder)
+        log = run(static_deck(header, netlist, cells), folder, "static")
         figures = measure.printed_figures(log, STATIC)
         if figures["op_residual_uv"] > OP_RESIDUAL_UV:
             raise measure.MeasureError(f"static: an operating point did not converge (buffer outputs "
                                        f"{figures['op_residual_uv']:.3g} uV off their rails); its currents are not figures")
-        run(sweep_deck(header, netlist), folder, "sweep")
+        run(sweep_deck(header, netlist, cells), folder, "sweep")
         figures.update(sweep_figures(folder, figures["icp_mid_ua"] * 1e-6, vlogic))
     except measure.MeasureError as err:
         sys.exit(f"cp: {err}")

@@ -47,103 +47,94 @@ vhold hold 0 1.1
 + v(xdut.pshift)=2.4 v(xdut.pshiftb)=0 v(xdut.presetgate)=0
 
 .options method=trap rshunt=1e12  ; 1 pa a volt from every node: without it the operating points of the pump need the pseudo-transient start and come out wrong
+.options reltol=1e-4  ; the sweeps' points agree with single operating points to 1e-5 of icp (at 1e-3 the two forms differed by 0.03 % of icp, 0.03 in mismatch_max_pct at slow)
 .control
 set mismatch = 0
 set leak = 0
-* residual: how far the kit buffers' outputs sit from their rails in each operating point, and the
-* preset switch's gate from vss (presets are released here); an operating point that did not converge
-* leaves them off (0.1 mV seen; at tt one came back with the preset gate at vdd), and the bench then fails
+* residual: how far the kit buffers' outputs sit from their rails at each point, and the preset switch's
+* gate from vss (presets are released here); a point that did not converge leaves them off (0.1 mV
+* seen; at tt one came back with the preset gate at vdd), and the bench then fails
 set residual = 0
+* each state is one dc sweep of vctrl over the window 0.6-1.6 V (index 2 is 1.1 V): the points after the
+* first start from their neighbour's solution, where 30 separate operating points each needed gmin
+* stepping (14 of the deck's 19 s at tt, most of 33 s at slow); a sweep whose residual is off is repeated 0.1 and 0.3 mV away
+* (the pump's output conductance moves its current by picoamperes), then the residual judges
 foreach c 0 31 16
   alterparam code=$c
   reset
-  foreach vc 1.1 0.6 0.85 1.35 1.6
-    alter vhold dc = $vc
+  alter vup dc = 1.2
+  alter vdn dc = 0
+  foreach dv 0 1e-4 3e-4
+    let lo = 0.6 + $dv
+    let hi = 1.6 + $dv
+    dc vhold $&lo $&hi 0.25
+    let r = vecmax(abs(v(up) - v(vlogic)) + abs(v(dn)) + abs(v(xdut.presetgate)))
+    if r < 1e-5
+      break
+    end
+  end
+  if r > $residual
+    set residual = "$&r"
+  end
+  let iu = i(vmeter)
+  if length(iu) <> 5
+    echo "Error: the vctrl sweep gave $&length(iu) points, not 5"
+  end
+  let k = 0
+  while k < 5
+    let x = iu[k]
+    set iu$&k = "$&x"
+    let k = k + 1
+  end
+  let icp = iu[2]*1e6
+  let idd = i(vddm)[2]*1e3
+  set icp_$c = "$&icp"
+  set idd_$c = "$&idd"
+  alter vup dc = 0
+  alter vdn dc = 1.2
+  foreach dv 0 1e-4 3e-4
+    let lo = 0.6 + $dv
+    let hi = 1.6 + $dv
+    dc vhold $&lo $&hi 0.25
+    let r = vecmax(abs(v(up)) + abs(v(dn) - v(vlogic)) + abs(v(xdut.presetgate)))
+    if r < 1e-5
+      break
+    end
+  end
+  if r > $residual
+    set residual = "$&r"
+  end
+  let id = i(vmeter)
+  let iuv = vector(5)
+  let iuv[0] = $iu0
+  let iuv[1] = $iu1
+  let iuv[2] = $iu2
+  let iuv[3] = $iu3
+  let iuv[4] = $iu4
+  let mm = vecmax(100*abs(iuv + id)/((iuv - id)/2))
+  if mm > $mismatch
+    set mismatch = "$&mm"
+  end
+  if $c = 16
     alter vup dc = 1.2
-    alter vdn dc = 0
-    op
-    let r = abs(v(up) - v(vlogic)) + abs(v(dn)) + abs(v(xdut.presetgate))
-    * a point whose buffers sit off their rails did not converge: again from a vctrl 0.1 and 0.3 mV away
-    * (the pump's output conductance moves its current by picoamperes), then the residual judges
-    if r > 1e-5
-      let vcx = $vc + 1e-4
-      alter vhold dc = $&vcx
-      op
-      let r = abs(v(up) - v(vlogic)) + abs(v(dn)) + abs(v(xdut.presetgate))
-      if r > 1e-5
-        let vcx = $vc + 3e-4
-        alter vhold dc = $&vcx
-        op
-        let r = abs(v(up) - v(vlogic)) + abs(v(dn)) + abs(v(xdut.presetgate))
+    alter ven dc = 0
+    foreach dv 0 1e-4 3e-4
+      let lo = 0.6 + $dv
+      let hi = 1.6 + $dv
+      dc vhold $&lo $&hi 0.25
+      let r = vecmax(abs(v(up) - v(vlogic)) + abs(v(en)) + abs(v(xdut.presetgate)))
+      if r < 1e-5
+        break
       end
-      alter vhold dc = $vc
     end
     if r > $residual
       set residual = "$&r"
     end
-    let iu = i(vmeter)
-    set iu = "$&iu"
-    if $vc = 1.1
-      let icp = iu*1e6
-      let idd = i(vddm)*1e3
-      set icp_$c = "$&icp"
-      set idd_$c = "$&idd"
+    let lk = vecmax(abs(i(vmeter)))*1e9
+    if lk > $leak
+      set leak = "$&lk"
     end
-    alter vup dc = 0
-    alter vdn dc = 1.2
-    op
-    let r = abs(v(up)) + abs(v(dn) - v(vlogic)) + abs(v(xdut.presetgate))
-    * a point whose buffers sit off their rails did not converge: again from a vctrl 0.1 and 0.3 mV away
-    * (the pump's output conductance moves its current by picoamperes), then the residual judges
-    if r > 1e-5
-      let vcx = $vc + 1e-4
-      alter vhold dc = $&vcx
-      op
-      let r = abs(v(up)) + abs(v(dn) - v(vlogic)) + abs(v(xdut.presetgate))
-      if r > 1e-5
-        let vcx = $vc + 3e-4
-        alter vhold dc = $&vcx
-        op
-        let r = abs(v(up)) + abs(v(dn) - v(vlogic)) + abs(v(xdut.presetgate))
-      end
-      alter vhold dc = $vc
-    end
-    if r > $residual
-      set residual = "$&r"
-    end
-    let mm = 100*abs($iu + i(vmeter))/(($iu - i(vmeter))/2)
-    if mm > $mismatch
-      set mismatch = "$&mm"
-    end
-    if $c = 16
-      alter vup dc = 1.2
-      alter ven dc = 0
-      op
-      let r = abs(v(up) - v(vlogic)) + abs(v(en)) + abs(v(xdut.presetgate))
-      * a point whose buffers sit off their rails did not converge: again from a vctrl 0.1 and 0.3 mV away
-      * (the pump's output conductance moves its current by picoamperes), then the residual judges
-      if r > 1e-5
-        let vcx = $vc + 1e-4
-        alter vhold dc = $&vcx
-        op
-        let r = abs(v(up) - v(vlogic)) + abs(v(en)) + abs(v(xdut.presetgate))
-        if r > 1e-5
-          let vcx = $vc + 3e-4
-          alter vhold dc = $&vcx
-          op
-          let r = abs(v(up) - v(vlogic)) + abs(v(en)) + abs(v(xdut.presetgate))
-        end
-        alter vhold dc = $vc
-      end
-      if r > $residual
-        set residual = "$&r"
-      end
-      let lk = abs(i(vmeter))*1e9
-      if lk > $leak
-        set leak = "$&lk"
-      end
-      alter ven dc = 1.2
-    end
+    alter ven dc = 1.2
   end
 end
 echo "icp_min_ua = $icp_0"
@@ -159,6 +150,8 @@ echo "op_residual_uv = $&res_uv"
 alter vup dc = 0
 alter vdn dc = 0
 alter rhold = 1e15
+* the transient's operating point failed at fast with reltol 1e-4: back to the default for it
+option reltol=1e-3
 tran 2p 4u 0 1n
 meas tran preset_lo_v find v(vctrl) at=2u
 meas tran preset_hi_v find v(vctrl) at=3u

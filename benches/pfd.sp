@@ -15,13 +15,16 @@ xdr ref_d gr vlogic vss sg13g2_buf_2  ; refdelay ends in a kit inverter
 xdd div gd vlogic vss sg13g2_buf_2  ; the divider's kit-cell edge
 xdc slip_clr sc vlogic vss sg13g2_buf_2
 xdut vlogic_pfd vss ref_d div slip_clr up dn slip pfd
-* stand-in for the pump: its input gates (sg13g2_and2_2 on up and dn in circuits/cp.spice), enabled;
+* stand-in for the pump: its input gates (sg13g2_nand2_2 on up and dn in circuits/cp.spice), enabled;
 * the whole pump and filter double this bench's time
 ve pe 0 {vlogic}
 xbe en_cp pe vlogic vss sg13g2_buf_2
-xcu upe up en_cp vlogic vss sg13g2_and2_2
-xcd dne dn en_cp vlogic vss sg13g2_and2_2
+xcu upe up en_cp vlogic vss sg13g2_nand2_2
+xcd dne dn en_cp vlogic vss sg13g2_nand2_2
 csl slip vss 3f  ; stand-in for the logic's synchroniser input until the logic is drawn
+* the detector idle in the operating point: its reset loop also has a balanced solution (up and dn
+* at ~0.66 V), which the operating point found without this and left until 1.3 ns
+.ic v(up)=0 v(dn)=0
 .tran 5p 24n
 .control
 * figures are kept in shell variables: every run starts a new plot

@@ -24,7 +24,11 @@ xb4 trim4 c4 vlogic vss sg13g2_buf_1
 xb5 trim5 c5 vlogic vss sg13g2_buf_1
 xb6 trim6 c6 vlogic vss sg13g2_buf_1
 xdut vlogic_rd vss ref_buf trim0 trim1 trim2 trim3 trim4 trim5 trim6 ref_d refdelay
-xl q ref_d vlogic vlogic vlogic vss sg13g2_dfrbpq_1  ; the pfd's input flop, its only load on ref_d
+* the pfd's gates on ref_d, its only load (xmu2, xmu5, xsu2, xsu6 in circuits/pfd.spice), as gate loads
+xl1 vss ref_d vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xl2 vlogic ref_d vlogic vlogic sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xl3 vss ref_d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xl4 vlogic ref_d vlogic vlogic sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 .tran 5p 1.8n
 .control
 * one short run a code: the code sources are altered, the edge at ~0.35 ns is timed

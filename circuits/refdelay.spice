@@ -2,7 +2,7 @@
 * ports: vlogic vss ref_buf trim0..trim6 ref_d; supply vlogic 1.2 V; budget 0.3 mA; bench benches/refdelay.sp
 * trim: bit k drives 2^k identical unit cells (two-inverter buffer + pmos varactor on node t), so code k
 * is k units in the on state: the delay rises with every code at every corner, with no floating node
-* fixed part: the dlygate4sd1_1 stages (~130 ps each at tt) and buf_1 stages (~60 ps) between d and f
+* fixed part: a long-channel inverter on t, then three plain inverters that square its edge (~45 ps at tt)
 .subckt refdelay vlogic vss ref_buf trim0 trim1 trim2 trim3 trim4 trim5 trim6 ref_d
 xin a ref_buf vlogic vss sg13g2_inv_1  ; one kit input on ref_buf
 xmn t a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; falling edge at t, not trimmed
@@ -42,11 +42,14 @@ xbp6 g6 trim6 vlogic vlogic sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p
 xdn6 s6 g6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=64  ; 64 units: holds s6 low, varactor off
 xdp6 s6 g6 vlogic vlogic sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=64  ; 64 units
 xv6 s6 t s6 vlogic sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=64  ; 64 units
-xr d t vlogic vss sg13g2_inv_1  ; squares the slow edge at t
-xf1 f1 d vlogic vss sg13g2_dlygate4sd1_1  ; fixed delay stage
-xf2 f2 f1 vlogic vss sg13g2_dlygate4sd1_1  ; fixed delay stage
-xf3 f f2 vlogic vss sg13g2_buf_1  ; fixed delay stage, fine
-xo ref_d f vlogic vss sg13g2_inv_2  ; kit edge into the pfd's clock pin
+xr1 d t vlogic vlogic sg13_lv_pmos w=0.42u l=1.6u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u  ; fixed delay: long and narrow on t, the old fixed part's delay at tt (~620 ps at code 64)
+xr2 d t vss vss sg13_lv_nmos w=0.42u l=1.6u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xf1 f1 d vlogic vlogic sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u  ; squares d's slow edge, as the kit's inv_1
+xf2 f1 d vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
+xf3 f f1 vlogic vlogic sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u  ; squares again, as the kit's inv_2
+xf4 f f1 vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u
+xo1 ref_d f vlogic vlogic sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u  ; sharp edge into the pfd's clock gates, as the kit's inv_2
+xo2 ref_d f vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u
 * estimated wire loads, go when the block is drawn
 cw_t t vss 5f  ; ~50 um of Metal2 across the unit array
 cw_ref_d ref_d vss 5f  ; ~50 um of Metal2 to the pfd

@@ -1,4 +1,4 @@
-* sampler: clocked npn13G2 cml latch on the ring's stage 1, read by a kit flip-flop at 1.2 V
+* sampler: clocked npn13G2 cml latch on the ring's stage 1, read by a short-window latch at 1.2 V
 * ports: vdd vlogic vss ibias clk_sp clk_sn ip in early; supply vdd 2.5 V, vlogic 1.2 V
 * budget 1 mA; bench benches/sampler.sp
 * early = 1 when ip - in > 0 at the rising edge of clk_sp - clk_sn, that is when the rising
@@ -53,11 +53,34 @@ xmclp mirror_c mirror_c vlogic vlogic sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=
 xmclo clock mirror_c vlogic vlogic sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrsc sc vss vss rppd w=0.5u l=25.8u
 
-* flip-flop clocked well inside the latch's hold phase
-xbd data decision vlogic vss sg13g2_buf_1
-xbc clock_a clock vlogic vss sg13g2_buf_1
-xdc1 clock_b clock_a vlogic vss sg13g2_dlygate4sd3_1  ; waits for regeneration and the dividers
-xff early early_b clock_b data vlogic vlogic vss sg13g2_dfrbp_1
+* retiming latch, open for a window well inside the latch's hold phase: from ~500 to ~840 ps after the
+* clock comparator rises at tt (the kit flip-flop it replaces sampled at ~560 ps), when the regeneration
+* and the dividers have settled, and shut long before the hold phase ends; early = data at the window's
+* end, held until the next window
+xbd1 datab decision vlogic vlogic sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u  ; squares the comparator's slow edge, minimum
+xbd2 datab decision vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xdc1 c1 clock vlogic vlogic sg13_lv_pmos w=1u l=0.35u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; delay stage, long, on the clock comparator: c1 falls ~500 ps after it rises, the window opens
+xdc2 c1 clock vss vss sg13_lv_nmos w=0.42u l=0.35u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xdc3 c2 c1 vlogic vlogic sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; delay stage: c2 rises after c1 falls, by xcw, and shuts the window
+xdc4 c2 c1 vss vss sg13_lv_nmos w=0.42u l=0.5u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xcw c2 vss cap_cmim w=3.2u l=3.2u  ; 15 fF (10.2 um2): with xdc3, the window's width, ~330 ps at tt
+xwn1 wx c1 vlogic vlogic sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u  ; en = not (c1 or c2), two pmos in series, twice minimum
+xwn2 en c2 wx vlogic sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xwn3 en c1 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xwn4 en c2 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xwi1 enb en vlogic vlogic sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u  ; enb, minimum
+xwi2 enb en vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+* early = not ((en and datab) or (enb and q)), q = not early
+xl1 early en lx vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u  ; two in series, twice minimum: drives early's wire
+xl2 lx datab vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xl3 early enb ly vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xl4 ly q vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xl5 lz en vlogic vlogic sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.5712p as=0.5712p pd=4.04u ps=4.04u  ; two in series, twice the nmos
+xl6 lz datab vlogic vlogic sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xl7 early enb lz vlogic sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xl8 early q lz vlogic sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.5712p as=0.5712p pd=4.04u ps=4.04u
+xlq1 q early vlogic vlogic sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u  ; feedback, minimum
+xlq2 q early vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 
 * estimated wire loads, go when the block is drawn
 cw_early early vss 5f  ; ~50 um of Metal2 to the logic

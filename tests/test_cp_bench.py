@@ -172,3 +172,14 @@ def test_sweep_figures_refuse_a_lost_filter_start(tmp_path):
         cp.sweep_figures(tmp_path, ICP, 1.2)
     synthetic_sweep(tmp_path, 1.0, 0.0, vctrl=1.14)  # within 50 mV of Vmid: a figure
     assert cp.sweep_figures(tmp_path, ICP, 1.2)["zero_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_drivers_copies_only_the_kit_cells_the_netlist_lacks(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sg13g2_and2_1 X A B VDD VSS\n.ends\n")
+    text = cp.drivers(netlist, tmp_path).read_text()
+    assert text.lower().count(".subckt sg13g2_buf_2 ") == 1
+    assert "sg13g2_and2_1" not in text.lower()
+    monkeypatch.setattr(cp, "DRIVERS", ["sg13g2_no_such_cell"])
+    with pytest.raises(measure.MeasureError):
+        cp.drivers(netlist, tmp_path)

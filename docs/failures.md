@@ -965,3 +965,178 @@ run at tt, with the replica's and injector's currents metered. This likely expla
 and the lock at slow; the centring row (500 ppm) will need it. Run: `signoff sim
 signoff/kaoli.toml lock --corner slow` on a copy of 1b6d48b with ALIGN_CYCLES 20 and PHASE_ERROR
 55 ps, 2026-12-21, schematic.
+
+## hold: the run 0.4 % above f_free stopped at fast at every gmin
+What failed: in the hold bench's run at x = +0.4 % at fast (band 6, vctrl 1.2936 V, 40 steps a
+cycle, the state from a tuning run with the reference running), the transient stopped at 16.47 ns,
+about 0.5 ns after the fourth reference edge (timestep too small, the temperature limiting function
+of an npn13G2 received NaN), at gmin 1 nS and again alone at 0.1 nS; the device named is the
+deck's last npn13G2 (the stand-in bias diode xq_ibias_vwin), which ngspice checks first. Cause: not
+traced to a device; with rshunt 1 pS on every node the same deck ran through, and both decks took
+the same Newton iterations (12075 and 12073) and points up to 16 ns, so the option does not move
+the run where it converged before. Fix: every hold and tuning run has rshunt = 1e12 (1 pA a volt).
+Run: `signoff sim signoff/kaoli.toml hold --corner fast` on a copy, then its deck by hand, schematic.
+
+## hold: at slow the ring sped up 0.1 % a reference period in every run from the start
+What failed: with the reference running and inj_en low, every run of the hold bench at slow that
+began from the start's state read 3.1945, 3.1972, 3.1992 GHz in its first three reference periods
+(band 26, 1.12 V), and each tuning try the same way, so f_free was tuned on a moving ring; at tt
+and fast the same runs settled within 0.01 % in the second period. Cause: the start puts the
+bandgap's own operating point into its final state, and at slow that moves vbg from 1.1924 V (after
+the 30 ns settling run) to 1.2004 V; the ring's tail line and the thermal nodes then settle to it
+over some ten nanoseconds in every run. Fix: each tuning try starts from the final state of the try
+before, and the hold runs from the final state of the try kept. Run: `signoff sim
+signoff/kaoli.toml hold --corner slow` on a copy, schematic.
+
+## pfd: own flip-flops' outputs taken from their feedback inverter: detector gain 1.76
+What failed: with up and dn taken from the inverters that also hold the flip-flops, fed the reset
+nand and the other side's slip timer, up - dn came out 35 ps for 20 ps at the inputs and the cp
+bench's charge slope was 14.9 % high at tt (the row's limit is 10). Cause: the output node's load
+changed with the other side's state. Fix: a separate output stage from sbu/sbd, as the kit's buf_2,
+alike on both sides. Run: hand decks of the pfd bench, cp bench at tt, schematic, 2026-12-21.
+
+## pfd: the reset line both sides share slowed the edges that came together
+What failed: with the output stages apart the detector still gave up - dn = 22.2 ps for 20 ps and
+64.7 for 60 (gain 1.08-1.11), the kit flip-flops' 1.06-1.08, and the cp slope 9.65 % high at tt.
+Cause: rst_s sat at the top of each set stack, where the falling sbu/sbd kicked it through the wide
+nmos' gate-drain capacitance: 0.2 V of dip when both sides switched together, 0.16 V less when one
+did, so lone edges were 5-8 ps faster. Fix: rst_s at the foot of each stack: gain 1.01-1.04 at every
+corner, cp slope 2.2 % at tt. Run: hand decks of the pfd bench (tt, slow, fast), cp bench, 2026-12-21.
+
+## pfd: slip timer threshold from 65 to over 130 ps over corners
+What failed: a timer node charged through two long pmos set the flag at 60-70 ps at tt, 85 at fast
+and above 130 at slow; a slow sbu edge (300 ps at slow through three narrow nmos in series) and the
+flag latch's own slow node added to it. Cause: the charging current and the latch's response both
+followed the corner. Fix: wide switch pmos into an rppd and cap_cmim timer, a 2 um set nmos, the
+flag latch's nodes kept off the output wire (its own inverter drives slip), and 2 um set stacks:
+80-100 ps at tt, 60-80 at fast, 120-140 at slow (slip_in_lock 0 and slip_on_slip 1 at every
+corner). Run: hand decks of the pfd bench with offsets 0-200 ps, tt, slow, fast, 2026-12-21.
+
+## pfd: the operating point sat on the reset loop's balanced solution
+What failed: the pfd bench's operating point had up and dn at 0.66 V and rst_n at 0.62 V; they fell
+only at 1.3 ns, so the bench's edge counts were off by one and its widths came out negative. In an
+earlier version a slow rst_s release (0.7 ns, a long inverter) also left the first reference edge
+unfired and dn stuck high for a cycle. Cause: the loop up/dn - nand - delay - clear has a mid-rail
+solution, which the operating point found; nodesets did not move it. Fix: the pfd and cp benches
+hold up and dn low by .ic for the operating point; rst_s releases through a plain inverter. Run:
+hand decks of the pfd bench, tt, 2026-12-21.
+
+## sampler: retiming window never opened
+What failed: the first short-window latch (clock delayed by long inverters, window = delayed clock and
+not a further-delayed copy) never opened: decisions read 3 of 6 at tt. Cause: the clock comparator's
+output rises slowly (0.55 to 0.66 V in 200 ps), and the narrow long stage that set the width was
+kicked to 1.8 V by its input's edge and then fell as the first one rose. Fix: the width from a plain
+long stage into a 15 fF cap_cmim, the window a nor of the two delayed copies: 6 of 6 at tt, 5 of 6
+at slow and fast as with the kit flip-flop (the +-2 ps cases, entry above). Run: hand decks of the
+sampler bench, sampler bench tt, slow, fast, 2026-12-21.
+
+## soa: starts from the deck's own operating point found none or drifted
+What failed: to cut the soa bench's start (power-up, 30 ns settling, every node held by .ic), the run
+started from the deck's own operating point with only the bandgap's nodes held: found at tt (at
+-40 C only with gmin 1e-10), none at slow 2.625 V 125 C or -40 C with gmin 1e-9 or 1e-10 (npn13G2
+thermal node NaN at xbg.xqa), nor with a 4 ns power-up as .nodeset. A held operating point after a
+4 or 12 ns power-up that solved the ring's and replica's bias lines (and the ibias lines and thermal
+nodes) started with vce_max 2.0-2.6 V and was still 4-13 mV under the settled figure 12-24 ns on at
+slow 125 C; solving only the bias lines before a 15 ns settling run left vce_min 15 mV low at tt
+2.375 V -40 C (0.4247 against 0.4392 V). Cause: the held nodes are a power-up instant, not the
+running state; with the lines solved, held tail emitters drew large currents, and the solved
+thermal nodes sat at up to 24 K rise against 0.4 K settled (pulsegen deck's start), relaxing over
+tens of nanoseconds. Fix: none kept; the bench keeps start.py's power-up (10 ps steps) and settling
+(6.25 ps) and measures 7 ns. Run: soa bench, tt and slow, pulsegen bench tt, 2026-12-21, schematic.
+
+## osc: the supply pair's deck found no operating point at fast, and runs after the first of a session failed
+What failed: at fast the supply pair's deck (the real pulse generator, vdd 10 mV under the corner's)
+found no operating point from ngspice's own first guess (NaN from an npn13G2 thermal node, xbg.xqa
+first); the retries ended at the deck's starting state, which printed 9.143 %/V. At tt, once the
+sampler changed (2026-12-21), the same deck's own operating point at band 16 failed too. In one
+session of that deck with a few nodes held, the runs after the first lost their operating point
+though each solved alone (fast, four runs; with `reset` between them as well). Cause: not traced
+further than the Newton path through the pulse generator's cross-coupled replica stages and the
+thermal nodes. Fix: every npn13G2 thermal node and the pulse generator's four outputs held for the
+operating point only (the thermal nodes from the held-level deck's own operating point at the same
+band, VMID and the run's own supply; the pulse generator's from the real deck's state at band 16),
+every other node solved, each run in a session of its own. Run: osc bench at fast and tt; hand runs
+of the pair at fast, schematic.
+
+## osc: the supply figure moved with where each run's window began
+What failed: at tt the supply pair read 0.880 %/V at gmin 1 nS and 1.094 %/V at 0.1 nS (held at the
+corner's vdd), 0.823 held at each run's own supply, 1.031 from their own operating points. Cause: the
+periods still settle, by 1500 ppm at cycle 10 down to 5 ppm at cycle 40, and a run with one more
+crossing in its first nanosecond began its window, counted from the first edge, a cycle earlier in
+that settling: 4e-5 of frequency against the pair's 2e-4. Fix: the supply and injection pairs are
+read over their last 30 and 20 cycles (ringtune.last_frequency), so compared runs share a window in
+time: then 1.003 %/V own, 1.011 held at each run's supply (0.1 nS), 1.001 (1 nS), 1.065 held at the
+corner's vdd. Run: hand runs of the supply pair at tt, band 15, schematic, 2026-12-21.
+
+## lock: the ring's frequency with injection off is not its frequency in lock
+What failed: the lock bench preset vctrl with the reference running and injection off (design
+review RL5) to -10 ppm of 16 f_ref at tt, and the lock run from there read the ring +1288 ppm fast
+between pulses, early 10 of 10. Measured at tt at one vctrl: +356 ppm with injection off, about
++1900 ppm in lock with the pump off, some 500 ppm less with the pump on (slow: -2168, -39 and
+-699 ppm); vctrl also rises about 3 mV once injection starts (the pump's own charge gives 0.5 mV)
+and settles over some 30 ns. Cause of the shifts not traced (injection, the pump's enable).
+Fix: the bench reads the ring between pulses in lock, pump on, divided clock aligned, corrected
+for vctrl's settling, and moves the filter's start by secant steps between sessions until it is
+within 250 ppm; the injection-off reading stays as preset_signed_ppm. Run: hand runs of
+benches/lock.py at tt and slow (schematic, 2026-12-21); then -373 ppm in the lock run at tt.
+
+## lock: the sampler balances only with the ring 0.24 % slow (tt)
+What failed (open): nulling the sampler's early/late balance in the lock bench's search. At tt,
+in lock with the pump on, the sampler's clock edge came 41.1 ps after the ring's rising crossing
+with the ring +1679 ppm fast between pulses and 5.9 ps after at -1842 ppm (about 1 ps a 100 ppm,
+as a hold of about 0.45 % gives), so the decision balances near -2400 ppm; there the trim at the
+pump's zero was 137, outside 0-127, and the bench stopped. A run with the ring centred (-373 ppm)
+kept early 10 of 10 over its last cycles. Cause: not traced; the sampling instant sits about
+24 ps after the ring's crossing at centre (the clock pair's timing in the pulse generator, the
+latch's aperture). The centring loop would drive the ring towards half its hold and rail the trim.
+Next: the sampler's clock against the ring's crossing at centre in the sampler or hold bench.
+The lock bench centres the ring instead and keeps the *_preset_* names for spur, static error and
+centring. Run: `signoff sim signoff/kaoli.toml lock --corner tt` (schematic, 2026-12-21).
+
+## soa: a 7 ns measured run read the headroom 7 mV high
+What failed: with the measured run cut from 12 to 7 ns (one reference cycle after the first 1 ns),
+vce_min at 2.375 V, -40 C read 0.4369 V at slow against 0.4297 V from the 12 ns run on the same
+netlist. Cause: the sampler's tail (xsmp.xqtail) reads lower at each injection pulse after the
+settling run; its least came 0.49 ns after the third reference edge (10.988 ns), outside 7 ns.
+Fix: the 12 ns run kept (the entry above says 7 ns; 12 ns is what the bench runs). Run: soa bench,
+slow, 2.375 V, -40 C, schematic, 2026-12-21.
+
+## soa: the headroom figure moved 10 mV with the start's step sizes
+What failed: the start's power-up at 10 ps and settling at 6.25 ps steps (in place of 5 ps, 22 %
+fewer steps) moved vce_min at tt, 2.375 V, -40 C from 0.4392 to 0.4492 V (xsmp.xqtail at 5.9 ns in
+both), while vce_max at slow 125 C stayed within 0.2 mV. Cause: after the 42 ns start the ring's
+phase at the injection pulses and the sampler's latched decision depend on the integration (end of
+settling: o1p 1.98 against 2.17 V, xsmp.qp/qn swapped), and the sampler tail's least VCE follows
+them; the row reads one phase of many. Fix: the start's 5 ps steps kept, so the figure is the same;
+the figure's dependence on the ring's phase is open. Run: soa bench and the bench of HEAD on the
+same netlist, tt, 2.375 V, -40 C, schematic, 2026-12-21.
+
+## cp bench: the static deck's operating points cost most of its time and carried 0.03 % of noise
+What failed: each of the static deck's 35 operating points needed dynamic gmin stepping (14 of its
+19 s at tt, most of 33 s at slow); a dc sweep of vctrl from the same states took a third of that but
+gave mismatch_max_pct 3.364 at slow against 3.335, and with reltol 1e-4 the transient's operating
+point at fast failed (timestep too small at xb0). Cause: at the default reltol (1e-3) both forms
+stop 0.03 % of icp apart; at 1e-4 both give 3.341 at slow (icp_max 90.3316 uA either way). Fix: one
+dc sweep a state at reltol 1e-4, the default back for the preset transient: 9.5 s at tt against
+17.5 s (same machine load). Run: hand decks of the static deck at tt and slow, cp bench at tt, slow,
+fast, 2026-12-21.
+
+## lock: a pending down pulse at the pump's enable moved vctrl by -23 mV (slow)
+What failed: in the lock bench at slow, the pump's enable right after the reference moved to meet
+the divided clock gave one down pulse of about 49 uA for some 10 ns (0.5 pC), vctrl fell 23 mV and
+then crept back and on through the lock run, so the ring centred at +31 ppm in the balance read
+-668 ppm in the lock run. Cause: the detector's down side was left pending from the cycles before
+the reference moved. Fix: one reference edge at the new place before the pump is enabled.
+Run: hand run of benches/lock.py at slow (schematic, 2026-12-21). Also at slow: the centring trim
+read after four pulses was -11 (the phase still pulling in); the balance's first trim is now kept
+inside the range and read after six pulses, the trim at the pump's zero still refused outside it.
+
+## lock: at fast the trim at the pump's zero is 139, outside 0-127
+What failed (open): the lock bench at fast stopped: "the trim at the loop's equilibrium, 139, is
+outside 0-127". The reference moved to meet the divided clock left +58 ps for the trim (code 122);
+the pump's net charge was 0.65-0.80 fC a cycle at -1 to +2 ps and 1.85-1.90 fC at +23 ps (51 uA,
+zero at -13.8 ps), about 0.9 ps a code, so its zero needs 17 codes more than the trim has. At tt
+the same search gave 105 and at slow 58. Cause: the detector's skew at fast (refdelay's least
+delay, the divider's and the reference buffer's delays) exceeds the trim's range. Next: the
+refdelay range against the skew at fast (or its centre code). Run: hand run of benches/lock.py at
+fast (schematic, 2026-12-21, before the pump-enable fix above).
