@@ -2,15 +2,17 @@
 """osc: the ring's band grid, fine range, Kvco, tail currents and supply sensitivity on its real loads.
 
 Every band runs free at both ends of the control window at 50 steps a cycle (the four ends 10
-settling and at least 10 measured cycles, the other bands 8 and 6, one ngspice session a sweep), the ring biased from the bandgap cell as in the top level and
-injection held off: the pulse generator's outputs are held at the levels the real cell gives at
-this corner (ringtune.held_levels), through its output resistance, since the cell is static with
-no reference edge and costs a third of each step. The band nearest 3.2 GHz then runs with the
-real pulse generator at VMID, with vdd 10 mV below and above the corner's value for the supply
-sensitivity (the whole deck's supply, bandgap included), and with inj_en low and high (no
-reference edge) for the shift of f_free that enabling injection causes. Runs start as ringtune
-describes: each from its own operating point, held at the deck's starting state (benches/start.py)
-only where that fails.
+settling and at least 10 measured cycles, the other bands fewer, one ngspice session a sweep), the
+ring biased from the bandgap cell as in the top level and injection held off: the pulse generator's
+outputs are held at the levels the real cell gives at this corner (real_state), through its output
+resistance, since the cell is static with no reference edge and costs a third of each step. Each
+sweep run starts from its own operating point (ringtune.run_points). The band nearest 3.2 GHz then
+runs with the real pulse generator at VMID, with vdd 10 mV below and above the corner's value for
+the supply sensitivity (the whole deck's supply, bandgap included), and with inj_en low and high (no
+reference edge) for the shift of f_free that enabling injection causes. That deck's own operating
+point fails at some corners, so these runs start from the sweep deck's solved operating point of the
+same band: its thermal nodes, with the pulse generator's, and the pulse generator's outputs are held
+for each run's operating point (pair_start), every other node solved at the run's own settings.
 
 Figures come from the schematic at signoff's corner. Writes tuning.png and bands.csv (each band's
 frequencies, Kvco and stage-1 tail currents) into $SIGNOFF_DIR. Any failed simulation or
@@ -26,18 +28,23 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ringtune  # noqa: E402
+import start  # noqa: E402
 
 F_CENTRE = 3.2e9
 BANDS = range(32)
 SHIFT_CYCLES = 20
 SUPPLY_STEP = 0.01
 SUPPLY_CYCLES = 30
+# the pairs are read over their last cycles with 10 before them: 4 more than those, since a pair run
+# showed 42 edges in 42 cycles of its guess (osc at tt and fast), one above the least that serves
+PAIR_SPARE = 4
 GUESS_HIGH = 1.35
 ENDS_CYCLES = 44
 # the inner bands: 8 settling and 6 measured cycles gave every band's frequency within 1.6e-4 of 10 and 10
-# (8 and 8 within 1.2e-4; osc at slow, 2026-12-21, bands 1-11 and the four ends), for 27 % fewer steps
-BAND_SETTLE = 8
-BAND_MEASURED = 6
+# (8 and 8 within 1.2e-4; osc at slow, 2026-12-21, bands 1-11 and the four ends); 7 and 5 within 4.1e-4 of
+# 8 and 6 (0.3 points of overlap at a 14 % fine range; the 60 runs of osc at tt and fast), for 12 % fewer steps
+BAND_SETTLE = 7
+BAND_MEASURED = 5
 
 
 def env(name):
@@ -84,6 +91,71 @@ def tail_devices(netlist_text, stage=1):
     return signal, cross
 
 
+def real_state(header, netlist, folder, real, vdd):
+    """A solved state of the real pulse generator's deck at band 16, VMID, and the pulse generator's
+    levels in it ({net: volts}); ({}, None) where none is found.
+
+    First the deck's own operating point at one gmin; where that fails (at tt once the sampler changed,
+    2026-12-21), a short run from an operating point with the pulse generator's outputs held at their
+    planned levels and every thermal node of the ring, bandgap and loads held at the held-level deck's
+    own operating point at those levels: its last 0.6 ns give the levels (within 0.1 mV of the own
+    operating point's at tt, hand runs), its end the state.
+    """
+    settings = {"band": 16, "vctrl": ringtune.VMID}
+    try:
+        state = ringtune.operating_point(header, netlist, folder, real, settings, name="real_op", gmins=(1e-9,))
+        return state, {net: state[net] for net in ringtune.HELD_NETS}
+    except (ringtune.SimulationError, KeyError):
+        pass
+    planned = {"inj_p": vdd - 0.35, "inj_n": vdd, "clk_sp": vdd - 0.35, "clk_sn": vdd}
+    try:
+        cold = ringtune.operating_point(header, netlist, folder, ringtune.deck_lines(
+            header, netlist, 16, ringtune.VMID, levels=planned), settings, name="planned_op", klu=True)
+    except ringtune.SimulationError:
+        return {}, None
+    hot = start.thermal_nodes("\n".join(real), Path(netlist).read_text(errors="replace"))
+    held = {**{node: value for node, value in cold.items() if node in hot}, **planned}
+    echoes = [f"let held_{net} = mean(v({net}))\necho held_{net} $&held_{net}" for net in ringtune.HELD_NETS]
+    # 400 steps of 3 ps: the outputs settle in tens of ps behind their 350 ohm
+    text = ringtune.session(header, netlist, real, held, []).replace(".control", "\n".join(
+        [".control", "tran 3e-12 1.2e-9 0.6e-9 3e-12", *echoes, "wrnodev real_run.txt"]), 1)
+    log = ringtune.run_ngspice(text, folder, "real_run", check=False)
+    found = {net: re.search(rf"(?m)^held_{net}\s+([-+0-9.eE]+)\s*$", log) for net in ringtune.HELD_NETS}
+    if ringtune.ERRORS.search(log) or not all(found.values()):
+        return {}, None
+    try:
+        state = start.node_voltages(Path(folder) / "real_run.txt")
+    except start.StartError:
+        return {}, None
+    return state, {net: float(value[1]) for net, value in found.items()}
+
+
+def pair_start(header, netlist, folder, lines, real, real_op, levels, band, vdd=None):
+    """Nodes held for the operating point of the real pulse generator's deck at band, VMID and vdd (the
+    corner's where None): {node: volts}.
+
+    Every npn13G2 thermal node, from the sweep deck's own operating point at band, VMID and vdd where
+    it has the device (the ring, bandgap and loads), else from the real deck's solved state at band 16
+    (the pulse generator), and the pulse generator's outputs at their levels. From ngspice's own first
+    guess that deck found no operating point at fast (NaN in xbg.xqa's thermal node); with these
+    nodes held, each run solved. Held only for the operating point: the runs settle from there as from
+    their own. Each supply run needs its own: over the last 30 cycles at tt the pair read 1.065 %/V
+    held at the corner's vdd, 1.011 held at its own, 1.003 from their own operating points (gmin
+    0.1 nS; 1.001 held at its own with 1 nS, at which one own operating point failed; hand runs).
+    """
+    hot = start.thermal_nodes("\n".join(real), Path(netlist).read_text(errors="replace"))
+    held = {node: value for node, value in real_op.items() if node in hot}
+    held.update(levels)
+    settings = {"band": band, "vctrl": ringtune.VMID, **({} if vdd is None else {"vdd": vdd})}
+    try:
+        sweep_op = ringtune.operating_point(header, netlist, folder, lines, settings, klu=True,
+                                            name="sweep_op" + ("" if vdd is None else f"_{vdd:.4f}".replace(".", "p")))
+    except ringtune.SimulationError:
+        sweep_op = {}
+    held.update({node: value for node, value in sweep_op.items() if node in hot})
+    return held
+
+
 def mean_over(values, column, mask):
     return float(values[mask, column].mean())
 
@@ -128,7 +200,9 @@ def main():
         nominal_vdd = ringtune.corner_values(header)["vdd"]
         real = ringtune.deck_lines(header, netlist, 16, ringtune.VMID)
         state_of = ringtune.StartingState(header, netlist, folder, real)
-        levels = ringtune.held_levels(header, netlist, folder, real, state_of)
+        real_op, levels = real_state(header, netlist, folder, real, nominal_vdd)
+        if levels is None:
+            levels = ringtune.held_levels(header, netlist, folder, real, state_of)
         lines = ringtune.deck_lines(header, netlist, 16, ringtune.VMID, levels=levels)
         held_state = ringtune.StartingState(header, netlist, folder, lines, name="start_held")
         options = dict(probes=probes, klu=True)
@@ -160,15 +234,18 @@ def main():
 
         middle = min(BANDS, key=lambda b: abs(math.log(math.sqrt(f_bottom[b] * f_top[b]) / F_CENTRE)))
         f_mid = math.sqrt(f_bottom[middle] * f_top[middle])
+        held = pair_start(header, netlist, folder, lines, real, real_op, levels, middle)
+        supplies = [nominal_vdd + sign * SUPPLY_STEP for sign in (-1, 1)]
         supply = ringtune.run_matched(
             header, netlist, folder, real, state_of,
-            [({"band": middle, "vctrl": ringtune.VMID, "vdd": nominal_vdd + sign * SUPPLY_STEP}, f_mid)
-             for sign in (-1, 1)],
-            name="supply", cycles=ringtune.SETTLE_CYCLES + SUPPLY_CYCLES + 2)
+            [({"band": middle, "vctrl": ringtune.VMID, "vdd": vdd}, f_mid) for vdd in supplies],
+            name="supply", cycles=ringtune.SETTLE_CYCLES + SUPPLY_CYCLES + PAIR_SPARE, last=SUPPLY_CYCLES,
+            start=[pair_start(header, netlist, folder, lines, real, real_op, levels, middle, vdd) for vdd in supplies])
         shift = ringtune.run_matched(
             header, netlist, folder, real, state_of,
             [({"band": middle, "vctrl": ringtune.VMID, "inj_en": inj_en}, f_mid) for inj_en in (0, 1)],
-            name="shift", cycles=ringtune.SETTLE_CYCLES + SHIFT_CYCLES + 2)
+            name="shift", cycles=ringtune.SETTLE_CYCLES + SHIFT_CYCLES + PAIR_SPARE, start=held,
+            last=SHIFT_CYCLES)
     except ringtune.SimulationError as why:
         sys.exit(f"osc: {why}")
 

@@ -288,16 +288,44 @@ def session(header, netlist, lines, state, runs, *, gmin=GMIN_TRIES[0], probes=(
         # the step as printed, and a stop time a whole number of those steps: a stop rounded apart from
         # the steps left a last step of 20 fs, which ngspice rejected (timestep too small) at slow, band 26
         step = float(f"{1 / f_guess / STEPS_PER_CYCLE:.4e}")
-        band = settings["band"]
-        text += [f"alter vb{bit} dc = {values['vlogic'] * ((band >> bit) & 1):.4f}" for bit in range(5)]
-        text += [f"alter vct dc = {settings['vctrl']:.4f}",
-                 f"alter vsup dc = {settings.get('vdd', values['vdd']):.5f}"]
-        if "inj_en" in settings:
-            text.append(f"alter vie dc = {values['vlogic'] * settings['inj_en']:.4f}")
+        text += settings_lines(settings, values)
         text += [f"echo @@start {name}", f"tran {step:.4e} {stop_time(step, cycles * STEPS_PER_CYCLE)} 0 {step:.4e}",
                  f"wrdata {name}.txt {' '.join(vectors)}", f"echo @@end {name}", "destroy all"]
     text += [".endc", ".end", ""]
     return "\n".join(text)
+
+
+def settings_lines(settings, values):
+    """alter lines that set band, vctrl, vdd (the corner's where not given) and inj_en (where given)."""
+    band = settings["band"]
+    lines = [f"alter vb{bit} dc = {values['vlogic'] * ((band >> bit) & 1):.4f}" for bit in range(5)]
+    lines += [f"alter vct dc = {settings['vctrl']:.4f}", f"alter vsup dc = {settings.get('vdd', values['vdd']):.5f}"]
+    if "inj_en" in settings:
+        lines.append(f"alter vie dc = {values['vlogic'] * settings['inj_en']:.4f}")
+    return lines
+
+
+def operating_point(header, netlist, folder, lines, settings, *, name="op", klu=False, gmins=MEASURING_GMIN):
+    """Every node voltage of the deck's own operating point at settings, thermal nodes included.
+
+    settings as for session(). Tries each of gmins in turn (a failed try costs up to a minute on the
+    real pulse generator's deck); raises SimulationError when none solves it.
+    """
+    import start
+
+    values = corner_values(header)
+    for gmin in gmins:
+        text = session(header, netlist, lines, {}, [], gmin=gmin, klu=klu).replace(
+            ".control", "\n".join([".control", *settings_lines(settings, values), "op", f"wrnodev {name}.txt"]), 1)
+        (Path(folder) / f"{name}.txt").unlink(missing_ok=True)
+        log = run_ngspice(text, folder, name, check=False)
+        if ERRORS.search(log) or not (Path(folder) / f"{name}.txt").exists():
+            continue
+        try:
+            return start.node_voltages(Path(folder) / f"{name}.txt")
+        except start.StartError:
+            continue
+    raise SimulationError(f"{name}: no operating point with any gmin of {gmins}")
 
 
 def cpu_minutes():
@@ -397,6 +425,20 @@ def frequency(t, v, settle=SETTLE_CYCLES, measured=MEASURED_CYCLES, min_swing=0.
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def last_frequency(t, v, last, settle=SETTLE_CYCLES):
+    """Mean frequency over the last whole cycles of a run, at least settle cycles after its first edge.
+
+    Runs of one length that are compared start their window at the same time this way, whichever
+    run shows an extra crossing in its first nanosecond: counted from the first edge, one such edge
+    moved a supply run's window a cycle into the settling and its frequency by 4e-5 (osc at tt).
+    Raises ValueError as frequency() does, or when fewer than settle cycles come before the last ones.
+    """
+    edges = rising_crossings(t, v)
+    if len(edges) - 1 - last < settle:
+        raise ValueError(f"{len(edges)} rising crossings, {settle + last + 1} needed")
+    return frequency(t, v, settle=len(edges) - 1 - last, measured=last)
+
+
 def run_points(header, netlist, folder, lines, state_of, points, *, name="sweep", cycles=None, probes=(),
                gmin=GMIN_TRIES[0], settle=SETTLE_CYCLES, measured=MEASURED_CYCLES, klu=False):
     """Free-running runs at points [(settings, f_guess or None)], one ngspice session.
@@ -465,12 +507,18 @@ def run_points(header, netlist, folder, lines, state_of, points, *, name="sweep"
     return found
 
 
-def run_matched(header, netlist, folder, lines, state_of, points, *, name="matched", cycles=None, probes=()):
+def run_matched(header, netlist, folder, lines, state_of, points, *, name="matched", cycles=None, probes=(),
+                start=None, last=None):
     """Runs at points that are compared with each other: one session, one gmin and start for all.
 
-    Tries every run from its own operating point and with the bandgap's nodes held at its own
-    operating point at each run's supply, over the gmin of MEASURING_GMIN, then the deck's starting
-    state, until every run passes. Returns one (frequency, table) a point.
+    With start ({node: volts}, or a list of one a point: a few nodes, such as the thermal ones), every
+    run's operating point is first found with those nodes held there (.ic), each run in a session of
+    its own (in one session of the real pulse generator's deck at fast, the runs after the first lost
+    their operating point though each solved alone), with the first two gmin of MEASURING_GMIN. Then
+    (or without start) tries every run from its own operating point and with the bandgap's nodes held
+    at its own operating point at each run's supply, over the gmin of MEASURING_GMIN, then the deck's
+    starting state, until every run passes. Returns one (frequency, table) a point: with last, each
+    over its last cycles (last_frequency), else over the cycles after the first SETTLE_CYCLES.
     """
     cycles = cycles or SETTLE_CYCLES + MEASURED_CYCLES + 2
     runs = []
@@ -480,11 +528,21 @@ def run_matched(header, netlist, folder, lines, state_of, points, *, name="match
     columns = 4 + len(probes)
     order = [(MEASURING_GMIN[0], False), (MEASURING_GMIN[0], "bandgap")]
     order += [(value, False) for value in MEASURING_GMIN[1:]] + [(MEASURING_GMIN[1], "bandgap"), (MEASURING_GMIN[0], True)]
+    if start:
+        order = [(value, "given") for value in MEASURING_GMIN[:2]] + order
     for gmin, held in order:
         extra = HELD_EXTRA_CYCLES if held is True else 0
         for run in runs:
             (Path(folder) / f"{run[3]}.txt").unlink(missing_ok=True)
-        if held == "bandgap":
+        if held == "given":
+            logs = []
+            for run, nodes in zip(runs, start if isinstance(start, list) else [start] * len(runs)):
+                logs.append(run_ngspice(session(header, netlist, lines, nodes, [run], gmin=gmin, probes=probes),
+                                        folder, f"{run[3]}_held", check=False))
+                if _run_failed(logs[-1], run[3]):
+                    break
+            log = "".join(logs)
+        elif held == "bandgap":
             # each run in a session of its own, its bandgap solved at its own supply
             logs = [run_ngspice(session(header, netlist, lines,
                                         bandgap_nodes(header, netlist, folder, lines, run[0].get("vdd")), [run],
@@ -501,7 +559,8 @@ def run_matched(header, netlist, folder, lines, state_of, points, *, name="match
         for run in runs:
             values = table(folder, run[3], columns)
             try:
-                found.append((frequency(values[:, 0], values[:, 1], settle=SETTLE_CYCLES + extra), values))
+                found.append((last_frequency(values[:, 0], values[:, 1], last, settle=SETTLE_CYCLES + extra) if last
+                              else frequency(values[:, 0], values[:, 1], settle=SETTLE_CYCLES + extra), values))
             except ValueError as why:
                 raise SimulationError(f"{run[3]}: {why}") from None
         return found

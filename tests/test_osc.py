@@ -84,3 +84,28 @@ def test_table_rejects_short_rows(tmp_path):
     with pytest.raises(ringtune.SimulationError):
         ringtune.table(tmp_path, "short", columns=4)
     assert ringtune.table(tmp_path, "short", columns=2).shape == (20, 3)
+
+
+def test_settings_lines_set_band_bits_supply_and_enable():
+    values = {"vdd": 2.5, "vlogic": 1.2}
+    lines = ringtune.settings_lines({"band": 13, "vctrl": 1.1}, values)
+    # 13 = 0b01101: bits 0, 2 and 3 high; the corner's vdd where none is given; no inj_en line
+    assert lines[:5] == ["alter vb0 dc = 1.2000", "alter vb1 dc = 0.0000", "alter vb2 dc = 1.2000",
+                         "alter vb3 dc = 1.2000", "alter vb4 dc = 0.0000"]
+    assert lines[5:] == ["alter vct dc = 1.1000", "alter vsup dc = 2.50000"]
+    lines = ringtune.settings_lines({"band": 0, "vctrl": 0.6, "vdd": 2.49, "inj_en": 1}, values)
+    assert lines[-2:] == ["alter vsup dc = 2.49000", "alter vie dc = 1.2000"]
+    with pytest.raises(KeyError):
+        ringtune.settings_lines({"vctrl": 1.1}, values)
+
+
+def test_last_frequency_reads_the_last_cycles_only():
+    # 12 cycles at 2.02 GHz, then 31 at 2 GHz: the last 30 read 2 GHz, the first edges don't count
+    t = np.linspace(0, 12 / 2.02e9 + 31 / 2e9, 40001)
+    phase = np.where(t < 12 / 2.02e9, 2.02e9 * t, 12 + 2e9 * (t - 12 / 2.02e9))
+    v = np.sin(2 * np.pi * phase - 0.1)
+    assert ringtune.last_frequency(t, v, 30) == pytest.approx(2e9, rel=2e-5)
+    # counted from the first edge, ten settling cycles leave fast ones in the window
+    assert ringtune.frequency(t, v, settle=10, measured=30) > 2e9 * (1 + 3e-4)
+    with pytest.raises(ValueError):
+        ringtune.last_frequency(t, v, 35)
