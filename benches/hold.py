@@ -4,22 +4,24 @@
 The deck is the injected ring as it sits in the loop: bandgap, reference buffer, pulse generator,
 ring, sampler, output buffer and first divider, wired as in circuits/kaoli.spice, with the real
 filter on vctrl and the pump off. The reference comes from a 50 ohm source with 100 ps edges
-through the reference buffer. Every run starts from one state, start.initial_state of the band
-chosen (the bandgap at its own operating point, the rest settled), and every tuning and hold run
-takes the same step, 40 steps a cycle of 3.2 GHz: the step moves the ring's frequency (-0.28 %
-from 40 to 25 steps a cycle), so the ring is tuned at the step that the hold runs use. At 25 steps
-a cycle the run at +0.4 % stopped at tt (an npn13G2 thermal node went to NaN 0.6 ns after a
-reference edge, with every gmin), where 40 steps a cycle ran on.
+through the reference buffer; the control bits are DC levels through 1 kohm. Every run takes the
+same step, STEPS_PER_CYCLE steps a cycle of 3.2 GHz: the step moves the ring's frequency, so the
+ring is tuned at the step that the hold runs use.
 
-  1. tune: the band from ringtune's law of the ring, scaled by this deck's frequency at the
-     window's middle, and steps on vctrl (the first by the ring's fine slope, then secant),
-     injection enabled and no reference edge, put the ring within 0.05 % of 3.2 GHz on this deck;
-  2. hold: the reference at f_free/16 x (1 + x) for x = +0.4 % and -0.4 %, 30 reference cycles
-     each in one ngspice session. theta is read at the last ring edge before each injection pulse
-     over the last 20 cycles, and K/w0 is fitted to theta = asin(dw/K) at the two offsets;
-     up_pct and down_pct are that figure where both runs lock with no slip, else 0.
-With HOLD_SWEEP=1 (make hold) a sweep follows in one more session: x at 0.9 and 1.1 times the
-fitted range on each side, 30 reference cycles each.
+  1. start: start.initial_state of the band and vctrl that tuned this deck at the corner before
+     (FIRST_GUESS), the filter at that vctrl, the reference running and inj_en low; a band that
+     can't reach 3.2 GHz is replaced by one from ringtune's law scaled by the frequency found;
+  2. tune: the reference running at 200 MHz and inj_en low, so the sampler's latch is clocked as in
+     the hold runs; f_free is read over whole reference periods after the ring's fine bias has
+     settled, and secant steps on vctrl put it within 0.05 % of 3.2 GHz. The final state of the
+     run kept is the state that every hold run starts from;
+  3. hold: injection on, the reference at f_free/16 x (1 + x) for x = 0 (20 reference cycles, the
+     last 10 read) and +-0.4 % (30, the last 20 read), one ngspice session. theta is read at the
+     last ring edge before each injection pulse; h = K/w0, the range's centre x0 and theta0 are
+     fitted to theta = theta0 + asin((x - x0)/h) through the three; up_pct = 100 (h + x0) and
+     down_pct = 100 (h - x0) where both runs at +-0.4 % lock with no slip, else 0.
+With HOLD_SWEEP=1 (make hold) a sweep follows in one more session: each side at 0.9 and 1.1 of its
+own range, 30 reference cycles each.
 """
 
 import math
@@ -39,23 +41,28 @@ import start  # noqa: E402
 
 F_OUT = 3.2e9
 N_DIV = 16
-STEPS_PER_CYCLE = 40            # 7.8 ps, tuning and hold runs alike (25 lost an npn13G2 at tt); theta from interpolated crossings
+STEPS_PER_CYCLE = 40            # 7.8 ps; 25 lost an npn13G2 at tt; theta from interpolated crossings
 EDGE = 100e-12                  # reference source rise and fall time
 SOURCE_OHMS = 50
+CODE_OHMS = 1000                # control bits: a logic output's resistance
 TUNE_TOLERANCE = 5e-4           # the specification's 0.05 %
-TUNE_AIM = 2e-4
+TUNE_AIM = 3e-4                # f_free is measured, and the offsets are taken from it
 TUNE_STEPS = 4
 BAND_TRIES = 3
 STEP = 1 / F_OUT / STEPS_PER_CYCLE
+LEAD = 1e-9                     # first reference edge
 FREE_SETTLE = 8e-9              # four time constants of the ring's fine bias after a vctrl change
-FREE_MEASURED = 4e-9
-LEAD = 2e-9                     # ring settled from the start before the first reference edge
-LATE = 1.0                      # reference delay for runs with no reference edge
+FIRST_SETTLE = 4e-9             # at the start's own vctrl, settled with the reference running
+FREE_PERIODS = 2                # whole reference periods read for f_free (the latch's load changes within one)
 END = 0.4                       # runs end this far into a reference period, clear of the source's breakpoints
 OFFSET = 4e-3                   # the specification's +-0.4 %
-CYCLES = 30                     # the specification's least, the last 20 read
-READ = 20
-SWEEP_SCALES = (0.9, 1.1)       # of the fitted range, each side
+CYCLES, READ = 30, 20           # the specification's least at +-0.4 %
+CENTRE_CYCLES, CENTRE_READ = 20, 10   # and at x = 0
+SWEEP_SCALES = (0.9, 1.1)       # of each side's own range
+
+# band and vctrl that tuned this deck at each corner (ring md5 bce1f11b, 2026-12-21), by MOS section;
+# a guess from ringtune's law at 1.1 V missed by 3 to 11 bands, each miss a start more
+FIRST_GUESS = {"tt": (14, 1.240), "ss": (26, 1.120), "ff": (6, 1.295)}
 
 BLOCKS = ("xbg", "xrb", "xpg", "xring", "xsmp", "xob", "xdv1")
 # outputs of blocks left out, each into its next stage's input or a stand-in for it
@@ -76,6 +83,8 @@ LOADS = [
     "xlf vctrl 0 filter",
     "rset vset vctrl 1k",
 ]
+CODES = tuple(f"band{k}" for k in range(5)) + ("inj_en",)
+SAVED = ("o1p", "o1n", "inj_p", "inj_n")
 VECTORS = ("v(o1p)-v(o1n)", "v(inj_p)-v(inj_n)")
 
 
@@ -120,17 +129,20 @@ def block_lines(kaoli_text, ports, names=BLOCKS):
     return [found[name] for name in names]
 
 
-def deck_lines(blocks, band, vctrl, vlogic, ref_delay, period):
-    """Sources, blocks and loads of the hold deck: supplies {vdd} and {vlogic}, injection enabled."""
+def deck_lines(blocks, band, vctrl, vlogic, inj_en=0):
+    """Sources, blocks and loads of the hold deck: supplies {vdd} and {vlogic}, the reference at F_OUT/N_DIV.
+
+    The reference runs in the start too, so the state is settled with the sampler's latch clocked.
+    """
     lines = ["vsup vdd 0 {vdd}", "vlog vlogic 0 {vlogic}", "vbench vbench 0 {vlogic}",
              f"vvctrl vset 0 {vctrl:.5f}",
-             "* codes through kit buffers"]
+             f"* codes as DC levels through {CODE_OHMS} ohm"]
     bits = {f"band{k}": (band >> k) & 1 for k in range(5)}
-    bits["inj_en"] = 1
+    bits["inj_en"] = inj_en
     for pin, level in bits.items():
-        lines += [f"vc_{pin} c_{pin} 0 {{vlogic*{level}}}", f"xd_{pin} {pin} c_{pin} vbench 0 sg13g2_buf_1"]
+        lines += [f"vc_{pin} c_{pin} 0 {{vlogic*{level}}}", f"rc_{pin} c_{pin} {pin} {CODE_OHMS}"]
     lines += ["* reference through the source's 50 ohm, 100 ps edges",
-              f"vrefsrc refsrc 0 {reference(vlogic, ref_delay, period)}",
+              f"vrefsrc refsrc 0 {reference(vlogic, LEAD, N_DIV / F_OUT)}",
               f"rsrc refsrc ref {SOURCE_OHMS}", *blocks, *LOADS]
     return lines
 
@@ -145,9 +157,9 @@ def filter_at(vctrl):
 
 
 def released(state):
-    """The state without vctrl and the filter's nodes, which the operating point sets from vset."""
-    return {name: value for name, value in state.items()
-            if name not in ("vctrl", "vset") and not name.startswith("xlf.")}
+    """The state without the nets that the deck's sources set: vctrl, the filter's nodes, codes and reference."""
+    driven = {"vctrl", "vset", "refsrc", "ref", *CODES, *(f"c_{code}" for code in CODES)}
+    return {name: value for name, value in state.items() if name not in driven and not name.startswith("xlf.")}
 
 
 # a failed run is tried once more with the next measuring gmin (100 nS would move the bandgap and f by
@@ -156,22 +168,28 @@ RETRY_GMIN = ringtune.MEASURING_GMIN[:2]
 
 
 def deck(header, netlist, lines, state, runs, title, gmin=RETRY_GMIN[0]):
-    """One ngspice session: a transient for each (name, stop, vctrl, band, reference pulse), wrdata name.txt each.
+    """One ngspice session: a transient for each run, every one from state.
 
-    A band of None leaves the band bits as the deck sets them.
+    A run is a dict: name, stop, vctrl, inj_en, delay and period of the reference, and keep (write
+    the final node voltages to name_end.txt). Each writes name.txt with VECTORS.
     """
     vlogic = float(env("SIGNOFF_VLOGIC"))
-    body = [title, f".include {header}", f".include {netlist}", f".option method=trap gmin={gmin:g}", *lines,
-            *start.ic_lines(released(state)), ".control"]
-    step = STEP
-    for n, (name, stop, vctrl, band, (delay, period)) in enumerate(runs, 1):
-        pulse = " ".join(reference(vlogic, delay, period)[6:-1].split())
-        if band is not None:
-            body += [f"alter vc_band{k} dc = {vlogic * ((band >> k) & 1)}" for k in range(5)]
-        body += [f"alter vvctrl dc = {vctrl:.5f}", f"alter @vrefsrc[pulse] = [ {pulse} ]",
-                 f"echo @@start {name} run {n} of {len(runs)} steps {steps(stop)} vctrl {vctrl:.4f}",
-                 f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-                 f"wrdata {name}.txt " + " ".join(VECTORS), f"echo @@end {name}", "destroy all"]
+    # rshunt, 1 pS from every node: without it a run at fast stopped at an injection pulse (an
+    # npn13G2's temperature NaN) with every gmin, and ran through with it
+    body = [title, f".include {header}", f".include {netlist}", f".option method=trap gmin={gmin:g} rshunt=1e12",
+            *lines,
+            *start.ic_lines(released(state)), ".control", "save " + " ".join(SAVED)]
+    for n, entry in enumerate(runs, 1):
+        pulse = " ".join(reference(vlogic, entry["delay"], entry["period"])[6:-1].split())
+        body += [f"alter vc_inj_en dc = {vlogic * entry['inj_en']}", f"alter vvctrl dc = {entry['vctrl']:.5f}",
+                 f"alter @vrefsrc[pulse] = [ {pulse} ]",
+                 f"echo @@start {entry['name']} run {n} of {len(runs)} steps {steps(entry['stop'])} "
+                 f"vctrl {entry['vctrl']:.4f} inj_en {entry['inj_en']}",
+                 f"tran {STEP:.4e} {entry['stop']:.6e} 0 {STEP:.4e}",
+                 f"wrdata {entry['name']}.txt " + " ".join(VECTORS)]
+        if entry.get("keep"):
+            body.append(f"wrnodev {entry['name']}_end.txt")
+        body += [f"echo @@end {entry['name']}", "destroy all"]
     body += [".endc", ".end", ""]
     return "\n".join(body)
 
@@ -186,7 +204,7 @@ def run(header, netlist, folder, lines, state, runs, session):
     log = streamed(deck(header, netlist, lines, state, runs, session), folder, session)
     tables = {}
     for entry in runs:
-        name = entry[0]
+        name = entry["name"]
         part = re.search(rf"(?ms)^@@start {re.escape(name)} .*?^@@end {re.escape(name)}$", log)
         for gmin in RETRY_GMIN[1:]:
             if part is not None and not ringtune.ERRORS.search(part[0]):
@@ -236,25 +254,52 @@ def steps(stop):
     return int(round(stop / STEP))
 
 
-def free_frequency(table, settle=FREE_SETTLE):
-    """The ring's mean frequency after settle; a ring that stopped raises."""
-    t, v = table["v(o1p)-v(o1n)"]
-    edges = measure.crossings(t, v, 0.0)
-    edges = edges[edges > settle]
-    return measure.frequency(edges, len(edges) - 1)
+def cycles_at(edges, times):
+    """The ring's cycle count at each time, interpolated between its edges; a time outside them raises."""
+    edges, times = np.asarray(edges, dtype=float), np.asarray(times, dtype=float)
+    if len(edges) < 2 or times.min() < edges[0] or times.max() > edges[-1]:
+        raise measure.MeasureError("a reading time outside the ring's edges")
+    return np.interp(times, edges, np.arange(len(edges)))
 
 
-def free_run(header, netlist, folder, lines, state, vctrl, name):
-    stop = FREE_SETTLE + FREE_MEASURED
-    table = run(header, netlist, folder, lines, state, [(name, stop, vctrl, None, (LATE, N_DIV / F_OUT))], name)
-    return free_frequency(table[name])
+def referenced_frequency(edges, first, period, count):
+    """The ring's mean frequency over count whole reference periods from first."""
+    if count < 1 or period <= 0:
+        raise measure.MeasureError("no whole reference period to read")
+    times = first + period * np.arange(count + 1)
+    counted = cycles_at(edges, times)
+    if np.any(np.diff(counted) < 1):
+        raise measure.MeasureError("the ring stopped")
+    return float((counted[-1] - counted[0]) / (times[-1] - times[0]))
+
+
+def free_run(header, netlist, folder, lines, state, vctrl, name, settle=FREE_SETTLE):
+    """f_free at vctrl: the reference at F_OUT/N_DIV clocking the sampler, inj_en low, read from settle on.
+
+    Returns (frequency, the run's final state).
+    """
+    period = N_DIV / F_OUT
+    first = LEAD + math.ceil((settle - LEAD) / period) * period
+    stop = first + (FREE_PERIODS + END) * period
+    entry = {"name": name, "stop": stop, "vctrl": vctrl, "inj_en": 0, "delay": LEAD, "period": period, "keep": True}
+    table = run(header, netlist, folder, lines, state, [entry], name)
+    t, v = table[name]["v(o1p)-v(o1n)"]
+    # read at the middle of each reference edge, as the latch sees it
+    f = referenced_frequency(measure.crossings(t, v, 0.0), first + EDGE / 2, period, FREE_PERIODS)
+    return f, start.node_voltages(Path(folder) / f"{name}_end.txt")
+
+
+def corner(header):
+    """The MOS section of signoff's header (tt, ss, ff and the like), or None."""
+    found = re.search(r"(?im)cornerMOSlv\.lib\s+mos_(\w+)", Path(header).read_text(errors="replace"))
+    return found[1].lower() if found else None
 
 
 def choose_band(header, netlist, folder, blocks, vlogic):
-    """The band for F_OUT, its deck lines, starting state and frequency at the window's middle.
+    """The band for F_OUT: (band, deck lines, starting state, vctrl of the start, f there, its final state).
 
-    The first guess follows ringtune's law of the ring. A band is kept when vctrl can reach F_OUT
-    from its frequency at the window's middle (ringtune's fine slope, inside 0.7-1.5 V); else the
+    The first guess is FIRST_GUESS of the corner, else ringtune's law at 1.1 V. A band is kept when
+    vctrl can reach F_OUT from its frequency at the start's vctrl (ringtune's fine slope); else the
     next guess scales the law by the frequency found, or interpolates between two bands found.
     """
     fine = getattr(ringtune, "FINE_PER_VOLT", 0.12)
@@ -262,14 +307,16 @@ def choose_band(header, netlist, folder, blocks, vlogic):
     def nearest(scale):
         return min(range(32), key=lambda b: abs(math.log(scale * ringtune.nominal_frequency(b) / F_OUT)))
 
-    band, found = nearest(1.0), {}
+    band, vctrl = FIRST_GUESS.get(corner(header), (nearest(1.0), ringtune.VMID))
+    found = {}
     for _ in range(BAND_TRIES):
-        stage(f"start: band {band} at vctrl {ringtune.VMID} V")
-        lines = deck_lines(blocks, band, ringtune.VMID, vlogic, LATE, N_DIV / F_OUT)
-        state = start.initial_state(header, netlist, folder, lines, held=filter_at(ringtune.VMID),
+        stage(f"start: band {band} at vctrl {vctrl:.3f} V")
+        lines = deck_lines(blocks, band, vctrl, vlogic)
+        state = start.initial_state(header, netlist, folder, lines, held=filter_at(vctrl),
                                     name=f"start_b{band:02d}", say=stage)
-        found[band] = free_run(header, netlist, folder, lines, state, ringtune.VMID, f"free_b{band:02d}")
-        stage(f"band {band}: {found[band] / 1e9:.4f} GHz at {ringtune.VMID} V")
+        f, end = free_run(header, netlist, folder, lines, state, vctrl, f"free_b{band:02d}", FIRST_SETTLE)
+        found[band] = f / ringtune.nominal_frequency(band, vctrl) * ringtune.nominal_frequency(band)
+        stage(f"band {band}: {f / 1e9:.5f} GHz at {vctrl:.3f} V")
         if abs(math.log(F_OUT / found[band])) / fine < 0.4:
             break
         if len(found) == 1:
@@ -279,63 +326,123 @@ def choose_band(header, netlist, folder, blocks, vlogic):
             guess = int(min(max(round(b0 + (F_OUT - f0) * (b1 - b0) / (f1 - f0)), 0), 31))
         if guess in found or len(found) == BAND_TRIES:
             break
-        band = guess
-    return band, lines, state, found[band]
+        band, vctrl = guess, ringtune.VMID
+    return band, lines, state, vctrl, f, end
 
 
-def tune(header, netlist, folder, lines, state, band, f_mid):
-    """vctrl on this deck that puts f_free within TUNE_TOLERANCE of F_OUT, by secant steps from VMID.
+def tune(header, netlist, folder, lines, state, band, f_first, v_first=ringtune.VMID, end=None):
+    """vctrl on this deck that puts f_free within TUNE_TOLERANCE of F_OUT, by secant steps.
 
-    Returns (vctrl, f_free, tries). Raises when the best try is further off than TUNE_TOLERANCE.
+    The first try is f_first at v_first, with its run's final state end. Each try starts from the
+    final state of the one before (state where there is none), so the deck goes on settling: at
+    slow the ring still ran 0.1 % faster a reference period later in every run from the start's
+    state, its bandgap solved anew. Returns (vctrl, f_free, final state, tries). Raises when the
+    best try is further off than TUNE_TOLERANCE.
     """
-    # the second try by the ring's fine slope (ringtune's law), kept 20 mV to 0.3 V from the first
+    # the second try by the ring's fine slope (ringtune's law), kept 1 mV to 0.3 V from the first
     fine = getattr(ringtune, "FINE_PER_VOLT", 0.14)
-    move = math.log(F_OUT / f_mid) / fine
+    move = math.log(F_OUT / f_first) / fine
     if abs(move) > 2 * (ringtune.VCTRL_HIGH - ringtune.VCTRL_LOW):
         # twice the window by the ring's law: no try on vctrl can reach F_OUT, so none is run
-        raise measure.MeasureError(f"band {band}: {f_mid / 1e9:.4f} GHz at {ringtune.VMID} V, "
-                                   f"{100 * math.log(F_OUT / f_mid):.1f} % from 3.2 GHz; no band reaches it")
-    v_second = ringtune.VMID + math.copysign(min(max(abs(move), 0.02), 0.3), move)
-    tries = [(ringtune.VMID, f_mid), (v_second, free_run(header, netlist, folder, lines, state, v_second, "tune_0"))]
+        raise measure.MeasureError(f"band {band}: {f_first / 1e9:.4f} GHz at {v_first:.3f} V, "
+                                   f"{100 * math.log(F_OUT / f_first):.1f} % from 3.2 GHz; no band reaches it")
+    tries = [(v_first, f_first, end)]
+    if abs(f_first / F_OUT - 1) >= TUNE_AIM:
+        v_second = v_first + math.copysign(min(max(abs(move), 0.001), 0.3), move)
+        tries.append((v_second, *free_run(header, netlist, folder, lines, end or state, v_second, "tune_0")))
     for k in range(1, TUNE_STEPS + 1):
-        (v0, f0), (v1, f1) = tries[-2], tries[-1]
         best = min(tries, key=lambda x: abs(x[1] / F_OUT - 1))
+        (v0, f0, _), (v1, f1, _) = tries[-2:] if len(tries) > 1 else (tries[0], tries[0])
         if abs(best[1] / F_OUT - 1) < TUNE_AIM or f1 == f0:
             break
         v2 = min(max(v1 + (F_OUT - f1) * (v1 - v0) / (f1 - f0), ringtune.VCTRL_LOW), ringtune.VCTRL_HIGH)
-        tries.append((v2, free_run(header, netlist, folder, lines, state, v2, f"tune_{k}")))
-    vctrl, f_free = min(tries, key=lambda x: abs(x[1] / F_OUT - 1))
+        tries.append((v2, *free_run(header, netlist, folder, lines, tries[-1][2] or state, v2, f"tune_{k}")))
+    vctrl, f_free, end = min(tries, key=lambda x: abs(x[1] / F_OUT - 1))
     stage(f"tune: {len(tries)} tries, vctrl {vctrl:.4f} V, {f_free / 1e9:.6f} GHz")
     if abs(f_free / F_OUT - 1) > TUNE_TOLERANCE:
         raise measure.MeasureError(f"the ring runs {f_free / 1e9:.5f} GHz at its best vctrl {vctrl:.4f} V in band "
                                    f"{band}, {abs(f_free / F_OUT - 1) * 100:.3f} % off 3.2 GHz")
-    return vctrl, f_free, tries
+    return vctrl, f_free, end, tries
 
 
-def hold_runs(header, netlist, folder, lines, state, vctrl, f_free, offsets, cycles, session):
-    """Injected runs at f_free/16 x (1 + x) for each x, one session; {x: (locked, theta, spread, trend)}."""
+def hold_runs(header, netlist, folder, lines, state, vctrl, f_free, plan, session):
+    """Injected runs at f_free/16 x (1 + x), one session from state.
+
+    plan is a list of (x, cycles, read). Returns {x: (locked, theta, spread, trend)}.
+    """
     runs = []
-    for k, x in enumerate(offsets):
+    for k, (x, cycles, _) in enumerate(plan):
         period = N_DIV / (f_free * (1 + x))
-        runs.append((f"{session}_{k}", LEAD + (cycles + END) * period, vctrl, None, (LEAD, period)))
-    total = sum(steps(run[1]) for run in runs)
-    stage(f"{session}: {len(runs)} runs of {cycles} reference cycles, {total} steps in one session, offsets "
-          + " ".join(f"{100 * x:+.2f} %" for x in offsets))
+        runs.append({"name": f"{session}_{k}", "stop": LEAD + (cycles + END) * period, "vctrl": vctrl,
+                     "inj_en": 1, "delay": LEAD, "period": period})
+    total = sum(steps(entry["stop"]) for entry in runs)
+    stage(f"{session}: {len(runs)} runs, {total} steps in one session, offsets "
+          + " ".join(f"{100 * x:+.3f} % ({cycles} cycles)" for x, cycles, _ in plan))
     tables = run(header, netlist, folder, lines, state, runs, session)
     found = {}
-    for (name, _, _, _, (_, period)), x in zip(runs, offsets):
+    for entry, (x, cycles, read) in zip(runs, plan):
+        name = entry["name"]
         t, v = tables[name]["v(o1p)-v(o1n)"]
         ring = measure.crossings(t, v, 0.0)
         t, v = tables[name]["v(inj_p)-v(inj_n)"]
         pulses = measure.crossings(t, v, 0.0)
         if len(pulses) < cycles:
             raise measure.MeasureError(f"{name}: {len(pulses)} injection pulses for {cycles} reference cycles")
-        phase, counted = measure.injection_phases(ring, pulses, period / N_DIV)
-        found[x] = measure.injection_lock(phase, counted, N_DIV, READ, cycles)
+        phase, counted = measure.injection_phases(ring, pulses, entry["period"] / N_DIV)
+        found[x] = measure.injection_lock(phase, counted, N_DIV, read, cycles)
         locked, theta, spread, trend = found[x]
         stage(f"{name}: x {100 * x:+.3f} %, {'locked' if locked else 'not locked'}, theta {np.degrees(theta):.2f} deg, "
               f"spread {spread:.4f} cycles, trend {trend:.4f} cycles")
     return found
+
+
+def wrapped(angle):
+    return (angle + math.pi) % (2 * math.pi) - math.pi
+
+
+def centred_fit(offsets, thetas, points=4001):
+    """h = K/w0, the range's centre x0 and theta0 from theta = theta0 + asin((x - x0)/h).
+
+    Three or more offsets (relative, + above f_free) and their settled phases in radians. For each
+    x0 the outer two give h and theta0 (measure.hold_fit); x0 is where the inner ones' residual
+    sums to zero, found on a grid over three spans either side and refined by bisection. Returns
+    (h, x0, theta0). Raises with fewer than three distinct offsets or where no x0 fits.
+    """
+    x = np.asarray(offsets, dtype=float)
+    theta = np.asarray(thetas, dtype=float)
+    if len(x) != len(theta) or len(set(x.tolist())) < 3:
+        raise measure.MeasureError("three distinct offsets needed")
+    order = np.argsort(x)
+    x, theta = x[order], theta[order]
+    span = x[-1] - x[0]
+
+    def residual(x0):
+        h, theta0 = measure.hold_fit(x[-1] - x0, theta[-1], x[0] - x0, theta[0])
+        return sum(wrapped(theta0 + math.asin((xm - x0) / h) - tm) for xm, tm in zip(x[1:-1], theta[1:-1]))
+
+    values = []
+    for x0 in np.linspace(x[0] - 2 * span, x[-1] + 2 * span, points):
+        try:
+            values.append((x0, residual(x0)))
+        except measure.MeasureError:
+            continue
+    # a change of sign across a wrap of the residual (a jump near 2 pi) is no root
+    brackets = [(a, b) for (a, ra), (b, rb) in zip(values, values[1:])
+                if ra == 0 or (ra * rb < 0 and abs(ra - rb) < math.pi)]
+    if not brackets:
+        raise measure.MeasureError("no centre of the range fits the phases")
+    if len(brackets) > 1:
+        raise measure.MeasureError(f"{len(brackets)} centres of the range fit the phases")
+    low, high = brackets[0]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if residual(low) * residual(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    x0 = (low + high) / 2
+    h, theta0 = measure.hold_fit(x[-1] - x0, theta[-1], x[0] - x0, theta[0])
+    return h, x0, theta0
 
 
 def main():
@@ -345,27 +452,32 @@ def main():
     netlist_text = Path(netlist).read_text(errors="replace")
     blocks = block_lines(Path("circuits/kaoli.spice").read_text(), subckt_ports(netlist_text))
 
-    band, lines, state, f_mid = choose_band(header, netlist, folder, blocks, vlogic)
-    vctrl, f_free, tries = tune(header, netlist, folder, lines, state, band, f_mid)
+    band, lines, state, v_start, f_start, end = choose_band(header, netlist, folder, blocks, vlogic)
+    vctrl, f_free, state, tries = tune(header, netlist, folder, lines, state, band, f_start, v_start, end)
 
-    found = hold_runs(header, netlist, folder, lines, state, vctrl, f_free, (OFFSET, -OFFSET), CYCLES, "hold")
-    (lock_up, theta_up, *_), (lock_down, theta_down, *_) = found[OFFSET], found[-OFFSET]
+    plan = [(0.0, CENTRE_CYCLES, CENTRE_READ), (OFFSET, CYCLES, READ), (-OFFSET, CYCLES, READ)]
+    found = hold_runs(header, netlist, folder, lines, state, vctrl, f_free, plan, "hold")
+    (lock_mid, theta_mid, *_), (lock_up, theta_up, *_), (lock_down, theta_down, *_) = (
+        found[0.0], found[OFFSET], found[-OFFSET])
     try:
-        h, theta0 = measure.hold_fit(OFFSET, theta_up, -OFFSET, theta_down)
-        fit_note = ""
+        h, x0, theta0 = centred_fit([x for x, *_ in plan], [found[x][1] for x, *_ in plan])
+        fit_note = "" if lock_mid else "the run at x = 0 did not lock"
     except measure.MeasureError as why:
-        h, theta0, fit_note = 0.0, float("nan"), str(why)
-    # the fit needs both settled phases: where either run does not lock, both figures are 0
+        h, x0, theta0, fit_note = 0.0, 0.0, float("nan"), str(why)
+    # the fit needs the settled phases: where a run at +-0.4 % does not lock, both figures are 0
     valid = lock_up and lock_down and not fit_note
     if not valid:
         stage(f"fit: {fit_note or 'a run at +-0.4 % did not lock'}; both figures are 0")
 
-    print(f"up_pct = {100 * h if valid else 0.0:.4f}")
-    print(f"down_pct = {100 * h if valid else 0.0:.4f}")
+    print(f"up_pct = {100 * (h + x0) if valid else 0.0:.4f}")
+    print(f"down_pct = {100 * (h - x0) if valid else 0.0:.4f}")
     print(f"fit_pct = {100 * h:.4f}")
+    print(f"centre_pct = {100 * x0:.4f}")
     print(f"locked_up = {int(lock_up)}")
     print(f"locked_down = {int(lock_down)}")
+    print(f"locked_centre = {int(lock_mid)}")
     print(f"theta_up_deg = {np.degrees(theta_up):.3f}")
+    print(f"theta_centre_deg = {np.degrees(theta_mid):.3f}")
     print(f"theta_down_deg = {np.degrees(theta_down):.3f}")
     print(f"f_free_ghz = {f_free / 1e9:.6f}")
     print(f"free_error_ppm = {abs(f_free / F_OUT - 1) * 1e6:.0f}")
@@ -374,11 +486,12 @@ def main():
     print(f"tune_runs = {len(tries)}")
 
     if os.environ.get("HOLD_SWEEP") == "1" and h > 0:
-        # each edge of the fitted range approached from inside and passed, in one session
-        offsets = [side * scale * h for side in (1, -1) for scale in SWEEP_SCALES]
-        swept = hold_runs(header, netlist, folder, lines, state, vctrl, f_free, offsets, CYCLES, "sweep")
+        # each side's own edge approached from inside and passed, in one session
+        offsets = [side * scale * (h + side * x0) for side in (1, -1) for scale in SWEEP_SCALES]
+        swept = hold_runs(header, netlist, folder, lines, state, vctrl, f_free,
+                          [(x, CYCLES, READ) for x in offsets], "sweep")
         for x, (locked, theta, spread, trend) in sorted(swept.items()):
-            predicted = theta0 + math.asin(x / h) if abs(x) <= h else float("nan")
+            predicted = theta0 + math.asin((x - x0) / h) if abs(x - x0) <= h else float("nan")
             print(f"# sweep x {100 * x:+.3f} %: {'locked' if locked else 'not locked'}, theta {np.degrees(theta):.2f} "
                   f"deg, fit {np.degrees(predicted):.2f} deg, spread {spread:.4f}, trend {trend:.4f} cycles")
     wall, cpu = minutes()

@@ -134,3 +134,106 @@ def test_tune_refuses_a_band_far_out_of_reach_without_a_run():
     import hold
     with pytest.raises(measure.MeasureError):
         hold.tune(None, None, None, None, None, 31, 2.01e9)
+
+
+def hold_phases(h, x0, theta0, offsets):
+    return [theta0 + math.asin((x - x0) / h) for x in offsets]
+
+
+@pytest.mark.parametrize("x0", [1.1e-3, -1.1e-3])
+def test_centred_fit_gives_back_the_centre_with_its_sign(x0):
+    import hold
+    h, theta0 = 5.6e-3, 1.2
+    offsets = [4e-3, 0.0, -4e-3]
+    fitted, centre, zero = hold.centred_fit(offsets, hold_phases(h, x0, theta0, offsets))
+    assert fitted == pytest.approx(h, rel=1e-6)
+    assert centre == pytest.approx(x0, abs=1e-8)
+    assert zero == pytest.approx(theta0, abs=1e-6)
+    # up and down ranges as the bench prints them: the side the centre leans to holds more
+    assert (fitted + centre > fitted - centre) == (x0 > 0)
+
+
+def test_centred_fit_any_order_and_across_the_wrap():
+    import hold
+    h, x0, theta0 = 4.6e-3, 0.5e-3, math.pi - 0.2
+    offsets = [-4e-3, 4e-3, 0.0]
+    thetas = [hold.wrapped(t) for t in hold_phases(h, x0, theta0, offsets)]
+    fitted, centre, _ = hold.centred_fit(offsets, thetas)
+    assert fitted == pytest.approx(h, rel=1e-6)
+    assert centre == pytest.approx(x0, abs=1e-8)
+
+
+def test_centred_fit_centred_range_agrees_with_two_point_fit():
+    import hold
+    offsets = [4e-3, 0.0, -4e-3]
+    thetas = hold_phases(5e-3, 0.0, -0.7, offsets)
+    fitted, centre, _ = hold.centred_fit(offsets, thetas)
+    assert fitted == pytest.approx(measure.hold_fit(4e-3, thetas[0], -4e-3, thetas[2])[0], rel=1e-6)
+    assert centre == pytest.approx(0.0, abs=1e-8)
+
+
+def test_centred_fit_refuses_two_offsets():
+    import hold
+    with pytest.raises(measure.MeasureError):
+        hold.centred_fit([4e-3, -4e-3], [0.5, -0.5])
+    with pytest.raises(measure.MeasureError):
+        hold.centred_fit([4e-3, 4e-3, -4e-3], [0.5, 0.5, -0.5])
+
+
+def test_centred_fit_refuses_phases_falling_with_offset():
+    import hold
+    offsets = [4e-3, 0.0, -4e-3]
+    with pytest.raises(measure.MeasureError):
+        hold.centred_fit(offsets, [-t for t in hold_phases(5e-3, 1e-3, 0.0, offsets)])
+
+
+def test_frequency_over_whole_reference_periods():
+    # the ring 0.3 % fast for the first half of each 5 ns reference period, 3.2 GHz mean otherwise
+    import hold
+    period, fast = 5e-9, 1.003
+    t, edges = 0.0, []
+    while t < 40e-9:
+        edges.append(t)
+        t += T_OUT / (fast if (t % period) < period / 2 else 1.0)
+    edges = np.array(edges)
+    expected = (np.interp(31e-9, edges, np.arange(len(edges))) - np.interp(11e-9, edges, np.arange(len(edges)))) / 20e-9
+    found = hold.referenced_frequency(edges, 11e-9, period, 4)
+    assert found == pytest.approx(expected, rel=1e-9)
+    assert found == pytest.approx(3.2e9 * (1 + 0.0015), rel=2e-4)
+
+
+def test_frequency_refuses_a_window_past_the_ring():
+    import hold
+    edges = np.arange(100) * T_OUT
+    with pytest.raises(measure.MeasureError):
+        hold.referenced_frequency(edges, 1e-9, 5e-9, 10)
+    with pytest.raises(measure.MeasureError):
+        hold.referenced_frequency(edges, 1e-9, 5e-9, 0)
+
+
+def test_corner_read_from_the_header(tmp_path):
+    import hold
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.lib /pdk/models/cornerMOSlv.lib mos_ss\n.param vdd=2.375\n")
+    assert hold.corner(header) == "ss"
+    header.write_text("* nothing\n")
+    assert hold.corner(header) is None
+
+
+def test_state_released_where_the_deck_drives():
+    import hold
+    state = {"vctrl": 1.2, "vset": 1.2, "xlf.zero": 1.2, "inj_en": 0.0, "c_inj_en": 0.0, "band3": 1.2,
+             "refsrc": 1.2, "ref": 1.1, "o1p": 1.9, "xring.xq1.t": 0.4}
+    assert hold.released(state) == {"o1p": 1.9, "xring.xq1.t": 0.4}
+
+
+def test_session_deck_runs_each_offset_from_the_state(monkeypatch):
+    import hold
+    monkeypatch.setenv("SIGNOFF_VLOGIC", "1.2")
+    runs = [{"name": "hold_0", "stop": 1e-8, "vctrl": 1.25, "inj_en": 1, "delay": 1e-9, "period": 5e-9},
+            {"name": "tune_0", "stop": 2e-8, "vctrl": 1.24, "inj_en": 0, "delay": 1e-9, "period": 5e-9, "keep": True}]
+    text = hold.deck("h.spice", "n.spice", ["vsup vdd 0 {vdd}"], {"o1p": 1.9, "inj_en": 0.0}, runs, "t")
+    assert ".ic v(o1p)=1.9" in text and "v(inj_en)" not in text
+    assert text.count("tran ") == 2 and text.count("wrnodev") == 1
+    assert "alter vc_inj_en dc = 1.2" in text and "alter vc_inj_en dc = 0.0" in text
+    assert f"tran {hold.STEP:.4e} 2.000000e-08 0 {hold.STEP:.4e}" in text

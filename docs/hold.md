@@ -241,3 +241,83 @@ So the soa bench keeps 5 ps, 31 ns and 11 ns, and is not within 10 CPU-minutes a
 20). Next: a start with the ring's bias at its own operating point (as the lock bench's start),
 which would leave some 14 ns of settling for the thermal nodes (about 5800 steps a point, near 3.5
 CPU-minutes).
+
+## Fourth pass, 2026-12-21: three offsets, f_free with the reference running
+
+The bench now follows the specification's Figures for hold.up_pct and hold.down_pct, and this
+section replaces the Method above where they differ.
+
+1. The start (benches/start.py) is made at the band and vctrl that tuned the deck at the corner
+   before (band 14 at 1.240 V at tt, 26 at 1.120 V at slow, 6 at 1.295 V at fast), with the
+   reference running and inj_en low, so that the state is settled with the sampler's latch
+   clocked. A band that can't reach 3.2 GHz is replaced by one from ringtune's law as before.
+2. f_free is read with the reference at 200 MHz and inj_en low: the ring's cycle count at the
+   middle of each reference edge, over two whole reference periods, from 4 ns (the first run, at
+   the start's own vctrl) or 8 ns after a vctrl step. Secant steps on vctrl stop within 0.03 %
+   (the figure must be within 0.05 %). Each try starts from the final state of the try before.
+3. The hold runs start from the final state of the try kept, inj_en high: x = 0 for 20 reference
+   cycles (the last 10 read), then +0.4 % and -0.4 % for 30 (the last 20 read), one session.
+4. h, x0 and theta0 are fitted to theta = theta0 + asin((x - x0)/h) through the three phases. For
+   each x0 the runs at +-0.4 % give h and theta0 (the two-point fit at x - x0), and x0 is the root of
+   the run at x = 0's residual. up_pct = 100 (h + x0) and down_pct = 100 (h - x0), valid where the
+   runs at +-0.4 % and at 0 lock; the bench also prints fit_pct (h) and centre_pct (x0).
+
+The deck drives the band bits and inj_en as DC levels through 1 kohm in place of six kit buffers,
+saves only o1p, o1n, inj_p and inj_n, and runs with rshunt 1 pS on every node (docs/failures.md).
+
+Runs: `signoff sim signoff/kaoli.toml hold --corner C` on copies of the working tree with the
+committed sampler (md5 46a125b5), ring bce1f11b and pulse generator 2dfcc1bd, schematic, on this
+machine with other benches running (load 6 to 8.5 on 8 cores). Rows marked final are the bench as
+left (md5 2700b5d0).
+
+| run | corner | form | tries | vctrl (V) | f_free (GHz) | theta 0 / +0.4 / -0.4 % (deg) | h (%) | x0 (%) | up / down (%) | run_minutes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| final | tt | as left | 1 | 1.2400 | 3.200515 | 67.34 / 126.60 / 22.15 | 0.5318 | -0.1000 | 0.4317 / 0.6318 | 6.6 |
+| final | fast | as left | 3 | 1.2940 | 3.200393 | 75.93 / 111.82 / 48.22 | 0.8428 | -0.3113 | 0.5315 / 1.1541 | 10.0 |
+| final | slow | as left | 4 | 1.1144 | 3.199261 | 63.60 / (168.91, slips) / -24.43 | - | - | 0 / 0 | 7.6 |
+| 1 | tt | start without the reference, no rshunt | 2 | 1.2381 | 3.200013 | 68.69 / 129.68 / 23.59 | 0.5312 | -0.1068 | 0.4243 / 0.6380 | 7.0 |
+| 2 | tt | start with the reference, tries from the start | 3 | 1.2400 | 3.199878 | 65.34 / 122.77 / 20.16 | 0.5335 | -0.0927 | 0.4408 / 0.6262 | 7.8 |
+| 3 | tt | as 2, 32 steps a cycle | 3 | 1.2452 | 3.199787 | 66.91 / 125.89 / 19.55 | 0.5158 | -0.0767 | 0.4391 / 0.5925 | 6.6 |
+| 4 | fast | as 1, no rshunt | 4 | 1.2936 | 3.200122 | 76.00 / stopped at 16.47 ns at both gmin | - | - | no figure | 8.0 before the retry |
+| 5 | fast | as 2 | 3 | 1.2951 | 3.199763 | 73.19 / 107.65 / 45.34 | 0.8340 | -0.2678 | 0.5662 / 1.1018 | 10.1 |
+| 6 | slow | as 1 | 4 | 1.1198 | 3.200029 | 56.26 / (129.40, slips) / (-42.81, slips) | - | - | 0 / 0 | 7.6 |
+| 7 | slow | as 2 | 3 | 1.1224 | 3.200613 | 53.86 / (178.10, slips) / (-52.42, slips) | - | - | 0 / 0 | 7.3 |
+
+With f_free read with the reference running, the range's centre sits below f_free: x0 is -0.09
+to -0.11 % at tt and -0.27 to -0.31 % at fast, so the up side is the narrow one (0.42 to 0.44 % at
+tt). The two-point fit of the second pass, through the final tt run's phases at +-0.4 % alone,
+would give 0.506 % either way. The ring runs 0.24 % faster with the reference running than with
+none at the same vctrl (3.20759 GHz at 1.255 V at tt in run 1, against 3.19998 GHz at 1.2548 V
+in a run of the second pass's bench on the same day, its codes through kit buffers), as design review RL1 describes, so vctrl tunes some 17 mV lower. At slow the run at
++0.4 % slips (spread 0.61 cycle over the last 20) and the one at -0.4 % holds (0.057 cycle), the
+opposite side from the second pass, whose f_free was read with no reference edge.
+
+Cost: the final runs took 6.6 (tt), 7.6 (slow) and 10.0 (fast) CPU-minutes, against 21 to 25 in
+the CI run of the second pass's form. The start takes 0.6 to 0.9 minutes (1920 steps of power-up,
+4800 of settling), the first free-running run 0.2 to 0.4, each further tuning try 0.3 to 0.5, and
+the hold session (52350 steps) 5.8 at tt and 7.8 at fast, where a step takes about 5.8 Newton
+iterations against 4.2 at tt. 40 steps a cycle stay: at 32 (run 3) the session cost 20 % less,
+but h moved by -3.3 % and down_pct by -5.4 % against the runs at 40, more than the 40-step runs
+differ among themselves (h 0.531 to 0.534 %, x0 -0.093 to -0.107 % at tt). 25 steps a cycle took
+28 % fewer Newton iterations than 40 over the same 6 ns of the tuning deck at tt, not the 37 %
+fewer steps. KLU refused the deck's .ic rows (an element missing from the matrix), as ringtune.py
+notes. Retries at another gmin are kept for a run that stops.
+
+### Sweep of make hold at tt (fourth pass)
+
+`make hold CORNER=tt` on a copy as the final runs (bench md5 2700b5d0), 15.8 CPU-minutes in all.
+Its main runs gave the final tt run's figures to the last digit (theta 67.34, 126.60 and 22.15
+degrees; up 0.4317 %, down 0.6318 %, h 0.5318 %, x0 -0.1000 %). Each side was then run at 0.9 and
+1.1 of its own range, 30 reference cycles each.
+
+| x (%) | of its side | locked | theta (deg) | fit's theta (deg) |
+|---|---|---|---|---|
+| +0.389 | 0.9 up | yes (spread 0.0039 cycle) | 124.35 | 123.25 |
+| +0.475 | 1.1 up | yes (0.0043) | 140.41 | beyond the fit |
+| -0.569 | 0.9 down | yes (0.0001) | 3.88 | -5.29 |
+| -0.695 | 1.1 down | yes (0.0174, trend 0.0029) | -23.61 | beyond the fit |
+
+The ring holds at 1.1 times the fitted range on both sides, so the three-offset fit gives less
+than the ring holds at tt. At 0.9 of each side the fit's phase is within about 1 degree on the up
+side and 9 degrees below the run on the down side, so the sine law does not describe the down side
+far from the centre; the sweep does not tell whether the centre's sign is right.
