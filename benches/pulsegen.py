@@ -38,6 +38,7 @@ TUNE_TOLERANCE = 5e-3    # f_out is the ring's own frequency at the point found,
 N = 16
 REF_CYCLES = 2           # the pulse of the last reference cycle is measured
 T_EDGE = 1e-9            # first reference edge of each run, which starts from the settled state
+POWER_UP_STEP = 10e-12   # start.py's power-up, self-heating off: only a first guess of the state
 SETTLE = 15e-9           # start.py's settling run: 2.4 time constants of the replica's tail line (21 kohm, 0.3 pF)
 OFF_SPAN = 1.5e-9         # inj_en low: the reference edge and 1.5 ns after it, past where the pulse would end
 STEP = 2e-12             # largest step: 150-210 ps pulses with 30-60 ps edges, crossings interpolated
@@ -123,6 +124,10 @@ def deck(header, netlist, lines, state, points, npns, vlogic, gmin=ringtune.GMIN
     text += [f".option method=trap gmin={gmin:g} abstol=1e-10 vntol=1e-5 {ringtune.OP_OPTIONS}", *lines,
              *start.ic_lines(state),
              ".control"]
+    # only what wrdata writes: saving every node at every step costs time for nothing
+    saved = {"vinj#branch", "vpg#branch", "clk_sp", "clk_sn", "ref_buf", "inj_p", "inj_n"}
+    saved |= {name for _, c, e in npns for name in (c, e) if name != "0"}
+    text.append(f"save {' '.join(sorted(saved))}")
     vce = [f"{node(c)}-{node(e)}" for _, c, e in npns]
     for band, vctrl, f_out, name in points:
         period = N / f_out
@@ -150,7 +155,8 @@ def simulate(header, netlist, folder, points, npns, vlogic):
     band, vctrl, _, _ = points[0]
     lines = deck_lines(netlist_text, band, vctrl, vlogic)
     try:
-        state = start.initial_state(header, netlist, folder, lines, name="pg_start", settle=SETTLE)
+        state = start.initial_state(header, netlist, folder, lines, name="pg_start", settle=SETTLE,
+                                    power_up_step=POWER_UP_STEP)
     except start.StartError as why:
         raise ringtune.SimulationError(str(why)) from None
     state = {node: value for node, value in state.items() if not SOURCE_NETS.match(node)}

@@ -31,7 +31,7 @@ CELLS = ("bandgap", "pulsegen", "ring", "sampler", "cml_div2", "cml2cmos", "cp",
 F_REF = 200e6
 F_STAND_IN = 4.3e9          # ring stand-in, top of the band range
 STEP = 5e-12                # about 50 steps a cycle at the fastest band
-STOP = 12e-9                # two reference cycles, about 50 ring cycles
+STEPS = 2400                # 12 ns: two reference cycles, about 50 ring cycles
 SETTLE = 1e-9               # kick of the first switching edges left out
 VCTRL_TOP = 1.6             # top of the control window
 # blocks whose npn13G2 carry CML tail or signal current; the others' are bias and reference devices
@@ -212,6 +212,13 @@ def deck_lines(vdd, vlogic, present, instances):
     return lines
 
 
+def stdcells(netlist):
+    """The kit's cell library where the netlist does not carry the bench's buffers."""
+    if ringtune.has_cell(open(netlist).read(), "sg13g2_buf_1"):
+        return []
+    return [f".include {ringtune.STDCELLS}"]
+
+
 def deck(header, netlist, lines, state, probes, data_path):
     """The measured run: every node starts from state, self-heating on."""
     nodes = sorted({node for probe in probes for node in probe[1:4] if node != "0"})
@@ -221,11 +228,12 @@ def deck(header, netlist, lines, state, probes, data_path):
         f".include {header}",
         f".include {netlist}",
         ".options method=trap gmin=1e-9",
+        *stdcells(netlist),
         *lines,
         *start.ic_lines(state),
         f".save {saves}",
         ".control",
-        f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
+        f"tran {STEP:g} {ringtune.stop_time(STEP, STEPS)} 0 {STEP:g}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data_path} {saves}",
@@ -270,7 +278,7 @@ def main():
         handle.write(text)
     if os.path.exists(data_path):
         os.remove(data_path)
-    print(f"# run: {int(STOP / STEP)} steps, {len(probes)} npn13G2", flush=True)
+    print(f"# run: {STEPS} steps, {len(probes)} npn13G2", flush=True)
     with open(log_path, "w") as log:
         proc = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
                               cwd=work)
@@ -322,8 +330,8 @@ def main():
     print(f"# least conducting vce: {least[1]} at {least[2] * 1e9:.3f} ns")
     print(f"vce_max_v = {worst[0]:.4f}")
     print(f"vce_min_v = {least[0]:.4f}")
-    print(f"run_minutes = {ringtune.cpu_minutes():.1f}")
-    print(f"wall_minutes = {(time.time() - started) / 60:.1f}")
+    print(f"run_minutes = {ringtune.cpu_minutes():.2f}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
     if missing:
         print(f"# missing cells: {' '.join(missing)}")
         sys.exit(1)

@@ -193,7 +193,8 @@ def ramped(line, ramp=RAMP):
 
 
 def initial_state(header, netlist, folder, deck_lines, *, name="start", power_up=POWER_UP, settle=SETTLE,
-                  step=STEP, options=".option method=trap gmin=1e-9", held=None, say=None):
+                  step=STEP, options=".option method=trap gmin=1e-9", held=None, say=None,
+                  power_up_step=None):
     """Node voltages to start a deck from, as {node: volts}, thermal nodes included.
 
     deck_lines are the deck's own lines: sources, instances and loads, with its supplies as
@@ -203,6 +204,8 @@ def initial_state(header, netlist, folder, deck_lines, *, name="start", power_up
     held, a function of the power-up's node voltages, returns nodes to start the settling run at
     other values: a large capacitor (a loop filter) that the power-up could not charge.
     say, where given, is called with a line on each run (its name and step count) before it starts.
+    power_up_step, where given, is the power-up's step (self-heating off, a first guess only);
+    step is the settling run's, and the power-up's too without it.
     The bandgap's nodes of the returned state are its own operating point at the deck's supply
     (see the module's text).
     """
@@ -214,13 +217,14 @@ def initial_state(header, netlist, folder, deck_lines, *, name="start", power_up
     if not ringtune.has_cell(netlist_text, "sg13g2_buf_1") and any("sg13g2_" in line for line in deck_lines):
         stdcells = [f".include {ringtune.STDCELLS}"]
 
+    up_step = power_up_step or step
     cold = folder / f"{name}_selft0.spice"
     cold.write_text(without_self_heating(netlist_text))
     body = [ramped(line) for line in without_self_heating("\n".join(deck_lines)).splitlines()]
     lines = [f"power-up from zero supplies, self-heating off ({name})", *include, f".include {cold}", *stdcells,
-             options, *body, ".control", f"tran {step:.4e} {power_up:.4e} 0 {step:.4e} uic",
+             options, *body, ".control", f"tran {up_step:.4e} {power_up:.4e} 0 {up_step:.4e} uic",
              f"wrnodev {name}_power_up.txt", ".endc", ".end", ""]
-    say(f"{name}: power-up, self-heating off, {int(round(power_up / step))} steps")
+    say(f"{name}: power-up, self-heating off, {int(round(power_up / up_step))} steps")
     ringtune.run_ngspice("\n".join(lines), folder, f"{name}_power_up")
     state = node_voltages(folder / f"{name}_power_up.txt")
     if len(state) < 20:
