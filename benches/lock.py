@@ -2,24 +2,39 @@
 """lock: the whole loop on transistors at 3.2 GHz from a 200 MHz reference.
 
 A command bench (signoff sets SIGNOFF_*). Every run is at the corner's models, supplies and
-temperature, on circuits/kaoli.spice with each block's supplies metered:
-  1. tune: short ring runs on the ring's real loads pick the band and a first control voltage;
-  2. preset: short runs of the whole deck with no reference edge finish the control voltage, so
-     that its own free-running frequency is within 0.02 % of 16 f_ref;
-  3. align: injection on, pump off; finds the ring's injection-locked phase, the divided clock's
-     place against it, and the reference delay trim that centres the phase detector there;
-  4. equilibrium: one short run from the locked phase, pump on, at the centring trim and 24 codes
-     from it, gives the detector offset at which the pump's net charge per cycle is zero, and so the
-     trim at which the ring is centred and the tracking loop is at rest (the loop's equilibrium,
-     design review DR2; the pump's zero is not 0 ps, row pump_zero);
-  5. lock: the same start at that trim with the reference 50 ps off the locked phase, pump and
-     injection on, for 42 reference cycles.
-The preset's spur, static error and centring are printed as *_preset_* figures: the rows on those
-figures need the settling run of the fitted model, which is not built yet.
+temperature, on circuits/kaoli.spice with each block's supplies metered; the static codes are DC
+levels through 1 kohm (a logic output), the logic's inputs their estimated load.
+  1. tune: short ring runs on the ring's real loads pick the band and a first control voltage,
+     and a short refdelay run gives the trim's step;
+  2. start: a power-up of the whole deck from zero supplies (self-heating off; one reference
+     pulse with injection on starts the ring), then the bandgap's and the pump's own operating
+     points;
+  3. ngspice sessions from that state (every node held for its operating point, paid once a session),
+     stopped and resumed at each stage with the reference running throughout:
+     preset   injection and pump off: the ring's signed error over one whole reference cycle,
+              the latch and the pulse line working as in the loop (design review RL5);
+     align    injection on, pump off, SHIFT_AFTER cycles; the reference then moves by whole
+              output periods so that the divided clock meets it (the ring keeps its locked
+              phase), and the trim centres the rest;
+     balance  pump on, EQ_CYCLES cycles at that trim: over the last CENTRING_CYCLES, the ring's
+              period between pulses (its centring in lock, the control voltage / C1 state) must
+              be within CENTRING_TOLERANCE, or the session ends and the next starts with the
+              filter moved by a secant step; the sampler's balance (its clock's edge against the
+              ring's crossing, whose sign is its early/late decision) is read beside it. Then
+              EQ_OTHER_CYCLES at EQ_TRIM_STEP codes away: the line of the pump's net charge per
+              cycle against the detector's offset gives the trim at which that charge is zero
+              (the centring trim state; design review DR2);
+     lock     at that trim, the reference moved START_OFFSET ahead of the locked phase, pump and
+              injection on, LOCK_CYCLES cycles, the last SETTLED_CYCLES read.
+The search centres the ring rather than null the sampler's balance: at tt the sampler balances only
+with the ring about 0.24 % slow, where the trim at the pump's zero falls outside 0-127
+(docs/failures.md). So the lock run does not start at the loop's own equilibrium, and its spur,
+static error and centring keep the *_preset_* names.
 """
 
 import os
 import re
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -36,43 +51,52 @@ F_OUT = N_DIV * F_REF
 T_OUT = 1 / F_OUT
 T_REF = 1 / F_REF
 STEP = T_OUT / 50
-EDGE = 100e-12                  # reference source rise and fall time
-PHASE_ERROR = 50e-12            # ring behind its locked phase at the first reference edge
+EDGE = 100e-12                  # reference source rise and fall time; a code pin's edge too
+PHASE_ERROR = 50e-12            # least start off the locked phase that the run accepts
+START_OFFSET = 58e-12           # reference moved ahead of the locked phase at the lock's start
 RAMP = 2e-9                     # supplies rise from zero at power-up
-T_POWER_UP = 30e-9              # the ring and dividers are running by then
-FREE_RUN = 12e-9                # preset runs from the starting state
-FREE_MEASURED = 6e-9
-PRESET_TOLERANCE = 2e-4         # the hold range is about 5e-3
-PRESET_STEPS = 4
-DECK_ERROR_LIMIT = 1e-3
-REF_START = 12e-9               # ring, dividers and self-heating settle before the first reference edge
-ALIGN_CYCLES = 10
-LOCK_CYCLES = 42
+T_POWER_UP = 20e-9              # the ring and dividers are running by then
+KICK_AT = 6e-9                  # the power-up's one reference pulse, injection on
+REF_START = 1.5e-9              # first reference edge of a session
+CENTRING_TOLERANCE = 2.5e-4     # the ring's centring in lock, against row centring's 500 ppm
+PRESET_SESSIONS = 4
+SHIFT_AFTER = 6                 # pulses, pump off, before the reference moves to meet the divided clock;
+                                # the phase converges by about 0.75 a cycle, here and in the balance
+CENTRING_CYCLES = 3             # the balance's last whole cycles at its first trim, read for the centring
+LOCK_CYCLES = 30
 SETTLED_CYCLES = 10
-EQ_CYCLES = 4                   # reference cycles at each of the two trims of the equilibrium run
+EQ_CYCLES = 6                   # cycles of the balance run at the first trim (the first left out)
+EQ_OTHER_CYCLES = 2             # cycles at the second trim, all read
 EQ_TRIM_STEP = 24               # codes between them, about 24 ps at the detector
 ICP_CODE = 16                   # about 46 uA
 TRIM_NOMINAL = 64
 TRIM_CODES = 128
+PIECE = 3                       # most output periods the reference moves at one stop
+HIGH_STOP, LOW_STOP = 1.3e-9, 3.8e-9   # stops after a rising edge, inside both old and moved levels
+MISMATCH_MINUTES = 5 * 14       # five whole-loop runs at about 14 CPU-minutes each under CI load (tt)
 
-STAGES = 6
+STAGES = 3
 
 SUPPLY_PORTS = ("vdd", "vlogic")
-SUPPLIES = (("vsupply vdd 0", "vdd"), ("vlogic vlogic 0", "vlogic"), ("vbench vbench 0", "vlogic"))
+SUPPLIES = (("vsupply vdd 0", "vdd"), ("vlogic vlogic 0", "vlogic"))
 TOP_PINS = ("vdd vlogic vss ref band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 "
             "trim0 trim1 trim2 trim3 trim4 trim5 trim6 preset0 preset1 trk_en inj_en div_rst_n "
             "slip_clr div early slip vwin_hi vwin_lo vbg_ok vctrl ckout_p ckout_n").split()
 PUMP_TAP = (("cp", "vctrl"),)   # the pump's output, metered into the filter's net
 PUMP_OUT = "vctrl_cp"
 LOGIC_LOADS = ("div", "early", "slip", "vwin_hi", "vwin_lo", "vbg_ok")
-VECTORS = ("v(xdut.ref_d)", "v(div)", "v(xdut.o1p)-v(xdut.o1n)", "v(ckout_p)-v(ckout_n)",
-           "v(vctrl)", "v(early)", "v(slip)", "v(ref)")
+CHANGING = ("inj_en", "trk_en", "slip_clr") + tuple(f"trim{k}" for k in range(7))
+OUTPUTS = ("div", "early", "slip", "vwin_hi", "vwin_lo", "vbg_ok", "ckout_p", "ckout_n")
+VECTORS = ("v(ref)", "v(xdut.ref_d)", "v(div)", "v(xdut.o1p)-v(xdut.o1n)", "v(ckout_p)-v(ckout_n)",
+           "v(vctrl)", "v(early)", "v(slip)", "v(xdut.clk_sp)-v(xdut.clk_sn)")
+NAMES = ("ref", "ref_d", "div", "ring", "ckout", "vctrl", "early", "slip", "clk")
+STEERING = ("ref", "ref_d", "div", "ring", "vctrl", "clk")     # written at the stops between stages
 
 
-def stage(number, what, t_stop=None):
-    """Progress on stderr as the bench goes: which run, how many of how many, its step count."""
-    steps = f", {t_stop / STEP:.0f} steps" if t_stop else ""
-    print(f"lock: stage {number} of {STAGES}: {what}{steps}", file=sys.stderr, flush=True)
+def stage(number, what, steps=None):
+    """Progress on stderr as the bench goes: which stage, its step count."""
+    count = f", {steps:.0f} steps" if steps else ""
+    print(f"lock: stage {number} of {STAGES}: {what}{count}", file=sys.stderr, flush=True)
 
 
 def env(name):
@@ -134,70 +158,66 @@ def code_bits(band, trim, inj_en, trk_en):
     bits = {f"band{k}": (band >> k) & 1 for k in range(5)}
     bits.update({f"icp{k}": (ICP_CODE >> k) & 1 for k in range(5)})
     bits.update({f"trim{k}": (trim >> k) & 1 for k in range(7)})
-    bits.update(preset0=0, preset1=0, trk_en=trk_en, inj_en=inj_en, div_rst_n=1)
+    bits.update(preset0=0, preset1=0, trk_en=trk_en, inj_en=inj_en, div_rst_n=1, slip_clr=0)
     return bits
 
 
-def loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, data, start=None, track_at=None,
-              clear_at=None, power_up=False, changes=None):
-    """The whole loop: supplies through meters, reference through 50 ohm, codes through kit buffers.
+def trim_bits(trim):
+    return {f"trim{k}": (trim >> k) & 1 for k in range(7)}
 
-    With start, a dict of node voltages, every node is held there for the operating point, which
-    then converges at once; the filter's nodes are set to vctrl0 in every case. With power_up, the
-    supplies rise from zero instead, every other node starts at zero, and the last time point's
-    node voltages are written as .ic lines.
 
-    With track_at, the pump is enabled and the slip flag cleared at that time, as the logic does on
-    entering tracking; before the first reference edge the detector sees only divided-clock edges.
-    With clear_at, the slip flag is cleared once more then, so that it shows only later slips.
-    With changes, a dict of pin: (time, level), those code pins step to a new level at that time.
+def pwl_levels(points, vlogic):
+    """A code pin's pwl values: [(time, level 0/1)], each change a ramp of EDGE from the level before."""
+    values = [0.0, vlogic * points[0][1]]
+    for at, level in points[1:]:
+        values += [at, values[-1], at + EDGE, vlogic * level]
+    return "[ " + " ".join(f"{v:.6g}" for v in values) + " ]"
+
+
+def loop_deck(header, netlist, top, meters, bits, vlogic, data=None, state=None, vctrl0=None, power_up=False):
+    """The whole loop: supplies through meters, reference through 50 ohm, codes through 1 kohm.
+
+    With power_up, the supplies and codes rise from zero, one reference pulse with injection on
+    starts the ring, and the last time point's node voltages are written as .ic lines (a deck with
+    its own .control). Else a deck for a session (no .control): every node of state held for the
+    operating point, the filter's nodes at vctrl0, the reference from REF_START.
     """
-    bits = dict(bits)
-    if track_at is not None:
-        bits.pop("trk_en")
     pins = ["0" if p == "vss" else p for p in TOP_PINS if p not in SUPPLY_PORTS]
-    lines = [f"kaoli whole loop on transistors ({data})",
-             f".include {header}", f".include {netlist}", top,
+    lines = ["kaoli whole loop on transistors", f".include {header}", f".include {netlist}", top,
              ".option method=trap gmin=1e-9"]
     for source, level in SUPPLIES:
         lines.append(f"{source} pwl(0 0 {RAMP:.1e} {{{level}}})" if power_up else f"{source} {{{level}}}")
     for block, supply in meters:
         lines.append(f"vm_{supply}_{block} {supply} {supply}_{block} 0")
-    lines += [f"vrefsrc refsrc 0 pulse(0 {{vlogic}} {ref_delay:.6e} {EDGE:.1e} {EDGE:.1e} "
-              f"{T_REF / 2 - EDGE:.6e} {T_REF:.6e})",
-              "rsrc refsrc ref 50"]
+    if power_up:
+        lines.append(f"vrefsrc refsrc 0 pwl(0 0 {KICK_AT:.3e} 0 {KICK_AT + EDGE:.3e} {vlogic} "
+                     f"{KICK_AT + T_REF / 2:.3e} {vlogic} {KICK_AT + T_REF / 2 + EDGE:.3e} 0)")
+    else:
+        lines.append(f"vrefsrc refsrc 0 pulse(0 {vlogic} {REF_START:.6e} {EDGE:.1e} {EDGE:.1e} "
+                     f"{T_REF / 2 - EDGE:.6e} {T_REF:.6e})")
+    lines.append("rsrc refsrc ref 50")
+    lines.append("* static codes: DC levels through 1 kohm, a logic output's resistance; changing pins as pwl")
     for pin, level in bits.items():
-        if changes and pin in changes and changes[pin][1] != level:
-            at, after = changes[pin]
-            drive = (f"pwl(0 {{vlogic*{level}}} {at:.4e} {{vlogic*{level}}} {at + 0.1e-9:.4e} "
-                     f"{{vlogic*{after}}})")
+        if power_up:
+            drive = f"pwl(0 0 {RAMP:.1e} {vlogic * level:.4f})"
+        elif pin in CHANGING:
+            drive = f"pwl(0 {vlogic * level:.4f})"
         else:
-            drive = f"{{vlogic*{level}}}"
-        lines += [f"vc_{pin} c_{pin} 0 {drive}", f"xd_{pin} {pin} c_{pin} vbench 0 sg13g2_buf_1"]
-
-    clear = 2e-9 if track_at is None else track_at
-    again = "" if clear_at is None else (f" {clear_at:.4e} 0 {clear_at + 0.1e-9:.4e} {{vlogic}}"
-                                         f" {clear_at + 0.3e-9:.4e} {{vlogic}} {clear_at + 0.4e-9:.4e} 0")
-    lines += [f"vc_slip_clr c_slip_clr 0 pwl(0 {{vlogic}} {clear:.4e} {{vlogic}} {clear + 0.2e-9:.4e} 0{again})",
-              "xd_slip_clr slip_clr c_slip_clr vbench 0 sg13g2_buf_1"]
-    if track_at is not None:
-        lines += [f"vc_trk_en c_trk_en 0 pwl(0 0 {track_at:.4e} 0 {track_at + 0.1e-9:.4e} {{vlogic}})",
-                  "xd_trk_en trk_en c_trk_en vbench 0 sg13g2_buf_1"]
-    for pin in LOGIC_LOADS:
-        lines.append(f"xl_{pin} nc_{pin} {pin} vbench 0 sg13g2_inv_1")
+            drive = f"{vlogic * level:.4f}"
+        lines += [f"vc_{pin} c_{pin} 0 {drive}", f"rc_{pin} c_{pin} {pin} 1k"]
+    lines.append("* the logic's inputs: about 3 fF each (a kit inv_1's gate and its wire)")
+    lines += [f"cl_{pin} {pin} 0 3f" for pin in LOGIC_LOADS]
     lines += ["cpad_p ckout_p 0 100f", "cpad_n ckout_n 0 100f",
               f"vm_pump {PUMP_OUT} vctrl 0",
               "xdut " + " ".join(pins + [f"{s}_{b}" for b, s in meters] + [PUMP_OUT]) + " kaoli_metered"]
-    nodes = dict(start or {})
-    nodes.update({name: vctrl0 for name in filter_nodes(Path(netlist).read_text())})
-    lines += [f".ic v({name})={float(value):.6g}" for name, value in nodes.items()]
-    lines += ["ikick xdut.o1n 0 pulse(0 50u 0 50p 50p 100p 1)",
-              ".control",
-              f"tran {STEP:.4e} {t_stop:.6e} 0 {STEP:.4e}" + (" uic" if power_up else ""),
-              f"wrdata {data} " + " ".join(VECTORS + tuple(f"i(vm_{s}_{b})" for b, s in meters) + ("i(vm_pump)",))]
     if power_up:
-        lines.append(f"wrnodev {Path(data).stem}_state.txt")
-    lines += [".endc", ".end", ""]
+        lines += [".control", f"tran {STEP:.4e} {T_POWER_UP:.6e} 0 {STEP:.4e} uic",
+                  f"wrnodev {data}", ".endc", ".end", ""]
+        return "\n".join(lines)
+    nodes = dict(state or {})
+    nodes.update({name: vctrl0 for name in filter_nodes(Path(netlist).read_text())})
+    lines += [f".ic v({name})={float(value):.6g}" for name, value in sorted(nodes.items())]
+    lines += [".end", ""]
     return "\n".join(lines)
 
 
@@ -222,9 +242,48 @@ def filter_nodes(netlist_text):
     return sorted(nodes)
 
 
+def device_counts(netlist_text, top_text, cell="kaoli_metered"):
+    """(MOS, npn13G2) devices under one subcircuit, kit standard cells and every level expanded."""
+    text = re.sub(r"\n\+", " ", netlist_text + "\n" + top_text)
+    bodies, current = {}, None
+    for line in text.splitlines():
+        words = [w for w in line.split(";")[0].split() if "=" not in w]
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            bodies[current] = []
+        elif key.startswith(".ends"):
+            current = None
+        elif current is not None and key.startswith("x"):
+            bodies[current].append(words[-1].lower())
+    if cell not in bodies:
+        raise measure.MeasureError(f"no subcircuit {cell} to count")
+
+    def count(name, depth=0):
+        mos = npn = 0
+        for model in bodies.get(name, []):
+            if re.fullmatch(r"sg13_(lv|hv)_[np]mos", model):
+                mos += 1
+            elif model == "npn13g2":
+                npn += 1
+            elif model in bodies and depth < 12:
+                m, n = count(model, depth + 1)
+                mos, npn = mos + m, npn + n
+        return mos, npn
+
+    return count(cell)
+
+
 def node_voltages(path):
     """Node voltages from a wrnodev file; device-internal nodes (with '#') are left out."""
     return dict(re.findall(r"(?m)^\.ic\s+v\(([^)#]+)\)\s*=\s*(\S+)", Path(path).read_text()))
+
+
+def held_nodes(nodes):
+    """The state's nodes that a session holds: inside the loop or its outputs, never a bench source's net."""
+    return {name: value for name, value in nodes.items() if name.startswith("xdut.") or name in OUTPUTS}
 
 
 def solve(deck, folder, name):
@@ -234,27 +293,25 @@ def solve(deck, folder, name):
     return node_voltages(Path(folder) / f"{name}.txt")
 
 
-def starting_state(header, netlist, folder, top, meters, bits, vctrl0):
-    """Node voltages to start the whole deck from.
+def starting_state(header, netlist, folder, top, meters, bits, vctrl0, vlogic):
+    """Node voltages to start the whole deck from, and the power-up's step count.
 
     The whole deck has no reliable operating point: the npn13G2 model's self-heating node goes to
-    NaN on ngspice's Newton path, and which decks fail changes with the smallest difference (a
-    stand-in deck with resistor bias converged at tt once and failed at slow, at fast and after a
-    change in the pump). So the deck is powered up from zero supplies, which converges, on a copy
-    of the netlist with self-heating off (selft=0). Its bandgap and the pump's bias would take
-    some hundred nanoseconds more to settle, and the ring's cross-coupled bias line (0.6 pF from
-    about 50 uA) over ten, so their nodes come from their own operating points, solved alone in the
-    state the power-up leaves them in (pump off, dn high): the bandgap with the ring and the pulse
-    generator on its first two outputs, and the pump. The ring's signal nodes (outputs, pair
-    emitters, load taps) keep their power-up values, so that it starts running. The whole deck
-    then starts with every node held there for its operating point, which converges at once, and
-    settles the rest before the reference starts.
+    NaN on ngspice's Newton path. So the deck is powered up from zero supplies, which converges,
+    on a copy of the netlist with self-heating off (selft=0); one reference pulse with injection on
+    starts the ring (no kick of the bench's own). The bandgap and the pump's bias would take some
+    hundred nanoseconds more to settle, and the ring's cross-coupled bias line over ten, so their
+    nodes come from their own operating points, solved alone in the state the power-up leaves
+    them in (pump off, dn high): the bandgap with the ring and the pulse generator on its first
+    two outputs, and the pump. The ring's signal nodes keep their power-up values, so that it
+    keeps running.
     """
     cold = Path(folder) / "cells_no_self_heating.spice"
     cold.write_text(re.sub(r"(?im)^(x\S+(?:\s+\S+){4}\s+npn13G2)\b", r"\1 selft=0",
                            Path(netlist).read_text()))
-    ringtune.run_ngspice(loop_deck(header, str(cold), top, meters, bits, 2 * T_POWER_UP, T_POWER_UP, vctrl0,
-                                   "power_up.txt", power_up=True), folder, "power_up")
+    kick = dict(bits, inj_en=1)
+    ringtune.run_ngspice(loop_deck(header, str(cold), top, meters, kick, vlogic, data="power_up_state.txt",
+                                   power_up=True), folder, "power_up")
     nodes = node_voltages(Path(folder) / "power_up_state.txt")
     if len(nodes) < 100:
         raise measure.MeasureError("too few nodes in the power-up state")
@@ -287,61 +344,179 @@ def starting_state(header, netlist, folder, top, meters, bits, vctrl0):
     for name, value in solve("\n".join(lines), folder, "pump_alone").items():
         if name.startswith("xcp."):
             nodes["xdut." + name] = value
-    return nodes
+    return held_nodes(nodes)
 
 
-def deck_frequency(header, netlist, folder, top, meters, bits, state, vctrl, name):
-    """Free-running frequency of the whole deck from the starting state at vctrl, no reference edge."""
-    text = loop_deck(header, netlist, top, meters, bits, 2 * FREE_RUN, FREE_RUN, vctrl, f"{name}.txt", state)
-    ringtune.run_ngspice(text, folder, name)
-    ring = rising(load(folder, f"{name}.txt", meters), "v(xdut.o1p)-v(xdut.o1n)", 0.0)
-    ring = ring[ring > FREE_RUN - FREE_MEASURED]
-    if len(ring) < 10:
-        raise measure.MeasureError(f"{name}: the ring is not running")
-    return 1 / np.polyfit(np.arange(len(ring)), ring, 1)[0]
+class Session:
+    """One ngspice process in pipe mode: one transient, stopped and resumed at each stage.
 
-
-def preset_in_deck(header, netlist, folder, top, meters, bits, state, vctrl0):
-    """Control voltage that puts the whole deck's free-running frequency at F_OUT, by secant steps.
-
-    The band and first vctrl come from ring runs (ring, pulse generator, loads and the bandgap);
-    the whole deck's own loads and start move the frequency, so the preset is finished here, on the
-    deck that runs (within PRESET_TOLERANCE, else the bench fails at DECK_ERROR_LIMIT).
+    The operating point (every node held at the starting state) is paid once; between stops the
+    bench alters sources (a code pin's pwl, the reference's pulse) and resumes from the circuit's
+    own state.
     """
-    v0, f0 = vctrl0, deck_frequency(header, netlist, folder, top, meters, bits, state, vctrl0, "preset_0")
-    v1 = v0 + (0.05 if f0 < F_OUT else -0.05)
-    f1 = deck_frequency(header, netlist, folder, top, meters, bits, state, v1, "preset_1")
-    tries = [(v0, f0), (v1, f1)]
-    for k in range(2, 2 + PRESET_STEPS):
-        best = min(tries, key=lambda x: abs(x[1] / F_OUT - 1))
-        if abs(best[1] / F_OUT - 1) < PRESET_TOLERANCE or f1 == f0:
-            break
-        v2 = min(max(v1 + (F_OUT - f1) * (v1 - v0) / (f1 - f0), ringtune.VCTRL_LOW), ringtune.VCTRL_HIGH)
-        v0, f0, v1 = v1, f1, v2
-        f1 = deck_frequency(header, netlist, folder, top, meters, bits, state, v1, f"preset_{k}")
-        tries.append((v1, f1))
-    vctrl, f_free = min(tries, key=lambda x: abs(x[1] / F_OUT - 1))
-    if abs(f_free / F_OUT - 1) > DECK_ERROR_LIMIT:
-        raise measure.MeasureError(f"the whole deck runs {f_free / 1e9:.5f} GHz at its best preset, "
-                                   f"{abs(f_free / F_OUT - 1) * 1e6:.0f} ppm off")
-    kvco = (f1 - f0) / (v1 - v0)
-    return vctrl, f_free, kvco
+
+    def __init__(self, text, folder, name, vlogic, t_stop, meters, initial):
+        self.folder, self.name, self.vlogic = Path(folder), name, vlogic
+        self.meters, self.initial = meters, initial
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.proc = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", f"{name}.sp"], cwd=self.folder,
+                                     text=True, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, bufsize=1)
+        self.count, self.started, self.now = 0, False, 0.0
+        self.t_stop = t_stop
+        self.td = REF_START
+        self.pins = {}
+        self.rows = 0
+        save = ["ref", "xdut.ref_d", "div", "xdut.o1p", "xdut.o1n", "ckout_p", "ckout_n", "vctrl", "early", "slip",
+                "xdut.clk_sp", "xdut.clk_sn"]
+        self.send([f"save {' '.join(save)} vm_pump#branch " + " ".join(f"vm_{s}_{b}#branch" for b, s in meters)])
+
+    def send(self, commands):
+        self.count += 1
+        marker = f"@@done{self.count}"
+        for command in commands:
+            self.proc.stdin.write(command + "\n")
+        self.proc.stdin.write(f"echo {marker}\n")
+        self.proc.stdin.flush()
+        out = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                self.log.write("".join(out))
+                self.log.flush()
+                raise ringtune.SimulationError(f"{self.name}: ngspice ended (see {self.log.name})")
+            if line.strip() == marker:
+                break
+            out.append(line)
+        text = "".join(out)
+        self.log.write(text)
+        self.log.flush()
+        plain = re.sub(r"(?m)^ngspice \d+ -> ", "", text)
+        if ringtune.ERRORS.search(plain):
+            raise ringtune.SimulationError(f"{self.name}: ngspice failed (see {self.log.name})")
+        return text
+
+    def run_to(self, t):
+        """Run (or resume) the transient until just past t."""
+        if t > self.t_stop:
+            raise measure.MeasureError(f"{self.name}: a stop at {t * 1e9:.2f} ns is past the run's end")
+        start = [f"tran {STEP:.4e} {self.t_stop:.6e} 0 {STEP:.4e}"] if not self.started else ["resume"]
+        self.send(["delete all", f"stop when time > {t:.6e}"] + start)
+        self.started = True
+        self.now = t
+
+    def table(self, names=STEERING, data=None):
+        """The run so far: {name: (t, v)} for names of NAMES, and the meters' and pump's currents."""
+        data = data or f"{self.name}_so_far.txt"
+        vectors = [VECTORS[NAMES.index(n)] for n in names if n in NAMES]
+        extra = [n for n in names if n not in NAMES]
+        currents = {"pump": "i(vm_pump)", **{f"{s}_{b}": f"i(vm_{s}_{b})" for b, s in self.meters}}
+        self.send([f"wrdata {data} " + " ".join(vectors + [currents[n] for n in extra])])
+        table = measure.read_wrdata(str(self.folder / data), [n for n in names if n in NAMES] + extra)
+        self.rows = len(next(iter(table.values()))[0])
+        return table
+
+    def set_pins(self, levels, at):
+        """Code pins to new levels (0/1) with an EDGE ramp from time at."""
+        for pin, level in levels.items():
+            history = self.pins.setdefault(pin, [(0.0, self.initial[pin])])
+            if history[-1][1] == level:
+                continue
+            history.append((at, level))
+            self.send([f"alter @vc_{pin}[pwl] = {pwl_levels(history, self.vlogic)}"])
+
+    def pulse_pin(self, pin, at, width=0.3e-9):
+        history = self.pins.setdefault(pin, [(0.0, self.initial[pin])])
+        low = history[-1][1]
+        history += [(at, 1 - low), (at + width, low)]
+        self.send([f"alter @vc_{pin}[pwl] = {pwl_levels(history, self.vlogic)}"])
+
+    def move_reference(self, d):
+        """The reference later by d from now on (|d| within PIECE output periods), at a stop inside
+        both the old and the moved waveform's flat parts."""
+        self.td = (self.td + d) % T_REF
+        self.send([f"alter @vrefsrc[pulse] = [ 0 {self.vlogic} {self.td:.6e} {EDGE:.1e} {EDGE:.1e} "
+                   f"{T_REF / 2 - EDGE:.6e} {T_REF:.6e} ]"])
+
+    def next_stop(self):
+        """The next stop inside a flat part of the reference: the low part of this cycle, or the
+        high part of the next."""
+        r = self.td + np.floor((self.now - self.td) / T_REF) * T_REF
+        return r + LOW_STOP if self.now - r < (HIGH_STOP + LOW_STOP) / 2 else r + T_REF + HIGH_STOP
+
+    def edge_after(self, t):
+        """The reference source's first rising edge (its start) after t, as it runs now."""
+        k = np.ceil((t - self.td) / T_REF)
+        return self.td + k * T_REF
+
+    def close(self):
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            pass
+        rest = self.proc.communicate()[0]
+        self.log.write(rest or "")
+        self.log.close()
+
+
+def shift_pieces(k, most=PIECE):
+    """Whole output periods to move the reference, split in pieces of at most `most` each."""
+    pieces = []
+    while k:
+        piece = max(-most, min(most, k))
+        pieces.append(piece)
+        k -= piece
+    return pieces
+
+
+def mean_period(crossings, e0, e1):
+    """The ring's mean period over the whole reference cycles between edges e0 and e1."""
+    a, b = np.searchsorted(crossings, [e0, e1])
+    if b - a < 2 or b >= len(crossings):
+        raise measure.MeasureError("the ring is not running in the preset's window")
+    return (crossings[b] - crossings[a]) / (b - a)
+
+
+def centring_signed_ppm(crossings, edges):
+    """The ring's free-running error between pulses, + for a ring running fast: crossings in the
+    middle 60 % of each reference cycle, their mean period against T_out."""
+    periods = []
+    for e in edges:
+        c = crossings[(crossings > e + 0.2 * T_REF) & (crossings < e + 0.8 * T_REF)]
+        if len(c) > 3:
+            periods.append((c[-1] - c[0]) / (len(c) - 1))
+    if not periods:
+        raise measure.MeasureError("no ring crossings between pulses")
+    return (T_OUT / np.mean(periods) - 1) * 1e6
+
+
+def sampler_balance(ring, clock, edges):
+    """The sampler's balance in each reference cycle: its clock's rising edge (the first after the
+    edge) less the ring's nearest rising crossing, + when the ring came first (early = 1)."""
+    out = []
+    for e in edges:
+        c = clock[(clock > e) & (clock < e + T_REF / 2)]
+        if len(c) == 0 or len(ring) == 0:
+            raise measure.MeasureError(f"no sampler clock edge after {e * 1e9:.2f} ns")
+        out.append(c[0] - ring[np.argmin(np.abs(ring - c[0]))])
+    return np.array(out)
+
+
+def settled_level(values, most=10e-3):
+    """Where three samples a cycle apart settle, for a geometric approach (Aitken's step); the last
+    sample where they do not approach one level or the step would exceed `most`."""
+    a, b, c = values[-3:]
+    if b == a or not 0 < (c - b) / (b - a) < 1:
+        return float(c)
+    level = c - (c - b) ** 2 / ((c - b) - (b - a))
+    return float(level) if abs(level - c) <= most else float(c)
 
 
 def rising(table, name, level):
     t, v = table[name]
     return measure.crossings(t, v, level, rising=True)
-
-
-def load(folder, data, meters):
-    names = list(VECTORS) + [f"{s}_{b}" for b, s in meters] + ["pump"]
-    return measure.read_wrdata(str(Path(folder) / data), names)
-
-
-def ref_edges(ref_delay, t_stop):
-    """Mid-points of the reference source's rising edges."""
-    k = np.arange(int((t_stop - ref_delay) / T_REF) + 1)
-    return ref_delay + EDGE / 2 + k * T_REF
 
 
 def wrap(x, period):
@@ -359,23 +534,28 @@ def locked_phase(crossings, edges):
     return (angle % (2 * np.pi)) * T_OUT / (2 * np.pi)
 
 
-def pfd_offsets(table, vlogic):
-    refd = rising(table, "v(xdut.ref_d)", vlogic / 2)
-    div = rising(table, "v(div)", vlogic / 2)
-    return refd, measure.edge_offsets(refd, div)
+def detector_offsets(table, vlogic, before):
+    """(ref_d edges, signed div - ref_d offsets) for the ref_d edges at least T_ref/2 before `before`."""
+    refd = rising(table, "ref_d", vlogic / 2)
+    refd = refd[refd < before - T_REF / 2]
+    div = rising(table, "div", vlogic / 2)
+    if len(refd) == 0 or len(div) == 0:
+        raise measure.MeasureError("no edges at the phase detector")
+    return refd, measure.nearest_offsets(refd, div)
 
 
 def trim_step(header, netlist, folder):
-    """Delay per trim code of refdelay at this corner, from two codes in one short run."""
+    """Delay per trim code of refdelay at this corner, from two codes in one short run, each copy
+    fed by the reference buffer as in the loop and loaded as the detector loads it."""
     lines = ["refdelay step", f".include {header}", f".include {netlist}", ".option method=trap",
-             "vlog vlogic 0 {vlogic}", "vin in 0 pulse(0 {vlogic} 1n 100p 100p 2.4n 5n)",
-             "xb ref_buf in vlogic 0 sg13g2_buf_2"]
+             "vlog vlogic 0 {vlogic}", f"vin in 0 pulse(0 {{vlogic}} 1n {EDGE:.1e} {EDGE:.1e} 2.4n 5n)",
+             "rin in ref 50", "xrb vlogic 0 ref ref_buf refbuf"]
     for name, code in (("lo", TRIM_NOMINAL - 32), ("hi", TRIM_NOMINAL + 32)):
         for k in range(7):
-            lines.append(f"vt{name}{k} t{name}{k} 0 {{vlogic*{(code >> k) & 1}}}")
+            lines += [f"vt{name}{k} c{name}{k} 0 {{vlogic*{(code >> k) & 1}}}", f"rt{name}{k} c{name}{k} t{name}{k} 1k"]
         lines.append(f"xrd{name} vlogic 0 ref_buf " + " ".join(f"t{name}{k}" for k in range(7))
                      + f" d{name} refdelay")
-        lines.append(f"xl{name} nc{name} d{name} vlogic 0 sg13g2_inv_1")
+        lines.append(f"cl{name} d{name} 0 3f")
     lines += [".control", "tran 1p 12n", "wrdata trim.txt v(ref_buf) v(dlo) v(dhi)", ".endc", ".end", ""]
     ringtune.run_ngspice("\n".join(lines), folder, "trim")
     table = measure.read_wrdata(str(Path(folder) / "trim.txt"), ["in", "lo", "hi"])
@@ -392,66 +572,6 @@ def delay_per_code(lo, hi, codes):
         raise measure.MeasureError("refdelay gave no edges")
     pairs = hi[np.argmin(np.abs(hi[None, :] - lo[:, None]), axis=1)] - lo
     return float(np.median(pairs)) / codes
-
-
-def first_edge(free, t_free, phi, phase_error, n_last, wanted):
-    """Delay of the first reference edge: phase_error ahead of the locked phase phi on the ring
-    crossing that the divider, once aligned, counts as its first (wanted, modulo N_DIV)."""
-    for j in range(1, 64):
-        t_cross = free[-1] + j * t_free
-        delay = t_cross - phi - phase_error - EDGE / 2
-        if delay >= REF_START and (n_last + j - wanted) % N_DIV == 0:
-            return delay
-    raise measure.MeasureError("no ring crossing to place the first reference edge on")
-
-
-def equilibrium_trim(header, netlist, folder, top, meters, band, trim, step_per_code, vctrl0, state, ref_delay,
-                     vlogic):
-    """The centring trim at the loop's equilibrium, from one short run of the whole deck.
-
-    The run starts at the ring's locked phase (no phase error), injection and pump on, at the
-    trim that centres the detector (pump on from half a cycle after the first reference edge), and
-    steps the trim by EQ_TRIM_STEP codes after EQ_CYCLES cycles.
-    The pump's output current is integrated over each reference cycle (windows centred on the
-    reference edges, the pump quiet at their ends) and fitted against the detector's offset at the
-    same edge, leaving the first cycle after each start or step: the zero of that line is the
-    offset at which the net pump charge per cycle is zero. The trim that puts the detector there
-    with the ring centred is the tracking loop's and the centring loop's joint equilibrium.
-    Returns (trim, zero offset, fitted charge slope in A).
-    """
-    other = trim + EQ_TRIM_STEP if trim + EQ_TRIM_STEP < TRIM_CODES else trim - EQ_TRIM_STEP
-    edges = ref_edges(ref_delay, ref_delay + 2 * EQ_CYCLES * T_REF)
-    t_step = edges[EQ_CYCLES] + T_REF / 4
-    t_stop = edges[2 * EQ_CYCLES] + T_REF / 2 + 0.1e-9
-    bits = code_bits(band, trim, 1, 1)
-    changes = {f"trim{k}": (t_step, (other >> k) & 1) for k in range(7)}
-    text = loop_deck(header, netlist, top, meters, bits, ref_delay, t_stop, vctrl0, "equilibrium.txt", state,
-                     track_at=ref_delay + T_REF / 2, changes=changes)
-    stage(5, f"equilibrium: pump on at trims {trim} and {other}, {2 * EQ_CYCLES} reference cycles", t_stop)
-    ringtune.run_ngspice(text, folder, "equilibrium")
-    offsets, charges = equilibrium_points(load(folder, "equilibrium.txt", meters), edges, vlogic)
-    slope, zero, _ = measure.charge_line(offsets, charges)
-    at_trim, at_other = offsets[:EQ_CYCLES - 1], offsets[EQ_CYCLES - 1:]
-    return equilibrium_code(trim, other, at_trim, at_other, zero, step_per_code), zero, slope
-
-
-def equilibrium_points(table, edges, vlogic):
-    """(detector offsets, pump charges) of the equilibrium run's cycles, the first cycle at each
-    trim left out: edge 0 meets the pump still off, edge 1's window the pump's enable (0.6 fC
-    against 1.6-1.9 fC in the cycles after it at tt), edge EQ_CYCLES + 1 the trim's step."""
-    refd = rising(table, "v(xdut.ref_d)", vlogic / 2)
-    div = rising(table, "v(div)", vlogic / 2)
-    t, i = table["pump"]
-    offsets, charges = [], []
-    for k, e in enumerate(edges[:2 * EQ_CYCLES + 1]):
-        if k in (0, 1, EQ_CYCLES + 1):
-            continue
-        near = refd[(refd > e) & (refd < e + T_REF / 2)]
-        if len(near) == 0:
-            raise measure.MeasureError(f"equilibrium: no detector reference edge after {e * 1e9:.2f} ns")
-        offsets.append(measure.nearest_offsets(near[:1], div)[0])
-        charges.append(measure.cycle_charges(t, i, [e - T_REF / 2], T_REF)[0])
-    return offsets, charges
 
 
 def equilibrium_code(trim, other, offsets_trim, offsets_other, zero, step_per_code):
@@ -474,7 +594,7 @@ def plot(table, refd, offsets, path, corner, band):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    t, v = table["v(vctrl)"]
+    t, v = table["vctrl"]
     ax1.plot(t * 1e9, v, lw=0.8)
     ax1.set_ylabel("vctrl (V)")
     ax2.plot(refd[:len(offsets)] * 1e9, wrap(offsets, T_REF) * 1e12, "o-", ms=3, lw=0.8)
@@ -485,11 +605,134 @@ def plot(table, refd, offsets, path, corner, band):
     fig.savefig(path, dpi=80)
 
 
+def session_end(preset_cycles):
+    """The latest time a session can reach: every stage at its most stops."""
+    cycles = preset_cycles + SHIFT_AFTER + 4 + EQ_CYCLES + EQ_OTHER_CYCLES + 2 + LOCK_CYCLES + 2
+    return REF_START + cycles * T_REF
+
+
+def preset_stage(s, vlogic):
+    """Injection and pump off, reference running: the ring's signed error over one whole cycle."""
+    s.run_to(REF_START + 2 * T_REF + HIGH_STOP)
+    table = s.table(("ref", "ring"))
+    ref = rising(table, "ref", vlogic / 2)
+    ring = rising(table, "ring", 0.0)
+    if len(ref) < 3:
+        raise measure.MeasureError("preset: the reference did not reach the deck")
+    return T_OUT / mean_period(ring, ref[1], ref[2]) - 1
+
+
+def run_session(header, netlist, folder, top, meters, bits, state, vctrl, vlogic, step_per_code, name):
+    """One session at control voltage vctrl: preset and alignment, then (the ring centred in lock
+    within the tolerance) balance and lock.
+
+    Returns a dict of what the stages found; without 'table' when the ring's centring in lock is
+    outside the tolerance (the session is ended there).
+    """
+    text = loop_deck(header, netlist, top, meters, bits, vlogic, state=state, vctrl0=vctrl)
+    s = Session(text, folder, name, vlogic, session_end(2), meters, bits)
+    found = {}
+    try:
+        found["preset"] = preset_stage(s, vlogic)
+
+        # align: injection on from now, pump off; after SHIFT_AFTER pulses the reference moves by
+        # whole output periods so that the divided clock meets it at the detector (the ring keeps
+        # its locked phase), in pieces at stops inside both levels, and the trim centres the rest
+        s.set_pins({"inj_en": 1}, s.now + 20e-12)
+        s.run_to(s.edge_after(s.now) + (SHIFT_AFTER - 1) * T_REF + HIGH_STOP)
+        refd, offsets = detector_offsets(s.table(), vlogic, s.now)
+        if len(offsets) < 3:
+            raise measure.MeasureError("no divided clock at the phase detector in the alignment")
+        s_align = wrap(offsets[-1], T_REF)
+        k = int(round(s_align / T_OUT))
+        # the balance's first trim: the phase may still be pulling in (slow), so it is kept inside the
+        # range; the trim at the pump's zero, found from it, is refused outside the range, never clipped
+        trim = TRIM_NOMINAL + int(round((s_align - k * T_OUT) / step_per_code))
+        trim = min(max(trim, 0), TRIM_CODES - 1)
+        for n, piece in enumerate(shift_pieces(k)):
+            if n:
+                s.run_to(s.next_stop())
+            s.move_reference(piece * T_OUT)
+
+        # balance: pump on at that trim for EQ_CYCLES, then at EQ_TRIM_STEP codes away for
+        # EQ_OTHER_CYCLES; the ring's period between pulses over the last CENTRING_CYCLES at the
+        # first trim is its centring in lock, which the sampler's early/late balance follows. The
+        # filter still settles from the injection's start (C2 into C1), so the centring is read at
+        # the level vctrl settles to, by the ring's law. Outside the tolerance the session ends.
+        # one reference edge at the new place first, so that the detector meets the pump's enable
+        # with its edges paired (a pending down pulse gave 0.5 pC and -23 mV of vctrl at slow)
+        s.run_to(s.edge_after(s.now) + LOW_STOP)
+        s.set_pins({**trim_bits(trim), "trk_en": 1}, s.now + 20e-12)
+        s.pulse_pin("slip_clr", s.now + 20e-12)
+        first = s.edge_after(s.now)
+        s.run_to(first + (EQ_CYCLES - 1) * T_REF + LOW_STOP)
+        table = s.table()
+        ref = rising(table, "ref", vlogic / 2)
+        ring = rising(table, "ring", 0.0)
+        read = ref[ref < first + (EQ_CYCLES - 1) * T_REF - EDGE][-CENTRING_CYCLES:]
+        levels = np.interp(read + T_REF / 2, *table["vctrl"])
+        found["vctrl_align"] = settled_level(levels)
+        moved = np.mean(levels) - found["vctrl_align"]
+        found["error"] = centring_signed_ppm(ring, read) * 1e-6 - ringtune.FINE_PER_VOLT * moved
+        clock = rising(table, "clk", 0.0)
+        found["balance"] = float(np.mean(sampler_balance(ring, clock, read)))
+        found["rows"] = s.rows
+        if abs(found["error"]) > CENTRING_TOLERANCE:
+            return found
+        other = trim + EQ_TRIM_STEP if trim + EQ_TRIM_STEP < TRIM_CODES else trim - EQ_TRIM_STEP
+        s.set_pins(trim_bits(other), s.now + 20e-12)
+        s.run_to(s.edge_after(s.now) + (EQ_OTHER_CYCLES - 1) * T_REF + LOW_STOP)
+        table = s.table(STEERING + ("pump",))
+        ref = rising(table, "ref", vlogic / 2)
+        eq_edges = ref[ref > first - EDGE]
+        if len(eq_edges) < EQ_CYCLES + EQ_OTHER_CYCLES:
+            raise measure.MeasureError("balance: reference edges missing")
+        eq_edges = eq_edges[:EQ_CYCLES + EQ_OTHER_CYCLES]
+        refd, offsets = detector_offsets(table, vlogic, s.now + T_REF)
+        t, i = table["pump"]
+        points = []
+        for n, e in enumerate(eq_edges):
+            if n == 0:
+                continue            # the pump's first cycle after its enable
+            near = refd[(refd > e) & (refd < e + T_REF / 2)]
+            if len(near) == 0:
+                raise measure.MeasureError(f"balance: no detector reference edge after {e * 1e9:.2f} ns")
+            offset = offsets[np.searchsorted(refd, near[0])]
+            charge = measure.cycle_charges(t, i, [e - T_REF / 2], T_REF)[0]
+            points.append((n, offset, charge))
+        xs = [p[1] for p in points]
+        qs = [p[2] for p in points]
+        slope, zero, _ = measure.charge_line(xs, qs)
+        at_trim = [p[1] for p in points if p[0] < EQ_CYCLES][-2:]
+        at_other = [p[1] for p in points if p[0] >= EQ_CYCLES]
+        trim_eq = equilibrium_code(trim, other, at_trim, at_other, zero, step_per_code)
+        found.update(trim_centred=trim, trim=trim_eq, zero=zero, slope=slope,
+                     eq_points=[(x * 1e12, q * 1e15) for x, q in zip(xs, qs)])
+
+        # lock: at the equilibrium trim, the reference START_OFFSET ahead of the locked phase
+        ring = rising(table, "ring", 0.0)
+        phi = locked_phase(ring, eq_edges[-2:])
+        s.move_reference(-START_OFFSET)
+        s.set_pins(trim_bits(trim_eq), s.now + 20e-12)
+        s.pulse_pin("slip_clr", s.now + 20e-12)
+        lock_first = s.edge_after(s.now)
+        t_end = lock_first + LOCK_CYCLES * T_REF
+        s.pulse_pin("slip_clr", lock_first + (LOCK_CYCLES - SETTLED_CYCLES - 0.5) * T_REF)
+        found.update(phi_before=phi, lock_first=lock_first,
+                     clear_at=lock_first + (LOCK_CYCLES - SETTLED_CYCLES - 0.5) * T_REF)
+        s.run_to(t_end + HIGH_STOP)
+        found["table"] = s.table(NAMES + ("pump",) + tuple(f"{sup}_{b}" for b, sup in meters), data="lock.txt")
+        found["rows"] = s.rows
+        return found
+    finally:
+        s.close()
+
+
 def main():
     if os.environ.get("SIGNOFF_SEED"):
-        # the only row with mismatch samples is spur_mismatch, whose figure needs the settling run
-        sys.exit("lock: a mismatch sample needs the spur from the settling run of the fitted model, "
-                 "which is not built yet; no figure is printed")
+        # the only row with mismatch samples is spur_mismatch
+        sys.exit(f"lock: mismatch samples of the whole loop are not run: five runs would take about "
+                 f"{MISMATCH_MINUTES} CPU-minutes, over the CI budget; no figure is printed")
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     folder = ringtune.prepare(env("SIGNOFF_DIR"))
     corner = env("SIGNOFF_CORNER")
@@ -499,6 +742,7 @@ def main():
     ports = subckt_ports(Path(netlist).read_text())
     kaoli = Path("circuits/kaoli.spice").read_text()
     top, meters = metered_top(kaoli, ports)
+    mos, npn = device_counts(Path(netlist).read_text(), top)
 
     # 1. tune: band and a first control voltage from ring runs
     stage(1, "band and control voltage from ring runs, and the trim's step")
@@ -507,72 +751,59 @@ def main():
     if abs(step_per_code) < 0.1e-12:
         raise measure.MeasureError("refdelay trim does not move the delay")
 
-    # 2. starting state, then the preset finished on the whole deck
-    bits = code_bits(band, TRIM_NOMINAL, 1, 0)
-    stage(2, "power-up of the whole deck, then the bandgap's and pump's own operating points", T_POWER_UP)
-    state = starting_state(header, netlist, folder, top, meters, bits, vctrl_ring)
-    stage(3, f"preset by secant steps on the whole deck, up to {PRESET_STEPS + 2} runs each", FREE_RUN)
-    vctrl0, f_deck, kvco = preset_in_deck(header, netlist, folder, top, meters, bits, state, vctrl_ring)
+    # 2. starting state
+    bits = code_bits(band, TRIM_NOMINAL, 0, 0)
+    cpu0 = ringtune.cpu_minutes()
+    stage(2, "power-up of the whole deck, then the bandgap's and pump's own operating points", T_POWER_UP / STEP)
+    state = starting_state(header, netlist, folder, top, meters, bits, vctrl_ring, vlogic)
+    steps = T_POWER_UP / STEP
+    deck_minutes = ringtune.cpu_minutes() - cpu0
 
-    # 3. align: injection on, pump off
-    t_align = REF_START + ALIGN_CYCLES * T_REF
-    text = loop_deck(header, netlist, top, meters, bits, REF_START, t_align, vctrl0, "align.txt", state)
-    stage(4, f"alignment, injection on and pump off, {ALIGN_CYCLES} reference cycles", t_align)
-    ringtune.run_ngspice(text, folder, "align")
-    table = load(folder, "align.txt", meters)
-    ring = rising(table, "v(xdut.o1p)-v(xdut.o1n)", 0.0)
-    edges = ref_edges(REF_START, t_align)
-    phi = locked_phase(ring, edges[-6:-1])
-    free = ring[(ring > REF_START - 4e-9) & (ring < REF_START)]
-    if len(free) < 8:
-        raise measure.MeasureError("the ring is not running before the first reference edge")
-    t_free = np.polyfit(np.arange(len(free)), free, 1)[0]
-    deck_error = abs(1 / (t_free * F_OUT) - 1)
-    refd, offsets = pfd_offsets(table, vlogic)
-    if len(offsets) < 6:
-        raise measure.MeasureError("no divided clock at the phase detector in the alignment run")
-    s_align = wrap(np.mean(offsets[-4:]), T_REF)
-    # ring crossing locked to the last full reference edge in the alignment run
-    e_last = edges[-2]
-    n_align = int(np.searchsorted(ring, e_last + phi - T_OUT / 2))
+    # 3. sessions: preset, then align, balance and lock in the one whose preset is within tolerance
+    tries = []
+    vctrl = vctrl_ring
+    kvco = ringtune.FINE_PER_VOLT            # the ring's law (per volt), until two sessions give a secant
+    found = None
+    for attempt in range(PRESET_SESSIONS):
+        stage(3, f"session {attempt + 1} at vctrl {vctrl:.4f} V: preset, align, balance, lock",
+              (session_end(2) - REF_START) / STEP)
+        cpu0 = ringtune.cpu_minutes()
+        found = run_session(header, netlist, folder, top, meters, bits, state, vctrl, vlogic, step_per_code,
+                            f"session_{attempt}")
+        deck_minutes += ringtune.cpu_minutes() - cpu0
+        steps += found["rows"]
+        tries.append((vctrl, found["error"]))
+        print(f"lock: session {attempt + 1} at vctrl {vctrl:.4f} V: ring {found['preset'] * 1e6:+.0f} ppm in the "
+              f"preset; in lock {found['error'] * 1e6:+.0f} ppm between pulses, sampler "
+              f"{found['balance'] * 1e12:+.2f} ps", file=sys.stderr, flush=True)
+        if "table" in found:
+            break
+        if len(tries) >= 2 and tries[-1][1] != tries[-2][1]:
+            kvco = (tries[-1][1] - tries[-2][1]) / (tries[-1][0] - tries[-2][0])
+        vctrl = min(max(vctrl - found["error"] / kvco, ringtune.VCTRL_LOW), ringtune.VCTRL_HIGH)
+    if "table" not in found:
+        raise measure.MeasureError(f"the ring's centring in lock stayed {abs(found['error']) * 1e6:.0f} ppm off "
+                                   f"after {PRESET_SESSIONS} sessions (tolerance {CENTRING_TOLERANCE * 1e6:.0f}): "
+                                   + ", ".join(f"{e * 1e6:+.0f} ppm at {v:.4f} V" for v, e in tries))
 
-    # the crossing that the first pulse meets (divider aligned) and the trim that centres the detector
-    shift = int(round(s_align / T_OUT))
-    residual = s_align - shift * T_OUT
-    trim = TRIM_NOMINAL + int(round(residual / step_per_code))
-    if not 0 <= trim < TRIM_CODES:
-        raise measure.MeasureError(f"the trim that centres the detector, {trim}, is outside 0-{TRIM_CODES - 1}")
-    n_last = int(np.searchsorted(ring, free[-1]))
-    wanted = (n_align + shift) % N_DIV
-
-    # 4. equilibrium: the trim at which the pump's net charge per cycle is zero with the ring centred
-    trim_centred = trim
-    trim, zero, charge_slope = equilibrium_trim(header, netlist, folder, top, meters, band, trim, step_per_code,
-                                                vctrl0, state, first_edge(free, t_free, phi, 0.0, n_last, wanted),
-                                                vlogic)
-
-    # 5. lock
-    ref_delay = first_edge(free, t_free, phi, PHASE_ERROR, n_last, wanted)
-    start_phase = phi + PHASE_ERROR
-    t_stop = ref_delay + LOCK_CYCLES * T_REF + T_REF / 2
-    clear_at = ref_delay + (LOCK_CYCLES - SETTLED_CYCLES - 0.5) * T_REF
-    text = loop_deck(header, netlist, top, meters, code_bits(band, trim, 1, 1), ref_delay, t_stop, vctrl0,
-                     "lock.txt", state, track_at=ref_delay + T_REF / 2, clear_at=clear_at)
-    stage(6, f"lock, pump and injection on, {LOCK_CYCLES} reference cycles", t_stop)
-    ringtune.run_ngspice(text, folder, "lock")
-    table = load(folder, "lock.txt", meters)
-    refd, offsets = pfd_offsets(table, vlogic)
-    edges = ref_edges(ref_delay, t_stop)
-    ring = rising(table, "v(xdut.o1p)-v(xdut.o1n)", 0.0)
+    table = found["table"]
+    ref = rising(table, "ref", vlogic / 2)
+    edges = ref[ref > found["lock_first"] - EDGE]
+    if len(edges) < LOCK_CYCLES + 1:
+        raise measure.MeasureError(f"the lock run has {len(edges)} reference edges, {LOCK_CYCLES + 1} needed")
+    edges = edges[:LOCK_CYCLES + 1]
+    refd, offsets = detector_offsets(table, vlogic, edges[-1] + T_REF)
+    offsets = offsets[refd > edges[0]]
+    refd = refd[refd > edges[0]]
+    ring = rising(table, "ring", 0.0)
     phi_lock = locked_phase(ring, edges[-SETTLED_CYCLES - 1:-1])
-    phase_error = wrap(start_phase - phi_lock, T_OUT)
+    phase_error = wrap(found["phi_before"] + START_OFFSET - phi_lock, T_OUT)
     if abs(phase_error) < PHASE_ERROR:
         raise measure.MeasureError(f"the lock run started {abs(phase_error) * 1e12:.1f} ps off its locked phase, "
                                    f"under {PHASE_ERROR * 1e12:.0f} ps")
 
-    # wrapped to +-T_ref/2: a lock with div just ahead of ref_d must not read as 5 ns peak to peak
-    settled = measure.settled_pp(wrap(offsets, T_REF), SETTLED_CYCLES)
-    static = measure.static_error(wrap(offsets, T_REF), SETTLED_CYCLES)
+    settled = measure.settled_pp(offsets, SETTLED_CYCLES)
+    static = measure.static_error(offsets, SETTLED_CYCLES)
     t_end = edges[-1]
     t0 = t_end - SETTLED_CYCLES * T_REF
     power = 0.0
@@ -582,49 +813,54 @@ def main():
         watts = measure.mean_power(t, i, vdd if supply == "vdd" else vlogic, t0, t_end)
         currents[(block, supply)] = watts / (vdd if supply == "vdd" else vlogic)
         power += watts
-    t, v = table["v(ckout_p)-v(ckout_n)"]
+    t, v = table["ckout"]
     spur, f_carrier = measure.spur_dbc(t, v, F_REF, t_end, periods=16)
-    # free-running period away from the pulses: crossings in the middle 60 % of each reference cycle
-    periods = []
-    for e in edges[-SETTLED_CYCLES - 1:-1]:
-        c = ring[(ring > e + 0.2 * T_REF) & (ring < e + 0.8 * T_REF)]
-        if len(c) > 3:
-            periods.append((c[-1] - c[0]) / (len(c) - 1))
-    if not periods:
-        raise measure.MeasureError("no ring crossings between pulses")
-    centring = abs(T_OUT / np.mean(periods) - 1) * 1e6
-    te, early = table["v(early)"]
+    centring = centring_signed_ppm(ring, edges[-SETTLED_CYCLES - 1:-1])
+    te, early = table["early"]
     decisions = np.interp(edges[:-1] - 0.1e-9, te, early) > vlogic / 2
-    ts, slip = table["v(slip)"]
-    slip_late = float(np.max(slip[ts > clear_at + 0.5e-9]) > vlogic / 2)
+    sampler = sampler_balance(ring, rising(table, "clk", 0.0), edges[-SETTLED_CYCLES - 1:-1])
+    ts, slip = table["slip"]
+    slip_late = float(np.max(slip[ts > found["clear_at"] + 0.5e-9]) > vlogic / 2)
 
     print(f"settled_ps = {settled * 1e12:.3f}")
     print(f"phase_error_ps = {abs(phase_error) * 1e12:.1f}")
     print(f"power_mw = {power * 1e3:.2f}")
+    # the sampler's balance is not nulled (its clock sits late of the ring's crossing at centre, and
+    # the trim would leave its range: docs/failures.md), so these keep the preset's names
     print(f"spur_preset_dbc = {spur:.1f}")
     print(f"static_error_preset_ps = {static * 1e12:.2f}")
-    print(f"centring_preset_ppm = {centring:.0f}")
+    print(f"centring_preset_ppm = {abs(centring):.0f}")
+    print(f"centring_signed_ppm = {centring:.0f}")
     print(f"slip_in_lock = {slip_late:.0f}")
+    print(f"sampler_balance_ps = {np.mean(sampler) * 1e12:.2f}")
     print(f"early_first5 = {int(decisions[:5].sum())}")
     print(f"late_first5 = {int(5 - decisions[:5].sum())}")
     print(f"early_last10 = {int(decisions[-10:].sum())}")
     print(f"late_last10 = {int(10 - decisions[-10:].sum())}")
     print(f"preset_band = {band}")
-    print(f"preset_vctrl_v = {vctrl0:.4f}")
+    print(f"preset_vctrl_v = {tries[-1][0]:.4f}")
+    print(f"preset_sessions = {len(tries)}")
     print(f"ring_tune_vctrl_v = {vctrl_ring:.4f}")
     print(f"ring_tune_error_ppm = {abs(f_ring / F_OUT - 1) * 1e6:.0f}")
-    print(f"preset_error_ppm = {abs(f_deck / F_OUT - 1) * 1e6:.0f}")
-    print(f"deck_free_error_ppm = {deck_error * 1e6:.0f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"trim_code = {trim}")
-    print(f"trim_centred_code = {trim_centred}")
-    print(f"pump_zero_in_loop_ps = {zero * 1e12:.2f}")
-    print(f"pump_slope_in_loop_ua = {charge_slope * 1e6:.2f}")
+    print(f"preset_signed_ppm = {found['preset'] * 1e6:.0f}")
+    print(f"balance_centring_signed_ppm = {found['error'] * 1e6:.0f}")
+    print(f"balance_sampler_ps = {found['balance'] * 1e12:.2f}")
+    print(f"first_balance_centring_signed_ppm = {tries[0][1] * 1e6:.0f}")
+    print(f"trim_code = {found['trim']}")
+    print(f"trim_centred_code = {found['trim_centred']}")
+    print(f"pump_zero_in_loop_ps = {found['zero'] * 1e12:.2f}")
+    print(f"pump_slope_in_loop_ua = {found['slope'] * 1e6:.2f}")
     print(f"carrier_ghz = {f_carrier / 1e9:.4f}")
     for (block, supply), amps in currents.items():
         print(f"i_{block}_{supply}_ma = {amps * 1e3:.3f}")
+    print(f"mos_count = {mos}")
+    print(f"npn_count = {npn}")
+    print(f"total_steps = {steps:.0f}")
+    print(f"ms_per_step = {deck_minutes * 60e3 / steps:.1f}")
     print(f"run_minutes = {ringtune.cpu_minutes():.1f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.1f}")
+    print("lock: balance points (ps, fC): " + ", ".join(f"({x:.1f}, {q:.2f})" for x, q in found["eq_points"]),
+          file=sys.stderr)
     plot(table, refd, offsets, Path(folder) / "lock.png", corner, band)
 
 

@@ -94,3 +94,77 @@ def test_delay_per_code_pairs_each_edge_with_its_own():
     assert lock.delay_per_code(lo + 64e-12, lo, 64) == pytest.approx(-1e-12)
     with pytest.raises(measure.MeasureError):
         lock.delay_per_code(lo[:1], lo[:1], 64)
+
+
+def test_device_counts_expand_every_level_and_kit_cell():
+    text = open(os.path.join(os.path.dirname(__file__), "cases", "lock_cells.spice")).read()
+    top = ".subckt kaoli_metered vdd vss i o\nxt vdd vss i o blk2\nxu vdd vss o p blk\n.ends\n"
+    # blk: 1 hv nmos + 2 inverters of 2 = 5 MOS, 1 npn; blk2 holds two blk; the top three blk
+    assert lock.device_counts(text, top) == (15, 3)
+    with pytest.raises(measure.MeasureError):
+        lock.device_counts(text, top.replace("kaoli_metered", "other"))
+
+
+def test_shift_pieces_add_up_within_the_largest_piece():
+    for k in range(-8, 9):
+        pieces = lock.shift_pieces(k)
+        assert sum(pieces) == k
+        assert all(0 < abs(p) <= lock.PIECE for p in pieces)
+        assert all(p * k > 0 for p in pieces)
+    assert lock.shift_pieces(0) == []
+    assert lock.shift_pieces(8) == [3, 3, 2]
+
+
+def ring_between_pulses(period, cycles=3):
+    """Ring crossings at a fixed period, each reference cycle restarted at its edge (the pulse)."""
+    edges = np.arange(cycles + 1) * lock.T_REF
+    crossings = np.concatenate([e + 20e-12 + np.arange(16) * period for e in edges[:-1]])
+    return crossings, edges[:-1]
+
+
+def test_centring_signed_is_positive_for_a_ring_running_fast():
+    fast, edges = ring_between_pulses(T * (1 - 1e-3))
+    slow, _ = ring_between_pulses(T * (1 + 1e-3))
+    assert lock.centring_signed_ppm(fast, edges) == pytest.approx(1001, rel=1e-3)
+    assert lock.centring_signed_ppm(slow, edges) == pytest.approx(-999, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        lock.centring_signed_ppm(fast[:2], edges)
+
+
+def test_mean_period_over_whole_reference_cycles():
+    crossings = 7e-12 + np.arange(64) * T * (1 + 2e-3)
+    assert lock.mean_period(crossings, 0.0, 2 * lock.T_REF) == pytest.approx(T * (1 + 2e-3))
+    with pytest.raises(measure.MeasureError):
+        lock.mean_period(crossings[:10], 0.0, 2 * lock.T_REF)
+
+
+def test_pwl_levels_ramp_from_the_level_before():
+    assert lock.pwl_levels([(0.0, 0)], 1.2) == "[ 0 0 ]"
+    text = lock.pwl_levels([(0.0, 0), (1e-9, 1), (2e-9, 0)], 1.2)
+    assert text == "[ 0 0 1e-09 0 1.1e-09 1.2 2e-09 1.2 2.1e-09 0 ]"
+
+
+def test_held_nodes_leave_the_bench_sources_out():
+    nodes = {"xdut.xring.o1p": 1.0, "div": 0.0, "c_trim0": 1.2, "trim0": 1.2, "ref": 0.0, "vctrl_cp": 1.1}
+    assert lock.held_nodes(nodes) == {"xdut.xring.o1p": 1.0, "div": 0.0}
+
+
+def test_settled_level_of_a_geometric_approach():
+    values = [1.1 + 5e-3 * 0.8 ** k for k in range(3)]
+    assert lock.settled_level(values) == pytest.approx(1.1, abs=1e-9)
+    rising = [1.1 - 2e-3 * 0.5 ** k for k in range(3)]
+    assert lock.settled_level(rising) == pytest.approx(1.1, abs=1e-9)
+    # no approach (steady, growing or alternating): the last sample
+    assert lock.settled_level([1.1, 1.1, 1.1]) == 1.1
+    assert lock.settled_level([1.1, 1.101, 1.103]) == 1.103
+    assert lock.settled_level([1.1, 1.101, 1.1]) == 1.1
+
+
+def test_sampler_balance_is_positive_when_the_ring_crosses_first():
+    edges = np.arange(3) * lock.T_REF
+    ring = np.sort(np.concatenate([e + np.arange(16) * T for e in edges]))
+    clock = edges + 3 * T + 2e-12          # the clock 2 ps after a ring crossing: early
+    assert lock.sampler_balance(ring, clock, edges) == pytest.approx([2e-12] * 3, abs=1e-15)
+    assert lock.sampler_balance(ring, edges + 3 * T - 1.5e-12, edges) == pytest.approx([-1.5e-12] * 3, abs=1e-15)
+    with pytest.raises(measure.MeasureError):
+        lock.sampler_balance(ring, clock[:1], edges)

@@ -1140,3 +1140,12 @@ the same search gave 105 and at slow 58. Cause: the detector's skew at fast (ref
 delay, the divider's and the reference buffer's delays) exceeds the trim's range. Next: the
 refdelay range against the skew at fast (or its centre code). Run: hand run of benches/lock.py at
 fast (schematic, 2026-12-21, before the pump-enable fix above).
+
+## lock: the ring's centring moves by -400 to -700 ppm between the balance and the lock run
+What failed (open): the lock bench reads the ring within 250 ppm of centre in its balance stage
+(pump on, vctrl's settling corrected), yet its lock run reads -524 ppm at tt (balance -103) and
+-669 ppm at slow (balance +61), over row centring's 500 ppm; with the pump-enable fix above, vctrl
+ends within a few mV of the balance. Cause: not traced (the phase still pulling in at the balance,
+the trim's move to the pump's zero, the 58 ps start). Next: read the centring over the lock run's
+own first settled cycles and correct the filter's start by that offset. Runs: `signoff sim
+signoff/kaoli.toml lock --corner tt` and a hand run at slow (schematic, 2026-12-21).
