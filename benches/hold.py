@@ -162,12 +162,14 @@ def released(state):
     return {name: value for name, value in state.items() if name not in driven and not name.startswith("xlf.")}
 
 
-# a failed run is tried once more with the next measuring gmin (100 nS would move the bandgap and f by
-# 0.4 %); the failures met so far came back at every gmin, so more tries only spend time
+# a failed run is tried again with a tighter reltol (another Newton path, no bias), then with the next
+# measuring gmin (100 nS would move the bandgap and f by 0.4 %): at fast a tuning run that lost an
+# npn13G2 at a reference edge at both gmin ran through at reltol 1e-4
 RETRY_GMIN = ringtune.MEASURING_GMIN[:2]
+RETRIES = ((RETRY_GMIN[0], 1e-4), (RETRY_GMIN[1], None))
 
 
-def deck(header, netlist, lines, state, runs, title, gmin=RETRY_GMIN[0]):
+def deck(header, netlist, lines, state, runs, title, gmin=RETRY_GMIN[0], reltol=None):
     """One ngspice session: a transient for each run, every one from state.
 
     A run is a dict: name, stop, vctrl, inj_en, delay and period of the reference, and keep (write
@@ -176,7 +178,8 @@ def deck(header, netlist, lines, state, runs, title, gmin=RETRY_GMIN[0]):
     vlogic = float(env("SIGNOFF_VLOGIC"))
     # rshunt, 1 pS from every node: without it a run at fast stopped at an injection pulse (an
     # npn13G2's temperature NaN) with every gmin, and ran through with it
-    body = [title, f".include {header}", f".include {netlist}", f".option method=trap gmin={gmin:g} rshunt=1e12",
+    tolerance = f" reltol={reltol:g}" if reltol else ""
+    body = [title, f".include {header}", f".include {netlist}", f".option method=trap gmin={gmin:g} rshunt=1e12{tolerance}",
             *lines,
             *start.ic_lines(released(state)), ".control", "save " + " ".join(SAVED)]
     for n, entry in enumerate(runs, 1):
@@ -198,23 +201,24 @@ def run(header, netlist, folder, lines, state, runs, session):
     """Run one session and return {name: {vector: (t, v)}}.
 
     The npn13G2 model's thermal node can stop a transient (timestep too small) on one Newton path;
-    a run that failed is run again alone with the next gmin of RETRY_GMIN, and raises when every
-    one fails.
+    a run that failed is run again alone with each of RETRIES in turn, and raises when every one
+    fails.
     """
     log = streamed(deck(header, netlist, lines, state, runs, session), folder, session)
     tables = {}
     for entry in runs:
         name = entry["name"]
         part = re.search(rf"(?ms)^@@start {re.escape(name)} .*?^@@end {re.escape(name)}$", log)
-        for gmin in RETRY_GMIN[1:]:
+        for gmin, reltol in RETRIES:
             if part is not None and not ringtune.ERRORS.search(part[0]):
                 break
-            stage(f"{name}: the run failed (see {session}.log); again alone with gmin {gmin:g}")
-            again = f"{session}_{name}_gmin{gmin:g}"
-            log_again = streamed(deck(header, netlist, lines, state, [entry], again, gmin), folder, again)
+            tolerance = f" reltol {reltol:g}" if reltol else ""
+            stage(f"{name}: the run failed (see {session}.log); again alone with gmin {gmin:g}{tolerance}")
+            again = f"{session}_{name}_gmin{gmin:g}" + (f"_reltol{reltol:g}" if reltol else "")
+            log_again = streamed(deck(header, netlist, lines, state, [entry], again, gmin, reltol), folder, again)
             part = re.search(rf"(?ms)^@@start {re.escape(name)} .*?^@@end {re.escape(name)}$", log_again)
         if part is None or ringtune.ERRORS.search(part[0]):
-            raise ringtune.SimulationError(f"{name}: the run failed with every gmin of {RETRY_GMIN}")
+            raise ringtune.SimulationError(f"{name}: the run failed with every retry of {RETRIES}")
         tables[name] = measure.read_wrdata(str(Path(folder) / f"{name}.txt"), VECTORS)
     return tables
 

@@ -2,7 +2,7 @@
 * ports: vlogic vss ref_buf trim0..trim6 ref_d; supply vlogic 1.2 V; budget 0.3 mA; bench benches/refdelay.sp
 * trim: bit k drives 2^k identical unit cells (two-inverter buffer + pmos varactor on node t), so code k
 * is k units in the on state: the delay rises with every code at every corner, with no floating node
-* fixed part: a long-channel inverter on t, then three plain inverters that square its edge (~45 ps at tt)
+* fixed part: a long-channel inverter on t, two plain inverters that square its edge, an rc, and the output inverter
 .subckt refdelay vlogic vss ref_buf trim0 trim1 trim2 trim3 trim4 trim5 trim6 ref_d
 xin a ref_buf vlogic vss sg13g2_inv_1  ; one kit input on ref_buf
 xmn t a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; falling edge at t, not trimmed
@@ -48,8 +48,12 @@ xf1 f1 d vlogic vlogic sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p p
 xf2 f1 d vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
 xf3 f f1 vlogic vlogic sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u  ; squares again, as the kit's inv_2
 xf4 f f1 vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u
-xo1 ref_d f vlogic vlogic sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u  ; sharp edge into the pfd's clock gates, as the kit's inv_2
-xo2 ref_d f vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u
+* rc before the output: the loop's equilibrium wanted 40 ps more at tt, 64 more at fast and 8 less at slow
+* (lock bench); +45 / +57 / +36 ps here leaves its trim near mid-range at every corner
+xrf f f2 vss rppd w=0.5u l=5u  ; 2.6 kohm (10 sq)
+xcf f2 vss cap_cmim w=2u l=2u  ; 6 fF (4 um2): an rc moves less over corners than the inverters' delay
+xo1 ref_d f2 vlogic vlogic sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u  ; sharp edge into the pfd's clock gates, as the kit's inv_2
+xo2 ref_d f2 vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u
 * estimated wire loads, go when the block is drawn
 cw_t t vss 5f  ; ~50 um of Metal2 across the unit array
 cw_ref_d ref_d vss 5f  ; ~50 um of Metal2 to the pfd

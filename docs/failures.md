@@ -1149,3 +1149,25 @@ ends within a few mV of the balance. Cause: not traced (the phase still pulling 
 the trim's move to the pump's zero, the 58 ps start). Next: read the centring over the lock run's
 own first settled cycles and correct the filter's start by that offset. Runs: `signoff sim
 signoff/kaoli.toml lock --corner tt` and a hand run at slow (schematic, 2026-12-21).
+
+## refdelay: its fixed delay left the loop's equilibrium trim outside 0-127 at fast
+What failed: with the lighter detector the lock bench's equilibrium trim was 146 at fast (refused),
+103 at tt and 58 at slow: the reference path needed 64 ps more delay at fast, 40 ps more at tt and
+8 ps less at slow than the trim's middle code gave. Cause: the fixed part was one long-channel
+inverter and three plain ones, whose delay moves 2.1 times from fast to slow, more than the
+divided clock's path against which the detector compares it. Fix: a 2.6 kohm rppd and 6 fF cap_cmim
+before the output inverter, +45 ps at tt, +57 at slow and +36 at fast (a longer inverter would have
+added 2.4 times as much at slow as at fast), so the trim the loop wants sits within about 5, 65 and
+30 ps of the middle code; trim steps unchanged (1.08 / 1.42 / 0.80 ps). Runs: hand decks of the
+refdelay bench at codes 0, 64, 127 for four rc sizes, then `signoff sim signoff/kaoli.toml refdelay
+--corner tt,slow,fast` (schematic, 2026-12-21).
+
+## hold: a tuning run at fast lost an npn13G2 at its first reference edge at both gmin
+What failed: with the lighter detector, sampler and reference delay in the netlist, the hold bench's
+second tuning run at fast stopped at 1.53 ns ("timestep too small", an npn13G2's temperature NaN,
+first in a bias diode standing in for the window comparator, then in the first divider when that
+diode's self-heating was off) with gmin 1e-9 and 1e-10. Cause: a Newton path through the thermal
+node at the first reference edge; not traced further. Fix: a failed run is tried again with reltol
+1e-4 before the next gmin (the same deck ran through with reltol 1e-4, or gmin 1e-8, or 3.9 ps
+steps). Run: `signoff sim signoff/kaoli.toml hold --corner fast` and hand runs of its tune_1 deck
+(schematic, 2026-12-21).

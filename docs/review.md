@@ -48,3 +48,14 @@ docs/).
 | Centring balances the sampler's zero, not the injection's; a 10 ps offset between them gives a spur near -33 dBc, and no bench joins ring, pulse generator and sampler. | serious | Open. Listed until a bench measures the sampler's switching point against the injection's null at every corner and the model carries it. | Pending key sampler-null-bench. |
 | Five trim bits at 1.5 ps reach only +-23 ps, while the pulse centre alone moves 26 ps between 3.2 and 2.4 GHz and the path mismatch over corners adds about 45 ps. | serious | The reference delay trim has 7 bits of about 1 ps (monotonic by construction: code k switches k equal units). Its reach is +-64 ps at tt and +-47 ps at fast, still short of the 71 ps each way that the case needs. An eighth bit is the next step. Listed. | Rows trim_step, trim_monotonic, trim_reach_early, trim_reach_late (refdelay bench). |
 | The reference watchdog samples ref/4 exactly twice a div/2 period, so in about half of start-ups a rising/falling skew hides every falling toggle and the watchdog clears lock with a healthy reference. | serious | The watchdog will observe a slower toggle (ref/16) through a synchroniser, so each level spans four samples. The logic is not built yet. | Pending key logic-bench. |
+
+## Review of the ring-level landing
+
+| item | fault | covered by |
+|---|---|---|
+| RL1 | the sampler's load on stage 1 changes with its clock | Open: the constant-load stage between the ring and the latch and the osc bench's row on the ring's period with the latch holding are not built. The hold bench now tunes f_free with the reference running and inj_en low, as the lock bench's preset does; pending rows hold_up and hold_down (slow) name RL1. |
+| RL2 | the pump's slow up drive forces a 700 ps reset | Open. Pending rows pump_zero, pump_full_switch and pump_mismatch (cp bench at every corner) name RL2. |
+| RL3 | the ring's tails follow vdd through their pass switches | Open. Pending row ring_supply (slow) names RL3; the osc bench's supply pair now gives a valid figure at every corner. |
+| RL4 | SOA: the row is measured right | Open. Pending row soa_vce (soa bench at 2.625 V, -40 and 125 C, every corner) names RL4. |
+| RL5 | the lock bench presets one state and runs another | benches/lock.py presets and aligns with the reference running, in one ngspice session stopped and resumed between stages, with no ideal kick; it prints centring_signed_ppm beside the centring figure (tests/test_lock_bench.py: a ring run fast and one run slow give opposite signs). The sampler's balance is not yet nulled by the equilibrium search (its clock sits 20-40 ps after the ring's crossing, docs/failures.md), so spur, static error and centring are printed as preset figures and their rows stay pending. |
+| RL6 | the hold bench's two-point fit assumes a centred range | benches/hold.py fits theta = theta0 + asin((x - x0)/h) at x = 0 and +-0.4 % and prints up_pct = 100 (h + x0) and down_pct = 100 (h - x0); tests/test_hold.py gives a synthetic x0 back with its sign; `make hold` sweeps each side to 0.9 and 1.1 of its own range (docs/hold.md). |
