@@ -19,7 +19,8 @@ levels through 1 kohm (a logic output), the logic's inputs their estimated load.
      balance  pump on, EQ_CYCLES cycles at that trim: over the last CENTRING_CYCLES, the ring's
               period between pulses (its centring in lock, the control voltage / C1 state) must
               be within CENTRING_TOLERANCE, or the session ends and the next starts with the
-              filter moved by a secant step; the sampler's balance (its clock's edge against the
+              filter moved by a secant step (the first session starts LOCK_SHIFT below the ring
+              runs' control voltage; the slope comes from the presets' free-running errors); the sampler's balance (its clock's edge against the
               ring's crossing, whose sign is its early/late decision) is read beside it. Then
               EQ_OTHER_CYCLES at EQ_TRIM_STEP codes away: the line of the pump's net charge per
               cycle against the detector's offset gives the trim at which that charge is zero
@@ -59,7 +60,11 @@ T_POWER_UP = 20e-9              # the ring and dividers are running by then
 KICK_AT = 6e-9                  # the power-up's one reference pulse, injection on
 REF_START = 1.5e-9              # first reference edge of a session
 CENTRING_TOLERANCE = 2.5e-4     # the ring's centring in lock, against row centring's 500 ppm
-PRESET_SESSIONS = 4
+PRESET_SESSIONS = 5
+LOCK_SHIFT = 2.1e-3             # the ring runs this much faster between pulses in lock than free-running
+                                # with the reference running (2.0-2.5e-3 at tt, slow and fast: the
+                                # sampler's load with the latch holding, design review RL1), so the first
+                                # session starts that much lower, by the ring's law
 SHIFT_AFTER = 6                 # pulses, pump off, before the reference moves to meet the divided clock;
                                 # the phase converges by about 0.75 a cycle, here and in the balance
 CENTRING_CYCLES = 3             # the balance's last whole cycles at its first trim, read for the centring
@@ -761,8 +766,8 @@ def main():
 
     # 3. sessions: preset, then align, balance and lock in the one whose preset is within tolerance
     tries = []
-    vctrl = vctrl_ring
     kvco = ringtune.FINE_PER_VOLT            # the ring's law (per volt), until two sessions give a secant
+    vctrl = min(max(vctrl_ring - LOCK_SHIFT / kvco, ringtune.VCTRL_LOW), ringtune.VCTRL_HIGH)
     found = None
     for attempt in range(PRESET_SESSIONS):
         stage(3, f"session {attempt + 1} at vctrl {vctrl:.4f} V: preset, align, balance, lock",
@@ -772,19 +777,24 @@ def main():
                             f"session_{attempt}")
         deck_minutes += ringtune.cpu_minutes() - cpu0
         steps += found["rows"]
-        tries.append((vctrl, found["error"]))
+        tries.append((vctrl, found["error"], found["preset"]))
         print(f"lock: session {attempt + 1} at vctrl {vctrl:.4f} V: ring {found['preset'] * 1e6:+.0f} ppm in the "
               f"preset; in lock {found['error'] * 1e6:+.0f} ppm between pulses, sampler "
               f"{found['balance'] * 1e12:+.2f} ps", file=sys.stderr, flush=True)
         if "table" in found:
             break
-        if len(tries) >= 2 and tries[-1][1] != tries[-2][1]:
-            kvco = (tries[-1][1] - tries[-2][1]) / (tries[-1][0] - tries[-2][0])
+        if len(tries) >= 2 and tries[-1][0] != tries[-2][0]:
+            # the slope from the presets' free-running errors: the centring read in lock scatters by a few
+            # hundred ppm between sessions, and a secant through it jumped far (slow: 0.021 /V from 1.113
+            # and 1.106 V sent the next session to -3281 ppm, where the presets gave 0.092 /V); kept within
+            # half and twice the ring's law
+            secant = (tries[-1][2] - tries[-2][2]) / (tries[-1][0] - tries[-2][0])
+            kvco = min(max(secant, ringtune.FINE_PER_VOLT / 2), 2 * ringtune.FINE_PER_VOLT)
         vctrl = min(max(vctrl - found["error"] / kvco, ringtune.VCTRL_LOW), ringtune.VCTRL_HIGH)
     if "table" not in found:
         raise measure.MeasureError(f"the ring's centring in lock stayed {abs(found['error']) * 1e6:.0f} ppm off "
                                    f"after {PRESET_SESSIONS} sessions (tolerance {CENTRING_TOLERANCE * 1e6:.0f}): "
-                                   + ", ".join(f"{e * 1e6:+.0f} ppm at {v:.4f} V" for v, e in tries))
+                                   + ", ".join(f"{e * 1e6:+.0f} ppm at {v:.4f} V" for v, e, _ in tries))
 
     table = found["table"]
     ref = rising(table, "ref", vlogic / 2)

@@ -11,7 +11,7 @@ injection's own zero. Analog supply 2.5 V, logic 1.2 V, each +-5 %, -40 to 125 C
 The circuits are hand-written SPICE on the kit's devices (circuits/, one block a file), the
 benches plain ngspice decks and Python scripts (benches/), and the behavioural loop a set of
 Verilog-A and XSPICE stand-ins (model/). The start-up and trim logic (SystemVerilog) is not
-built yet; control codes come from the benches through kit buffers.
+built yet; control codes come from the benches as DC levels through 1 kohm, standing in for the logic's outputs.
 
 ## Block diagram
 
@@ -41,25 +41,28 @@ CI run (`signoff run signoff/kaoli.toml`).
 |---|---|---|---|---|---|---|
 | lowest band at vctrl 0.6 V (GHz) | 1.702 | 1.350 | 2.140 | <= 2.4 | schematic | osc (CI) |
 | highest band at vctrl 1.6 V (GHz) | 4.823 | 3.657 | 6.286 | >= 3.2 | schematic | osc (CI) |
-| least band overlap (%) | 62.73 | 60.61 | 66.45 | >= 10 | schematic | osc (CI) |
+| least band overlap (%) | 62.66 | 60.61 | 66.35 | >= 10 | schematic | osc (CI) |
 | least fine range (% of f) | 10.54 | 9.20 | 12.05 | >= 7 (plan) | schematic | osc (CI) |
-| least ring swing a side (mV) | 296.4 | 304.0 | 285.1 | >= 250 (plan) | schematic | osc (CI) |
-| ring supply sensitivity at the band for 3.2 GHz (%/V) | 1.041 | 3.363 (unmet) | 9.143 (unmet, not valid: the supply pair's operating points failed and its start left the bandgap unsettled) | <= 1.5 (project row ring_supply) | schematic | osc (CI) |
-| f_free shift with injection enabled (%) | 0.00029 | 0.00029 | 0.00027 | <= 0.05 | schematic | osc (CI) |
-| hold range either way at 3.2 GHz (%) | 0.5563 | 0 (the -0.4 % run slips; unmet) | 0.8270 | >= 0.4 | schematic | hold (CI) |
-| pulse width against 1/(2 f_out), worse of 2.4 and 3.2 GHz (%) | 1.32 | 12.59 | 2.33 | <= 15 (project row pulse_width) | schematic | pulsegen (CI) |
-| pump charge slope against Icp, real pfd, -60..+60 ps (% off) | 8.03 | 7.95 | 7.28 | <= 10 (project row pump_slope) | schematic | cp (CI) |
-| pump charge zero crossing (ps) | -3.07 (unmet) | -6.39 (unmet) | -1.80 | within +-2 (project row pump_zero) | schematic | cp (CI) |
-| reset delay less the pump's full-switching time (ps) | -96 (unmet) | -144 (unmet) | -82 (unmet) | >= 0 (project row pump_full_switch) | schematic | cp (CI) |
-| pump up/down mismatch (%) | 1.75 | 3.34 (unmet) | 0.83 | <= 2 (project row pump_mismatch) | schematic | cp (CI) |
-| lock: ref_d to div peak to peak, last 10 of 42 cycles (ps) | 0.153 | no figure (the equilibrium search found a trim outside the trim: the injection lock still pulls in) | no figure (the bench's start was 49.9 ps off lock, under its 50; the run's own data give 0.095) | <= 2 | schematic | lock (CI) |
-| lock: start error against the locked phase (ps) | 50.1 | | 49.9 | >= 50 (the bench fails under it) | schematic | lock (CI) |
-| lock: trim at the loop's equilibrium (centred trim) and the pump's zero there (ps) | 67 (53), -24.8 | (13) | 94 start, -14.8 | | schematic | lock (CI) |
-| lock: power, both supplies (mW) | 44.93 | | | <= 70 at tt | schematic | lock (CI) |
-| lock: slip flag over the last 10 cycles | 0 | | | 0 | schematic | lock (CI) |
-| lock: CPU-minutes a corner | 57.1 | 32 (stopped in stage 5) | 61 (wall) | | | CI run on 8 cores |
-| reference spur at 3.2 GHz (dBc) | unmet: needs the settling run | | | <= -35 | | pending |
-| largest npn13G2 VCE at 2.625 V, -40 / 125 C (V) | 1.742 / 1.918 | 1.732 / 1.906 | 1.751 / 1.927 | <= 1.6 (unmet) | schematic | soa (CI) |
+| least ring swing a side (mV) | 296.4 | 304.0 | 285.3 | >= 250 (plan) | schematic | osc (CI) |
+| ring supply sensitivity at the band for 3.2 GHz (%/V) | 0.988 | 3.417 (unmet, design review RL3) | 0.309 | <= 1.5 (project row ring_supply) | schematic | osc (CI) |
+| f_free shift with injection enabled (%) | 0.00027 | 0.00031 | 0.00026 | <= 0.05 | schematic | osc (CI) |
+| hold range above / below f_free at 3.2 GHz (%) | 0.4317 / 0.6318 | 0 / 0 (the +0.4 % run slips; unmet, RL1) | 0.5370 / 1.1444 | >= 0.4 each | schematic | hold (CI) |
+| hold fit: h and the range's centre x0 (%) | 0.5318, -0.100 | | 0.8407, -0.304 | | schematic | hold (CI) |
+| pulse width against 1/(2 f_out), worse of 2.4 and 3.2 GHz (%) | 1.34 | 12.59 | 2.33 | <= 15 (project row pulse_width) | schematic | pulsegen (CI) |
+| pump charge slope against Icp, real pfd, -60..+60 ps (% off) | 2.19 | 2.18 | 2.61 | <= 10 (project row pump_slope) | schematic | cp (CI) |
+| pump charge zero crossing (ps) | -3.11 (unmet, RL2) | -6.53 (unmet, RL2) | -1.74 | within +-2 (project row pump_zero) | schematic | cp (CI) |
+| reset delay less the pump's full-switching time (ps) | -70 (unmet, RL2) | -112 (unmet, RL2) | -64 (unmet, RL2) | >= 0 (project row pump_full_switch) | schematic | cp (CI) |
+| pump up/down mismatch (%) | 1.75 | 3.34 (unmet, RL2) | 0.83 | <= 2 (project row pump_mismatch) | schematic | cp (CI) |
+| lock: ref_d to div peak to peak, last 10 of 30 cycles (ps) | 0.076 | 0.854 | 0.013 | <= 2 | schematic | lock (CI) |
+| lock: start error against the locked phase (ps) | 56.0 | 56.5 | 56.4 | >= 50 (the bench fails under it) | schematic | lock (CI) |
+| lock: power, both supplies (mW) | 44.90 | 39.63 | 50.60 | <= 70 at tt | schematic | lock (CI) |
+| lock: slip flag over the last 10 cycles | 0 | 0 | 0 | 0 | schematic | lock (CI) |
+| lock: trim at the pump's zero (alignment trim), the pump's zero in the loop (ps) | 57 (37), -14.8 | 14 (0), -25.1 | 94 (76), -8.2 | 0-127 | schematic | lock (CI) |
+| lock: ring's free-running error in the lock run, signed (ppm) | -453 | -606 | -261 | centring row <= 500 counts only at the loop's equilibrium (pending) | schematic | lock (CI) |
+| lock: spur and static error from the preset (dBc, ps) | -36.0, 13.2 | -32.6, 24.0 | -37.1, 7.0 | -35, 20 at the loop's equilibrium (pending) | schematic | lock (CI) |
+| lock: sampler's clock after the ring's crossing (ps) | 20.7 | 7.9 | 24.8 | 0 at the loop's equilibrium | schematic | lock (CI) |
+| lock: deck (MOS, npn13G2), steps, ms a step | 560, 188; 58163, 18.8 | 560, 188; 81019, 19.2 | 560, 188; 69229, 21.1 | | | lock (CI, two cores) |
+| largest npn13G2 VCE at 2.625 V, -40 / 125 C (V) | 1.742 / 1.918 | 1.732 / 1.906 | 1.751 / 1.927 | <= 1.6 (unmet, RL4) | schematic | soa (CI) |
 | least VCE of a conducting tail or signal npn13G2 at 2.375 V, -40 C (V) | 0.439 | 0.429 | 0.447 | >= 0.3 (project row soa_headroom) | schematic | soa (CI) |
 | output swing a side into 100 fF at 3.2 / 2.4 GHz (mV) | 460 / 462 | 403 / 403 | 498 / 504 | >= 300 (project rows) | schematic | outbuf (CI) |
 | output duty at 3.2 / 2.4 GHz (%) | 50.01 / 49.96 | 49.94 / 49.95 | 50.05 / 49.97 | 50 +- 3 (project rows) | schematic | outbuf (CI) |
@@ -67,8 +70,10 @@ CI run (`signoff run signoff/kaoli.toml`).
 | bandwidth, phase margin, step, jitter, agreement | unmet: no model bench | | | spec | | pending |
 | slip flag with 20 ps between detector inputs | 0 | 0 | 0 | 0 | schematic | pfd (CI) |
 | slip flag on a 312 ps error | 1 | 1 | 1 | 1 | schematic | pfd (CI) |
-| reference delay trim, largest step (ps) | 1.056 | 1.401 | 0.809 | <= 1.5 | schematic | refdelay (CI) |
-| reference delay trim reach, early / late (ps) | 65.6 / 64.3 | 87.7 / 86.1 | 47.6 / 46.6 | >= 71 (unmet) | schematic | refdelay (CI) |
+| detector reset delay (pulse at zero offset, ps) | 724 | 1031 | 521 | | schematic | pfd |
+| reference delay trim, largest / least step (ps) | 1.078 / 1.043 | 1.421 / 1.371 | 0.798 / 0.775 | <= 1.5 / >= 0.1 | schematic | refdelay (CI) |
+| reference delay trim reach, early / late (ps) | 67.6 / 67.4 | 88.8 / 88.9 | 50.3 / 50.0 | >= 71 (unmet) | schematic | refdelay (CI) |
+| reference delay at the middle code (ps) | 665.5 | 983.3 | 473.9 | | schematic | refdelay |
 | bandgap vbg (V) | 1.1994 | 1.2000 | 1.2017 | 1.2 +- 2 % (plan) | schematic | bandgap |
 | window thresholds, high / low, rising (V) | 1.510 / 0.709 | 1.500 / 0.704 | 1.522 / 0.715 | 1.5 / 0.7 (plan) | schematic | vwin |
 | divider chain delay, ring crossing to div (ps) | 307 | 440 | 217 | | schematic | cml_div2 |
@@ -76,31 +81,39 @@ CI run (`signoff run signoff/kaoli.toml`).
 | behavioural loop: ref_d to div peak to peak (ps) | 0.33 | | | <= 2 | model | benches/loop_bhv.sp (tests/test_loop_bhv.py) |
 | tracking loop wn, zeta, bandwidth, phase margin | 0.999 MHz, 1.13, 2.24 MHz, 65.3 deg | | | | model equations (plan's Kvco and Icp, not refitted to the new ring) | `python3 model/loop.py` |
 
-Bench CPU-minutes a corner (tt / slow / fast) in the CI run of commit 193e425 (8 cores, shared
-with the other benches; run_minutes, CPU of the bench and its ngspice runs): osc 15.4 / 13.7 / 29.4;
-hold 25.0 / 23.7 / 27.3; soa 19.0 / 17.3 / 17.9 for its three points; pulsegen 6.8 / 5.8 / 8.5; cp
-4.1 / 4.8 / 3.9; lock 57.1 / 32 (stopped in its fifth stage) / 61 (wall). The whole CI run took 76
-minutes of wall time and about 389 CPU-minutes (from /proc/stat over the run, nothing else
-running), over the 200 aimed at: on two cores it would take over three hours. osc, hold and soa are
-each over their 10 CPU-minutes a corner, and the lock bench alone takes about 57 a corner
-(signoff/pending, bench-economy and ci-budget).
+CI run of commit 24fd992 on two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty
+HOME and ../shared beside it, CI=true, the stock ngspice build that CI uses): SIGNOFF OPEN, exit 0,
+100 minutes of wall time and about 200 CPU-minutes (user and system time of cores 0 and 1 from
+/proc/stat over the run). Bench CPU-minutes a corner (tt / slow / fast; run_minutes, CPU of the
+bench and its ngspice runs): lock 19.9 / 27.2 / 27.7; hold 13.3 / 15.2 / 15.2; osc 8.4 / 8.9 / 12.3;
+soa 9.3 / 8.8 / 9.6 for its three points; pulsegen 4.4 / 3.4 / 5.7; cp 1.4 / 1.5 / 1.4; the deck
+benches, the unit tests and the set-up about 6 in all. hold at every corner and osc at fast are
+over the 10 CPU-minutes a corner aimed at (signoff/pending, bench-economy). The lock bench's first
+session now starts at the control voltage that centres the ring in lock (commit after this run):
+in `signoff sim` runs of the final tree with the stock build it took one session and 14.5 CPU-minutes
+at tt (0.073 ps), three and 24.8 at slow (0.854 ps) and two and 23.0 at fast (0.021 ps).
 
 Block figures are from `signoff sim signoff/kaoli.toml BENCH --corner CORNER` runs made while
-designing each block; the rows marked CI are from the CI run of `signoff run signoff/kaoli.toml`.
+designing each block; the rows marked CI are from the two-core CI run of commit 24fd992 described
+above (`signoff run signoff/kaoli.toml`).
 "(plan)" marks a target of the architecture's block table rather than a row of the specification.
 
-The lock bench powers the whole deck up from zero supplies for 30 ns, takes the bandgap's, the
-ring's bias, the pulse generator's and the pump's nodes from their own operating points (they
-would take tens to hundreds of nanoseconds more to settle), and starts every later run from that
-state with each node held for its operating point;
-the whole deck has no operating point of its own in ngspice (docs/failures.md). Short runs of the
-whole deck then finish the control voltage that the ring runs found, an alignment run finds the
-injection-locked phase, and one short run with the pump on at two trims (the pump's output current
-metered into the filter) finds the trim at which the pump's net charge per cycle is zero with the
-ring centred: the loop's equilibrium (design review DR2). The lock run starts there, 50 ps or more
-off the locked phase, with the pump on. Its runs add up to about 66 k time steps at 50 steps an
-output period. The plots docs/plots/lock.png and docs/plots/tuning.png come from the lock and osc
-benches at tt in the CI run of commit 193e425 (made by their benches; `make plots` redraws them).
+The lock bench powers the whole deck up from zero supplies (self-heating off; one reference pulse
+with injection on starts the ring), takes the bandgap's and the pump's nodes from their own
+operating points, and then runs ngspice sessions from that state, each node held for its
+operating point once a session. A session is stopped and resumed between its stages, with the
+reference running throughout: the preset (injection and pump off), the alignment (injection on;
+the reference then moves by whole output periods to meet the divided clock), the balance (pump on;
+the ring's period between pulses read in lock, and a new session with the filter moved by a secant
+step when it is over 250 ppm off), two trims with the pump's output metered into the filter (its
+net charge per cycle against the detector's offset gives the trim at the pump's zero), and the lock
+run at that trim, started 55 ps or more off the locked phase, 30 reference cycles with the last 10
+read. The search does not null the sampler's balance (its clock sits 20-40 ps after the ring's
+crossing), so the lock run does not start at the loop's own equilibrium, and the spur, static
+error and centring are printed as preset figures (signoff/pending). Static codes are DC levels
+through 1 kohm, and the logic's inputs are their estimated load. The plots docs/plots/lock.png and
+docs/plots/tuning.png come from the lock and osc benches at tt in the CI run named above (made by
+their benches; `make plots` redraws them).
 
 Rows still unmet, and parts not built yet, are listed in signoff/pending with their reasons; CI
 prints that list.

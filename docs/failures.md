@@ -1171,3 +1171,21 @@ node at the first reference edge; not traced further. Fix: a failed run is tried
 1e-4 before the next gmin (the same deck ran through with reltol 1e-4, or gmin 1e-8, or 3.9 ps
 steps). Run: `signoff sim signoff/kaoli.toml hold --corner fast` and hand runs of its tune_1 deck
 (schematic, 2026-12-21).
+
+## lock: a secant through two close sessions sent the next one 0.3 % slow (slow)
+What failed: with the first session started at the control voltage that centres the ring in lock,
+the lock bench at slow read +986 ppm at 1.1130 V and +835 ppm at 1.1059 V; the secant through them
+(0.021 /V) sent the third session to 1.0672 V, which read -3281 ppm. Cause: the centring read in a
+session scatters by a few hundred ppm between sessions (the filter still settles from the
+injection's start, and the read corrects it by the ring's law at tt), so a secant through close
+points is mostly that scatter. Fix: the secant's slope kept within half and twice the ring's law,
+and five sessions allowed. Run: `signoff sim signoff/kaoli.toml lock --corner slow` with the stock
+ngspice build (schematic, 2026-12-21).
+
+## bench minutes: the design runs measured a faster ngspice than CI runs
+What failed: benches sized to 5-10 CPU-minutes a corner in the design runs took 2.4 to 3.4 times
+as long in the two-core CI run (hold 4.7 against 13.3 at tt, lock 8.3 against 27.2 at slow), with
+the same steps and the same figures. Cause: the design machines run a faster build of ngspice 45,
+CI the stock one. Fix: CI minutes are measured with the stock build (FARM_NGSPICE=0 on the design
+machines); the README's minutes come from the two-core CI run. Run: the same hold deck with both
+builds on one core, 5.7 s against 13.4 s (2026-12-21).
