@@ -22,6 +22,14 @@ ring is tuned at the step that the hold runs use.
      down_pct = 100 (h - x0) where both runs at +-0.4 % lock with no slip, else 0.
 With HOLD_SWEEP=1 (make hold) a sweep follows in one more session: each side at 0.9 and 1.1 of its
 own range, 30 reference cycles each.
+
+Cost: every transient (the start's settling run, each tuning run, each hold run) begins with an
+operating point in which the state's 977 nodes are held by .ic. ngspice clears each held node's
+row at every Newton iteration of that operating point by a search over every equation of the deck,
+so an iteration there costs 20 to 60 times one of the transient. These runs take KLU and noopiter
+(SOLVER): the same Newton iterations and waveforms as Sparse, the operating point in a fifth of the
+time and a transient step 24 % cheaper. The hold runs' 52 k steps stay: the specification fixes
+their cycles, and 32 steps a cycle moved h by 3.3 % (docs/hold.md).
 """
 
 import math
@@ -162,6 +170,17 @@ def released(state):
     return {name: value for name, value in state.items() if name not in driven and not name.startswith("xlf.")}
 
 
+# Every transient starts from a state held by .ic: ngspice zeroes each held node's matrix row at every
+# Newton iteration of the operating point, some 0.2 to 0.5 s an iteration on this deck of 977 held
+# nodes against 7 to 11 ms in the transient. KLU and noopiter (straight to gmin stepping, where the
+# plain Newton try failed after its 100 iterations) cut that operating point from 258 iterations and
+# 127 s to 157 and 27 s, and KLU cuts the transient's factor and solve by 60 % (a step 24 % less):
+# the same iterations and the same waveform to 4e-11 V as Sparse (hand decks of the tt session,
+# 600 steps). KLU needs rshunt: it cannot hold a node that only OSDI resistors touch.
+SOLVER = ".option klu noopiter"
+START_OPTIONS = ".option method=trap gmin=1e-9"       # start.initial_state's, for its power-up
+SETTLE_OPTIONS = f"{START_OPTIONS} rshunt=1e12\n{SOLVER}"
+
 # a failed run is tried again with a tighter reltol (another Newton path, no bias), then with the next
 # measuring gmin (100 nS would move the bandgap and f by 0.4 %): at fast a tuning run that lost an
 # npn13G2 at a reference edge at both gmin ran through at reltol 1e-4
@@ -180,7 +199,7 @@ def deck(header, netlist, lines, state, runs, title, gmin=RETRY_GMIN[0], reltol=
     # npn13G2's temperature NaN) with every gmin, and ran through with it
     tolerance = f" reltol={reltol:g}" if reltol else ""
     body = [title, f".include {header}", f".include {netlist}", f".option method=trap gmin={gmin:g} rshunt=1e12{tolerance}",
-            *lines,
+            SOLVER, *lines,
             *start.ic_lines(released(state)), ".control", "save " + " ".join(SAVED)]
     for n, entry in enumerate(runs, 1):
         pulse = " ".join(reference(vlogic, entry["delay"], entry["period"])[6:-1].split())
@@ -316,8 +335,8 @@ def choose_band(header, netlist, folder, blocks, vlogic):
     for _ in range(BAND_TRIES):
         stage(f"start: band {band} at vctrl {vctrl:.3f} V")
         lines = deck_lines(blocks, band, vctrl, vlogic)
-        state = start.initial_state(header, netlist, folder, lines, held=filter_at(vctrl),
-                                    name=f"start_b{band:02d}", say=stage)
+        state = start.initial_state(header, netlist, folder, lines, held=filter_at(vctrl), name=f"start_b{band:02d}",
+                                    say=stage, options=START_OPTIONS, settle_options=SETTLE_OPTIONS)
         f, end = free_run(header, netlist, folder, lines, state, vctrl, f"free_b{band:02d}", FIRST_SETTLE)
         found[band] = f / ringtune.nominal_frequency(band, vctrl) * ringtune.nominal_frequency(band)
         stage(f"band {band}: {f / 1e9:.5f} GHz at {vctrl:.3f} V")

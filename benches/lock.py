@@ -81,6 +81,13 @@ HIGH_STOP, LOW_STOP = 1.3e-9, 3.8e-9   # stops after a rising edge, inside both 
 MISMATCH_MINUTES = 5 * 14       # five whole-loop runs at about 14 CPU-minutes each under CI load (tt)
 
 STAGES = 3
+# A session starts from an operating point with every node held by .ic (about 1200): ngspice clears
+# each held node's matrix row at every Newton iteration of it by a search over every equation, so
+# that operating point cost 136 s of CPU under load with Sparse and 43 s with KLU and noopiter (tt
+# session deck, 48 steps after it; as the hold bench found). KLU needs rshunt (1 pS at each node): it
+# cannot hold a node that only OSDI resistors touch. The first session at tt read the same with both
+# (ring -1856 ppm in the preset, -158 ppm in lock, sampler +23.63 ps).
+SOLVER = ".option klu noopiter"
 
 SUPPLY_PORTS = ("vdd", "vlogic")
 SUPPLIES = (("vsupply vdd 0", "vdd"), ("vlogic vlogic 0", "vlogic"))
@@ -189,7 +196,7 @@ def loop_deck(header, netlist, top, meters, bits, vlogic, data=None, state=None,
     """
     pins = ["0" if p == "vss" else p for p in TOP_PINS if p not in SUPPLY_PORTS]
     lines = ["kaoli whole loop on transistors", f".include {header}", f".include {netlist}", top,
-             ".option method=trap gmin=1e-9"]
+             ".option method=trap gmin=1e-9" + ("" if power_up else f" rshunt=1e12\n{SOLVER}")]
     for source, level in SUPPLIES:
         lines.append(f"{source} pwl(0 0 {RAMP:.1e} {{{level}}})" if power_up else f"{source} {{{level}}}")
     for block, supply in meters:

@@ -6,13 +6,17 @@ settling and at least 10 measured cycles, the other bands fewer, one ngspice ses
 ring biased from the bandgap cell as in the top level and injection held off: the pulse generator's
 outputs are held at the levels the real cell gives at this corner (real_state), through its output
 resistance, since the cell is static with no reference edge and costs a third of each step. Each
-sweep run starts from its own operating point (ringtune.run_points). The band nearest 3.2 GHz then
-runs with the real pulse generator at VMID, with vdd 10 mV below and above the corner's value for
-the supply sensitivity (the whole deck's supply, bandgap included), and with inj_en low and high (no
-reference edge) for the shift of f_free that enabling injection causes. That deck's own operating
-point fails at some corners, so these runs start from the sweep deck's solved operating point of the
-same band: its thermal nodes, with the pulse generator's, and the pulse generator's outputs are held
-for each run's operating point (pair_start), every other node solved at the run's own settings.
+sweep run starts from its own operating point (ringtune.run_points), with vntol 1 uV and 200
+iterations a gmin step (SWEEP_VNTOL, SWEEP_OP_OPTIONS): with 10 uV, 8 of the 60 inner runs at fast
+lost theirs and ran again in sessions of their own, now 2 of 64 at fast, 1 at slow and 4 at tt. The
+band nearest 3.2 GHz then runs with the real pulse generator at VMID, with vdd 10 mV below and above
+the corner's value for the supply sensitivity (the whole deck's supply, bandgap included), and with
+inj_en low and high (no reference edge) for the shift of f_free that enabling injection causes. That
+deck's own operating point fails at some corners, so these runs start from the sweep deck's solved
+operating point of the same band: its thermal nodes, with the pulse generator's, and the pulse
+generator's outputs are held for each run's operating point (pair_start), every other node solved at
+the run's own settings: with KLU first (6 ms an iteration against 84 ms with Sparse, whose .ic rows
+cost most of a held operating point), then with Sparse where KLU finds none.
 
 Figures come from the schematic at signoff's corner. Writes tuning.png and bands.csv (each band's
 frequencies, Kvco and stage-1 tail currents) into $SIGNOFF_DIR. Any failed simulation or
@@ -45,6 +49,12 @@ ENDS_CYCLES = 44
 # 8 and 6 (0.3 points of overlap at a 14 % fine range; the 60 runs of osc at tt and fast), for 12 % fewer steps
 BAND_SETTLE = 7
 BAND_MEASURED = 5
+# the sweep's operating points: with vntol 10 uV ngspice's gmin stepping ended its steps on states not yet
+# solved and failed for 3 of 14 held-level decks at fast (bands 0, 3, 12 at 0.6 V), 8 of 60 in the bench;
+# with 1 uV one of 16 still failed at fast, and with 200 iterations a gmin step none of 16 at slow or fast
+# (hand decks, 2026-12-22); f moves by 3e-7. In the bench 2 of 64 at fast, 1 at slow, 4 at tt still run again
+SWEEP_VNTOL = 1e-6
+SWEEP_OP_OPTIONS = ringtune.OP_OPTIONS + " itl2=200"
 
 
 def env(name):
@@ -205,7 +215,7 @@ def main():
             levels = ringtune.held_levels(header, netlist, folder, real, state_of)
         lines = ringtune.deck_lines(header, netlist, 16, ringtune.VMID, levels=levels)
         held_state = ringtune.StartingState(header, netlist, folder, lines, name="start_held")
-        options = dict(probes=probes, klu=True)
+        options = dict(probes=probes, klu=True, vntol=SWEEP_VNTOL, op_options=SWEEP_OP_OPTIONS)
 
         # the ends' step is sized for the fast corner and their length for the slow one
         ends = ringtune.run_points(header, netlist, folder, lines, held_state,
@@ -240,12 +250,13 @@ def main():
             header, netlist, folder, real, state_of,
             [({"band": middle, "vctrl": ringtune.VMID, "vdd": vdd}, f_mid) for vdd in supplies],
             name="supply", cycles=ringtune.SETTLE_CYCLES + SUPPLY_CYCLES + PAIR_SPARE, last=SUPPLY_CYCLES,
-            start=[pair_start(header, netlist, folder, lines, real, real_op, levels, middle, vdd) for vdd in supplies])
+            start=[pair_start(header, netlist, folder, lines, real, real_op, levels, middle, vdd) for vdd in supplies],
+            klu_first=True)
         shift = ringtune.run_matched(
             header, netlist, folder, real, state_of,
             [({"band": middle, "vctrl": ringtune.VMID, "inj_en": inj_en}, f_mid) for inj_en in (0, 1)],
             name="shift", cycles=ringtune.SETTLE_CYCLES + SHIFT_CYCLES + PAIR_SPARE, start=held,
-            last=SHIFT_CYCLES)
+            last=SHIFT_CYCLES, klu_first=True)
     except ringtune.SimulationError as why:
         sys.exit(f"osc: {why}")
 

@@ -16,7 +16,9 @@ finds it (power-up from zero supplies with self-heating off, the bandgap's opera
 a settling run with self-heating on), every node held there for the operating point (.ic without
 uic). That start leaves the bandgap some hundred nanoseconds from settled: in it the ring's supply
 sensitivity read 24 %/V against 0.3 %/V from the deck's own operating point, so it is the last
-resort, and its runs settle 30 more cycles. Only a netlist without the bandgap cell (the swap
+resort, and its runs settle 30 more cycles. The osc bench's sweeps pass vntol 1 uV and 200 iterations
+a gmin step (run_points' vntol and op_options): with the default 10 uV here, gmin stepping ended its
+steps on states not yet solved and failed at fast. Only a netlist without the bandgap cell (the swap
 series and the pulse generator bench tune the ring on a part of the top level) falls back to
 rppd from vdd for each block's 100 uA.
 """
@@ -260,7 +262,8 @@ def stop_time(step, steps):
     return f"{round(steps) * float(f'{step:.4e}'):.10g}"
 
 
-def session(header, netlist, lines, state, runs, *, gmin=GMIN_TRIES[0], probes=(), klu=False):
+def session(header, netlist, lines, state, runs, *, gmin=GMIN_TRIES[0], probes=(), klu=False, vntol=1e-5,
+            op_options=OP_OPTIONS, klu_held=False):
     """One ngspice session of free-running runs from the starting state, as deck text.
 
     runs is a list of (settings, f_guess, cycles, name); settings is a dict with band, vctrl and
@@ -272,13 +275,15 @@ def session(header, netlist, lines, state, runs, *, gmin=GMIN_TRIES[0], probes=(
     text = [f"ring free-running, {len(runs)} runs", f".include {header}", f".include {netlist}"]
     if not has_cell(netlist_text, "sg13g2_buf_1"):
         text.append(f".include {STDCELLS}")
-    # abstol and vntol: 0.1 nA and 10 uV move f by 1e-4 and save a tenth of the Newton iterations
-    text += [f".option method=trap gmin={gmin:g} abstol=1e-10 vntol=1e-5 {OP_OPTIONS}", *lines]
-    if klu and not state:
+    # abstol 0.1 nA and vntol 10 uV moved f by 1e-4 and saved a tenth of the Newton iterations; vntol 1 uV
+    # (SWEEP_OPTIONS) costs 0.4 % more transient iterations and moves f by 3e-7, and the operating points need it
+    text += [f".option method=trap gmin={gmin:g} abstol=1e-10 vntol={vntol:g} {op_options}", *lines]
+    if klu and (not state or klu_held):
         # KLU: 18 % less time than Sparse on 8 sweep runs of the held-level deck at slow (hand decks), all
         # solved; with the real pulse generator one operating point in two failed with KLU at tt (osc,
         # supply pair), so it is the sweep's choice. KLU can't hold a node that only OSDI resistors
-        # touch (.ic), so a session started from a state keeps Sparse.
+        # touch (.ic), so a session started from a state keeps Sparse unless its held nodes are all
+        # touched by a built-in device (klu_held: npn13G2 thermal nodes and the pulse generator's outputs).
         text.append(".option klu")
     text += [f".ic v({node})={value:.6g}" for node, value in sorted(state.items())]
     # only what wrdata writes: saving every node of the deck at every step costs time for nothing
@@ -440,7 +445,8 @@ def last_frequency(t, v, last, settle=SETTLE_CYCLES):
 
 
 def run_points(header, netlist, folder, lines, state_of, points, *, name="sweep", cycles=None, probes=(),
-               gmin=GMIN_TRIES[0], settle=SETTLE_CYCLES, measured=MEASURED_CYCLES, klu=False):
+               gmin=GMIN_TRIES[0], settle=SETTLE_CYCLES, measured=MEASURED_CYCLES, klu=False, vntol=1e-5,
+               op_options=OP_OPTIONS):
     """Free-running runs at points [(settings, f_guess or None)], one ngspice session.
 
     Returns one (frequency in Hz, table) a point; the table has time, v(o1p)-v(o1n), i(vsup), v(o1p),
@@ -460,8 +466,8 @@ def run_points(header, netlist, folder, lines, state_of, points, *, name="sweep"
         for suffix in ("", "_again", "_step"):
             (Path(folder) / f"{run[3]}{suffix}.txt").unlink(missing_ok=True)
     columns = 4 + len(probes)
-    log = run_ngspice(session(header, netlist, lines, {}, runs, gmin=gmin, probes=probes, klu=klu), folder, name,
-                      check=False)
+    log = run_ngspice(session(header, netlist, lines, {}, runs, gmin=gmin, probes=probes, klu=klu, vntol=vntol,
+                              op_options=op_options), folder, name, check=False)
     found = []
     state = {}
     for run in runs:
@@ -476,7 +482,8 @@ def run_points(header, netlist, folder, lines, state_of, points, *, name="sweep"
             start_nodes = {} if not held else state if held is True else bandgap_nodes(
                 header, netlist, folder, lines, run[0].get("vdd"))
             log_again = run_ngspice(session(header, netlist, lines, start_nodes, [run[:3] + (again,)],
-                                            gmin=other, probes=probes), folder, again, check=False)
+                                            gmin=other, probes=probes, vntol=vntol, op_options=op_options),
+                                    folder, again, check=False)
             if not _run_failed(log_again, again) and (Path(folder) / f"{again}.txt").exists():
                 run, how = run[:3] + (again,), (other, held)
                 break
@@ -498,7 +505,7 @@ def run_points(header, netlist, folder, lines, state_of, points, *, name="sweep"
             header, netlist, folder, lines, run[0].get("vdd"))
         run_ngspice(session(header, netlist, lines, start_nodes,
                             [(run[0], 1 / np.median(np.diff(edges[len(edges) // 2:])), cycles + extra + 2, again)],
-                            gmin=how[0], probes=probes), folder, again)
+                            gmin=how[0], probes=probes, vntol=vntol, op_options=op_options), folder, again)
         values = table(folder, again, columns)
         try:
             found.append((frequency(values[:, 0], values[:, 1], settle=settle + extra, measured=measured), values))
@@ -508,7 +515,7 @@ def run_points(header, netlist, folder, lines, state_of, points, *, name="sweep"
 
 
 def run_matched(header, netlist, folder, lines, state_of, points, *, name="matched", cycles=None, probes=(),
-                start=None, last=None):
+                start=None, last=None, klu_first=False):
     """Runs at points that are compared with each other: one session, one gmin and start for all.
 
     With start ({node: volts}, or a list of one a point: a few nodes, such as the thermal ones), every
@@ -530,14 +537,19 @@ def run_matched(header, netlist, folder, lines, state_of, points, *, name="match
     order += [(value, False) for value in MEASURING_GMIN[1:]] + [(MEASURING_GMIN[1], "bandgap"), (MEASURING_GMIN[0], True)]
     if start:
         order = [(value, "given") for value in MEASURING_GMIN[:2]] + order
+        if klu_first:
+            # with KLU a held operating point costs 6 ms an iteration against 84 ms with Sparse (the supply
+            # pair's 173 held nodes, hand decks at slow, 2026-12-22), but it found none at tt: Sparse follows
+            order = [(MEASURING_GMIN[0], "given_klu")] + order
     for gmin, held in order:
         extra = HELD_EXTRA_CYCLES if held is True else 0
         for run in runs:
             (Path(folder) / f"{run[3]}.txt").unlink(missing_ok=True)
-        if held == "given":
+        if held in ("given", "given_klu"):
             logs = []
             for run, nodes in zip(runs, start if isinstance(start, list) else [start] * len(runs)):
-                logs.append(run_ngspice(session(header, netlist, lines, nodes, [run], gmin=gmin, probes=probes),
+                logs.append(run_ngspice(session(header, netlist, lines, nodes, [run], gmin=gmin, probes=probes,
+                                                klu=held == "given_klu", klu_held=True),
                                         folder, f"{run[3]}_held", check=False))
                 if _run_failed(logs[-1], run[3]):
                     break

@@ -194,7 +194,7 @@ def ramped(line, ramp=RAMP):
 
 def initial_state(header, netlist, folder, deck_lines, *, name="start", power_up=POWER_UP, settle=SETTLE,
                   step=STEP, options=".option method=trap gmin=1e-9", held=None, say=None,
-                  power_up_step=None):
+                  power_up_step=None, settle_options=None):
     """Node voltages to start a deck from, as {node: volts}, thermal nodes included.
 
     deck_lines are the deck's own lines: sources, instances and loads, with its supplies as
@@ -206,6 +206,8 @@ def initial_state(header, netlist, folder, deck_lines, *, name="start", power_up
     say, where given, is called with a line on each run (its name and step count) before it starts.
     power_up_step, where given, is the power-up's step (self-heating off, a first guess only);
     step is the settling run's, and the power-up's too without it.
+    settle_options, where given, are the settling run's option lines in place of options (the
+    power-up keeps options): a solver for the operating point held by .ic.
     The bandgap's nodes of the returned state are its own operating point at the deck's supply
     (see the module's text).
     """
@@ -237,7 +239,8 @@ def initial_state(header, netlist, folder, deck_lines, *, name="start", power_up
     if held is not None:
         state.update(held(state))
 
-    lines = [f"settling with self-heating on ({name})", *include, f".include {netlist}", *stdcells, options,
+    lines = [f"settling with self-heating on ({name})", *include, f".include {netlist}", *stdcells,
+             settle_options or options,
              *deck_lines, *ic_lines(state), ".control", f"tran {step:.4e} {settle:.4e} 0 {step:.4e}",
              f"wrnodev {name}_settled.txt", ".endc", ".end", ""]
     say(f"{name}: settling, self-heating on, {int(round(settle / step))} steps")

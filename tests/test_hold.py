@@ -237,3 +237,18 @@ def test_session_deck_runs_each_offset_from_the_state(monkeypatch):
     assert text.count("tran ") == 2 and text.count("wrnodev") == 1
     assert "alter vc_inj_en dc = 1.2" in text and "alter vc_inj_en dc = 0.0" in text
     assert f"tran {hold.STEP:.4e} 2.000000e-08 0 {hold.STEP:.4e}" in text
+
+
+def test_runs_held_by_ic_take_klu_with_rshunt(monkeypatch):
+    # KLU cannot hold a node that only OSDI resistors touch: every deck with KLU carries rshunt
+    import hold
+    monkeypatch.setenv("SIGNOFF_VLOGIC", "1.2")
+    runs = [{"name": "hold_0", "stop": 1e-8, "vctrl": 1.25, "inj_en": 1, "delay": 1e-9, "period": 5e-9}]
+    for gmin, reltol in ((1e-9, None), *hold.RETRIES):
+        text = hold.deck("h.spice", "n.spice", ["vsup vdd 0 {vdd}"], {"o1p": 1.9}, runs, "t", gmin, reltol)
+        options = [line for line in text.splitlines() if line.startswith(".option")]
+        assert any("klu" in line and "noopiter" in line for line in options)
+        assert any("rshunt=1e12" in line for line in options)
+    settle = hold.SETTLE_OPTIONS.splitlines()
+    assert "klu" in hold.SETTLE_OPTIONS and any("rshunt=1e12" in line for line in settle)
+    assert "klu" not in hold.START_OPTIONS

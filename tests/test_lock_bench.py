@@ -168,3 +168,15 @@ def test_sampler_balance_is_positive_when_the_ring_crosses_first():
     assert lock.sampler_balance(ring, edges + 3 * T - 1.5e-12, edges) == pytest.approx([-1.5e-12] * 3, abs=1e-15)
     with pytest.raises(measure.MeasureError):
         lock.sampler_balance(ring, clock[:1], edges)
+
+
+def test_session_decks_take_klu_with_rshunt(tmp_path):
+    # KLU cannot hold a node that only OSDI resistors touch: a session deck with KLU carries rshunt
+    top = ".subckt kaoli_metered vss\n.ends\n"
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(FILTER)
+    text = lock.loop_deck("h.spice", str(netlist), top, [], {}, 1.2, state={"xdut.a": 1.0}, vctrl0=1.1)
+    options = [line for line in text.splitlines() if line.startswith(".option")]
+    assert any("rshunt=1e12" in line for line in options) and any("klu" in line for line in options)
+    power = lock.loop_deck("h.spice", str(netlist), top, [], {}, 1.2, data="p.txt", power_up=True)
+    assert not any("klu" in line for line in power.splitlines() if line.startswith(".option"))

@@ -137,3 +137,23 @@ def test_run_minutes_count_the_childrens_cpu():
     spent = 60 * (ringtune.cpu_minutes() - before)
     assert 0.25 < spent < 1.5
 
+
+
+def test_session_tolerance_and_solver_options(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=2.5\n.param vlogic=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring a b\n.ends ring\n.subckt sg13g2_buf_1 a b c d\n.ends\n")
+    run = [({"band": 16, "vctrl": 1.1}, 3.2e9, 14, "r16")]
+    # the old default: vntol 10 uV and the plain gmin options
+    text = ringtune.session(header, netlist, [], {}, run)
+    assert "vntol=1e-05" in text and "itl2" not in text
+    # the sweep's: vntol 1 uV and 200 iterations a gmin step
+    text = ringtune.session(header, netlist, [], {}, run, vntol=1e-6, op_options=ringtune.OP_OPTIONS + " itl2=200")
+    option = next(line for line in text.splitlines() if line.startswith(".option method"))
+    assert "vntol=1e-06" in option and "itl2=200" in option and ringtune.OP_OPTIONS in option
+    # a session held at a state keeps Sparse unless the held nodes are built-in devices' (klu_held)
+    held = {"xring.xq1tf.t": 1.4}
+    assert ".option klu" not in ringtune.session(header, netlist, [], held, run, klu=True)
+    assert ".option klu" in ringtune.session(header, netlist, [], held, run, klu=True, klu_held=True)
+    assert ".option klu" in ringtune.session(header, netlist, [], {}, run, klu=True)

@@ -1189,3 +1189,66 @@ the same steps and the same figures. Cause: the design machines run a faster bui
 CI the stock one. Fix: CI minutes are measured with the stock build (FARM_NGSPICE=0 on the design
 machines); the README's minutes come from the two-core CI run. Run: the same hold deck with both
 builds on one core, 5.7 s against 13.4 s (2026-12-21).
+
+## hold: over 10 CPU-minutes a corner in CI (bench economy, fifth pass)
+What failed: the two-core CI run of 24fd992 took 13.3 / 15.2 / 15.2 CPU-minutes at tt / slow /
+fast (issue 13 asks for 10). Cause: besides the hold runs' 52 k steps, each of the five to nine
+transients a corner began with an operating point held by .ic on 977 nodes, where ngspice clears
+each held row by a lookup over all 4707 equations at every Newton iteration (258 iterations, 128 s
+on a hand copy of the tt session under load, against 47 ms a transient step); KLU had been refused
+because a node with no diagonal element can't be held, and the settling run had no rshunt. Fix:
+`.option klu noopiter` on every hold deck, with rshunt 1 pS on the start's settling run too: the
+operating point in 27 s, a step 24 % cheaper, the same iterations and waveforms (4e-11 V), so the
+same figures (theta at x = 0, tt, 67.33286 deg both ways). Open: under this machine's load (other
+helpers' runs, load 5 to 8) no hold run, before or after, finished inside signoff's 25-minute
+time-out; the runs were finished by hand from the session's own deck (docs/hold.md, fifth pass).
+Run: hand decks in /tmp/hx and `signoff sim signoff/kaoli.toml hold --corner tt|slow|fast`,
+schematic, 2026-12-22.
+
+## osc: the sweep's operating points lost their gmin stepping at fast with vntol 10 uV
+What failed: in the osc bench at fast, 8 of the 60 inner sweep runs found no operating point in the
+sweep's session (dynamic and true gmin stepping and source stepping all failed, npn13G2 temperature
+NaN, "trouble with xbg.xqa") and each ran again in a session of its own; each failed operating point
+cost 2300-4000 Newton iterations before its retry. Hand decks of the held-level deck at fast (KLU, 14
+operating points) failed 3 (bands 0, 3, 12 at 0.6 V). Cause: the plain Newton solve always fails on
+these decks at its first iteration (singular matrix at a different node each time, then a NaN
+temperature), so every operating point comes from dynamic gmin stepping; with vntol 10 uV its steps
+were taken as solved before they were, and the later steps failed. Holding the bandgap's nodes, or
+.nodeset of the thermal nodes or of every node at a solved state, did not help (nodesets of every
+node: 12 s an operating point with Sparse against 1.5 s). Fix: the sweep's sessions take vntol 1 uV
+(0.4 % more transient iterations, f moved by 3e-7 at tt) and 200 iterations a gmin step
+(osc.SWEEP_VNTOL, SWEEP_OP_OPTIONS): none of 16 hand operating points failed at slow or fast; in the
+bench 2 of 64 at fast (band 9 at both ends), 1 of 64 at slow (band 20 at 1.6 V, as before) and 4 of
+64 at tt (bands 12, 27, 29; 1 before) still ran again, so it is not fixed: the gmin path depends on
+the session's previous state as well as on the options. Figures unchanged (Kvco within 0.2 MHz/V).
+Runs: hand decks at tt, slow, fast; hand runs of benches/osc.py at tt, slow, fast (2026-12-22).
+
+## osc: a held operating point of the real pulse generator's deck cost two minutes
+What failed: each supply and injection run (real pulse generator, 173 nodes held by .ic for the
+operating point, Sparse) took 1471 Newton iterations at 84 ms for its operating point, 124 s of a
+196 s run at tt (hand deck of supply_1), against 6 ms an iteration without the .ic rows. Cause:
+Sparse's handling of the .ic rows at every load. Fix: those runs are tried with KLU first
+(ringtune.run_matched klu_first; the held nodes are npn13G2 thermal nodes and the pulse generator's
+outputs, which built-in devices touch): 6 ms an iteration, and at slow 86 s a supply run in all;
+where KLU finds no operating point (it found none for one held tt deck) the pair runs with Sparse as
+before. Tried and not kept: holding only the bandgap's 9 thermal nodes (solved the tt supply run in
+12 s, failed the inj_en run); the pair from its own operating points with vntol 1 uV (failed at slow).
+Runs: hand decks of supply_1 at tt and slow, osc at slow and fast (2026-12-22).
+
+## ringtune.tune: the first operating point of the real pulse generator's deck fails at 1 nS (open)
+What failed: tune's first run (real pulse generator, Sparse, gmin 1 nS) finds no operating point and
+runs again with 0.1 nS at every corner (seen in the lock and hold benches' tune_00 runs). Cause: as
+for the sweep above; the real deck is harder (2000-4000 iterations an operating point against 500-
+1200). With vntol 1 uV and 200 iterations a gmin step the real deck solved 10 of 10 operating points
+at fast and every one tried at tt, but its first at slow failed (band 15, vdd - 10 mV), so tune keeps
+its settings. Next: the same test on tune's own decks at every corner, then the setting in tune.
+Run: hand decks of the real pulse generator's deck at tt, slow, fast (2026-12-22).
+
+## osc: inj_shift at tt read 0.00184 % with the pair's held operating points solved by KLU (open)
+What failed: with the supply and injection pairs solved with KLU first (entry above), the injection
+shift at tt read 0.00184 % against 0.00027 % in the CI run of 24fd992 (Sparse); slow (0.00031 %) and
+fast (0.00026 %) read as before, and ring_supply read as before at every corner (0.988 / 3.417 /
+0.309 %/V). Cause: not traced; 1.6e-5 of frequency is within the 4e-5 that a window shift gave a
+supply run, but it is 7 times the old reading. Next: the shift pair with Sparse and with KLU at tt
+side by side; if KLU's start is the cause, the shift pair keeps Sparse (about 1.5 minutes more a
+run on a loaded machine). Run: hand run of benches/osc.py at tt (schematic, 2026-12-22).

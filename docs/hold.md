@@ -321,3 +321,80 @@ The ring holds at 1.1 times the fitted range on both sides, so the three-offset 
 than the ring holds at tt. At 0.9 of each side the fit's phase is within about 1 degree on the up
 side and 9 degrees below the run on the down side, so the sine law does not describe the down side
 far from the centre; the sweep does not tell whether the centre's sign is right.
+
+## Fifth pass, 2026-12-22: the solver of the held operating points (bench economy)
+
+The method is the fourth pass's; only the solver changes. Every transient of the bench (the
+start's settling run, each tuning run, each of the three hold runs) begins with an operating point
+in which the state's 977 nodes are held by .ic. For each held node, at every Newton iteration of
+that operating point, ngspice clears the node's matrix row by looking up every one of the deck's
+4707 equations in that row (ZeroNoncurRow in its CKTload), so an iteration there costs 20 to 60
+times one of the transient, and the plain Newton try fails after its 100 iterations before dynamic
+gmin stepping finds the point. The deck now runs with `.option klu noopiter` (hold.py, SOLVER), and
+the start's settling run with the same and rshunt 1 pS (SETTLE_OPTIONS; start.initial_state's new
+settle_options): KLU refused the .ic rows only where a node had no diagonal element (a node that
+only OSDI resistors touch), which rshunt gives every node.
+
+Measured on hand copies of the tt hold session's deck (the first run, 600 steps of 7.8 ps, `rusage
+everything`, ngspice 45 of /usr/local/bin, load 8 on 8 cores, 2026-12-22):
+
+| deck | operating point: iterations, s | transient: points, iterations, s | factor + solve, s |
+|---|---|---|---|
+| as committed (Sparse) | 258, 127.6 | 620, 2589, 29.1 | 7.3 |
+| `.option klu` | 258, 48.4 | 620, 2589, 22.1 | 3.5 |
+| `.option klu noopiter` | 157, 26.7 | 620, 2589, 22.3 | - |
+| klu, noopiter, abstol 1e-10, vntol 1e-5 (not kept) | 157, 33.7 | 620, 2504, 26.6 | - |
+
+KLU and noopiter take the same transient iterations, and their waveforms agree with Sparse's to
+4e-11 V: the figures cannot move. The tolerances that ringtune.py takes saved only 3 % of the
+iterations here and move the Newton path, so they are not kept. The start's settling deck at tt
+with KLU, noopiter and rshunt: 148 iterations and 28 s for its operating point; without rshunt KLU
+refused it ("KLU mode cannot create a new element").
+
+Runs (schematic, 2026-12-22, worktree change on 24f5b77: benches/hold.py md5 8bb6c9da at tt and
+d036a25b at slow and fast, which differ only in the docstring's Cost paragraph; start.py b2931b7d;
+circuits as at 24fd992). `signoff sim signoff/kaoli.toml hold --corner C --out
+build/signoff/klu_C`, two at once, on this machine with other helpers' runs (load 5 to 8 on 8
+cores). None finished inside signoff's 25-minute time-out at that load: each was stopped in its
+hold session, after the start, the tuning and at least hold_0; the runs of the session not yet
+done were then run by hand from the session's own deck (hold.sp as the bench wrote it, the other
+runs' blocks removed, /tmp/hx/*/hold_rest.sp) and read with the bench's own functions
+(measure.injection_lock, hold.centred_fit). Before: the two-core CI run of 24fd992 (the same
+circuits and bench), and `signoff sim ... hold --corner tt --out build/signoff/base_tt` as
+committed, which reached hold_1 in 25 minutes and gave hold_0's theta to 1e-7 degree of the run
+after.
+
+| corner | run | tries | vctrl (V) | f_free (GHz) | theta 0 / +0.4 / -0.4 % (deg) | h (%) | x0 (%) | up / down (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | before (CI) | 1 | 1.2400 | 3.200513 | 67.34 / 126.60 / 22.15 | 0.5318 | -0.1000 | 0.4317 / 0.6318 |
+| tt | before (base_tt, stopped) | 1 | 1.2400 | 3.200513 | 67.33286 / - / - | - | - | - |
+| tt | after (klu_tt, hold_2 by hand) | 1 | 1.2400 | 3.200513 | 67.33286 / 126.596 / 22.150 | 0.5318 | -0.1000 | 0.4317 / 0.6318 |
+| slow | before (CI) | | | | | - | - | 0 / 0 (+0.4 % slips) |
+| slow | after (klu_slow, hold_1 and hold_2 by hand) | 4 | 1.1180 | 3.200322 | 60.48 / (162.63, slips: spread 0.91 cycle) / -32.70 | - | - | 0 / 0 |
+| fast | before (CI) | | | | | 0.8407 | -0.304 | 0.5370 / 1.1444 |
+| fast | after (klu_fast, hold_1 and hold_2 by hand) | 3 | 1.2940 | 3.200222 | 75.57 / 111.23 / 47.82 | 0.8408 | -0.3039 | 0.5368 / 1.1447 |
+
+The figures stay: tt to the last digit, fast within 0.02 % of h, the same lock and slip verdicts at
+every corner (slow: x = 0 and -0.4 % lock, +0.4 % slips). At fast tune_1 lost an npn13G2 at 1.53 ns
+and ran through on its retry at reltol 1e-4, as before (docs/failures.md).
+
+CPU-minutes on this machine at that load (the bench's run_minutes up to the hold session, then
+the session's ngspice CPU, then the hand runs' /usr/bin/time user + system):
+
+| corner | start and tuning | hold runs | all |
+|---|---|---|---|
+| tt after | 6.0 | 14.7 (hold_0, hold_1) + 9.8 (hold_2) | 30.5 |
+| slow after | 10.2 (four tries) | 6.2 (hold_0) + 20.6 (hold_1, hold_2) | 37.0 |
+| fast after | 10.6 (three tries, one retried) | 8.5 (hold_0) + 27.3 (hold_1, hold_2) | 46.4 |
+| tt before (base_tt) | 7.6 | 12.6 wall for hold_0 alone (about 48 ms a step against 24 ms after) | over 25 wall, stopped |
+
+So the bench is not within 10 CPU-minutes a corner on this machine at this load: a step cost 24
+to 50 ms here, two to four times CI's. In CI's terms, with the hand decks' ratios (the operating
+point 0.21 of its time, a KLU step 0.77, the power-up unchanged) on the counts of each corner
+(five operating points and 61 k steps at tt, eight and 70 k at slow and fast), the CI run's 13.3 /
+15.2 / 15.2 would become about 8.9 / 9.7 / 9.7: an estimate, with no margin at slow and fast, not
+yet measured in a CI run. What is left there is the tuning: at fast the start at 1.295 V read
+303 ppm, just outside the 300 ppm aim, and cost two more tuning runs (one retried), about 0.5
+CI-minute; a FIRST_GUESS of 1.294 V at fast would save them, but changes the state the hold runs
+start from and needs its own run. At slow the first reads are taken while the ring still drifts
+(docs/failures.md), so a better first guess there saves little.
