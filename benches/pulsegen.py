@@ -47,7 +47,9 @@ PORTS = "vdd_pg vlogic 0 ibias_pg ref_buf inj_en band0 band1 band2 band3 band4 v
 VECTORS = ("i(vinj)", "v(clk_sp)-v(clk_sn)", "i(vpg)", "v(ref_buf)", "v(inj_p)-v(inj_n)")
 NAMES = ("inj", "clk", "ipg", "ref", "diff")
 # nets driven by a source of the deck or changed between runs: never held by .ic
-SOURCE_NETS = re.compile(r"^(vdd|vdd_pg|vlogic|vc|vctrl|ref_src|band\d(_in)?|en_in|inj_en|si|inj_c)$")
+# the 2.5 V band lines (g<k>, gb<k> in the pulse generator and the ring) are never held either: a bit that
+# changes between the points would keep its old level for microseconds behind its ~2 uA pull-up
+SOURCE_NETS = re.compile(r"^(vdd|vdd_pg|vlogic|vc|vctrl|ref_src|band\d(_in)?|en_in|inj_en|si|inj_c|(\w+\.)+gb?\d)$")
 
 
 def env(name):

@@ -48,7 +48,7 @@ CI run (`signoff run signoff/kaoli.toml`).
 | f_free shift with injection enabled (%) | 0.00027 | 0.00031 | 0.00026 | <= 0.05 | schematic | osc (CI) |
 | hold range above / below f_free at 3.2 GHz (%) | 0.4317 / 0.6318 | 0 / 0 (the +0.4 % run slips; unmet, RL1) | 0.5370 / 1.1444 | >= 0.4 each | schematic | hold (CI) |
 | hold fit: h and the range's centre x0 (%) | 0.5318, -0.100 | | 0.8407, -0.304 | | schematic | hold (CI) |
-| pulse width against 1/(2 f_out), worse of 2.4 and 3.2 GHz (%) | 1.34 | 12.59 | 2.33 | <= 15 (project row pulse_width) | schematic | pulsegen (CI) |
+| pulse width against 1/(2 f_out), worse of 2.4 and 3.2 GHz (%) | 1.33 | 0.07 | 2.31 | <= 15 (project row pulse_width) | schematic | pulsegen, `signoff sim` of 2026-12-22 with the band lines no longer held between its points (CI of 24fd992: 1.34 / 12.59 / 2.33) |
 | pump charge slope against Icp, real pfd, -60..+60 ps (% off) | 2.19 | 2.18 | 2.61 | <= 10 (project row pump_slope) | schematic | cp (CI) |
 | pump charge zero crossing (ps) | -3.11 (unmet, RL2) | -6.53 (unmet, RL2) | -1.74 | within +-2 (project row pump_zero) | schematic | cp (CI) |
 | reset delay less the pump's full-switching time (ps) | -70 (unmet, RL2) | -112 (unmet, RL2) | -64 (unmet, RL2) | >= 0 (project row pump_full_switch) | schematic | cp (CI) |
@@ -92,6 +92,12 @@ over the 10 CPU-minutes a corner aimed at (signoff/pending, bench-economy). The 
 session now starts at the control voltage that centres the ring in lock (commit after this run):
 in `signoff sim` runs of the final tree with the stock build it took one session and 14.5 CPU-minutes
 at tt (0.073 ps), three and 24.8 at slow (0.854 ps) and two and 23.0 at fast (0.021 ps).
+
+A second two-core run, of commit 414ccc5 (KLU for the runs held by .ic) on the machine of
+2026-12-22, was stopped after 68 minutes and 132 CPU-minutes: there a step costs about 2.8 times
+what it cost in the run above (docs/failures.md), osc took 23.5 / 23.0 / 24.7 CPU-minutes, near its
+25-minute time-out, and hold ran into its time-out at tt, so the run could not end within 120
+minutes and the minutes above remain the last complete two-core run.
 
 Block figures are from `signoff sim signoff/kaoli.toml BENCH --corner CORNER` runs made while
 designing each block; the rows marked CI are from the two-core CI run of commit 24fd992 described

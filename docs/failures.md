@@ -1252,3 +1252,109 @@ fast (0.00026 %) read as before, and ring_supply read as before at every corner 
 supply run, but it is 7 times the old reading. Next: the shift pair with Sparse and with KLU at tt
 side by side; if KLU's start is the cause, the shift pair keeps Sparse (about 1.5 minutes more a
 run on a loaded machine). Run: hand run of benches/osc.py at tt (schematic, 2026-12-22).
+
+## CI on two cores: the machine of 2026-12-22 took about 2.8 times the CPU of the run of 24fd992
+What failed: the two-core CI run of 414ccc5 (`taskset -c 0,1 bash .ci/run`, fresh clone, empty HOME)
+spent 23.5 / 23.0 / 24.7 CPU-minutes in osc at tt / slow / fast against 8.4 / 8.9 / 12.3 in the run
+of 24fd992, and its benches ran near their time-outs (osc at fast 24.75 of 25 minutes), so it could
+not end within 120 minutes. Cause: the machine, not the benches: the lock's session deck (whole
+loop, Sparse, 5535 steps) took 392 s of CPU alone on an idle core, about 52 ms a step with its held
+operating point, against 18.8 ms a step in the two-core CI run of 24fd992; the same commit's
+benches had been measured on a faster ngspice build on the design machines (entry above), and that
+machine's ngspice is the only one here now. Fix: none in the design; the bench minutes are compared
+only within one machine and day, and the README keeps the two-core run of 24fd992 as the last
+complete one. Run: `taskset -c 7 ngspice -b` of the fast session deck, and the CI run above
+(2026-12-22).
+
+## pulsegen bench: the 3.2 GHz run started from the 2.4 GHz run's band lines (found in work not landed; fix landed, 2026-12-22)
+What failed: reading the bench for issue 13 (one level shifter a band bit), the session starts every
+run from the first point's state with every node but the sources held by .ic for the operating
+point, the pulse generator's 2.5 V band lines (xpg.g<k>, xpg.gb<k>) included. A bit that goes low
+between the 2.4 and the 3.2 GHz codes (slow: band 14 to 26, bit 2) leaves g<k> held low, and its
+~2 uA pull-up takes microseconds to raise it, so the 3.2 GHz run measured the line with a unit
+still switched. Cause: SOURCE_NETS did not name the band lines. Fix: g<k>/gb<k> are never held, so
+each run's operating point sets them. With the fix and the shared lines, slow reads -4.02 % at
+3.2 GHz and 0.08 % at 2.4 GHz (worst 4.02 %; the two-core CI run of 24fd992 read 12.59 %, very
+likely this); tt reads -1.36 / 1.31 % (CI 1.34 %). Not separated from the shared-lines change by a
+run of its own. Run: `signoff sim signoff/kaoli.toml pulsegen --corner slow|tt --out
+build/signoff/pg1_C`, worktree change, schematic, 2026-12-22 (tt's widths read from its w24/w32 files).
+Landed alone on main (the band lines inside the pulse generator and the ring, xpg.g<k> and
+xring.g<k>, left out of the held state): 1.33 / 0.07 / 2.31 % at tt / slow / fast (`signoff sim
+signoff/kaoli.toml pulsegen --corner C`, schematic, 2026-12-22), so the 12.59 % at slow was this.
+
+## pulsegen bench: the sampler's balance in an injected ring is too dear for this bench (work not landed, 2026-12-22)
+What failed: balance runs added to the pulsegen bench (the real ring injected as in the top level,
+the reference at f_out (1 + x)/16 for two x around the 0.21 % the ring gains in lock, 8 reference
+cycles at 50 steps a period, the balance read as the lock bench reads it) took the bench to 22.2
+CPU-minutes at slow, and the balance still moved 7-10 ps a cycle at the end (from -153 ps to +17 ps
+over 8 cycles: the injected ring's phase converges by about 0.8 a cycle from a free-running start,
+not 0.25). A first form, the ring as the width runs' load, cost as much. Cause: the lock-in from an
+arbitrary phase takes some 20 reference cycles; short runs can't read a settled balance. Fix: the
+bench keeps its width runs only (the band lines driven by the ring's own shifters, cut from its
+subcircuit) and the lock bench stays the measure of the balance. Run: `signoff sim
+signoff/kaoli.toml pulsegen --corner slow --out build/signoff/pg1_slow`, worktree change, 2026-12-22.
+
+## pulsegen: a weighted pair of line stages 0 and 1 did not move clk_s earlier (work not landed, 2026-12-22)
+What failed: clk_s from two degenerated pairs into the clock loads, 1/3 (or 2/5) of the 0.16 mA from
+stage 0 and the rest from stage 1, each linear across +-0.45 V, moved the clock by +2.7 ps (1/3) and
+-1.2 ps (2/5) against the ref edge instead of about -25 ps, and delayed the pulse by 2.6 ps (tt,
+3.2 GHz point, band 15, vctrl 1.1 V). Cause: the line's edges are slow (stage 1 rises 4.5 mV/ps at
+its crossing; stage 0 is only +0.25 V then), so the pairs' weighted input crossed 21 ps before
+stage 1, but the linear pairs' small output slope through the clock node's resistance and the
+sampler's load put the clock's crossing 36 ps after that. Fix: unequal line stages (below), which
+keep the hard-switched clock pair. Run: nullrun design runs of the width deck (build/design,
+pulsegen.simulate at the tt tune point), worktree change, schematic, 2026-12-22.
+
+## ring decks: the first operating point fails at tt with the shared band lines (work not landed, 2026-12-22)
+What failed: with the pulse generator on the ring's g<k>/gb<k>, ringtune's tuning runs at tt (band
+17, 7 and 6 at vctrl 1.1 V) lost their transient operating point at gmin 1e-9 (the bandgap's
+thermal node NaN) and passed on the retry at the next gmin. Hand decks of the first operating point
+(build/optest): tt band 6 and fast band 7 fail with the shared lines and solve with HEAD's ring and
+pulse generator; tt band 17 fails with both; leaving out the lines' new wire capacitors mended tt
+band 6 only. Slow had no such failure. Cause: a Newton path only (the decks have the same DC
+solution, 20 MOS fewer). Fix: open; the retry catches it at up to a minute of CPU a failed try, in
+every bench that tunes the ring (pulsegen, osc, hold, lock): the pulsegen bench took 13.4
+CPU-minutes at tt with six retried runs (4.4 in the CI run of 24fd992). Run: `signoff sim signoff/kaoli.toml pulsegen --corner
+tt --out build/signoff/pg1_tt` and the two hand decks, worktree change, 2026-12-22.
+
+## pulsegen: the sampler's clock came about 25 ps after a centred ring's crossing (work not landed, 2026-12-22)
+What failed: the lock bench's sampler_balance_ps read 20.7 / 7.9 / 24.8 ps at centring -453 / -606 /
+-261 ppm (two-core CI of 24fd992, tt / slow / fast), about 25 / 14 / 27 ps with the ring centred, so
+the centring loop would have driven the ring some 2400 ppm off centre. Cause: the clock came from
+stage 1 of equal line stages, at the pulse's centre (clks_offset -6.2 ps at tt), but a ring centred
+in lock crosses zero before the pulse's centre; the clock pair itself adds 18 ps after stage 1's
+crossing (stage 1 rises only 4.5 mV/ps there: ap, d1, d2 and clk_s cross 288, 367, 444 and 384 ps
+after ref_buf at tt). The sampler's own aperture is within its bench's +-2 ps. Fix: unequal line
+stages, stage 1 at 14.5 fF and stage 2 at 57.5 fF (38 fF each before): clk_s 21-22 ps earlier at tt
+with the pulse's start and width kept (design runs: 18/58 fF moved it 21.3 ps and the width +4.1 ps;
+24/52 fF 15.0 ps and +2.4 ps). Lock bench, worktree change, sampler balance read with the ring near
+centre and carried to zero centring at 1 ps a 100 ppm: tt -3.5 ps at -121 ppm (about -2 ps at
+centre, session 1's balance run), fast -4.44 ps at -665 ppm (about +2 ps), slow +2.37 ps at
++1062 ppm (about -8 ps; its balance still rose 2-4 ps a cycle, and its band lines started from the
+power-up's levels, below). Run: `signoff sim signoff/kaoli.toml lock --corner C --samples 0 --out
+build/signoff/lock_C`, schematic, 2026-12-22; tt and fast stopped by hand after their first session
+(the slots went to the pulsegen and osc benches), tt read from session_0_so_far.txt with the bench's
+own centring_signed_ppm and sampler_balance.
+
+## lock: the band lines start from the power-up's levels once they are the top level's nets (work not landed, 2026-12-22)
+What failed: with g<k>/gb<k> as kaoli-level nets, the lock bench at slow held them at their power-up
+levels (g0 1.65 V for 2.375 V, g3 0.74 V and g4 1.35 V for 0 V): each session's ring started some
+-11 % off (preset -75523 ppm) and drifted for tens of nanoseconds. Cause: starting_state copies from
+the bandgap/ring/pulse-generator solve only nodes named xbg.*, xpg.* and xring.*; the lines were
+xring.g<k> before and are g<k> now, so they keep the 20 ns power-up's values, where a ~2 uA pull-up
+has not raised them. Fix (not made: benches/lock.py belongs to another task): copy g<k> and gb<k> from
+that solve as well (name in g0..g4, gb0..gb4 -> nodes["xdut." + name]). The slow run then needed a
+second session and hit signoff's 40-minute limit in it. Run: `signoff sim
+signoff/kaoli.toml lock --corner slow --samples 0 --out build/signoff/lock_slow`, worktree change,
+2026-12-22 (the .ic lines of session_1.sp).
+
+## lock: the balance search on this branch, first readings (work not landed, 2026-12-22)
+What failed (open): the lock bench with the balance search and the shared band lines copied at its
+start, run at tt, slow and fast beside a two-core CI run (2026-12-22). slow: session 1 at 1.1130 V,
+ring -999 ppm in the preset, +1000 ppm between pulses in lock, sampler balance +11.01 ps; session 2
+at 1.1051 V, -1727 / +734 ppm, +4.59 ps (so about -2.8 ps at centre, 2.4 ps a 100 ppm); the runs were
+stopped in session 3 to free the cores for the CI run. fast: session 1 stopped by ngspice at 32 ns
+(time step too small at xdut.xvw.xqm, after "temperature limiting function received NaN"), with
+KLU; the same deck as one batch run to 34 ns ran through with KLU and with Sparse, so the pause and
+resume path, not the solver alone, set it. tt: not reached. Next: the three corners to the end, a
+retry of a failed session at reltol 1e-4 as the hold bench does.
