@@ -108,3 +108,12 @@ def test_npn_nodes_maps_ports_and_inner_nets():
             "+ inj_p inj_n clk_sp clk_sn\nxq1 inj_p ap eoa vss npn13G2 Nx=1  ; comment\n"
             "xm1 a b c vss sg13_lv_nmos w=1u l=0.13u\n.ends pulsegen\n")
     assert pulsegen.npn_nodes(text) == [("xq1", "inj_p", "xpg.eoa")]
+
+
+def test_band_lines_are_never_held():
+    # a bit that changes between the points would keep its old 2.5 V line behind its weak pull-up
+    import pulsegen
+    for node in ("xpg.g0", "xpg.gb4", "xring.g2", "xring.gb0", "band3"):
+        assert pulsegen.SOURCE_NETS.match(node), node
+    for node in ("xpg.d1p", "xpg.nt", "xring.o1p", "xpg.gx"):
+        assert not pulsegen.SOURCE_NETS.match(node), node
