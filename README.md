@@ -97,7 +97,11 @@ A second two-core run, of commit 414ccc5 (KLU for the runs held by .ic) on the m
 2026-12-22, was stopped after 68 minutes and 132 CPU-minutes: there a step costs about 2.8 times
 what it cost in the run above (docs/failures.md), osc took 23.5 / 23.0 / 24.7 CPU-minutes, near its
 25-minute time-out, and hold ran into its time-out at tt, so the run could not end within 120
-minutes and the minutes above remain the last complete two-core run.
+minutes and the minutes above remain the last complete two-core run. On the same machine the lock
+bench with KLU, run by hand with signoff's environment at each corner (three at once on six cores),
+gave the same lock as before: settled 0.073 / 0.854 / 0.021 ps, power 44.90 / 39.63 / 50.60 mW, trim
+58 / 14 / 93 at tt / slow / fast, in 1 / 3 / 2 sessions, 33.4 / 48.9 / 51.4 CPU-minutes at 38.1 /
+38.8 / 44.8 ms a step.
 
 Block figures are from `signoff sim signoff/kaoli.toml BENCH --corner CORNER` runs made while
 designing each block; the rows marked CI are from the two-core CI run of commit 24fd992 described
