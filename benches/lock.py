@@ -86,7 +86,8 @@ STAGES = 3
 # that operating point cost 136 s of CPU under load with Sparse and 43 s with KLU and noopiter (tt
 # session deck, 48 steps after it; as the hold bench found). KLU needs rshunt (1 pS at each node): it
 # cannot hold a node that only OSDI resistors touch. The first session at tt read the same with both
-# (ring -1856 ppm in the preset, -158 ppm in lock, sampler +23.63 ps).
+# (ring -1856 ppm in the preset, -158 ppm in lock, sampler +23.63 ps), and whole runs at tt, slow and fast
+# read the lock as before (settled 0.073 / 0.854 / 0.021 ps; hand runs, schematic, 2026-12-22).
 SOLVER = ".option klu noopiter"
 
 SUPPLY_PORTS = ("vdd", "vlogic")

@@ -276,7 +276,7 @@ def session(header, netlist, lines, state, runs, *, gmin=GMIN_TRIES[0], probes=(
     if not has_cell(netlist_text, "sg13g2_buf_1"):
         text.append(f".include {STDCELLS}")
     # abstol 0.1 nA and vntol 10 uV moved f by 1e-4 and saved a tenth of the Newton iterations; vntol 1 uV
-    # (SWEEP_OPTIONS) costs 0.4 % more transient iterations and moves f by 3e-7, and the operating points need it
+    # (the osc bench's SWEEP_VNTOL) costs 0.4 % more transient iterations and moves f by 3e-7, and the operating points need it
     text += [f".option method=trap gmin={gmin:g} abstol=1e-10 vntol={vntol:g} {op_options}", *lines]
     if klu and (not state or klu_held):
         # KLU: 18 % less time than Sparse on 8 sweep runs of the held-level deck at slow (hand decks), all
