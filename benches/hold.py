@@ -177,7 +177,7 @@ def released(state):
 # 127 s to 157 and 27 s, and KLU cuts the transient's factor and solve by 60 % (a step 24 % less):
 # the same iterations and the same waveform to 4e-11 V as Sparse (hand decks of the tt session,
 # 600 steps). KLU needs rshunt: it cannot hold a node that only OSDI resistors touch.
-SOLVER = ".option klu noopiter"
+SOLVER = start.HELD_SOLVER
 START_OPTIONS = ".option method=trap gmin=1e-9"       # start.initial_state's, for its power-up
 SETTLE_OPTIONS = f"{START_OPTIONS} rshunt=1e12\n{SOLVER}"
 

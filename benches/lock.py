@@ -45,6 +45,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import ringtune  # noqa: E402
+import start  # noqa: E402
 
 F_REF = 200e6
 N_DIV = 16
@@ -88,7 +89,7 @@ STAGES = 3
 # cannot hold a node that only OSDI resistors touch. The first session at tt read the same with both
 # (ring -1856 ppm in the preset, -158 ppm in lock, sampler +23.63 ps), and whole runs at tt, slow and fast
 # read the lock as before (settled 0.073 / 0.854 / 0.021 ps; hand runs, schematic, 2026-12-22).
-SOLVER = ".option klu noopiter"
+SOLVER = start.HELD_SOLVER
 
 SUPPLY_PORTS = ("vdd", "vlogic")
 SUPPLIES = (("vsupply vdd 0", "vdd"), ("vlogic vlogic 0", "vlogic"))
@@ -414,8 +415,8 @@ class Session:
         """Run (or resume) the transient until just past t."""
         if t > self.t_stop:
             raise measure.MeasureError(f"{self.name}: a stop at {t * 1e9:.2f} ns is past the run's end")
-        start = [f"tran {STEP:.4e} {self.t_stop:.6e} 0 {STEP:.4e}"] if not self.started else ["resume"]
-        self.send(["delete all", f"stop when time > {t:.6e}"] + start)
+        begin = [f"tran {STEP:.4e} {self.t_stop:.6e} 0 {STEP:.4e}"] if not self.started else ["resume"]
+        self.send(["delete all", f"stop when time > {t:.6e}"] + begin)
         self.started = True
         self.now = t
 

@@ -192,6 +192,12 @@ def ramped(line, ramp=RAMP):
     return f"{parts[0]} {parts[1]} {parts[2]} pwl(0 0 {ramp:.3e} {value})"
 
 
+# The solver for a run whose operating point holds a state by .ic: Sparse clears each held node's row
+# at every Newton iteration by a search over every equation; KLU and noopiter find the same point in a
+# fifth to a third of the time (docs/hold.md, fifth pass). KLU needs rshunt beside it: it cannot hold a
+# node that only OSDI resistors touch.
+HELD_SOLVER = ".option klu noopiter"
+
 def initial_state(header, netlist, folder, deck_lines, *, name="start", power_up=POWER_UP, settle=SETTLE,
                   step=STEP, options=".option method=trap gmin=1e-9", held=None, say=None,
                   power_up_step=None, settle_options=None):
