@@ -12,16 +12,20 @@ levels through 1 kohm (a logic output), the logic's inputs their estimated load.
   3. ngspice sessions from that state (every node held for its operating point, paid once a session),
      stopped and resumed at each stage with the reference running throughout:
      preset   injection and pump off: the ring's signed error over one whole reference cycle,
-              the latch and the pulse line working as in the loop (design review RL5);
+              the latch and the pulse line working as in the loop (design review RL5); the
+              preset's error plus a shift (LOCK_SHIFT at first, then as sessions read it) predicts the
+              centring in lock, and where that is outside CENTRING_TOLERANCE the session ends here
+              and the next starts aimed by the presets' secant;
      align    injection on, pump off, SHIFT_AFTER cycles; the reference then moves by whole
               output periods so that the divided clock meets it (the ring keeps its locked
               phase), and the trim centres the rest;
      balance  pump on, EQ_CYCLES cycles at that trim: over the last CENTRING_CYCLES, the ring's
               period between pulses (its centring in lock, the control voltage / C1 state) must
-              be within CENTRING_TOLERANCE, or the session ends and the next starts with the
-              filter moved by a secant step (the first session starts LOCK_SHIFT below the ring
-              runs' control voltage; the slope comes from the presets' free-running errors); the sampler's balance (its clock's edge against the
-              ring's crossing, whose sign is its early/late decision) is read beside it. Then
+              be within CENTRING_TOLERANCE, or the session ends, the shift is taken from its
+              reading, and the next session starts aimed by the presets' secant (the first
+              session starts LOCK_SHIFT below the ring runs' control voltage); the sampler's
+              balance (its clock's edge against the ring's crossing, whose sign is its early/late
+              decision) is read beside it. Then
               EQ_OTHER_CYCLES at EQ_TRIM_STEP codes away: the line of the pump's net charge per
               cycle against the detector's offset gives the trim at which that charge is zero
               (the centring trim state; design review DR2);
@@ -61,11 +65,14 @@ T_POWER_UP = 20e-9              # the ring and dividers are running by then
 KICK_AT = 6e-9                  # the power-up's one reference pulse, injection on
 REF_START = 1.5e-9              # first reference edge of a session
 CENTRING_TOLERANCE = 2.5e-4     # the ring's centring in lock, against row centring's 500 ppm
-PRESET_SESSIONS = 5
-LOCK_SHIFT = 2.1e-3             # the ring runs this much faster between pulses in lock than free-running
-                                # with the reference running (2.0-2.5e-3 at tt, slow and fast: the
-                                # sampler's load with the latch holding, design review RL1), so the first
-                                # session starts that much lower, by the ring's law
+PRESET_SESSIONS = 6
+# the ring runs this much faster between pulses in lock than free-running with the reference running
+# (the sampler's load with the latch holding, design review RL1): the first session's guess at each
+# corner, from whole sessions' readings (lock runs of 2026-12-22, schematic: slow 2.24, 2.32, 2.37,
+# 2.47e-3; fast 1.30e-3); tt keeps 2.1e-3, from which its first session read -158 ppm in lock (its
+# shift read 1.70e-3); each whole session reads the shift again
+LOCK_SHIFT = {"tt": 2.1e-3, "slow": 2.3e-3, "fast": 1.3e-3}
+LOCK_SHIFT_OTHER = 2.1e-3
 SHIFT_AFTER = 6                 # pulses, pump off, before the reference moves to meet the divided clock;
                                 # the phase converges by about 0.75 a cycle, here and in the balance
 CENTRING_CYCLES = 3             # the balance's last whole cycles at its first trim, read for the centring
@@ -636,110 +643,123 @@ def preset_stage(s, vlogic):
     return T_OUT / mean_period(ring, ref[1], ref[2]) - 1
 
 
-def run_session(header, netlist, folder, top, meters, bits, state, vctrl, vlogic, step_per_code, name):
-    """One session at control voltage vctrl: preset and alignment, then (the ring centred in lock
-    within the tolerance) balance and lock.
+def run_session(header, netlist, folder, top, meters, bits, state, vctrl, vlogic, step_per_code, name,
+                shift):
+    """One session at control voltage vctrl: the preset, then (where the preset's error plus the
+    expected shift, its prediction of the centring in lock, is within CENTRING_TOLERANCE) alignment,
+    and then (the ring centred in lock within the tolerance) balance and lock.
 
-    Returns a dict of what the stages found; without 'table' when the ring's centring in lock is
-    outside the tolerance (the session is ended there).
+    Returns a dict of what the stages found; without 'error' when the session ended after its preset,
+    and without 'table' when the ring's centring in lock is outside the tolerance.
     """
     text = loop_deck(header, netlist, top, meters, bits, vlogic, state=state, vctrl0=vctrl)
     s = Session(text, folder, name, vlogic, session_end(2), meters, bits)
     found = {}
     try:
         found["preset"] = preset_stage(s, vlogic)
-
-        # align: injection on from now, pump off; after SHIFT_AFTER pulses the reference moves by
-        # whole output periods so that the divided clock meets it at the detector (the ring keeps
-        # its locked phase), in pieces at stops inside both levels, and the trim centres the rest
-        s.set_pins({"inj_en": 1}, s.now + 20e-12)
-        s.run_to(s.edge_after(s.now) + (SHIFT_AFTER - 1) * T_REF + HIGH_STOP)
-        refd, offsets = detector_offsets(s.table(), vlogic, s.now)
-        if len(offsets) < 3:
-            raise measure.MeasureError("no divided clock at the phase detector in the alignment")
-        s_align = wrap(offsets[-1], T_REF)
-        k = int(round(s_align / T_OUT))
-        # the balance's first trim: the phase may still be pulling in (slow), so it is kept inside the
-        # range; the trim at the pump's zero, found from it, is refused outside the range, never clipped
-        trim = TRIM_NOMINAL + int(round((s_align - k * T_OUT) / step_per_code))
-        trim = min(max(trim, 0), TRIM_CODES - 1)
-        for n, piece in enumerate(shift_pieces(k)):
-            if n:
-                s.run_to(s.next_stop())
-            s.move_reference(piece * T_OUT)
-
-        # balance: pump on at that trim for EQ_CYCLES, then at EQ_TRIM_STEP codes away for
-        # EQ_OTHER_CYCLES; the ring's period between pulses over the last CENTRING_CYCLES at the
-        # first trim is its centring in lock, which the sampler's early/late balance follows. The
-        # filter still settles from the injection's start (C2 into C1), so the centring is read at
-        # the level vctrl settles to, by the ring's law. Outside the tolerance the session ends.
+        found["rows"] = s.rows
+        if abs(found["preset"] + shift) > CENTRING_TOLERANCE:
+            return found
+        trim = align_stage(s, vlogic, step_per_code)
         # one reference edge at the new place first, so that the detector meets the pump's enable
         # with its edges paired (a pending down pulse gave 0.5 pC and -23 mV of vctrl at slow)
         s.run_to(s.edge_after(s.now) + LOW_STOP)
         s.set_pins({**trim_bits(trim), "trk_en": 1}, s.now + 20e-12)
-        s.pulse_pin("slip_clr", s.now + 20e-12)
-        first = s.edge_after(s.now)
-        s.run_to(first + (EQ_CYCLES - 1) * T_REF + LOW_STOP)
-        table = s.table()
-        ref = rising(table, "ref", vlogic / 2)
-        ring = rising(table, "ring", 0.0)
-        read = ref[ref < first + (EQ_CYCLES - 1) * T_REF - EDGE][-CENTRING_CYCLES:]
-        levels = np.interp(read + T_REF / 2, *table["vctrl"])
-        found["vctrl_align"] = settled_level(levels)
-        moved = np.mean(levels) - found["vctrl_align"]
-        found["error"] = centring_signed_ppm(ring, read) * 1e-6 - ringtune.FINE_PER_VOLT * moved
-        clock = rising(table, "clk", 0.0)
-        found["balance"] = float(np.mean(sampler_balance(ring, clock, read)))
-        found["rows"] = s.rows
-        if abs(found["error"]) > CENTRING_TOLERANCE:
-            return found
-        other = trim + EQ_TRIM_STEP if trim + EQ_TRIM_STEP < TRIM_CODES else trim - EQ_TRIM_STEP
-        s.set_pins(trim_bits(other), s.now + 20e-12)
-        s.run_to(s.edge_after(s.now) + (EQ_OTHER_CYCLES - 1) * T_REF + LOW_STOP)
-        table = s.table(STEERING + ("pump",))
-        ref = rising(table, "ref", vlogic / 2)
-        eq_edges = ref[ref > first - EDGE]
-        if len(eq_edges) < EQ_CYCLES + EQ_OTHER_CYCLES:
-            raise measure.MeasureError("balance: reference edges missing")
-        eq_edges = eq_edges[:EQ_CYCLES + EQ_OTHER_CYCLES]
-        refd, offsets = detector_offsets(table, vlogic, s.now + T_REF)
-        t, i = table["pump"]
-        points = []
-        for n, e in enumerate(eq_edges):
-            if n == 0:
-                continue            # the pump's first cycle after its enable
-            near = refd[(refd > e) & (refd < e + T_REF / 2)]
-            if len(near) == 0:
-                raise measure.MeasureError(f"balance: no detector reference edge after {e * 1e9:.2f} ns")
-            offset = offsets[np.searchsorted(refd, near[0])]
-            charge = measure.cycle_charges(t, i, [e - T_REF / 2], T_REF)[0]
-            points.append((n, offset, charge))
-        xs = [p[1] for p in points]
-        qs = [p[2] for p in points]
-        slope, zero, _ = measure.charge_line(xs, qs)
-        at_trim = [p[1] for p in points if p[0] < EQ_CYCLES][-2:]
-        at_other = [p[1] for p in points if p[0] >= EQ_CYCLES]
-        trim_eq = equilibrium_code(trim, other, at_trim, at_other, zero, step_per_code)
-        found.update(trim_centred=trim, trim=trim_eq, zero=zero, slope=slope,
-                     eq_points=[(x * 1e12, q * 1e15) for x, q in zip(xs, qs)])
-
-        # lock: at the equilibrium trim, the reference START_OFFSET ahead of the locked phase
-        ring = rising(table, "ring", 0.0)
-        phi = locked_phase(ring, eq_edges[-2:])
-        s.move_reference(-START_OFFSET)
-        s.set_pins(trim_bits(trim_eq), s.now + 20e-12)
-        s.pulse_pin("slip_clr", s.now + 20e-12)
-        lock_first = s.edge_after(s.now)
-        t_end = lock_first + LOCK_CYCLES * T_REF
-        s.pulse_pin("slip_clr", lock_first + (LOCK_CYCLES - SETTLED_CYCLES - 0.5) * T_REF)
-        found.update(phi_before=phi, lock_first=lock_first,
-                     clear_at=lock_first + (LOCK_CYCLES - SETTLED_CYCLES - 0.5) * T_REF)
-        s.run_to(t_end + HIGH_STOP)
-        found["table"] = s.table(NAMES + ("pump",) + tuple(f"{sup}_{b}" for b, sup in meters), data="lock.txt")
-        found["rows"] = s.rows
-        return found
+        return balance_and_lock(s, vlogic, step_per_code, trim, found)
     finally:
         s.close()
+
+
+def align_stage(s, vlogic, step_per_code):
+    """Injection on from now, pump off; after SHIFT_AFTER pulses the reference moves by whole output
+    periods so that the divided clock meets it at the detector (the ring keeps its locked phase), in
+    pieces at stops inside both levels. Returns the balance's first trim, which centres the rest."""
+    s.set_pins({"inj_en": 1}, s.now + 20e-12)
+    s.run_to(s.edge_after(s.now) + (SHIFT_AFTER - 1) * T_REF + HIGH_STOP)
+    refd, offsets = detector_offsets(s.table(), vlogic, s.now)
+    if len(offsets) < 3:
+        raise measure.MeasureError("no divided clock at the phase detector in the alignment")
+    s_align = wrap(offsets[-1], T_REF)
+    k = int(round(s_align / T_OUT))
+    # the balance's first trim: the phase may still be pulling in (slow), so it is kept inside the
+    # range; the trim at the pump's zero, found from it, is refused outside the range, never clipped
+    trim = TRIM_NOMINAL + int(round((s_align - k * T_OUT) / step_per_code))
+    trim = min(max(trim, 0), TRIM_CODES - 1)
+    for n, piece in enumerate(shift_pieces(k)):
+        if n:
+            s.run_to(s.next_stop())
+        s.move_reference(piece * T_OUT)
+    return trim
+
+
+def balance_and_lock(s, vlogic, step_per_code, trim, found):
+    """Pump on at trim for EQ_CYCLES, then at EQ_TRIM_STEP codes away for EQ_OTHER_CYCLES; the
+    ring's period between pulses over the last CENTRING_CYCLES at the first trim is its centring in
+    lock, which the sampler's early/late balance follows. The filter still settles from the
+    injection's start (C2 into C1), so the centring is read at the level vctrl settles to, by the
+    ring's law. Outside the tolerance the session ends; else the lock run follows at the trim of the
+    pump's zero."""
+    s.pulse_pin("slip_clr", s.now + 20e-12)
+    first = s.edge_after(s.now)
+    s.run_to(first + (EQ_CYCLES - 1) * T_REF + LOW_STOP)
+    table = s.table()
+    ref = rising(table, "ref", vlogic / 2)
+    ring = rising(table, "ring", 0.0)
+    read = ref[ref < first + (EQ_CYCLES - 1) * T_REF - EDGE][-CENTRING_CYCLES:]
+    levels = np.interp(read + T_REF / 2, *table["vctrl"])
+    found["vctrl_align"] = settled_level(levels)
+    moved = np.mean(levels) - found["vctrl_align"]
+    found["error"] = centring_signed_ppm(ring, read) * 1e-6 - ringtune.FINE_PER_VOLT * moved
+    clock = rising(table, "clk", 0.0)
+    found["balance"] = float(np.mean(sampler_balance(ring, clock, read)))
+    found["rows"] = s.rows
+    if abs(found["error"]) > CENTRING_TOLERANCE:
+        return found
+    other = trim + EQ_TRIM_STEP if trim + EQ_TRIM_STEP < TRIM_CODES else trim - EQ_TRIM_STEP
+    s.set_pins(trim_bits(other), s.now + 20e-12)
+    s.run_to(s.edge_after(s.now) + (EQ_OTHER_CYCLES - 1) * T_REF + LOW_STOP)
+    table = s.table(STEERING + ("pump",))
+    ref = rising(table, "ref", vlogic / 2)
+    eq_edges = ref[ref > first - EDGE]
+    if len(eq_edges) < EQ_CYCLES + EQ_OTHER_CYCLES:
+        raise measure.MeasureError("balance: reference edges missing")
+    eq_edges = eq_edges[:EQ_CYCLES + EQ_OTHER_CYCLES]
+    refd, offsets = detector_offsets(table, vlogic, s.now + T_REF)
+    t, i = table["pump"]
+    points = []
+    for n, e in enumerate(eq_edges):
+        if n == 0:
+            continue            # the pump's first cycle after its enable
+        near = refd[(refd > e) & (refd < e + T_REF / 2)]
+        if len(near) == 0:
+            raise measure.MeasureError(f"balance: no detector reference edge after {e * 1e9:.2f} ns")
+        offset = offsets[np.searchsorted(refd, near[0])]
+        charge = measure.cycle_charges(t, i, [e - T_REF / 2], T_REF)[0]
+        points.append((n, offset, charge))
+    xs = [p[1] for p in points]
+    qs = [p[2] for p in points]
+    slope, zero, _ = measure.charge_line(xs, qs)
+    at_trim = [p[1] for p in points if p[0] < EQ_CYCLES][-2:]
+    at_other = [p[1] for p in points if p[0] >= EQ_CYCLES]
+    trim_eq = equilibrium_code(trim, other, at_trim, at_other, zero, step_per_code)
+    found.update(trim_centred=trim, trim=trim_eq, zero=zero, slope=slope,
+                 eq_points=[(x * 1e12, q * 1e15) for x, q in zip(xs, qs)])
+
+    # lock: at the equilibrium trim, the reference START_OFFSET ahead of the locked phase
+    ring = rising(table, "ring", 0.0)
+    phi = locked_phase(ring, eq_edges[-2:])
+    s.move_reference(-START_OFFSET)
+    s.set_pins(trim_bits(trim_eq), s.now + 20e-12)
+    s.pulse_pin("slip_clr", s.now + 20e-12)
+    lock_first = s.edge_after(s.now)
+    t_end = lock_first + LOCK_CYCLES * T_REF
+    s.pulse_pin("slip_clr", lock_first + (LOCK_CYCLES - SETTLED_CYCLES - 0.5) * T_REF)
+    found.update(phi_before=phi, lock_first=lock_first,
+                 clear_at=lock_first + (LOCK_CYCLES - SETTLED_CYCLES - 0.5) * T_REF)
+    s.run_to(t_end + HIGH_STOP)
+    found["table"] = s.table(NAMES + ("pump",) + tuple(f"{sup}_{b}" for b, sup in s.meters), data="lock.txt")
+    found["rows"] = s.rows
+    return found
 
 
 def main():
@@ -774,36 +794,48 @@ def main():
     deck_minutes = ringtune.cpu_minutes() - cpu0
 
     # 3. sessions: preset, then align, balance and lock in the one whose preset is within tolerance
+    # the presets aim each session: the preset's free-running error follows the control voltage closely
+    # (slope kp, the presets' secant within half and twice the ring's law), and the centring in lock is
+    # that error plus a shift (LOCK_SHIFT at first, then as a session reads it). A session whose preset predicts a
+    # centring outside the tolerance ends after its preset (2 of its 14 cycles before the lock), so a
+    # whole session runs only where its start is aimed
     tries = []
-    kvco = ringtune.FINE_PER_VOLT            # the ring's law (per volt), until two sessions give a secant
-    vctrl = min(max(vctrl_ring - LOCK_SHIFT / kvco, ringtune.VCTRL_LOW), ringtune.VCTRL_HIGH)
-    found = None
+    kp = ringtune.FINE_PER_VOLT
+    shift = LOCK_SHIFT.get(corner, LOCK_SHIFT_OTHER)
+    vctrl = min(max(vctrl_ring - shift / kp, ringtune.VCTRL_LOW), ringtune.VCTRL_HIGH)
+    found, preset = None, None
     for attempt in range(PRESET_SESSIONS):
         stage(3, f"session {attempt + 1} at vctrl {vctrl:.4f} V: preset, align, balance, lock",
               (session_end(2) - REF_START) / STEP)
         cpu0 = ringtune.cpu_minutes()
         found = run_session(header, netlist, folder, top, meters, bits, state, vctrl, vlogic, step_per_code,
-                            f"session_{attempt}")
+                            f"session_{attempt}", shift)
         deck_minutes += ringtune.cpu_minutes() - cpu0
         steps += found["rows"]
-        tries.append((vctrl, found["error"], found["preset"]))
-        print(f"lock: session {attempt + 1} at vctrl {vctrl:.4f} V: ring {found['preset'] * 1e6:+.0f} ppm in the "
-              f"preset; in lock {found['error'] * 1e6:+.0f} ppm between pulses, sampler "
-              f"{found['balance'] * 1e12:+.2f} ps", file=sys.stderr, flush=True)
+        preset = found["preset"]
+        tries.append((vctrl, found.get("error"), preset))
+        if "error" in found:
+            print(f"lock: session {attempt + 1} at vctrl {vctrl:.4f} V: ring {preset * 1e6:+.0f} ppm in the preset; "
+                  f"in lock {found['error'] * 1e6:+.0f} ppm between pulses, sampler {found['balance'] * 1e12:+.2f} ps",
+                  file=sys.stderr, flush=True)
+            shift = found["error"] - preset
+        else:
+            print(f"lock: session {attempt + 1} at vctrl {vctrl:.4f} V: ring {preset * 1e6:+.0f} ppm in the preset, "
+                  f"{(preset + shift) * 1e6:+.0f} ppm in lock predicted; ended after the preset",
+                  file=sys.stderr, flush=True)
         if "table" in found:
             break
         if len(tries) >= 2 and tries[-1][0] != tries[-2][0]:
-            # the slope from the presets' free-running errors: the centring read in lock scatters by a few
-            # hundred ppm between sessions, and a secant through it jumped far (slow: 0.021 /V from 1.113
-            # and 1.106 V sent the next session to -3281 ppm, where the presets gave 0.092 /V); kept within
-            # half and twice the ring's law
             secant = (tries[-1][2] - tries[-2][2]) / (tries[-1][0] - tries[-2][0])
-            kvco = min(max(secant, ringtune.FINE_PER_VOLT / 2), 2 * ringtune.FINE_PER_VOLT)
-        vctrl = min(max(vctrl - found["error"] / kvco, ringtune.VCTRL_LOW), ringtune.VCTRL_HIGH)
+            kp = min(max(secant, ringtune.FINE_PER_VOLT / 2), 2 * ringtune.FINE_PER_VOLT)
+        vctrl = min(max(vctrl - (preset + shift) / kp, ringtune.VCTRL_LOW), ringtune.VCTRL_HIGH)
     if "table" not in found:
-        raise measure.MeasureError(f"the ring's centring in lock stayed {abs(found['error']) * 1e6:.0f} ppm off "
-                                   f"after {PRESET_SESSIONS} sessions (tolerance {CENTRING_TOLERANCE * 1e6:.0f}): "
-                                   + ", ".join(f"{e * 1e6:+.0f} ppm at {v:.4f} V" for v, e, _ in tries))
+        raise measure.MeasureError(
+            f"the ring's centring in lock was not brought within {CENTRING_TOLERANCE * 1e6:.0f} ppm in "
+            f"{PRESET_SESSIONS} sessions: " + ", ".join(
+                f"preset {p * 1e6:+.0f} ppm" + (f", lock {e * 1e6:+.0f} ppm" if e is not None else "") + f" at {v:.4f} V"
+                for v, e, p in tries))
+    first_read = next(e for _, e, _ in tries if e is not None)
 
     table = found["table"]
     ref = rising(table, "ref", vlogic / 2)
@@ -859,12 +891,13 @@ def main():
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {tries[-1][0]:.4f}")
     print(f"preset_sessions = {len(tries)}")
+    print(f"whole_sessions = {sum(e is not None for _, e, _ in tries)}")
     print(f"ring_tune_vctrl_v = {vctrl_ring:.4f}")
     print(f"ring_tune_error_ppm = {abs(f_ring / F_OUT - 1) * 1e6:.0f}")
-    print(f"preset_signed_ppm = {found['preset'] * 1e6:.0f}")
+    print(f"preset_signed_ppm = {preset * 1e6:.0f}")
     print(f"balance_centring_signed_ppm = {found['error'] * 1e6:.0f}")
     print(f"balance_sampler_ps = {found['balance'] * 1e12:.2f}")
-    print(f"first_balance_centring_signed_ppm = {tries[0][1] * 1e6:.0f}")
+    print(f"first_balance_centring_signed_ppm = {first_read * 1e6:.0f}")
     print(f"trim_code = {found['trim']}")
     print(f"trim_centred_code = {found['trim_centred']}")
     print(f"pump_zero_in_loop_ps = {found['zero'] * 1e12:.2f}")

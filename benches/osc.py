@@ -2,21 +2,35 @@
 """osc: the ring's band grid, fine range, Kvco, tail currents and supply sensitivity on its real loads.
 
 Every band runs free at both ends of the control window at 50 steps a cycle (the four ends 10
-settling and at least 10 measured cycles, the other bands fewer, one ngspice session a sweep), the
-ring biased from the bandgap cell as in the top level and injection held off: the pulse generator's
-outputs are held at the levels the real cell gives at this corner (real_state), through its output
-resistance, since the cell is static with no reference edge and costs a third of each step. Each
-sweep run starts from its own operating point (ringtune.run_points), with vntol 1 uV and 200
-iterations a gmin step (SWEEP_VNTOL, SWEEP_OP_OPTIONS): with 10 uV, 8 of the 60 inner runs at fast
-lost theirs and ran again in sessions of their own, now 2 of 64 at fast, 1 at slow and 4 at tt. The
-band nearest 3.2 GHz then runs with the real pulse generator at VMID, with vdd 10 mV below and above
+settling and at least 10 measured cycles, the other bands 7 and 5 with one spare, one ngspice session
+a sweep), the ring biased from the bandgap cell as in the top level and injection held off: the pulse
+generator's outputs are held at the levels the real cell gives at this corner (real_state), through
+its output resistance, since the cell is static with no reference edge and costs a third of each
+step. Each sweep run starts from its own operating point (ringtune.run_points), with vntol 1 uV and
+200 iterations a gmin step (SWEEP_VNTOL, SWEEP_OP_OPTIONS), the bandgap's thermal nodes guided by
+.nodeset from one solved operating point (sweep_guide). A run whose operating point fails (NaN at
+xbg.xqa's thermal node) runs again in a session of its own: 4 of the 64 at tt unguided, none guided,
+but 2 at slow and 3 at fast guided.
+
+A band does not start from the previous band's state. A band bit that turns off releases its switches
+through a 2 uA pull-up: in one transient stepped from band 1 to 4 at 0.6 V the ring ran at band 3's
+frequency for band 2 and at band 7's for band 4 over all 20 cycles of each (tt, hand deck); one
+transient also keeps one step, not 50 a cycle at each band; and ngspice's `tran uic` from a written
+state lacks the devices' inner nodes (time step too small at once). An operating point is a sixth of
+an inner run (0.6 s of 3.7 s at tt), and from it a band's periods are within 0.12 % of their end
+value from the fourth cycle but still 250 to 50 ppm off from the seventh to the fifteenth (band 2 at
+0.6 V, tt, hand deck), which the settling cycles take out: the sweep's cost is its steps.
+
+The band nearest 3.2 GHz then runs with the real pulse generator at VMID, with vdd 10 mV below and above
 the corner's value for the supply sensitivity (the whole deck's supply, bandgap included), and with
 inj_en low and high (no reference edge) for the shift of f_free that enabling injection causes. That
 deck's own operating point fails at some corners, so these runs start from the sweep deck's solved
 operating point of the same band: its thermal nodes, with the pulse generator's, and the pulse
 generator's outputs are held for each run's operating point (pair_start), every other node solved at
 the run's own settings: with KLU first (6 ms an iteration against 84 ms with Sparse, whose .ic rows
-cost most of a held operating point), then with Sparse where KLU finds none.
+cost most of a held operating point), then with Sparse where KLU finds none. Guiding the ring's and
+loads' thermal nodes by .nodeset instead of holding them halved that operating point at tt but found
+none for the supply pair at slow and for both pairs at fast, which then ran again held (docs/failures.md).
 
 Figures come from the schematic at signoff's corner. Writes tuning.png and bands.csv (each band's
 frequencies, Kvco and stage-1 tail currents) into $SIGNOFF_DIR. Any failed simulation or
@@ -49,6 +63,12 @@ ENDS_CYCLES = 44
 # 8 and 6 (0.3 points of overlap at a 14 % fine range; the 60 runs of osc at tt and fast), for 12 % fewer steps
 BAND_SETTLE = 7
 BAND_MEASURED = 5
+# each inner run lasts BAND_SETTLE + BAND_MEASURED + BAND_SPARE cycles of its guess. With 2 spare, each of
+# the 60 runs at tt showed 15 edges, the first 0.29 to 0.46 of a period in and the 13th (the last that
+# serves) 2.16 periods or more before the end, the guesses 4.7 % low to 0.2 % high (osc at tt,
+# 2026-12-22): with 1 spare a guess up to 4 % high still leaves 13 edges, and a shorter run is run again
+# with the step it showed
+BAND_SPARE = 1
 # the sweep's operating points: with vntol 10 uV ngspice's gmin stepping ended its steps on states not yet
 # solved and failed for 3 of 14 held-level decks at fast (bands 0, 3, 12 at 0.6 V), 8 of 60 in the bench;
 # with 1 uV one of 16 still failed at fast, and with 200 iterations a gmin step none of 16 at slow or fast
@@ -140,6 +160,29 @@ def real_state(header, netlist, folder, real, vdd):
     return state, {net: float(value[1]) for net, value in found.items()}
 
 
+def sweep_guide(header, netlist, folder, lines, netlist_text):
+    """The bandgap's npn13G2 thermal nodes in the held-level deck's own operating point at band 16 and
+    VMID, to guide the sweep's operating points (.nodeset, ringtune.session); {} where it finds none at
+    gmin 1 nS.
+
+    Unguided, 4 of the sweep's 64 operating points at tt failed (bands 12 at both ends, 27 at 0.6 V, 29
+    at 1.6 V; NaN at xbg.xqa's thermal node in each, band 12's after 3950 Newton iterations) and each
+    ran again in a session of its own, about 8 s of CPU a failure. Guided, none failed at tt, 2 at slow
+    and 3 at fast: the guide moves the Newton path rather than mends it. Guiding every npn13G2 thermal
+    node (103) also solved all 64 at tt, but each operating point took 0.28 s more, as ngspice clears a
+    guided row in the first iterations of every gmin step; the bandgap's 9 cost nothing measurable
+    (hand decks and osc at tt, slow, fast, 2026-12-22). Only a guide: each run still starts from its
+    own operating point at its own settings, with the same frequencies to 1e-8 where both solved.
+    """
+    hot = start.thermal_nodes("\n".join(lines), netlist_text)
+    try:
+        solved = ringtune.operating_point(header, netlist, folder, lines, {"band": 16, "vctrl": ringtune.VMID},
+                                          name="sweep_guide", klu=True, gmins=ringtune.MEASURING_GMIN[:1])
+    except ringtune.SimulationError:
+        return {}
+    return {node: value for node, value in solved.items() if node in hot and node.startswith("xbg.")}
+
+
 def pair_start(header, netlist, folder, lines, real, real_op, levels, band, vdd=None):
     """Nodes held for the operating point of the real pulse generator's deck at band, VMID and vdd (the
     corner's where None): {node: volts}.
@@ -215,7 +258,8 @@ def main():
             levels = ringtune.held_levels(header, netlist, folder, real, state_of)
         lines = ringtune.deck_lines(header, netlist, 16, ringtune.VMID, levels=levels)
         held_state = ringtune.StartingState(header, netlist, folder, lines, name="start_held")
-        options = dict(probes=probes, klu=True, vntol=SWEEP_VNTOL, op_options=SWEEP_OP_OPTIONS)
+        options = dict(probes=probes, klu=True, vntol=SWEEP_VNTOL, op_options=SWEEP_OP_OPTIONS,
+                       nodeset=sweep_guide(header, netlist, folder, lines, netlist_text))
 
         # the ends' step is sized for the fast corner and their length for the slow one
         ends = ringtune.run_points(header, netlist, folder, lines, held_state,
@@ -231,7 +275,7 @@ def main():
                 guess = f_end[0, vctrl] + band / 31 * (f_end[31, vctrl] - f_end[0, vctrl])
                 points.append(({"band": band, "vctrl": vctrl}, guess))
         inner = ringtune.run_points(header, netlist, folder, lines, held_state, points, name="bands",
-                                    cycles=BAND_SETTLE + BAND_MEASURED + 2, settle=BAND_SETTLE,
+                                    cycles=BAND_SETTLE + BAND_MEASURED + BAND_SPARE, settle=BAND_SETTLE,
                                     measured=BAND_MEASURED, **options)
         runs, settled = {}, {}
         for k, (band, vctrl) in enumerate((b, v) for v in (low, high) for b in (0, 31)):

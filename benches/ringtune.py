@@ -263,12 +263,14 @@ def stop_time(step, steps):
 
 
 def session(header, netlist, lines, state, runs, *, gmin=GMIN_TRIES[0], probes=(), klu=False, vntol=1e-5,
-            op_options=OP_OPTIONS, klu_held=False):
+            op_options=OP_OPTIONS, klu_held=False, nodeset=None):
     """One ngspice session of free-running runs from the starting state, as deck text.
 
     runs is a list of (settings, f_guess, cycles, name); settings is a dict with band, vctrl and
     optionally vdd and inj_en, applied with alter before each transient. Each transient writes
     name.txt with v(o1p)-v(o1n), i(vsup), v(o1p), the ring's own supply current and the probes.
+    nodeset ({node: volts}) guides each operating point (.nodeset): held for its first iterations only,
+    so the runs still start from their own operating points.
     """
     netlist_text = Path(netlist).read_text(errors="replace")
     values = corner_values(header)
@@ -286,6 +288,7 @@ def session(header, netlist, lines, state, runs, *, gmin=GMIN_TRIES[0], probes=(
         # touched by a built-in device (klu_held: npn13G2 thermal nodes and the pulse generator's outputs).
         text.append(".option klu")
     text += [f".ic v({node})={value:.6g}" for node, value in sorted(state.items())]
+    text += [f".nodeset v({node})={value:.6g}" for node, value in sorted((nodeset or {}).items())]
     # only what wrdata writes: saving every node of the deck at every step costs time for nothing
     text += [".control", f"save {' '.join(['o1p', 'o1n', 'vsup#branch', 'vmring#branch', *probes])}"]
     vectors = ["v(o1p)-v(o1n)", "i(vsup)", "v(o1p)", "i(vmring)", *probes]
@@ -446,7 +449,7 @@ def last_frequency(t, v, last, settle=SETTLE_CYCLES):
 
 def run_points(header, netlist, folder, lines, state_of, points, *, name="sweep", cycles=None, probes=(),
                gmin=GMIN_TRIES[0], settle=SETTLE_CYCLES, measured=MEASURED_CYCLES, klu=False, vntol=1e-5,
-               op_options=OP_OPTIONS):
+               op_options=OP_OPTIONS, nodeset=None):
     """Free-running runs at points [(settings, f_guess or None)], one ngspice session.
 
     Returns one (frequency in Hz, table) a point; the table has time, v(o1p)-v(o1n), i(vsup), v(o1p),
@@ -455,6 +458,8 @@ def run_points(header, netlist, folder, lines, state_of, points, *, name="sweep"
     with the other gmin values, then with every node held at the deck's starting state (state_of(),
     found once) for its operating point; a run whose guess was too far off for its cycles is run
     again alone with the step it showed.
+    nodeset guides the operating points of the session and of a run again with its step (session());
+    the runs again with other gmin values or held nodes are as without it.
     """
     cycles = cycles or settle + measured + 2
     runs = []
@@ -467,7 +472,7 @@ def run_points(header, netlist, folder, lines, state_of, points, *, name="sweep"
             (Path(folder) / f"{run[3]}{suffix}.txt").unlink(missing_ok=True)
     columns = 4 + len(probes)
     log = run_ngspice(session(header, netlist, lines, {}, runs, gmin=gmin, probes=probes, klu=klu, vntol=vntol,
-                              op_options=op_options), folder, name, check=False)
+                              op_options=op_options, nodeset=nodeset), folder, name, check=False)
     found = []
     state = {}
     for run in runs:
@@ -505,7 +510,8 @@ def run_points(header, netlist, folder, lines, state_of, points, *, name="sweep"
             header, netlist, folder, lines, run[0].get("vdd"))
         run_ngspice(session(header, netlist, lines, start_nodes,
                             [(run[0], 1 / np.median(np.diff(edges[len(edges) // 2:])), cycles + extra + 2, again)],
-                            gmin=how[0], probes=probes, vntol=vntol, op_options=op_options), folder, again)
+                            gmin=how[0], probes=probes, vntol=vntol, op_options=op_options,
+                            nodeset=nodeset if how == (gmin, False) else None), folder, again)
         values = table(folder, again, columns)
         try:
             found.append((frequency(values[:, 0], values[:, 1], settle=settle + extra, measured=measured), values))

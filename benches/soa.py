@@ -6,10 +6,12 @@ Every CML block runs at its top current and switching, wired as in circuits/kaol
 in its fastest band at the top of the control window, the pulse generator pulsing at 200 MHz with
 injection on, both dividers dividing, the pump at its top current code. The npn13G2 instances are
 found by walking the cells' subcircuits in $SIGNOFF_NETLIST, and each one's v(c) - v(e) is read
-through its hierarchical node names. The run starts from start.initial_state. Prints vce_max_v
-over every device, and vce_min_v over the devices of the CML blocks that are not diode-connected,
-each at the times it conducts; comment lines name the devices. A missing cell, a failed
-simulation or a netlist with no npn13G2 exits non-zero.
+through its hierarchical node names. The run starts from start.initial_state: the deck's own
+operating point with self-heating off, 10 ns with self-heating on (SETTLE_RUN; where there is no
+such operating point, the power-up and 30 ns), the bandgap's own operating point put back.
+Prints vce_max_v over every device, and vce_min_v over the devices of the CML blocks that are not
+diode-connected, each at the times it conducts; comment lines name the devices and the start's
+runs. A missing cell, a failed simulation or a netlist with no npn13G2 exits non-zero.
 """
 
 import os
@@ -34,6 +36,17 @@ STEP = 5e-12                # about 50 steps a cycle at the fastest band
 STEPS = 2400                # 12 ns: two reference cycles, about 50 ring cycles
 SETTLE = 1e-9               # kick of the first switching edges left out
 VCTRL_TOP = 1.6             # top of the control window
+# The start (start.initial_state, dc_start): the deck's own operating point with self-heating off puts
+# every slow line at its level (the ring's and the replica's cross-coupled lines, charged by the small
+# ia - iv at the top of the control window, rose some 25 ns after a power-up), then 10 ns with
+# self-heating on start the oscillators and settle the temperatures (npn13G2 rth cth about 5 ns), in
+# place of a 12 ns power-up and 30 ns of settling. Where no such operating point is found, the power-up
+# and its 30 ns as before.
+SETTLE_RUN = 10e-9
+# Every transient after the first guess starts from a state held by .ic: KLU and noopiter (start.HELD_SOLVER)
+# for its operating point and a cheaper step; KLU needs rshunt (1 pS at each node) beside it.
+START_OPTIONS = ".option method=trap gmin=1e-9"
+HELD_OPTIONS = f"{START_OPTIONS} rshunt=1e12\n{start.HELD_SOLVER}"
 # blocks whose npn13G2 carry CML tail or signal current; the others' are bias and reference devices
 CML_CELLS = ("ring", "sampler", "cml_div2", "cml2cmos", "outbuf")
 
@@ -227,7 +240,7 @@ def deck(header, netlist, lines, state, probes, data_path):
         "soa: every CML block at its top current and switching",
         f".include {header}",
         f".include {netlist}",
-        ".options method=trap gmin=1e-9",
+        *HELD_OPTIONS.splitlines(),
         *stdcells(netlist),
         *lines,
         *start.ic_lines(state),
@@ -264,9 +277,11 @@ def main():
         sys.exit("soa: no npn13G2 instance found in the netlist")
 
     lines = deck_lines(vdd, vlogic, present, every)
-    print(f"# start: power-up and settling at vdd {vdd} V, {env('SIGNOFF_TEMP')} C", flush=True)
+    print(f"# start at vdd {vdd} V, {env('SIGNOFF_TEMP')} C", flush=True)
     try:
-        state = start.initial_state(header, netlist, work, lines, step=STEP)
+        state = start.initial_state(header, netlist, work, lines, step=STEP, dc_start=SETTLE_RUN,
+                                    options=START_OPTIONS, settle_options=HELD_OPTIONS,
+                                    say=lambda text: print(f"# {text}", flush=True))
     except (start.StartError, ringtune.SimulationError) as why:
         sys.exit(f"soa: {why}")
 

@@ -17,7 +17,13 @@ is what a bench starts its own runs from, in the same way. Letting the operating
 thermal nodes instead, or a step of 10 ps or more, lost an npn13G2 (timestep too small) at the
 fast corner.
 
-Every measured run keeps the kit's self-heating; the run with it off only gives the first guess.
+A bench may ask for another first guess (dc_start): the deck's own operating point with
+self-heating off, which KLU finds in seconds on the soa deck where Sparse found none. It puts the
+slow lines at their levels at once, where after the power-up the ring's cross-coupled line, fed by
+a small difference of two currents, still rose for some 25 ns of the settling run; the settling run
+is then short. Where that operating point is not found, the power-up runs as above.
+
+Every measured run keeps the kit's self-heating; the runs with it off only give the first guess.
 """
 
 import re
@@ -198,9 +204,53 @@ def ramped(line, ramp=RAMP):
 # node that only OSDI resistors touch.
 HELD_SOLVER = ".option klu noopiter"
 
+# The operating point with self-heating off (dc_start): KLU and noopiter (the soa deck's with Sparse was
+# still in source stepping after 119 s of CPU; with these, 3.8 s at tt, 2.375 V, -40 C), rshunt beside
+# KLU. It gave every bias line of the soa deck within 4 mV of the state that the power-up and 30 ns of
+# settling reach (hand decks, tt, 2026-12-22). gmin steps of 3 (ringtune's) first, then ngspice's own
+# 10: at fast, 2.625 V, 125 C only the second found it (4 s), at slow, 2.625 V, 125 C neither, nor 2.
+COLD_OP_OPTIONS = f".option method=trap gmin=1e-9 rshunt=1e12\n{HELD_SOLVER}"
+COLD_OP_TRIES = (ringtune.OP_OPTIONS, "gminfactor=10")
+
+
+def cold_op_deck(include, cold, stdcells, deck_lines, name, nodeset=None, op_options=COLD_OP_TRIES[0]):
+    """Deck text of the operating point with self-heating off: cold is the netlist with selft=0 on every
+    npn13G2, and the deck's own npn13G2 get it too; its sources keep their values (pulse and pwl
+    sources their values at time zero). nodeset ({node: volts}), where given, is Newton's first guess;
+    op_options are added to COLD_OP_OPTIONS. Writes the node voltages to name_op.txt."""
+    body = without_self_heating("\n".join(deck_lines)).splitlines()
+    guess = [f".nodeset v({node})={value:.6g}" for node, value in sorted((nodeset or {}).items())]
+    lines = [f"operating point, self-heating off ({name})", *include, f".include {cold}", *stdcells,
+             COLD_OP_OPTIONS, f".option {op_options}", *body, *guess, ".control", "op", f"wrnodev {name}_op.txt",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def cold_operating_point(include, cold, stdcells, deck_lines, folder, name, nodeset=None, tries=COLD_OP_TRIES):
+    """Node voltages of the deck's own operating point with self-heating off (cold_op_deck), trying each
+    of tries (option words) in turn, or None where none finds it."""
+    path = folder / f"{name}_op.txt"
+    for op_options in tries:
+        path.unlink(missing_ok=True)
+        try:
+            log = ringtune.run_ngspice(cold_op_deck(include, cold, stdcells, deck_lines, name, nodeset, op_options),
+                                       folder, f"{name}_op", check=False)
+        except ringtune.SimulationError:
+            continue
+        if ringtune.ERRORS.search(log):
+            continue
+        try:
+            state = node_voltages(path)
+        except StartError:
+            continue
+        if len(state) >= 20:
+            return state
+    return None
+
+
 def initial_state(header, netlist, folder, deck_lines, *, name="start", power_up=POWER_UP, settle=SETTLE,
                   step=STEP, options=".option method=trap gmin=1e-9", held=None, say=None,
-                  power_up_step=None, settle_options=None):
+                  power_up_step=None, settle_options=None, dc_start=None):
     """Node voltages to start a deck from, as {node: volts}, thermal nodes included.
 
     deck_lines are the deck's own lines: sources, instances and loads, with its supplies as
@@ -214,6 +264,12 @@ def initial_state(header, netlist, folder, deck_lines, *, name="start", power_up
     step is the settling run's, and the power-up's too without it.
     settle_options, where given, are the settling run's option lines in place of options (the
     power-up keeps options): a solver for the operating point held by .ic.
+    dc_start, where given, is the settling run's length after a first guess that is the deck's own
+    operating point with self-heating off (cold_operating_point) in place of the power-up; where that
+    finds none, the power-up runs and settle follows as without it. From that operating point every
+    slow line (a filtered bias line, a mirror at a small current) starts at its level, so the settling
+    run has only the oscillators' start (from their balance, kicked by the deck's first edges) and
+    the temperatures to settle.
     The bandgap's nodes of the returned state are its own operating point at the deck's supply
     (see the module's text).
     """
@@ -228,17 +284,42 @@ def initial_state(header, netlist, folder, deck_lines, *, name="start", power_up
     up_step = power_up_step or step
     cold = folder / f"{name}_selft0.spice"
     cold.write_text(without_self_heating(netlist_text))
-    body = [ramped(line) for line in without_self_heating("\n".join(deck_lines)).splitlines()]
-    lines = [f"power-up from zero supplies, self-heating off ({name})", *include, f".include {cold}", *stdcells,
-             options, *body, ".control", f"tran {up_step:.4e} {power_up:.4e} 0 {up_step:.4e} uic",
-             f"wrnodev {name}_power_up.txt", ".endc", ".end", ""]
-    say(f"{name}: power-up, self-heating off, {int(round(power_up / up_step))} steps")
-    ringtune.run_ngspice("\n".join(lines), folder, f"{name}_power_up")
-    state = node_voltages(folder / f"{name}_power_up.txt")
-    if len(state) < 20:
-        raise StartError(f"{name}: too few nodes in the power-up state ({len(state)})")
-
+    state = None
     bandgaps = [line for line in deck_lines if instance_model(line) == "bandgap"]
+    if dc_start:
+        say(f"{name}: operating point, self-heating off")
+        state = cold_operating_point(include, cold, stdcells, deck_lines, folder, name)
+        if state is None:
+            say(f"{name}: no operating point with self-heating off; power-up instead")
+        else:
+            settle = dc_start
+    if state is None:
+        body = [ramped(line) for line in without_self_heating("\n".join(deck_lines)).splitlines()]
+        lines = [f"power-up from zero supplies, self-heating off ({name})", *include, f".include {cold}", *stdcells,
+                 options, *body, ".control", f"tran {up_step:.4e} {power_up:.4e} 0 {up_step:.4e} uic",
+                 f"wrnodev {name}_power_up.txt", ".endc", ".end", ""]
+        say(f"{name}: power-up, self-heating off, {int(round(power_up / up_step))} steps")
+        ringtune.run_ngspice("\n".join(lines), folder, f"{name}_power_up")
+        state = node_voltages(folder / f"{name}_power_up.txt")
+        if len(state) < 20:
+            raise StartError(f"{name}: too few nodes in the power-up state ({len(state)})")
+        if dc_start:
+            # the operating point once more, Newton started from the power-up's state with the bandgap's
+            # own operating point in it: at fast, 2.375 V, -40 C it found the point that steps of 3 from
+            # ngspice's own guess did not (steps of 10 found the same); at slow, 2.625 V, 125 C none did
+            guess = dict(state)
+            for line in bandgaps:
+                guess.update(bandgap_alone(header, netlist, folder, line, f"{name}_{words(line)[0].lower()}_guess",
+                                           supplies=bandgap_supplies(deck_lines, line)))
+            say(f"{name}: operating point, self-heating off, from the power-up's state")
+            # one try: at slow, 2.625 V, 125 C each failing try from this guess cost 10 to 39 s
+            found = cold_operating_point(include, cold, stdcells, deck_lines, folder, f"{name}_again", guess,
+                                         tries=COLD_OP_TRIES[:1])
+            if found is None:
+                say(f"{name}: no operating point from the power-up's state either; settling {settle * 1e9:g} ns")
+            else:
+                state, settle = found, dc_start
+
     for line in bandgaps:
         state.update(bandgap_alone(header, netlist, folder, line, f"{name}_{words(line)[0].lower()}_alone",
                                    supplies=bandgap_supplies(deck_lines, line), thermal=True))

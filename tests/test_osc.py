@@ -109,3 +109,19 @@ def test_last_frequency_reads_the_last_cycles_only():
     assert ringtune.frequency(t, v, settle=10, measured=30) > 2e9 * (1 + 3e-4)
     with pytest.raises(ValueError):
         ringtune.last_frequency(t, v, 35)
+
+
+def test_session_writes_nodesets_beside_held_nodes(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=2.5\n.param vlogic=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sg13g2_buf_1 a x vdd vss\n.ends\n")
+    text = ringtune.session(str(header), str(netlist), ["vsup vdd 0 {vdd}"], {"inj_p": 2.1},
+                            [({"band": 3, "vctrl": 1.1}, 3e9, 20, "run")], klu=True, klu_held=True,
+                            nodeset={"xring.xq1t0.t": 0.03})
+    lines = text.splitlines()
+    assert ".ic v(inj_p)=2.1" in lines and ".nodeset v(xring.xq1t0.t)=0.03" in lines
+    assert ".option klu" in lines
+    # without nodeset, none is written
+    plain = ringtune.session(str(header), str(netlist), ["vsup vdd 0 {vdd}"], {}, [], klu=True)
+    assert ".nodeset" not in plain

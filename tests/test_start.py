@@ -85,3 +85,17 @@ def test_bandgap_supplies_follow_the_instance_nets():
 def test_bandgap_supplies_leave_out_a_ramped_supply():
     deck = ["vsup vdd 0 pwl(0 0 2n 2.5)", "vlog vlogic 0 1.2", "xbg vdd vlogic 0 vbg vbg_ok ib1 bandgap"]
     assert start.bandgap_supplies(deck, deck[2]) == {"vlogic": "1.2"}
+
+
+def test_cold_op_deck_solves_the_deck_as_written_with_self_heating_off():
+    lines = ["vsup vdd 0 {vdd}", "vref ref 0 pulse(0 1.2 1n 50p 50p 2n 5n)", "xq1 vdd ref e 0 npn13G2 Nx=1"]
+    text = start.cold_op_deck([".include h.spice"], "cold.spice", [], lines, "st")
+    body = text.splitlines()
+    assert body[1:3] == [".include h.spice", ".include cold.spice"]
+    assert "vsup vdd 0 {vdd}" in body                       # supplies at their values, not ramped
+    assert not any("pwl(" in line for line in body)
+    assert "xq1 vdd ref e 0 npn13G2 Nx=1 selft=0" in body
+    assert start.HELD_SOLVER in text and "rshunt=1e12" in text
+    control = body[body.index(".control"):]
+    assert control[:3] == [".control", "op", "wrnodev st_op.txt"]
+    assert not any(line.startswith("tran") for line in body)

@@ -103,6 +103,17 @@ gave the same lock as before: settled 0.073 / 0.854 / 0.021 ps, power 44.90 / 39
 58 / 14 / 93 at tt / slow / fast, in 1 / 3 / 2 sessions, 33.4 / 48.9 / 51.4 CPU-minutes at 38.1 /
 38.8 / 44.8 ms a step.
 
+On a faster machine (2026-12-22, afternoon; `signoff sim signoff/kaoli.toml lock --corner C` with
+other runs beside it, schematic), the lock bench whose sessions end after their preset where it
+predicts the centring out of reach gave settled 0.073 / 0.794 / 0.023 ps, power 44.90 / 39.63 /
+50.61 mW, trim 58 / 12 / 95 at tt / slow / fast, in 1 / 3 / 3 sessions of which one whole at each
+corner, 43875 / 46625 / 46983 steps (f29c01f on the same machine: 43875 at tt and 68161 at slow
+in three whole sessions), 13.4 / 15.5 / 20.5 CPU-minutes at 16.0 / 18.0 / 21.2 ms a step. The osc and hold
+benches' limits are now 40 minutes (issue 13's most), since the slower machine took osc to 23.5-24.7
+CPU-minutes against its 25; the soa bench starts each point from the deck's own operating point
+with self-heating off (4.48 / 6.33 / 4.40 CPU-minutes for its three points at tt / slow / fast,
+against 9.64 / 10.44 / 11.40 before, same machine; docs/failures.md).
+
 Block figures are from `signoff sim signoff/kaoli.toml BENCH --corner CORNER` runs made while
 designing each block; the rows marked CI are from the two-core CI run of commit 24fd992 described
 above (`signoff run signoff/kaoli.toml`).
@@ -112,10 +123,13 @@ The lock bench powers the whole deck up from zero supplies (self-heating off; on
 with injection on starts the ring), takes the bandgap's and the pump's nodes from their own
 operating points, and then runs ngspice sessions from that state, each node held for its
 operating point once a session. A session is stopped and resumed between its stages, with the
-reference running throughout: the preset (injection and pump off), the alignment (injection on;
+reference running throughout: the preset (injection and pump off; its free-running error plus the
+shift that lock adds, guessed at first and then read from each whole session, predicts the centring
+in lock, and where that is over 250 ppm off the session ends there and the next is aimed by the
+presets' secant), the alignment (injection on;
 the reference then moves by whole output periods to meet the divided clock), the balance (pump on;
-the ring's period between pulses read in lock, and a new session with the filter moved by a secant
-step when it is over 250 ppm off), two trims with the pump's output metered into the filter (its
+the ring's period between pulses read in lock; when it is over 250 ppm off, the shift is read
+from it and a new session starts), two trims with the pump's output metered into the filter (its
 net charge per cycle against the detector's offset gives the trim at the pump's zero), and the lock
 run at that trim, started 55 ps or more off the locked phase, 30 reference cycles with the last 10
 read. The search does not null the sampler's balance (its clock sits 20-40 ps after the ring's

@@ -1358,3 +1358,162 @@ stopped in session 3 to free the cores for the CI run. fast: session 1 stopped b
 KLU; the same deck as one batch run to 34 ns ran through with KLU and with Sparse, so the pause and
 resume path, not the solver alone, set it. tt: not reached. Next: the three corners to the end, a
 retry of a failed session at reltol 1e-4 as the hold bench does.
+
+## CI of f29c01f: SIGNOFF FAIL after 56 minutes (2026-12-22)
+What failed: the project's CI run of the commits up to f29c01f ended with `make test` failing (exit
+2 after 3362 s). The part of its output on record is the pending list and make's error, so the
+failing check is not named there. Cause (probable, not confirmed by that output): on the slower
+machine of 2026-12-22 the lock bench took 33.4 / 48.9 / 51.4 CPU-minutes at tt / slow / fast by
+hand (README), so slow and fast run into its 40-minute limit, and osc took 23.5-24.7 against its 25;
+slow needed three whole sessions (68161 steps). Fix: the lock bench ends a session after its preset
+where the preset predicts a centring in lock outside the tolerance, and aims the next by the presets'
+secant (below); the osc and hold benches' limits are 40 minutes, issue 13's most, so that each keeps
+a third to spare at the costs measured on the slower machine.
+
+## lock: a session resumed from the balance's state did not converge (tried, not kept, 2026-12-22)
+What failed: a failed balance wrote its state (wrnodev at its last stop) and the next session
+started from it, the filter's nodes moved by the secant step, running the balance again without
+preset and alignment. At slow the in-lock readings went +651, +333, -375, -433 ppm at 1.1050,
+1.0957, 1.0909, 1.0934 V, and the search stopped after five sessions. Cause: the pump's enable pulls
+about 24 mV off C2 in its first cycle (a down pulse pending at the detector), which then recovers
+from C1 through R at about 0.8 a cycle; in a resumed session that recovery, not the filter's own
+level, sets the three levels that settled_level extrapolates, so the correction of the reading by
+the ring's law moved by several hundred ppm from session to session (the raw readings followed the
+law: about 1400 ppm for 10 mV). Fix: not resumed; each session starts from the power-up's state as
+before, and the cheap preset aims it (next entry). Run: `signoff sim signoff/kaoli.toml lock --corner
+slow --out build/signoff/res_lock_slow`, schematic, 2026-12-22.
+
+## lock: whole sessions that the preset could have refused (2026-12-22)
+What failed: at slow the bench ran three whole sessions (ring -979 / -1630 / -2459 ppm in the preset,
++986 / +835 / -140 ppm in lock), each failed one costing about 11600 steps. Cause: the first
+session's start assumed the centring in lock sits LOCK_SHIFT (2.1e-3) above the preset's error, and
+the later ones were aimed by that; at slow the shift read 2.3-2.5e-3 in its sessions, and the preset
+follows the control voltage closely (0.092 /V at slow in three sessions), while the reading in lock
+scatters by a few hundred ppm. Fix: every session reads its preset (2 cycles) first and goes on only
+where preset + shift is within the tolerance; the shift is taken from each whole session's reading,
+and the next start is aimed by the presets' secant. Run: `signoff sim signoff/kaoli.toml lock --corner
+slow --out build/signoff/base_lock_slow` (f29c01f, 18.8 CPU-minutes, 68161 steps, this machine).
+
+## soa: three quarters of each point's CPU in its start (bench economy, issue 13)
+What failed: the soa bench's three points at a corner took 25.0 CPU-minutes (issue 13 asks for 10);
+on the machine of 2026-12-22 at tt, under a lighter load, 2.96 / 3.06 / 3.62 for 2.375 V -40 C,
+2.625 V -40 C, 2.625 V 125 C (run folders S_base_a/b/c). Each point (signoff runs each `at`
+combination as a bench run of its own, so nothing can be shared between points) spent 27 s in the
+12 ns power-up, 106 s in 30 ns of settling with self-heating on (6000 steps of 5 ps) and 45 s in the
+measured run. Cause: the ring's and the replica's cross-coupled lines (nx, 0.6 and 0.3 pF) are fed
+by ia - iv, about 15 uA at the top of the control window, and the bandgap has not started by the end
+of the power-up, so nx rose from 0.07 V at about 0.05 V/ns and reached 0.89 V only 27 ns into the
+settling run (hand copy of the tt settling run, nx sampled). Tried and not kept: a 32 ns power-up
+(10 ps steps, self-heating off) and 10 ns of settling: vce_max 1.913 V (xpg.xq2xf, xring.xq1xf at
+1.89 V) against 1.549 V, since the bandgap had still not started in the power-up and nx sat at 0.06 V
+after it; nx started at 1.0 V (held by .ic for the settling run's operating point) stopped the run,
+time step too small at xpg.xqh. Fix: start.initial_state's dc_start: the deck's own operating point
+with self-heating off (KLU, noopiter, rshunt 1 pS; 4 s, where Sparse was still in source stepping
+after 119 s) as the first guess, which put every bias line within 4 mV of the 30 ns settled state
+(nx 0.904 against 0.892 V still rising, na 1.208 against 1.211 V), then 10 ns with self-heating on
+(npn13G2 rth cth about 5 ns), and KLU in the settling and measured runs. Same figures, before
+against after, points as above: vce_max at 2.625 V (row soa_vce) tt 1.7417 / 1.9183 against
+1.7418 / 1.9183 V, slow 1.7315 / 1.9063 against 1.7314 / 1.9063, fast 1.7512 / 1.9267 against
+1.7512 / 1.9268; vce_min at 2.375 V, -40 C (row soa_headroom) tt 0.4392 against 0.4421, slow 0.4294
+against 0.4369, fast 0.4469 against 0.4472 V: within the row's known scatter with the ring's phase
+at the injection pulses (entries "a 7 ns measured run" and "the headroom figure moved 10 mV" above;
+at tt the least is xsmp.xqtail at the second pulse against the first). CPU-minutes for the three
+points, before against after: tt 2.96 + 3.06 + 3.62 = 9.64 against 1.40 + 1.56 + 1.52 = 4.48; slow
+2.92 + 3.35 + 4.17 = 10.44 against 1.50 + 1.35 + 3.48 = 6.33 (the third: no operating point, entry
+below); fast 3.61 + 3.64 + 4.15 = 11.40 against 1.48 + 1.39 + 1.53 = 4.40 (run_minutes on a shared
+machine, load 4 to 8: the same deck's minutes moved by some 20 % between runs). Run: `signoff sim
+signoff/kaoli.toml soa --corner C --at vdd=V --at temp=T`, schematic, before on a copy of HEAD f29c01f,
+2026-12-22 (folders build/signoff/S_* of the soa worktree).
+
+## start: no operating point with self-heating off for the soa deck at slow, 2.625 V, 125 C (open)
+What failed: the soa deck's operating point with self-heating off (KLU, noopiter) failed at slow,
+2.625 V, 125 C with gmin steps of 2, 3, 5, 10 and 30, gmin 1e-8 and 1e-10, itl2 200 (with vntol
+1 uV) and 500, without rshunt, without noopiter, and from the power-up's state as .nodeset (each 6 to
+39 s); Sparse with noopiter was in ngspice's
+transient operating point after 87 s. Dynamic gmin stepping fails, then true gmin stepping (singular
+at xcp.vcas) and source stepping (at xpg.xmv). Steps of 3 failed at fast, 2.375 V, -40 C and fast,
+2.625 V, 125 C too, where ngspice's own 10 found it in 4 s. Cause: not traced. Fix (partial): the
+start tries steps of 3, then 10, then one try from the power-up's state, then the power-up and its
+30 ns of settling as before: that point costs about 3.4 CPU-minutes, the others about 1.5. Run: hand
+copies of the bench's start_op decks at slow and fast, soa bench at slow and fast, schematic,
+2026-12-22.
+
+## pulsegen: a third of the bench's CPU in tuning runs that failed their operating point (open)
+What failed: the pulse generator bench took 4.95 CPU-minutes at tt on the machine of 2026-12-22
+(11.0 in issue 13's count): 196 s in ringtune.tune for the two targets, 29 s in the start, 72 s in
+the measured session. Of tune's six runs, four (the first and third of each target) found no
+operating point at 1 nS and ran again; two of those failed at 0.1 nS as well and passed at 10 nS.
+The failed operating points cost about 70 s (10-15 s each, read from the logs' times). Cause: as in
+"ringtune.tune: the first operating point of the real pulse generator's deck fails at 1 nS" above.
+Fix: none made (tune is shared with the osc, hold and lock benches, which this pass did not run).
+Next: tune's runs started from the previous run's final state, its operating point held by .ic
+with KLU and noopiter (seconds on these decks), with the settling cycles that a start from another
+band's state needs; and start.initial_state's dc_start for the bench's own start (about 15 s).
+Run: `signoff sim signoff/kaoli.toml pulsegen --corner tt`, schematic, 2026-12-22 (width_err_pct
+1.33 %).
+
+## osc: a band stepped inside one transient ran on with its released bit still on (sweep not chained; issue 13)
+What failed: for issue 13 the sweep was to start each band from the previous band's state instead of
+its own operating point. In one transient of the held-level deck stepped from band 1 to 4 at 0.6 V
+(band bits by pwl through their 1 kohm with 50 ps edges, 20 cycles a band, one step for all), band 2
+ran 4.3 % fast, at band 3's frequency, and band 4 12 % fast, at about band 7's, over all 20 cycles of
+each (about 10 ns); band 3, whose bits only turned on, was within 300 ppm of its own run from its
+first cycle. A run started by `tran uic` from the last run's wrnodev state stopped at its first step
+(time step too small at xring.xq1c): wrnodev writes 609 of the deck's 2877 unknowns, not the devices'
+inner nodes. Cause: a bit turning off raises g<k> only through its 2 uA pull-up (xmu<k>) against the
+load switches' gates, some hundred nanoseconds; and one transient keeps one step, so bands from 1.7 to
+4.8 GHz could not each have 50 a cycle. Fix: none; each band keeps its own operating point. That is
+0.6 s (635 Newton iterations) of a band's 3.7 s at tt; the rest is 700 steps at about 4 iterations and
+4.5 ms a step, 78 % of it device loads, so the sweep's cost is its steps. Run: hand decks from the osc
+run's bands.sp at tt (build/O_hand in the osc worktree), schematic, 2026-12-22.
+
+## osc: four of the sweep's operating points at tt lost xbg.xqa's thermal node and ran again
+What failed: in the sweep's session at tt, bands 12 (both ends), 27 (0.6 V) and 29 (1.6 V) found no
+operating point (dynamic and true gmin stepping and source stepping all failed, "trouble with
+xbg.xqa"), band 12's after 3950 Newton iterations, and each ran again alone at 0.1 nS, about 8 s of
+CPU a failure on the machine of 2026-12-22. Cause: the Newton path to the bandgap's thermal nodes from
+ngspice's own first guess. Fix (partial): the bandgap's 9 thermal nodes from the deck's own operating
+point at band 16 and VMID guide every operating point of the sweep (.nodeset, osc.sweep_guide): none
+failed at tt; at slow 2 (bands 2 and 20 at 1.6 V, at xbg.xqa and xring.xqx) and at fast 3 (bands 2
+and 9 at 0.6 V, 17 at 1.6 V, all at xbg.xqa) still ran again, so it moves the path rather than mends it.
+Guiding all 103 npn13G2 thermal nodes also solved all 64 at tt, but each operating point cost 0.28 s
+more (20 of them 20.0 s against 14.5 s at the same iteration count: ngspice clears each guided row in
+the first iterations of every gmin step), where the bandgap's 9 cost nothing measurable. Frequencies
+where both solve agree to 1e-8. Runs: hand decks at tt; osc at tt, slow and fast, schematic,
+2026-12-22.
+
+## osc: the pairs' held operating points spent most of their time on their .ic rows (open)
+What failed: each supply and injection run holds 173 nodes by .ic for its operating point; with KLU
+that took 10.5 s of a 31 s supply run at tt (897 Newton iterations at 11 ms of load each, against 2 ms
+a transient iteration). Cause: at every iteration ngspice clears each held row by a search over the
+deck's 4724 equations; holding every node (962) made it 55 ms an iteration (184 iterations, 10 s).
+Tried and not kept: the bandgap's and pulse generator's thermal nodes and its outputs held (80), the
+ring's and loads' 93 thermal nodes as .nodeset: 5.5 s for that operating point and all four runs
+solved at tt, the supply figure the same to 1e-5 (0.98770 %/V both ways, hand decks), and the
+injection shift 0.00027 % against 0.00184 % with all 173 held (entry "inj_shift at tt read
+0.00184 %" above; 0.00027 % is what Sparse read in the CI run of 24fd992); but at slow the supply pair and at fast both pairs found
+no operating point so and ran again with all held, costing more than it saved. Guiding all 173 left
+the supply run at vdd + 10 mV at tt without one. Run: hand decks of the tt pair; osc at tt, slow,
+fast, schematic, 2026-12-22.
+
+## osc: about 24 CPU-minutes a corner in CI against issue 13's 10 (open)
+What failed: issue 13 part 4 asks osc within 10 CPU-minutes a corner; it took 23-25 on the CI
+machine. On the machine of 2026-12-22 (about 3.5 times faster), HEAD f29c01f and this change side by
+side at tt: 7.21 against 6.60 CPU-minutes (8 % less); alone, HEAD 6.8-6.9 at tt, 7.7 at slow, 9.5 at
+fast. Cause: the steps. A corner is about 59800 transient steps at 4 Newton iterations each (inner
+bands 60 x 14 x 50 and the reruns, ends 4 x 2200, the pairs 7900 on the real pulse generator's deck at
+twice the cost a step, whose held operating points add 42 s at tt); operating points are a sixth of a
+band's run, and bands can't be chained (entry above). Kept: one spare cycle for the inner bands
+instead of two (3000 steps fewer a corner; with two, each of the 60 runs at tt had 15 edges, the 13th
+that serves 2.2 periods or more before the end; each band's frequency within 1.5e-4 of HEAD's at tt,
+slow and fast) and the sweep's guide (entry above). Figures, HEAD against this change (osc, schematic):
+tt 1.7022 / 4.8229 GHz both, overlap 62.66 / 62.63 %, ring_supply 0.988 / 0.995 %/V, inj_shift
+0.00184 / 0.00197 %; slow 1.3496 / 3.6568 GHz both, 60.61 / 60.60 %, 3.417 / 3.414 %/V, 0.00031 %
+both; fast 2.1400 / 6.2862 GHz both, 66.37 / 66.35 %, 0.309 / 0.325 %/V, 0.00026 / 0.00027 % (the
+pairs' step follows the middle band's frequency from the sweep). Tried and not kept: the other three
+ends sized from the first end's frequency (25 cycles at 52-54 steps a cycle against 44 at 61-67):
+f_high moved by -5.4e-4 (4.8229 to 4.8203 GHz at tt), past the 4.1e-4 that set the inner bands'
+cycles. Next: the cost of a step (the 12 tail probes cost 3-7 % of a band's run in hand decks; the real
+sampler about a third, entry "osc bench: 13 minutes a corner"); the pairs' held rows (entry above).
+Runs: `signoff sim signoff/kaoli.toml osc --corner tt|slow|fast` and HEAD's benches/osc.py with
+signoff's folders, side by side, 2026-12-22.
