@@ -41,29 +41,29 @@ CI run (`signoff run signoff/kaoli.toml`).
 |---|---|---|---|---|---|---|
 | lowest band at vctrl 0.6 V (GHz) | 1.702 | 1.350 | 2.140 | <= 2.4 | schematic | osc (CI) |
 | highest band at vctrl 1.6 V (GHz) | 4.823 | 3.657 | 6.286 | >= 3.2 | schematic | osc (CI) |
-| least band overlap (%) | 62.66 | 60.61 | 66.35 | >= 10 | schematic | osc (CI) |
-| least fine range (% of f) | 10.54 | 9.20 | 12.05 | >= 7 (plan) | schematic | osc (CI) |
+| least band overlap (%) | 62.63 | 60.60 | 66.35 | >= 10 | schematic | osc (CI) |
+| least fine range (% of f) | 10.55 | 9.20 | 12.05 | >= 7 (plan) | schematic | osc (CI) |
 | least ring swing a side (mV) | 296.4 | 304.0 | 285.3 | >= 250 (plan) | schematic | osc (CI) |
-| ring supply sensitivity at the band for 3.2 GHz (%/V) | 0.988 | 3.417 (unmet, design review RL3) | 0.309 | <= 1.5 (project row ring_supply) | schematic | osc (CI) |
-| f_free shift with injection enabled (%) | 0.00027 | 0.00031 | 0.00026 | <= 0.05 | schematic | osc (CI) |
-| hold range above / below f_free at 3.2 GHz (%) | 0.4317 / 0.6318 | 0 / 0 (the +0.4 % run slips; unmet, RL1) | 0.5370 / 1.1444 | >= 0.4 each | schematic | hold (CI) |
-| hold fit: h and the range's centre x0 (%) | 0.5318, -0.100 | | 0.8407, -0.304 | | schematic | hold (CI) |
-| pulse width against 1/(2 f_out), worse of 2.4 and 3.2 GHz (%) | 1.33 | 0.07 | 2.31 | <= 15 (project row pulse_width) | schematic | pulsegen, `signoff sim` of 2026-12-22 with the band lines no longer held between its points (CI of 24fd992: 1.34 / 12.59 / 2.33) |
+| ring supply sensitivity at the band for 3.2 GHz (%/V) | 0.995 | 3.414 (unmet, design review RL3) | 0.325 | <= 1.5 (project row ring_supply) | schematic | osc (CI) |
+| f_free shift with injection enabled (%) | 0.00197 | 0.00031 | 0.00027 | <= 0.05 | schematic | osc (CI) |
+| hold range above / below f_free at 3.2 GHz (%) | 0.4317 / 0.6318 | 0 / 0 (the +0.4 % run slips; unmet, RL1) | 0.5368 / 1.1447 | >= 0.4 each | schematic | hold (CI) |
+| hold fit: h and the range's centre x0 (%) | 0.5318, -0.100 | | 0.8408, -0.304 | | schematic | hold (CI) |
+| pulse width against 1/(2 f_out), worse of 2.4 and 3.2 GHz (%) | 1.33 | 0.07 | 2.31 | <= 15 (project row pulse_width) | schematic | pulsegen (CI) |
 | pump charge slope against Icp, real pfd, -60..+60 ps (% off) | 2.19 | 2.18 | 2.61 | <= 10 (project row pump_slope) | schematic | cp (CI) |
 | pump charge zero crossing (ps) | -3.11 (unmet, RL2) | -6.53 (unmet, RL2) | -1.74 | within +-2 (project row pump_zero) | schematic | cp (CI) |
 | reset delay less the pump's full-switching time (ps) | -70 (unmet, RL2) | -112 (unmet, RL2) | -64 (unmet, RL2) | >= 0 (project row pump_full_switch) | schematic | cp (CI) |
 | pump up/down mismatch (%) | 1.75 | 3.34 (unmet, RL2) | 0.83 | <= 2 (project row pump_mismatch) | schematic | cp (CI) |
-| lock: ref_d to div peak to peak, last 10 of 30 cycles (ps) | 0.076 | 0.854 | 0.013 | <= 2 | schematic | lock (CI) |
-| lock: start error against the locked phase (ps) | 56.0 | 56.5 | 56.4 | >= 50 (the bench fails under it) | schematic | lock (CI) |
-| lock: power, both supplies (mW) | 44.90 | 39.63 | 50.60 | <= 70 at tt | schematic | lock (CI) |
+| lock: ref_d to div peak to peak, last 10 of 30 cycles (ps) | 0.073 | 0.794 | 0.023 | <= 2 | schematic | lock (CI) |
+| lock: start error against the locked phase (ps) | 56.0 | 56.7 | 56.3 | >= 50 (the bench fails under it) | schematic | lock (CI) |
+| lock: power, both supplies (mW) | 44.90 | 39.63 | 50.61 | <= 70 at tt | schematic | lock (CI) |
 | lock: slip flag over the last 10 cycles | 0 | 0 | 0 | 0 | schematic | lock (CI) |
-| lock: trim at the pump's zero (alignment trim), the pump's zero in the loop (ps) | 57 (37), -14.8 | 14 (0), -25.1 | 94 (76), -8.2 | 0-127 | schematic | lock (CI) |
-| lock: ring's free-running error in the lock run, signed (ppm) | -453 | -606 | -261 | centring row <= 500 counts only at the loop's equilibrium (pending) | schematic | lock (CI) |
-| lock: spur and static error from the preset (dBc, ps) | -36.0, 13.2 | -32.6, 24.0 | -37.1, 7.0 | -35, 20 at the loop's equilibrium (pending) | schematic | lock (CI) |
-| lock: sampler's clock after the ring's crossing (ps) | 20.7 | 7.9 | 24.8 | 0 at the loop's equilibrium | schematic | lock (CI) |
-| lock: deck (MOS, npn13G2), steps, ms a step | 560, 188; 58163, 18.8 | 560, 188; 81019, 19.2 | 560, 188; 69229, 21.1 | | | lock (CI, two cores) |
-| largest npn13G2 VCE at 2.625 V, -40 / 125 C (V) | 1.742 / 1.918 | 1.732 / 1.906 | 1.751 / 1.927 | <= 1.6 (unmet, RL4) | schematic | soa (CI) |
-| least VCE of a conducting tail or signal npn13G2 at 2.375 V, -40 C (V) | 0.439 | 0.429 | 0.447 | >= 0.3 (project row soa_headroom) | schematic | soa (CI) |
+| lock: trim at the pump's zero (alignment trim), the pump's zero in the loop (ps) | 58 (38), -14.8 | 12 (0), -25.0 | 95 (76), -8.3 | 0-127 | schematic | lock (CI) |
+| lock: ring's free-running error in the lock run, signed (ppm) | -554 | -456 | -440 | centring row <= 500 counts only at the loop's equilibrium (pending) | schematic | lock (CI) |
+| lock: spur and static error from the preset (dBc, ps) | -35.1, 13.2 | -33.5, 23.8 | -35.5, 6.7 | -35, 20 at the loop's equilibrium (pending) | schematic | lock (CI) |
+| lock: sampler's clock after the ring's crossing (ps) | 19.8 | 10.2 | 23.6 | 0 at the loop's equilibrium | schematic | lock (CI) |
+| lock: deck (MOS, npn13G2), steps, ms a step; sessions (whole) | 560, 188; 43875, 17.8; 1 (1) | 560, 188; 46625, 17.7; 3 (1) | 560, 188; 46983, 23.2; 3 (1) | | | lock (CI, two cores) |
+| largest npn13G2 VCE at 2.625 V, -40 / 125 C (V) | 1.742 / 1.918 | 1.731 / 1.906 | 1.751 / 1.927 | <= 1.6 (unmet, RL4) | schematic | soa (CI) |
+| least VCE of a conducting tail or signal npn13G2 at 2.375 V, -40 C (V) | 0.442 | 0.437 | 0.447 | >= 0.3 (project row soa_headroom) | schematic | soa (CI) |
 | output swing a side into 100 fF at 3.2 / 2.4 GHz (mV) | 460 / 462 | 403 / 403 | 498 / 504 | >= 300 (project rows) | schematic | outbuf (CI) |
 | output duty at 3.2 / 2.4 GHz (%) | 50.01 / 49.96 | 49.94 / 49.95 | 50.05 / 49.97 | 50 +- 3 (project rows) | schematic | outbuf (CI) |
 | output buffer current (mA) | 2.81 | 2.32 | 3.29 | <= 4 (project row) | schematic | outbuf (CI) |
@@ -81,23 +81,27 @@ CI run (`signoff run signoff/kaoli.toml`).
 | behavioural loop: ref_d to div peak to peak (ps) | 0.33 | | | <= 2 | model | benches/loop_bhv.sp (tests/test_loop_bhv.py) |
 | tracking loop wn, zeta, bandwidth, phase margin | 0.999 MHz, 1.13, 2.24 MHz, 65.3 deg | | | | model equations (plan's Kvco and Icp, not refitted to the new ring) | `python3 model/loop.py` |
 
-CI run of commit 24fd992 on two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty
-HOME and ../shared beside it, CI=true, the stock ngspice build that CI uses): SIGNOFF OPEN, exit 0,
-100 minutes of wall time and about 200 CPU-minutes (user and system time of cores 0 and 1 from
-/proc/stat over the run). Bench CPU-minutes a corner (tt / slow / fast; run_minutes, CPU of the
-bench and its ngspice runs): lock 19.9 / 27.2 / 27.7; hold 13.3 / 15.2 / 15.2; osc 8.4 / 8.9 / 12.3;
-soa 9.3 / 8.8 / 9.6 for its three points; pulsegen 4.4 / 3.4 / 5.7; cp 1.4 / 1.5 / 1.4; the deck
-benches, the unit tests and the set-up about 6 in all. hold at every corner and osc at fast are
-over the 10 CPU-minutes a corner aimed at (signoff/pending, bench-economy). The lock bench's first
-session now starts at the control voltage that centres the ring in lock (commit after this run):
-in `signoff sim` runs of the final tree with the stock build it took one session and 14.5 CPU-minutes
-at tt (0.073 ps), three and 24.8 at slow (0.854 ps) and two and 23.0 at fast (0.021 ps).
+CI run of commit 59c0417 on two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty
+HOME and ../shared beside it, CI=true; 2026-12-22 on a machine faster than the one below, with a
+second clone's run on the other six cores beside it): SIGNOFF OPEN, exit 0, 80 minutes of wall time
+and 158 CPU-minutes (user and system time of cores 0 and 1 from /proc/stat over the run). Bench
+CPU-minutes a corner (tt / slow / fast; run_minutes, CPU of the bench and its ngspice runs): lock
+14.8 / 15.1 / 21.8; hold 10.4 / 12.2 / 14.7; osc 7.0 / 7.8 / 9.6; soa 4.9 / 6.7 / 5.9 for its three
+points; pulsegen 4.9 / 3.9 / 6.9; cp 1.5 / 1.6 / 1.5. The six-core run beside it gave the same
+figures and verdict in 31 minutes. hold at every corner and lock are over the 10 CPU-minutes a
+corner aimed at for ring-level benches, and on the slower machine below a step costs about 2.8
+times as much, so the budget is not yet shown there (signoff/pending, bench-economy).
+
+The previous complete two-core run, of commit 24fd992 (2026-12-21): SIGNOFF OPEN, 100 minutes and
+about 200 CPU-minutes; lock 19.9 / 27.2 / 27.7, hold 13.3 / 15.2 / 15.2, osc 8.4 / 8.9 / 12.3, soa
+9.3 / 8.8 / 9.6, pulsegen 4.4 / 3.4 / 5.7. The CI run of f29c01f failed after 56 minutes, most likely
+on the lock bench's and osc's time-outs on a slower machine (docs/failures.md).
 
 A second two-core run, of commit 414ccc5 (KLU for the runs held by .ic) on the machine of
 2026-12-22, was stopped after 68 minutes and 132 CPU-minutes: there a step costs about 2.8 times
-what it cost in the run above (docs/failures.md), osc took 23.5 / 23.0 / 24.7 CPU-minutes, near its
-25-minute time-out, and hold ran into its time-out at tt, so the run could not end within 120
-minutes and the minutes above remain the last complete two-core run. On the same machine the lock
+what it cost in the run of 24fd992 (docs/failures.md), osc took 23.5 / 23.0 / 24.7 CPU-minutes, near
+its 25-minute time-out, and hold ran into its time-out at tt, so the run could not end within 120
+minutes. On the same machine the lock
 bench with KLU, run by hand with signoff's environment at each corner (three at once on six cores),
 gave the same lock as before: settled 0.073 / 0.854 / 0.021 ps, power 44.90 / 39.63 / 50.60 mW, trim
 58 / 14 / 93 at tt / slow / fast, in 1 / 3 / 2 sessions, 33.4 / 48.9 / 51.4 CPU-minutes at 38.1 /
@@ -115,7 +119,7 @@ with self-heating off (4.48 / 6.33 / 4.40 CPU-minutes for its three points at tt
 against 9.64 / 10.44 / 11.40 before, same machine; docs/failures.md).
 
 Block figures are from `signoff sim signoff/kaoli.toml BENCH --corner CORNER` runs made while
-designing each block; the rows marked CI are from the two-core CI run of commit 24fd992 described
+designing each block; the rows marked CI are from the two-core CI run of commit 59c0417 described
 above (`signoff run signoff/kaoli.toml`).
 "(plan)" marks a target of the architecture's block table rather than a row of the specification.
 
