@@ -179,7 +179,7 @@ def released(state):
 # 600 steps). KLU needs rshunt: it cannot hold a node that only OSDI resistors touch.
 SOLVER = start.HELD_SOLVER
 START_OPTIONS = ".option method=trap gmin=1e-9"       # start.initial_state's, for its power-up
-SETTLE_OPTIONS = f"{START_OPTIONS} rshunt=1e12\n{SOLVER}"
+SETTLE_OPTIONS = start.HELD_OPTIONS
 
 # a failed run is tried again with a tighter reltol (another Newton path, no bias), then with the next
 # measuring gmin (100 nS would move the bandgap and f by 0.4 %): at fast a tuning run that lost an

@@ -96,7 +96,7 @@ STAGES = 3
 # cannot hold a node that only OSDI resistors touch. The first session at tt read the same with both
 # (ring -1856 ppm in the preset, -158 ppm in lock, sampler +23.63 ps), and whole runs at tt, slow and fast
 # read the lock as before (settled 0.073 / 0.854 / 0.021 ps; hand runs, schematic, 2026-12-22).
-SOLVER = start.HELD_SOLVER
+SESSION_OPTIONS = start.HELD_OPTIONS   # KLU, noopiter and rshunt, as above
 
 SUPPLY_PORTS = ("vdd", "vlogic")
 SUPPLIES = (("vsupply vdd 0", "vdd"), ("vlogic vlogic 0", "vlogic"))
@@ -205,7 +205,7 @@ def loop_deck(header, netlist, top, meters, bits, vlogic, data=None, state=None,
     """
     pins = ["0" if p == "vss" else p for p in TOP_PINS if p not in SUPPLY_PORTS]
     lines = ["kaoli whole loop on transistors", f".include {header}", f".include {netlist}", top,
-             ".option method=trap gmin=1e-9" + ("" if power_up else f" rshunt=1e12\n{SOLVER}")]
+             ".option method=trap gmin=1e-9" if power_up else SESSION_OPTIONS]
     for source, level in SUPPLIES:
         lines.append(f"{source} pwl(0 0 {RAMP:.1e} {{{level}}})" if power_up else f"{source} {{{level}}}")
     for block, supply in meters:

@@ -46,7 +46,7 @@ SETTLE_RUN = 10e-9
 # Every transient after the first guess starts from a state held by .ic: KLU and noopiter (start.HELD_SOLVER)
 # for its operating point and a cheaper step; KLU needs rshunt (1 pS at each node) beside it.
 START_OPTIONS = ".option method=trap gmin=1e-9"
-HELD_OPTIONS = f"{START_OPTIONS} rshunt=1e12\n{start.HELD_SOLVER}"
+HELD_OPTIONS = start.HELD_OPTIONS
 # blocks whose npn13G2 carry CML tail or signal current; the others' are bias and reference devices
 CML_CELLS = ("ring", "sampler", "cml_div2", "cml2cmos", "outbuf")
 

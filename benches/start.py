@@ -203,13 +203,15 @@ def ramped(line, ramp=RAMP):
 # fifth to a third of the time (docs/hold.md, fifth pass). KLU needs rshunt beside it: it cannot hold a
 # node that only OSDI resistors touch.
 HELD_SOLVER = ".option klu noopiter"
+# the whole option lines of such a run (trap, the benches' gmin, rshunt of 1 pS at each node beside KLU)
+HELD_OPTIONS = f".option method=trap gmin=1e-9 rshunt=1e12\n{HELD_SOLVER}"
 
 # The operating point with self-heating off (dc_start): KLU and noopiter (the soa deck's with Sparse was
 # still in source stepping after 119 s of CPU; with these, 3.8 s at tt, 2.375 V, -40 C), rshunt beside
 # KLU. It gave every bias line of the soa deck within 4 mV of the state that the power-up and 30 ns of
 # settling reach (hand decks, tt, 2026-12-22). gmin steps of 3 (ringtune's) first, then ngspice's own
 # 10: at fast, 2.625 V, 125 C only the second found it (4 s), at slow, 2.625 V, 125 C neither, nor 2.
-COLD_OP_OPTIONS = f".option method=trap gmin=1e-9 rshunt=1e12\n{HELD_SOLVER}"
+COLD_OP_OPTIONS = HELD_OPTIONS
 COLD_OP_TRIES = (ringtune.OP_OPTIONS, "gminfactor=10")
 
 

@@ -180,4 +180,3 @@ def test_session_decks_take_klu_with_rshunt(tmp_path):
     assert any("rshunt=1e12" in line for line in options) and any("klu" in line for line in options)
     power = lock.loop_deck("h.spice", str(netlist), top, [], {}, 1.2, data="p.txt", power_up=True)
     assert not any("klu" in line for line in power.splitlines() if line.startswith(".option"))
-
