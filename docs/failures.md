@@ -1517,3 +1517,18 @@ cycles. Next: the cost of a step (the 12 tail probes cost 3-7 % of a band's run 
 sampler about a third, entry "osc bench: 13 minutes a corner"); the pairs' held rows (entry above).
 Runs: `signoff sim signoff/kaoli.toml osc --corner tt|slow|fast` and HEAD's benches/osc.py with
 signoff's folders, side by side, 2026-12-22.
+
+## hold: 10.4 / 12.2 / 14.7 CPU-minutes a corner against issue 13's 10 (open)
+What failed: issue 13 part 4 and issue 6 part 8 ask hold within 10 CPU-minutes a corner; the two-core
+CI run of 59c0417 gave 10.4 / 12.2 / 14.7 at tt / slow / fast, of which the three hold runs in one
+session (52344 steps, fixed by the specification's 30 + 30 + 20 reference cycles at 40 steps a
+cycle) took 8.6 / 8.8 / 11.5. Cause: the cost of a step. The fast corner's hold deck, 1964 steps of
+its +0.4 % run with one ngspice thread, took 25.5 s (13 ms a step) at 5.75 Newton iterations a step,
+70 % of it in device loading; no rejected steps, so the step is set by the 40-a-cycle limit and not
+by error control. Looser tolerances barely moved the iterations (abstol 1e-10: 5.54, vntol 1e-4:
+5.73, chgtol 1e-13: 5.75, reltol 2e-3: 5.70, all four together: 5.53) and gear took as many as trap,
+so the iterations are the devices' own limiting on a ring whose nodes move about 0.1 V a step, and
+none of those options is kept. Fix: open; a lighter injected-ring deck (the static band switches and
+shifters of the ring and the pulse generator evaluate at every iteration) or fewer steps a cycle
+with a recorded effect on h (32 moved h by 3.3 %, docs/hold.md). Run: hand decks from the CI run's
+hold.sp at fast (15 ns, `ngspice -b`, `set num_threads=1`), schematic, 2026-12-22.
