@@ -146,6 +146,12 @@ their benches; `make plots` redraws them).
 Rows still unmet, and parts not built yet, are listed in signoff/pending with their reasons; CI
 prints that list.
 
+Planted faults (tests/faults/, each a patch that signoff applies to a copy of the project) check
+that the benches catch a designer's slip. pfd_slip_timer_polarity puts dn's complement on the up
+slip timer's second switch, so a real slip never sets the flag; the pfd bench's row slip_caught
+reads 0 at tt, slow and fast with it (hand runs of `signoff sim signoff/kaoli.toml pfd` on the
+patched schematic, 2026-12-22) and 1 without it.
+
 ## Use
 
 Two commands do all the set-up and checking:
