@@ -118,6 +118,19 @@ CPU-minutes against its 25; the soa bench starts each point from the deck's own 
 with self-heating off (4.48 / 6.33 / 4.40 CPU-minutes for its three points at tt / slow / fast,
 against 9.64 / 10.44 / 11.40 before, same machine; docs/failures.md).
 
+Where a whole-loop step goes (the lock deck's first session at tt from the CI run of 59c0417, run
+by hand for 4 and 12 ns with one ngspice thread and sampled by `perf record -e cpu-clock`, the 8 ns
+between them taken; 2026-12-22): 1304 steps at 3.9 Newton iterations a step, of which the PSP
+MOS model took 54 % of the samples, the math library 18 % (both models' exponentials and powers),
+ngspice itself 22 % (the npn13G2's VBIC model, KLU's factor and solve, about 12 % of the time by
+ngspice's own counters, and the rest of the load) and the r3_cmc resistors 5 %. So the 560 MOS
+instances set the cost of a step, each about alike (an m=64 or ng=8 device costs one evaluation);
+about 250 of them sit at static codes in lock (band shifters and switches of the ring and pulse
+generator, the pump's trim, the reference delay's trim, the bandgap and window comparators) and
+are still evaluated at every iteration. The session's operating point with 977 nodes held by .ic
+took 19.6 s of the 31.3 (153 iterations at 127 ms against 4.5 ms a transient iteration), paid once
+a session.
+
 Block figures are from `signoff sim signoff/kaoli.toml BENCH --corner CORNER` runs made while
 designing each block; the rows marked CI are from the two-core CI run of commit 59c0417 described
 above (`signoff run signoff/kaoli.toml`).
