@@ -127,7 +127,7 @@ ngspice's own counters, and the rest of the load) and the r3_cmc resistors 5 %. 
 instances set the cost of a step, each about alike (an m=64 or ng=8 device costs one evaluation);
 about 250 of them sit at static codes in lock (band shifters and switches of the ring and pulse
 generator, the pump's trim, the reference delay's trim, the bandgap and window comparators) and
-are still evaluated at every iteration. The session's operating point with 977 nodes held by .ic
+are still evaluated at every iteration. The session's operating point with 1215 nodes held by .ic
 took 19.6 s of the 31.3 (153 iterations at 127 ms against 4.5 ms a transient iteration), paid once
 a session.
 
