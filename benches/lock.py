@@ -30,7 +30,10 @@ levels through 1 kohm (a logic output), the logic's inputs their estimated load.
               cycle against the detector's offset gives the trim at which that charge is zero
               (the centring trim state; design review DR2);
      lock     at that trim, the reference moved START_OFFSET ahead of the locked phase, pump and
-              injection on, LOCK_CYCLES cycles, the last SETTLED_CYCLES read.
+              injection on, LOCK_CYCLES cycles, the last SETTLED_CYCLES read; over all of them,
+              count_errors (cycles in which the ring does not make N_DIV cycles) and
+              wrong_corrections (cycles whose detector error passes WRONG_LEAST while the pump's net
+              charge, from its meter, has the sign that would grow it).
 The search centres the ring rather than null the sampler's balance: at tt the sampler balances only
 with the ring about 0.24 % slow, where the trim at the pump's zero falls outside 0-127
 (docs/failures.md). So the lock run does not start at the loop's own equilibrium, and its spur,
@@ -78,6 +81,7 @@ SHIFT_AFTER = 6                 # pulses, pump off, before the reference moves t
 CENTRING_CYCLES = 3             # the balance's last whole cycles at its first trim, read for the centring
 LOCK_CYCLES = 30
 SETTLED_CYCLES = 10
+WRONG_LEAST = 2e-12             # detector error above which a cycle's pump charge must shrink it (lock.wrong_corrections)
 EQ_CYCLES = 6                   # cycles of the balance run at the first trim (the first left out)
 EQ_OTHER_CYCLES = 2             # cycles at the second trim, all read
 EQ_TRIM_STEP = 24               # codes between them, about 24 ps at the detector
@@ -565,6 +569,22 @@ def detector_offsets(table, vlogic, before):
     return refd, measure.nearest_offsets(refd, div)
 
 
+def cycle_corrections(edges, refd, offsets, t, i):
+    """(offset, charge) of each reference cycle [edges[k], edges[k+1]): the detector's one comparison
+    in it (ref_d edge and its signed offset) and the pump's net charge into the filter over the whole
+    cycle, by its meter. A cycle with no detector edge, or with two, is refused."""
+    edges, refd, offsets = (np.asarray(a, dtype=float) for a in (edges, refd, offsets))
+    if len(refd) != len(offsets):
+        raise measure.MeasureError("one offset for each detector edge needed")
+    picked = []
+    for e0, e1 in zip(edges[:-1], edges[1:]):
+        inside = np.nonzero((refd >= e0) & (refd < e1))[0]
+        if len(inside) != 1:
+            raise measure.MeasureError(f"{len(inside)} detector edges in the cycle from {e0 * 1e9:.2f} ns, one needed")
+        picked.append(offsets[inside[0]])
+    return np.array(picked), measure.cycle_charges(t, i, edges[:-1], T_REF)
+
+
 def trim_step(header, netlist, folder):
     """Delay per trim code of refdelay at this corner, from two codes in one short run, each copy
     fed by the reference buffer as in the loop and loaded as the detector loads it."""
@@ -643,6 +663,76 @@ def preset_stage(s, vlogic):
     return T_OUT / mean_period(ring, ref[1], ref[2]) - 1
 
 
+def in_reach(error):
+    """Whether a centring in lock (read, or predicted by a preset and the shift) is within CENTRING_TOLERANCE."""
+    return abs(error) <= CENTRING_TOLERANCE
+
+
+def first_aim(vctrl_ring, shift):
+    """The first session's control voltage: the ring runs' control voltage less the shift that lock
+    adds, by the ring's law, inside the control window."""
+    return min(max(vctrl_ring - shift / ringtune.FINE_PER_VOLT, ringtune.VCTRL_LOW), ringtune.VCTRL_HIGH)
+
+
+def next_aim(tries, shift, kp):
+    """The next session's control voltage and the slope that aims it, from the sessions so far.
+
+    tries: (vctrl, error in lock or None, preset error) of each session, in order. The slope is the
+    presets' secant through the last two sessions (where their control voltages differ) within half
+    and twice the ring's law, else kp as it was; the step takes the last preset plus the shift to
+    zero; the result stays inside the control window. Returns (vctrl, kp).
+    """
+    if len(tries) >= 2 and tries[-1][0] != tries[-2][0]:
+        secant = (tries[-1][2] - tries[-2][2]) / (tries[-1][0] - tries[-2][0])
+        kp = min(max(secant, ringtune.FINE_PER_VOLT / 2), 2 * ringtune.FINE_PER_VOLT)
+    vctrl, _, preset = tries[-1]
+    return min(max(vctrl - (preset + shift) / kp, ringtune.VCTRL_LOW), ringtune.VCTRL_HIGH), kp
+
+
+def sessions_verdict(tries, vctrl_next, sessions=PRESET_SESSIONS):
+    """Why the bench must stop without a lock run, or None while another session may centre the ring.
+
+    It stops after `sessions` sessions, or earlier where the next aim is the last session's own
+    control voltage (held at the window's end): that session would run again as it did and read the
+    same. The deck's free-running error is then outside what the control window reaches (an offset
+    bias, first-cut review FC6), and no figure may come from it.
+    """
+    readings = ", ".join(f"preset {p * 1e6:+.0f} ppm" + (f", lock {e * 1e6:+.0f} ppm" if e is not None else "")
+                         + f" at {v:.4f} V" for v, e, p in tries)
+    if len(tries) >= sessions:
+        return (f"the ring's centring in lock was not brought within {CENTRING_TOLERANCE * 1e6:.0f} ppm in "
+                f"{sessions} sessions: " + readings)
+    if vctrl_next == tries[-1][0]:
+        return (f"the ring's centring in lock is out of reach at the control window's end ({vctrl_next:.4f} V) "
+                f"after {len(tries)} sessions: " + readings)
+    return None
+
+
+def aim_sessions(run, vctrl_ring, shift, sessions=PRESET_SESSIONS):
+    """The sessions of stage 3, each aimed by the ones before it, until one reaches the lock run.
+
+    run(attempt, vctrl, shift) runs one session and returns what it found: the preset's error
+    ('preset'), and where the session went on, the centring read in lock ('error'), and where that
+    was within the tolerance, the lock run ('table'). Each whole session reads the shift again
+    (error less preset). Returns (found of the session that locked, tries); raises MeasureError with
+    sessions_verdict's reason where no session locks.
+    """
+    tries = []
+    kp = ringtune.FINE_PER_VOLT
+    vctrl = first_aim(vctrl_ring, shift)
+    while True:
+        found = run(len(tries), vctrl, shift)
+        tries.append((vctrl, found.get("error"), found["preset"]))
+        if "error" in found:
+            shift = found["error"] - found["preset"]
+        if "table" in found:
+            return found, tries
+        vctrl, kp = next_aim(tries, shift, kp)
+        reason = sessions_verdict(tries, vctrl, sessions)
+        if reason:
+            raise measure.MeasureError(reason)
+
+
 def run_session(header, netlist, folder, top, meters, bits, state, vctrl, vlogic, step_per_code, name,
                 shift):
     """One session at control voltage vctrl: the preset, then (where the preset's error plus the
@@ -658,7 +748,7 @@ def run_session(header, netlist, folder, top, meters, bits, state, vctrl, vlogic
     try:
         found["preset"] = preset_stage(s, vlogic)
         found["rows"] = s.rows
-        if abs(found["preset"] + shift) > CENTRING_TOLERANCE:
+        if not in_reach(found["preset"] + shift):
             return found
         trim = align_stage(s, vlogic, step_per_code)
         # one reference edge at the new place first, so that the detector meets the pump's enable
@@ -713,7 +803,7 @@ def balance_and_lock(s, vlogic, step_per_code, trim, found):
     clock = rising(table, "clk", 0.0)
     found["balance"] = float(np.mean(sampler_balance(ring, clock, read)))
     found["rows"] = s.rows
-    if abs(found["error"]) > CENTRING_TOLERANCE:
+    if not in_reach(found["error"]):
         return found
     other = trim + EQ_TRIM_STEP if trim + EQ_TRIM_STEP < TRIM_CODES else trim - EQ_TRIM_STEP
     s.set_pins(trim_bits(other), s.now + 20e-12)
@@ -798,13 +888,10 @@ def main():
     # (slope kp, the presets' secant within half and twice the ring's law), and the centring in lock is
     # that error plus a shift (LOCK_SHIFT at first, then as a session reads it). A session whose preset predicts a
     # centring outside the tolerance ends after its preset (2 of its 14 cycles before the lock), so a
-    # whole session runs only where its start is aimed
-    tries = []
-    kp = ringtune.FINE_PER_VOLT
-    shift = LOCK_SHIFT.get(corner, LOCK_SHIFT_OTHER)
-    vctrl = min(max(vctrl_ring - shift / kp, ringtune.VCTRL_LOW), ringtune.VCTRL_HIGH)
-    found, preset = None, None
-    for attempt in range(PRESET_SESSIONS):
+    # whole session runs only where its start is aimed (aim_sessions); the bench fails where none centres
+    # the ring in lock (sessions_verdict)
+    def run(attempt, vctrl, shift):
+        nonlocal deck_minutes, steps
         stage(3, f"session {attempt + 1} at vctrl {vctrl:.4f} V: preset, align, balance, lock",
               (session_end(2) - REF_START) / STEP)
         cpu0 = ringtune.cpu_minutes()
@@ -813,28 +900,18 @@ def main():
         deck_minutes += ringtune.cpu_minutes() - cpu0
         steps += found["rows"]
         preset = found["preset"]
-        tries.append((vctrl, found.get("error"), preset))
         if "error" in found:
             print(f"lock: session {attempt + 1} at vctrl {vctrl:.4f} V: ring {preset * 1e6:+.0f} ppm in the preset; "
                   f"in lock {found['error'] * 1e6:+.0f} ppm between pulses, sampler {found['balance'] * 1e12:+.2f} ps",
                   file=sys.stderr, flush=True)
-            shift = found["error"] - preset
         else:
             print(f"lock: session {attempt + 1} at vctrl {vctrl:.4f} V: ring {preset * 1e6:+.0f} ppm in the preset, "
                   f"{(preset + shift) * 1e6:+.0f} ppm in lock predicted; ended after the preset",
                   file=sys.stderr, flush=True)
-        if "table" in found:
-            break
-        if len(tries) >= 2 and tries[-1][0] != tries[-2][0]:
-            secant = (tries[-1][2] - tries[-2][2]) / (tries[-1][0] - tries[-2][0])
-            kp = min(max(secant, ringtune.FINE_PER_VOLT / 2), 2 * ringtune.FINE_PER_VOLT)
-        vctrl = min(max(vctrl - (preset + shift) / kp, ringtune.VCTRL_LOW), ringtune.VCTRL_HIGH)
-    if "table" not in found:
-        raise measure.MeasureError(
-            f"the ring's centring in lock was not brought within {CENTRING_TOLERANCE * 1e6:.0f} ppm in "
-            f"{PRESET_SESSIONS} sessions: " + ", ".join(
-                f"preset {p * 1e6:+.0f} ppm" + (f", lock {e * 1e6:+.0f} ppm" if e is not None else "") + f" at {v:.4f} V"
-                for v, e, p in tries))
+        return found
+
+    found, tries = aim_sessions(run, vctrl_ring, LOCK_SHIFT.get(corner, LOCK_SHIFT_OTHER))
+    preset = found["preset"]
     first_read = next(e for _, e, _ in tries if e is not None)
 
     table = found["table"]
@@ -872,6 +949,12 @@ def main():
     sampler = sampler_balance(ring, rising(table, "clk", 0.0), edges[-SETTLED_CYCLES - 1:-1])
     ts, slip = table["slip"]
     slip_late = float(np.max(slip[ts > found["clear_at"] + 0.5e-9]) > vlogic / 2)
+    # over the whole lock run: the ring's count in each reference cycle, and each cycle's detector error
+    # against the sign of the pump's net charge in it
+    count_errors = measure.count_errors(ring, edges, N_DIV)
+    t, i = table["pump"]
+    cycle_offsets, cycle_charges = cycle_corrections(edges, refd, offsets, t, i)
+    wrong = measure.wrong_corrections(cycle_offsets, cycle_charges, WRONG_LEAST)
 
     print(f"settled_ps = {settled * 1e12:.3f}")
     print(f"phase_error_ps = {abs(phase_error) * 1e12:.1f}")
@@ -883,6 +966,8 @@ def main():
     print(f"centring_preset_ppm = {abs(centring):.0f}")
     print(f"centring_signed_ppm = {centring:.0f}")
     print(f"slip_in_lock = {slip_late:.0f}")
+    print(f"count_errors = {count_errors}")
+    print(f"wrong_corrections = {wrong}")
     print(f"sampler_balance_ps = {np.mean(sampler) * 1e12:.2f}")
     print(f"early_first5 = {int(decisions[:5].sum())}")
     print(f"late_first5 = {int(5 - decisions[:5].sum())}")
@@ -913,6 +998,8 @@ def main():
     print(f"wall_minutes = {(time.time() - started) / 60:.1f}")
     print("lock: balance points (ps, fC): " + ", ".join(f"({x:.1f}, {q:.2f})" for x, q in found["eq_points"]),
           file=sys.stderr)
+    print("lock: lock run cycles (detector ps, pump fC): " + ", ".join(
+        f"({x * 1e12:.1f}, {q * 1e15:.3f})" for x, q in zip(cycle_offsets, cycle_charges)), file=sys.stderr)
     plot(table, refd, offsets, Path(folder) / "lock.png", corner, band)
 
 

@@ -429,3 +429,57 @@ def worst_magnitude(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("no finite values to judge")
     return float(np.abs(values).max())
+
+
+def count_errors(crossings, edges, n_div):
+    """Reference cycles in which the ring does not make exactly n_div cycles.
+
+    crossings: the ring's rising crossings; edges: the reference edges that bound the run's cycles
+    (len(edges) - 1 cycles). Each cycle is counted over one reference period whose bounds sit half
+    an output period away from the ring's mean phase against the edges, so that a crossing at the
+    reference edge itself is not counted in both cycles or in neither. Unsorted or non-finite
+    input, fewer than two edges, edges not about one reference period apart, or no crossing
+    before the first cycle or after the last are refused (the record does not cover the run).
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if crossings.ndim != 1 or edges.ndim != 1 or len(edges) < 2 or len(crossings) < 2:
+        raise MeasureError("count_errors needs at least two reference edges and two ring crossings")
+    if not (np.all(np.isfinite(crossings)) and np.all(np.isfinite(edges))):
+        raise MeasureError("count_errors: non-finite crossing or edge")
+    if np.any(np.diff(crossings) <= 0):
+        raise MeasureError("count_errors: ring crossings out of order")
+    gaps = np.diff(edges)
+    period = float(np.median(gaps))
+    if period <= 0 or np.any(np.abs(gaps / period - 1) > 0.01):
+        raise MeasureError("count_errors: reference edges are not one period apart")
+    t_out = period / n_div
+    # the ring's mean phase after each edge, modulo an output period
+    nxt = np.searchsorted(crossings, edges[:-1])
+    if np.any(nxt >= len(crossings)):
+        raise MeasureError("count_errors: no ring crossing after a reference edge")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (crossings[nxt] - edges[:-1]) / t_out)))
+    bound = ((angle / (2 * np.pi)) % 1.0 - 0.5) * t_out          # half a period before the mean crossing
+    lo, hi = edges[:-1] + bound, edges[1:] + bound
+    if crossings[0] >= lo[0] or crossings[-1] < hi[-1]:
+        raise MeasureError("count_errors: the ring's record does not cover the run")
+    counts = np.searchsorted(crossings, hi) - np.searchsorted(crossings, lo)
+    return int(np.count_nonzero(counts != n_div))
+
+
+def wrong_corrections(offsets, charges, least=2e-12):
+    """Reference cycles whose net pump charge has the sign that would grow the detector's error.
+
+    offsets: the detector's error each cycle, divided clock less reference (positive: div late);
+    charges: the pump's net charge into the filter over the same cycles (positive raises vctrl,
+    which speeds the ring and brings div earlier). A cycle counts where |offset| > least and the
+    charge's sign is opposite to the offset's. Unequal lengths, no cycle or non-finite values are
+    refused.
+    """
+    x = np.asarray(offsets, dtype=float)
+    q = np.asarray(charges, dtype=float)
+    if x.ndim != 1 or x.shape != q.shape or len(x) == 0:
+        raise MeasureError("wrong_corrections needs one charge for each offset")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(q))):
+        raise MeasureError("wrong_corrections: non-finite offset or charge")
+    return int(np.count_nonzero((np.abs(x) > least) & (x * q < 0)))

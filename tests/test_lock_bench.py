@@ -180,3 +180,51 @@ def test_session_decks_take_klu_with_rshunt(tmp_path):
     assert any("rshunt=1e12" in line for line in options) and any("klu" in line for line in options)
     power = lock.loop_deck("h.spice", str(netlist), top, [], {}, 1.2, data="p.txt", power_up=True)
     assert not any("klu" in line for line in power.splitlines() if line.startswith(".option"))
+
+
+def test_cycle_corrections_pair_each_cycle_with_its_comparison():
+    edges = np.arange(4) * lock.T_REF
+    refd = edges + 0.83e-9                                    # the detector's reference edge in each cycle
+    offsets = np.array([20e-12, 5e-12, -3e-12, -4e-12])
+    t = np.linspace(0, 4 * lock.T_REF, 4001)
+    # a 1 us pulse of current after each comparison: charge = 1 ns x current, its sign the offset's
+    i = np.zeros_like(t)
+    for e, x in zip(refd, offsets):
+        i[(t >= e) & (t < e + 1e-9)] = np.sign(x) * 1e-6
+    x, q = lock.cycle_corrections(edges, refd, offsets, t, i)
+    assert list(x) == list(offsets[:3])
+    assert q == pytest.approx(np.sign(offsets[:3]) * 1e-15, rel=2e-3)
+    with pytest.raises(measure.MeasureError):
+        lock.cycle_corrections(edges, np.delete(refd, 1), np.delete(offsets, 1), t, i)    # a cycle without one
+    with pytest.raises(measure.MeasureError):
+        lock.cycle_corrections(edges, refd, offsets[:3], t, i)
+
+
+def test_first_aim_takes_the_shift_by_the_rings_law_inside_the_window():
+    assert lock.first_aim(1.1, 2.1e-3) == pytest.approx(1.1 - 2.1e-3 / 0.14)
+    assert lock.first_aim(0.61, 2.1e-3) == 0.6
+    assert lock.first_aim(1.6, -0.1) == 1.6
+
+
+def test_next_aim_by_the_presets_secant_clipped_to_half_and_twice_the_law():
+    law = lock.ringtune.FINE_PER_VOLT
+    # one session: the law's slope; the step takes preset + shift to zero
+    v, kp = lock.next_aim([(1.10, None, -3e-3)], 2e-3, law)
+    assert (v, kp) == (pytest.approx(1.10 + 1e-3 / law), law)
+    # two sessions: their secant, 0.1 a volt
+    v, kp = lock.next_aim([(1.10, None, -3e-3), (1.11, None, -2e-3)], 1.5e-3, law)
+    assert kp == pytest.approx(0.1) and v == pytest.approx(1.11 + 0.5e-3 / 0.1)
+    # a secant too steep or of the wrong sign is clipped to twice or half the law
+    assert lock.next_aim([(1.10, None, -3e-3), (1.11, None, 3e-3)], 0.0, law)[1] == pytest.approx(2 * law)
+    assert lock.next_aim([(1.10, None, -3e-3), (1.11, None, -4e-3)], 0.0, law)[1] == pytest.approx(law / 2)
+    # two sessions at one control voltage keep the slope they had; the aim stays inside the window
+    assert lock.next_aim([(1.6, None, -3e-2), (1.6, None, -3e-2)], 0.0, 0.1)[0] == 1.6
+    assert lock.next_aim([(1.6, None, -3e-2), (1.6, None, -3e-2)], 0.0, 0.1)[1] == 0.1
+    assert lock.next_aim([(0.7, None, 3e-2)], 0.0, law)[0] == 0.6
+
+
+def test_sessions_verdict_stops_at_the_windows_end_or_the_last_session():
+    tries = [(1.5, None, -2e-2), (1.6, None, -1e-2)]
+    assert lock.sessions_verdict(tries, 1.55) is None
+    assert "window's end (1.6000 V)" in lock.sessions_verdict(tries, 1.6)
+    assert "in 2 sessions" in lock.sessions_verdict(tries, 1.55, sessions=2)

@@ -98,3 +98,75 @@ def test_read_wrdata_refuses_garbled_and_missing(tmp_path):
         measure.read_wrdata(str(good), ["a"])
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(str(tmp_path / "none.txt"), ["a"])
+
+
+T_REF, N_DIV = 5e-9, 16
+T_OUT = T_REF / N_DIV
+
+
+def locked_ring(cycles, phase, extra=()):
+    """Ring crossings locked to reference edges at 0, T_REF, ...: `phase` after each edge, one output
+    period apart, a crossing before the first edge and after the last; `extra` adds crossings."""
+    crossings = phase - T_OUT + np.arange(cycles * N_DIV + 2) * T_OUT
+    return np.sort(np.concatenate([crossings, np.asarray(extra, dtype=float)])), np.arange(cycles + 1) * T_REF
+
+
+def test_count_errors_known_answer():
+    ring, edges = locked_ring(30, 0.4 * T_OUT)
+    assert measure.count_errors(ring, edges, N_DIV) == 0
+    # one extra crossing in cycle 7 (the ring ran a cycle fast there), one missing in cycle 20
+    fast = np.sort(np.append(ring, 7 * T_REF + 0.9 * T_OUT))
+    assert measure.count_errors(fast, edges, N_DIV) == 1
+    slow = np.delete(ring, np.searchsorted(ring, 20 * T_REF + 3 * T_OUT))
+    assert measure.count_errors(slow, edges, N_DIV) == 1
+    assert measure.count_errors(np.sort(np.append(slow, 7 * T_REF + 0.9 * T_OUT)), edges, N_DIV) == 2
+
+
+def test_count_errors_not_off_by_one_at_the_reference_edge():
+    # the ring crosses 0.1 ps after (or before) each reference edge: a count bounded at the edges
+    # would see 16 or 17 a cycle by chance; bounded away from the crossings it counts 16 everywhere
+    for phase in (0.1e-12, T_OUT - 0.1e-12, 0.5 * T_OUT):
+        ring, edges = locked_ring(12, phase)
+        jitter = np.random.default_rng(1).normal(0, 0.2e-12, len(ring))
+        assert measure.count_errors(np.sort(ring + jitter), edges, N_DIV) == 0
+    # a ring of 15 cycles a reference cycle counts every cycle wrong
+    ring = -0.5 * T_REF / 15 + np.arange(12 * 15 + 3) * T_REF / 15
+    assert measure.count_errors(ring, np.arange(13) * T_REF, N_DIV) == 12
+
+
+def test_count_errors_refuses_missing_or_garbled_input():
+    ring, edges = locked_ring(5, 0.3 * T_OUT)
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors(ring[ring < 4 * T_REF], edges, N_DIV)     # the record ends before the run
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors(ring, edges[:1], N_DIV)
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors(ring[::-1], edges, N_DIV)
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors(np.where(np.arange(len(ring)) == 9, np.nan, ring), edges, N_DIV)
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors(ring, np.delete(edges, 2), N_DIV)       # a reference edge missing
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors([], edges, N_DIV)
+
+
+def test_wrong_corrections_known_answer_and_sign():
+    # div late (+) wants positive charge (vctrl up, ring faster, div earlier); div early (-) negative
+    offsets = np.array([40e-12, 10e-12, -5e-12, 1.5e-12, -1.9e-12, -13e-12])
+    right = np.array([2.6e-15, 0.9e-15, -0.3e-15, -0.1e-15, 0.1e-15, 0.0])
+    assert measure.wrong_corrections(offsets, right) == 0
+    # within 2 ps any sign passes; a zero charge is no wrong correction
+    assert measure.wrong_corrections(offsets, np.abs(right)) == 1              # -5 ps with +0.3 fC
+    assert measure.wrong_corrections(offsets, -right) == 3                     # the pump's sign swapped
+    # the loop settled at a detector offset of -13 ps where the pump's own zero lies: its charge grows it
+    assert measure.wrong_corrections([-13.2e-12] * 10, [0.07e-15] * 10) == 10
+    assert measure.wrong_corrections([-13.2e-12], [0.07e-15], least=15e-12) == 0
+
+
+def test_wrong_corrections_refuses_missing_or_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_corrections([1e-12, 2e-12], [1e-15])
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_corrections([], [])
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_corrections([1e-12, np.nan], [1e-15, 1e-15])

@@ -57,6 +57,7 @@ CI run (`signoff run signoff/kaoli.toml`).
 | lock: start error against the locked phase (ps) | 56.0 | 56.7 | 56.3 | >= 50 (the bench fails under it) | schematic | lock (CI) |
 | lock: power, both supplies (mW) | 44.90 | 39.63 | 50.61 | <= 70 at tt | schematic | lock (CI) |
 | lock: slip flag over the last 10 cycles | 0 | 0 | 0 | 0 | schematic | lock (CI) |
+| lock: cycles of the 30-cycle lock run in which the ring does not make 16 cycles; cycles whose detector error passes 2 ps while the pump's charge grows it | 0; 22 (unmet, RL2) | not run | not run | 0; 0 (project rows count_errors, wrong_corrections) | schematic | lock tt, 2026-12-22 |
 | lock: trim at the pump's zero (alignment trim), the pump's zero in the loop (ps) | 58 (38), -14.8 | 12 (0), -25.0 | 95 (76), -8.3 | 0-127 | schematic | lock (CI) |
 | lock: ring's free-running error in the lock run, signed (ppm) | -554 | -456 | -440 | centring row <= 500 counts only at the loop's equilibrium (pending) | schematic | lock (CI) |
 | lock: spur and static error from the preset (dBc, ps) | -35.1, 13.2 | -33.5, 23.8 | -35.5, 6.7 | -35, 20 at the loop's equilibrium (pending) | schematic | lock (CI) |

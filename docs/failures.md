@@ -1532,3 +1532,19 @@ none of those options is kept. Fix: open; a lighter injected-ring deck (the stat
 shifters of the ring and the pulse generator evaluate at every iteration) or fewer steps a cycle
 with a recorded effect on h (32 moved h by 3.3 %, docs/hold.md). Run: hand decks from the CI run's
 hold.sp at fast (15 ns, `ngspice -b`, `set num_threads=1`), schematic, 2026-12-22.
+
+## lock: the pump's charge grows the detector's error in lock (wrong_corrections 22 at tt)
+What failed: the project row wrong_corrections (at most 0) reads 22 at tt: in 22 of the lock run's 30
+reference cycles the detector's error (divided clock less delayed reference) passes 2 ps while the
+pump's net charge in that cycle, from its meter, has the sign that grows it. count_errors reads 0 (the
+ring makes 16 cycles in every reference cycle). Cause: the loop settles at the pump's zero, not the
+detector's. The balance stage puts the trim where the pump's net charge per cycle is zero, and in
+the loop that zero lies at a detector error of -14.8 ps (pump_zero_in_loop_ps; the cp bench reads
+-3.11 ps, design review RL2). So from the fourth cycle the detector reads -3.4 to -15.9 ps and settles
+at -13.1 ps, while the pump adds about +0.07 fC a cycle, which speeds the ring and moves the divided
+clock further early. The first three cycles, from the 56 ps start, are corrected in the right sense.
+The same functions on the lock records of the runs of bf7d41f give 6 at slow (settling at -23.5 ps
+with the charge near zero) and 23 at fast (-6.7 ps, +0.07 fC a cycle). Fix: open, with pump_zero. A
+pump and detector whose zero is within 2 ps of the detector's would give none. Run: `signoff sim
+signoff/kaoli.toml lock --corner tt --out build/signoff/L_tt`, 2026-12-22, schematic; slow and fast
+from the lock.txt of the runs of bf7d41f, 2026-12-22, schematic.
