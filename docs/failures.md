@@ -1548,3 +1548,12 @@ with the charge near zero) and 23 at fast (-6.7 ps, +0.07 fC a cycle). Fix: open
 pump and detector whose zero is within 2 ps of the detector's would give none. Run: `signoff sim
 signoff/kaoli.toml lock --corner tt --out build/signoff/L_tt`, 2026-12-22, schematic; slow and fast
 from the lock.txt of the runs of bf7d41f, 2026-12-22, schematic.
+
+## lock: 40 steps an output cycle instead of 50 (tried, not kept, 2026-12-22)
+What failed: the lock bench at STEP = T_out/40 (20 % fewer steps, issue 7's CI budget) read the
+ring -2411 ppm in its first preset at tt, where 50 steps a cycle and the same control voltage put it
+near the shift that lock adds, and its second session stopped at 17.7 ns on a time step too small
+(the window comparator's npn13G2, xdut.xvw.xqm). Cause: the trapezoidal step itself moves the ring's
+frequency by a few hundred ppm at this step size (the ring runs are tuned at 50), and the coarser
+step lost a fast edge's Newton path. Fix: none; the lock bench keeps 50 steps a cycle. Run:
+`signoff sim signoff/kaoli.toml lock --corner tt` on a worktree change, schematic, 2026-12-22.
