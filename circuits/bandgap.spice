@@ -1,8 +1,10 @@
 * bandgap: current-mode npn13G2 bandgap, 1.2 V reference, vbg_ok and nine mirrored bias currents
 * ports: vdd vlogic vss vbg vbg_ok ibias_ring ibias_pg ibias_smp ibias_dv1 ibias_dv2 ibias_c2c ibias_cp ibias_vwin ibias_ob
-* supply 2.5 V (vbg_ok on vlogic); core 0.14 mA plus 0.87 mA sourced at the ports; bench benches/bandgap.sp
+* supply 2.5 V (vbg_ok on vlogic); core and vbg_ok detectors 0.19 mA plus 0.87 mA sourced at the ports; bench benches/bandgap.sp
 * each core branch carries Vbe/R2 + VT ln(8)/R1, flat in temperature, so every mirrored current is vbg/R3 times its width ratio
-* vbg_ok is high once the core has left start-up and vbg exceeds 0.445 vdd (0.43 vdd falling), after ~0.6 us
+* vbg_ok judges the reference: it is high ~0.5 us after four conditions hold: start-up released, vdd
+* above 1.85 vbg (2.19 V rising, about 2.17 V falling), vbg above 1.30 times the core's own vbe (not in the
+* low state) and the mirrors with headroom (commanded current within 14 % of normal)
 .subckt bandgap vdd vlogic vss vbg vbg_ok ibias_ring ibias_pg ibias_smp ibias_dv1 ibias_dv2 ibias_c2c ibias_cp ibias_vwin ibias_ob
 
 * core
@@ -47,26 +49,60 @@ xrc cascode vss vss rppd w=0.5u l=100u                                          
 xms1 start vss vdd vdd sg13_hv_pmos w=0.3u l=20u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u        ; weak pull-up, always on
 xmsn start vbg vss vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u          ; releases start-up once vbg passes ~0.85 V
 xmst error start vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u        ; start-up pull-down on the mirror gates
-xmr1 running start vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u    ; running = start-up released
-xmr2 running start vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* vbg_ok comparator
-* compares 0.416 vbg against 0.185 vdd (0.179 vdd once ok); inputs at 0.5 V, so a pmos pair
-xrt1 vdd supply vss rppd w=0.5u l=392.5u                                                        ; 204 kohm (785 sq), 11 uA divider
-xrt2 supply hyst vss rppd w=0.5u l=85.6u                                                        ; 171 sq: tap 0.179 vdd with xrt3 shorted
-xrt3 hyst vss vss rppd w=0.5u l=3.7u                                                            ; 7.4 sq: tap 0.185 vdd, rising threshold
-xmh hyst ok vss vss sg13_hv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u            ; hysteresis: shorts xrt3 once ok
-xmkt ktail error vdd vdd sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u        ; one third unit, 5.6 uA tail
-xmk1 kdiode sense ktail vdd sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
-xmk2 compare supply ktail vdd sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
-xmk3 kdiode kdiode vss vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmk4 compare kdiode vss vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmk5 okb compare series vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; second stage, gated by running
-xmk9 series running vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmk6 okb error vdd vdd sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u          ; one sixth unit, 2.8 uA load
-xmk7 ok okb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmk8 ok okb vdd vdd sg13_hv_pmos w=0.3u l=20u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u      ; weak pull-up, with xck a slow rise
-xck ok vss cap_cmim w=18u l=18u                                                                 ; 0.49 pF: ok rises ~0.6 us after the condition holds
+* supply detector: vdd_ok while 0.225 vdd exceeds the 0.4163 vbg tap, so vdd above 1.85 vbg;
+* below 1.7 V it can read ok against a collapsed vbg, which the other two detectors catch
+xrs4 vdd shunt vss rppd w=0.5u l=625.8u                                                         ; 325.4 kohm (1251.6 sq): top of a 5.9 uA divider at 2.5 V
+xrs3 shunt supply vss rppd w=0.5u l=8.2u                                                        ; 4.3 kohm (16.4 sq), shorted once ok: tap up 1 %, falling trip ~2.17 V
+xrs2 supply vss vss rppd w=0.5u l=184.15u                                                       ; 95.8 kohm (368.3 sq): tap 0.225 vdd with xrs3 and xrs4, rising trip 2.19 V
+xmh shunt ok supply vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u       ; hysteresis switch, 4 kohm against a few hundred ohm on
+xmvt vtail error vdd vdd sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u        ; one third unit, 5.6 uA tail
+xmv1 vload supply vtail vdd sg13_hv_pmos w=40u l=4u ng=2 ad=6.8p as=13.6p pd=42.7u ps=81.4u     ; 160 um2 a side: 0.36 mV sigma of vt, near weak inversion for headroom
+xmv2 vfirst sense vtail vdd sg13_hv_pmos w=40u l=4u ng=2 ad=6.8p as=13.6p pd=42.7u ps=81.4u
+xmv3 vload vload vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u        ; long load: its 1.2 mV sigma counts at gm 0.2 of the pair's
+xmv4 vfirst vload vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmv5 vdd_bad vfirst vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     ; second stage: vdd_bad low only while the tail steers into vfirst
+xmv6 vdd_bad error vdd vdd sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u      ; one sixth unit, 2.8 uA load: high by default
+
+* settled detector: vbg against the core's own vbe (a replica of branch a), ratio 1.30, not
+* referred to vdd; normal 1.5 (-40 C) to 2.0 (125 C), the core's low state (diodes nearly
+* off) 1.10 to 1.15, so 5 sigma of vbg and replica mismatch (8.5 %) sits inside both margins
+xmd vsrc error vdd vdd sg13_hv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u          ; one unit, 16.7 uA, as xma
+xmdc vbe cascode vsrc vdd sg13_hv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u       ; cascode, as xmac
+xqd vbe vbe vss vss npn13G2 Nx=1                                                                ; unit emitter, as xqa
+xrd1 vbe vbetap vss rppd w=1u l=113u                                                            ; with xrd2 64.0 kohm (246 sq), as xr2a
+xrd2 vbetap vss vss rppd w=1u l=133u                                                            ; tap 0.541 vbe: 0.4163 vbg / 0.541 vbe = 1.30 at the trip
+xmst1 stail error vdd vdd sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u       ; one third unit, 5.6 uA tail
+xmsp1 sload sense stail vdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u      ; 1.4 mV sigma: 0.3 % against a 15 % margin
+xmsp2 sfirst vbetap stail vdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
+xmsn1 sload sload vss vss sg13_hv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmsn2 sfirst sload vss vss sg13_hv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmss vbg_bad sfirst vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     ; second stage: vbg_bad low only while the tail steers into sfirst
+xmsl vbg_bad error vdd vdd sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u      ; one sixth unit, 2.8 uA load: high by default
+
+* headroom detector: vbg against the current that the loop commands, read from one unit with no
+* cascode into 0.44 V; where the cascodes run out of headroom the loop pulls error down and this
+* copy rises, 14 % at the trip (2.14 V tt, 2.20 V slow); at 1.5-1.65 V slow vbg is 62-76 %
+xmq demand error vdd vdd sg13_hv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u        ; one unit, as xma, drain held low
+xrq demand vss vss rppd w=1u l=97.6u                                                            ; 25.4 kohm (97.6 sq): 0.44 V at 17.3 uA, 0.88 of sense
+xmqt qtail error vdd vdd sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u        ; one third unit, 5.6 uA tail
+xmqp1 qload sense qtail vdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u      ; 1.4 mV sigma: 0.3 % against a 10 % margin
+xmqp2 qfirst demand qtail vdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
+xmqn1 qload qload vss vss sg13_hv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmqn2 qfirst qload vss vss sg13_hv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmqs room_bad qfirst vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; second stage: room_bad low only while the tail steers into qfirst
+xmql room_bad error vdd vdd sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     ; one sixth unit, 2.8 uA load: high by default
+
+* ok = nor(vdd_bad, vbg_bad, room_bad, start): fast fall, slow rise through the series pull-ups
+xmn1 ok vdd_bad vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn2 ok vbg_bad vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn7 ok room_bad vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn3 ok start vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u         ; start-up still active
+xmn4 pull1 vdd_bad vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn5 pull2 vbg_bad pull1 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn8 pull3 room_bad pull2 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn6 ok start pull3 vdd sg13_hv_pmos w=0.3u l=20u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u         ; weak: with xck ok rises ~0.5 us after the last condition holds
+xck ok vss cap_cmim w=18u l=18u                                                                 ; 0.49 pF: covers the ~0.3 us in which vbg climbs out of the low state
 
 * level shift to vlogic
 * low while vdd is absent, so vbg_ok never reads high on a dead analog supply

@@ -76,6 +76,7 @@ CI run (`signoff run signoff/kaoli.toml`).
 | reference delay trim reach, early / late (ps) | 67.6 / 67.4 | 88.8 / 88.9 | 50.3 / 50.0 | >= 71 (unmet) | schematic | refdelay (CI) |
 | reference delay at the middle code (ps) | 665.5 | 983.3 | 473.9 | | schematic | refdelay |
 | bandgap vbg (V) | 1.1994 | 1.2000 | 1.2017 | 1.2 +- 2 % (plan) | schematic | bandgap |
+| bandgap vbg_ok rising, static sweep; early / late cases (V) | 2.19; 0 / 0 | 2.20; 0 / 0 | 2.19; 0 / 0 | 0 / 0 (rows vbg_ok_early, vbg_ok_late; five mismatch samples unmet) | schematic | bandgap (2026-12-22) |
 | window thresholds, high / low, rising (V) | 1.510 / 0.709 | 1.500 / 0.704 | 1.522 / 0.715 | 1.5 / 0.7 (plan) | schematic | vwin |
 | divider chain delay, ring crossing to div (ps) | 307 | 440 | 217 | | schematic | cml_div2 |
 | sampler decisions right at +-2, 5, 20 ps | 6 of 6 | 5 of 6 | 5 of 6 | 6 of 6 (plan) | schematic | sampler |

@@ -92,6 +92,74 @@ With only the vbg against 0.445 vdd comparison, vbg_ok rose at 0.58 us of a 1 us
 release and holding ok for ~0.6 us (weak pull-up into 0.49 pF) before it reaches the level shifter;
 vbg_ok now rises with vbg at 1.206 V (bench bandgap, tt), 1.201 V (slow) and 1.234 V (fast).
 
+## bandgap: vbg_ok judged the supply, not the reference (first-cut review FC5)
+What failed: vbg_ok asserted when 0.416 vbg passed 0.185 vdd, which at 2.625 V needs vbg above
+1.168 V and on a slow ramp passes with vbg at 0.85 V and vdd near 1.9 V. Fix: vbg_ok is now start-up
+released and three detectors: vdd above 1.85 vbg (divided vdd against the 0.4163 vbg tap, 1 %
+hysteresis), vbg above 1.30 times the core's own vbe (a replica of branch a) and the mirrors with
+headroom (vbg against the current that the loop commands, read from an uncascoded unit), then
+0.5 us and the level shift. Run: bandgap bench (100 us and 1 ms ramps, static sweep 1.8-2.7 V),
+tt, slow and fast, 2026-12-22, schematic: vbg_ok at 2.19 / 2.20 / 2.19 V in the static sweep, no
+early or late case at any corner.
+
+## bandgap: with two detectors vbg_ok read high at 1.5-1.65 V (slow)
+What failed: with vdd_ok and the vbg/vbe ratio alone, the static sweep at slow gave vbg_ok high
+from 1.50 to 1.65 V with vbg at 0.75-0.92 V. Cause: the cascodes and vbg run out of headroom, vbg
+collapses below 0.56 vdd so vdd_ok reads true, and the ratio (1.36-1.60) stays above 1.30 because
+the core's vbe falls only a little. Fix: the headroom detector. Run: hand DC sweep of the cell,
+slow, 2026-12-22, schematic.
+
+## bandgap: the core sits in a low state and starts late or not at all
+What failed: below about 2 V the core has a second state with the diodes nearly off, pa = pb and
+vbg = 3 R3/R2 x vbe = 1.12 vbe (0.55-0.62 V): in a DC sweep from 1.3-1.7 V at tt and 1.35-1.95 V at
+fast; on ramps at fast the core leaves it at 1.99 V (1 ms) and 2.07 V (100 us). In mismatch sample 3
+at fast it leaves only at 2.59 V on the 1 ms ramp and in the hold at 2.625 V after the 100 us ramp
+(with 50 ns steps that ramp ended still in it, vbg 0.80 V; 0.97 V with the previous vbg_ok circuit,
+same sample and steps). Cause: the start-up releases once vbg passes one nmos threshold, which the
+low state already exceeds. vbg_ok stays low there (ratio 1.13 against 1.30); the start-up itself is
+open (it could release on the same vbg/vbe ratio). Run: bandgap bench, 2026-12-22, schematic.
+
+## bandgap: vbg moves 4.5 %/V with vdd
+What failed: vbg is 1.1644 V at 2.0 V, 1.1994 V at 2.5 V and 1.2101 V at 2.7 V at tt, so it is
+within 2 % of its value at the corner's supply only above 2.13 V (tt), 2.12 V (slow) and 2.17 V
+(fast), and at 2.7 V a slow mismatch sample is more than 2 % above its value at 2.375 V. Cause:
+the error amplifier's input offset moves from +2.5 mV at 2.0 V to -2.1 mV at 2.7 V (its mirror load
+sees unequal drain voltages), and 1 mV across R1 moves the core current 0.6 %. This leaves vdd_ok a
+window of 2.17-2.30 V instead of 2.0-2.3 V. Open: the core is unchanged in this pass. Run: hand DC
+sweep of the cell, tt, slow, fast, 2026-12-22, schematic.
+
+## bandgap: vdd_ok inherits vbg's mismatch
+What failed: over five mismatch samples vbg is 1.227-1.276 V at tt, 1.238-1.289 V at slow and
+1.213-1.268 V at fast (the corners 1.1994, 1.2000, 1.2017 V), so vdd_ok, at 1.85 vbg, trips at
+2.25-2.34 V in the static sweep at tt, and slow sample 1 never reaches its trip at 2.375 V. Cause:
+the comparison is against vbg by design, and the core's vbg spread (sigma about 20 mV, mostly the
+npn13G2 area and pmos mirror mismatch) is wider than the window the line regulation leaves. A
+lower trip fails the 2 % test at fast. Open: it needs the line regulation fixed, after which a trip
+near 2.10 V fits +-7 % of vbg. Run: bandgap bench, five samples at each corner, 2026-12-22,
+schematic (rows vbg_ok_late_mismatch and vbg_ok_early_mismatch).
+
+## bandgap: a 0.1 us filter let vbg_ok glitch as vbg left the low state
+What failed: with 0.1 pF on ok, the 100 us ramp at fast gave vbg_ok high for 60 ns at 2.067 V with
+vbg 7 % low. Cause: while vbg climbs out of the low state (about 0.3 us) every detector reads ok,
+because vbg, the commanded current and the vbe all rise together. Fix: 0.49 pF kept (0.5 us), which
+costs 10-30 mV of vdd on the 100 us ramp. Run: bandgap bench, fast, 2026-12-22, schematic.
+
+## bandgap bench: 1 ms ramps stopped on a time step too small
+What failed: at fast, steps bounded at 0.5-2 us stopped the 1 ms ramp at 0.62 V (a load npn13G2)
+and, with self-heating off in the loads, at 1.99 V where the core leaves its low state (trouble in
+xqd, xqa or xqb8); reltol, gmin, KLU, rshunt, cshunt and backward Euler did not help. With 50 ns
+steps, a tt and a fast mismatch sample still stopped in the same snap, and one such run printed its
+figures without failing. Fix: self-heating off in the bench's load npn13G2s (0.1 mW each; the bias
+currents read the same to five digits), gear and 20 ns steps on both ramps (about 51 k steps for
+the 1 ms ramp), and no case counts printed when a ramp stops short. Run: bandgap bench,
+2026-12-22, schematic.
+
+## bandgap bench: the static sweep alternated between two states
+What failed: with the default gmin (1 pS), the DC sweep's points alternated between two solutions
+1.5 % apart in vbg, and its first point (1.8 V) was not solved (nodes below ground). The previous
+vbg_ok circuit gave a smooth sweep. Fix: gmin of 1 fS for the sweep, which gives the 1 ms ramp's
+curve. Run: bandgap bench, tt, 2026-12-22, schematic.
+
 ## outbuf: pair VCE at the limit with the ring's real common mode
 With a 0.32 V common load drop the output pair reached VCE = 1.58-1.60 V at 2.625 V, -40 C, ff,
 first against a stand-in input at (vdd, vdd - 0.3 V) and then against the ring, whose stage 2 sits

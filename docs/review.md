@@ -29,7 +29,7 @@ signoff/pending.
 | FC2 | the pulse width is open-loop CMOS delay | circuits/pulsegen.spice: the width is the delay of two replica ring stages at a quarter of the ring's current, switched by the same band bits and biased by the same vctrl; clk_s comes from the middle stage. Project row pulse_width (pulsegen bench, <= 15 % against 1/(2 f_out) at the 2.4 and 3.2 GHz operating points found by ringtune at the corner). |
 | FC3 | the pump drops or stretches the detector's narrow pulses | circuits/cp.spice: the cascodes steer the current, with both edges of every steering gate driven by transistors; the PFD's reset delay is a kit delay cell (about 0.7 ns at tt). The cp bench (benches/cp.py) drives the pump from the real pfd over -60 to +60 ps in 5 ps steps into the real filter: project rows pump_slope (slope within 10 % of Icp), pump_zero (zero within 2 ps), pump_full_switch (reset delay above the pump's full-switching time) and pump_mismatch (2 %). The dumps end in diodes near the control window's middle and both pairs share one on level (vsw), which took the zero from -23 ps to -3 ps at tt (docs/failures.md, cp third pass). |
 | FC4 | the ring's control current is set against vdd | The ring's V-to-I is an nmos with rppd degeneration on vss, the filter's rail; the pump's presets and vwin's window stay vss-referenced levels. Project row ring_supply from the osc bench (vdd +-10 mV at the band for 3.2 GHz, <= 1.5 %/V at every corner). |
-| FC5 | vbg_ok is a supply detector | Open. Pending under `vbg-ok-detector`. |
+| FC5 | vbg_ok is a supply detector | circuits/bandgap.spice: vbg_ok is the AND of start-up released, vdd_ok (vdd above 1.85 vbg, 2.18-2.19 V rising at the corners, 1 % hysteresis), vbg above 1.30 times the core's own vbe (a replica of branch a, not referred to vdd; it holds vbg_ok low in the core's low state) and a headroom detector (vbg against the current the loop commands), then 0.5 us and the level shift to vlogic. The bandgap bench runs vdd ramps of 100 us and 1 ms and a static sweep from 1.8 to 2.7 V and prints ok_early_cases and ok_late_cases; rows vbg_ok_early and vbg_ok_late at every corner (met: 0 and 0 at tt, slow and fast), vbg_ok_early_mismatch and vbg_ok_late_mismatch over five samples at each corner (unmet, pending under `kaoli:spec:vbg_ok_late_mismatch` and `kaoli:spec:vbg_ok_early_mismatch`: vdd_ok's trip follows vbg, whose own mismatch spread and 4.5 %/V line regulation leave no window; docs/failures.md). |
 | FC6 | the lock bench tunes on another circuit | The lock bench aims each session by the preset read on its own whole deck (aim_sessions, next_aim) and exits non-zero when no session brings the ring's centring in lock within 250 ppm (CENTRING_TOLERANCE, tighter than the review's 1000 ppm) in 6 sessions, or as soon as the next aim repeats the last session at the control window's end (sessions_verdict); it prints ring_tune_error_ppm and preset_signed_ppm. It fails when the trim at the loop's equilibrium falls outside 0-127 (equilibrium_code). The offset-bias case: tests/test_lock_sessions.py on tests/cases/lock_sessions.toml, the sessions of the two-core CI run of 59c0417 replayed, and the slow deck's presets moved by an offset bias of +-6 % (must fail at the window's end) and +-2 % and 0 (must lock); a model of the readings, not a simulation. |
 | FC7 | the loop's bandwidth comes from the plan | Pending under `model-bench`. |
 | FC8 | simulation economy and start | The lock bench starts from one stitched state at every corner (docs/failures.md); lock rows at slow and fast are pending under `kaoli:spec:lock_corners`, and the two-run form under `model-bench`. |
