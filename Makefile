@@ -1,4 +1,4 @@
-# Kaoli: make lock (whole loop on transistors, CORNER=tt|slow|fast), make test (CI)
+# Kaoli: make lock (whole loop on transistors, CORNER=tt|slow|fast), make test (CI), make model (parameter sets)
 
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -11,7 +11,7 @@ ENV := $(VENV)/.requirements
 OSDI := build/model
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: lock test unit models osc soa hold swaps plots bench-% model budget layout datasheet clean
+.PHONY: lock test unit models osc soa hold swaps plots bench-% agree model budget layout datasheet clean
 
 $(ENV): requirements.txt
 	python3 -m venv --system-site-packages $(VENV)
@@ -37,6 +37,10 @@ osc soa: $(ENV)
 bench-%: $(ENV)
 	$(SIM) $* --corner $(CORNER)
 
+# the model against the whole loop on transistors after a 30 ps step, outside CI (signoff/pending)
+agree: $(ENV) models
+	signoff sim signoff/agree/kaoli-agree.toml agree --corner $(CORNER) --out build/signoff/agree-$(CORNER)
+
 # the behavioural loop with each block swapped for its transistor cell in turn, tt, outside CI
 swaps: $(ENV) models
 	python benches/swap.py
@@ -49,7 +53,17 @@ plots: $(ENV)
 hold: $(ENV)
 	HOLD_SWEEP=1 $(SIM) hold --corner $(subst ff,fast,$(subst ss,slow,$(CORNER)))
 
-model budget layout datasheet:
+# the loop model's parameter set at each corner, tests/cases/model_<corner>.json (naming its generator),
+# from the model bench's block fits on the schematic; the model bench re-derives it in CI and prints
+# param_drift_pct against the committed file (design review DR11); signoff sim exits 1 here on the rows
+# it leaves unjudged (rj_ps, param_drift_pct), so the written file is what counts
+MODEL_CORNERS := tt slow fast
+model: $(ENV) models
+	@for c in $(MODEL_CORNERS); do rm -f tests/cases/model_$$c.json; \
+	  MODEL_WRITE=1 $(SIM) model --corner $$c --out build/signoff/model_$$c; \
+	  test -s tests/cases/model_$$c.json || { echo "make model: no parameter set at $$c" >&2; exit 1; }; done
+
+budget layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -68,7 +68,17 @@ CI run (`signoff run signoff/kaoli.toml`).
 | output swing a side into 100 fF at 3.2 / 2.4 GHz (mV) | 460 / 462 | 403 / 403 | 498 / 504 | >= 300 (project rows) | schematic | outbuf (CI) |
 | output duty at 3.2 / 2.4 GHz (%) | 50.01 / 49.96 | 49.94 / 49.95 | 50.05 / 49.97 | 50 +- 3 (project rows) | schematic | outbuf (CI) |
 | output buffer current (mA) | 2.81 | 2.32 | 3.29 | <= 4 (project row) | schematic | outbuf (CI) |
-| bandwidth, phase margin, step, jitter, agreement | unmet: no model bench | | | spec | | pending |
+| loop crossover, farthest from 2 MHz of 2.4 / 2.8 / 3.2 GHz (MHz) | 2.087 | 1.913 | 2.298 | 1.4-2.6 (row bandwidth) | model on schematic fits | model bench |
+| loop phase margin, least of the three (deg) | 65.17 | 64.7 | 64.74 | >= 55 (row phase_margin) | model on schematic fits | model bench |
+| 30 ps reference step in lock: settle to 0.3 ps (us), slips | 0.025 / 0 | 0.04 / 0 | 0.01714 / 0 | <= 2, 0 (rows step_settle, step_slips) | model on schematic fits | model bench |
+| settled spur of the model's centring at 2.4 / 3.2 GHz (dBc) | -35.78 / -40.82 | -39.51 / -39.82 | -36.92 / -32.4 | <= -35 at 2.4 GHz (project row spur_low) | model on schematic fits | model bench |
+| model parameters against tests/cases/model_<corner>.json (%) | 0 | 0 | 0 | <= 5 (project row param_drift) | model on schematic fits | model bench |
+| h = K/w0 from the per-pulse fit at 2.4 / 2.8 / 3.2 GHz (%) | 0.7497 / 0.6749 / 0.5654 | 0.5002 / 0.4235 / 0.3445 | 0.9536 / 0.8513 / 0.8323 |  | schematic | model bench |
+| Kvco local to the lock point at 2.4 / 2.8 / 3.2 GHz (MHz/V) | 389.4 / 439 / 484.4 | 285.7 / 331.7 / 356.8 | 469.6 / 546.3 / 619.2 |  | schematic | model bench |
+| pump trim code and Icp at 3.2 GHz (uA) | 5 / 25.34 | 11 / 30.23 | 1 / 24.22 |  | schematic | model bench |
+| filter R (kohm), C1, C2 (pF) | 18 / 20.02 / 1.018 | 20.19 / 22.02 / 1.118 | 16.06 / 18.02 / 0.9175 | 18, 20, 1 (plan) | schematic | model bench |
+| tracking loop wn (MHz), zeta at 3.2 GHz | 0.961 / 1.088 | 0.8591 / 1.2 | 1.12 / 1.018 |  | model on schematic fits | model bench |
+| random jitter, model against transistors | not built: noise budget (the agree row is below) | | | spec | | pending |
 | slip flag with 20 ps between detector inputs | 0 | 0 | 0 | 0 | schematic | pfd (CI) |
 | slip flag on a 312 ps error | 1 | 1 | 1 | 1 | schematic | pfd (CI) |
 | detector reset delay (pulse at zero offset, ps) | 724 | 1031 | 521 | | schematic | pfd |
@@ -80,8 +90,8 @@ CI run (`signoff run signoff/kaoli.toml`).
 | window thresholds, high / low, rising (V) | 1.510 / 0.709 | 1.500 / 0.704 | 1.522 / 0.715 | 1.5 / 0.7 (plan) | schematic | vwin |
 | divider chain delay, ring crossing to div (ps) | 307 | 440 | 217 | | schematic | cml_div2 |
 | sampler decisions right at +-2, 5, 20 ps | 6 of 6 | 5 of 6 | 5 of 6 | 6 of 6 (plan) | schematic | sampler |
+| model against transistors after a 30 ps reference step, largest difference over 40 cycles (% of the step) | 6.83 | 3.79 | not run | <= 20 (row model_agreement; not in CI, signoff/pending) | schematic against model (make model's parameters) | `make agree`, 2026-12-22 |
 | behavioural loop: ref_d to div peak to peak (ps) | 0.33 | | | <= 2 | model | benches/loop_bhv.sp (tests/test_loop_bhv.py) |
-| tracking loop wn, zeta, bandwidth, phase margin | 0.999 MHz, 1.13, 2.24 MHz, 65.3 deg | | | | model equations (plan's Kvco and Icp, not refitted to the new ring) | `python3 model/loop.py` |
 
 CI run of commit 59c0417 on two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty
 HOME and ../shared beside it, CI=true; 2026-12-22 on a machine faster than the one below, with a
@@ -133,6 +143,10 @@ are still evaluated at every iteration. The session's operating point with 1215 
 took 19.6 s of the 31.3 (153 iterations at 127 ms against 4.5 ms a transient iteration), paid once
 a session.
 
+The rows marked "model bench" are from `signoff sim signoff/kaoli.toml model --corner CORNER` on
+2026-12-22 (block figures from the schematic, loop figures from model/loop.py on them; not yet from a
+CI run), with the parameter sets of `make model` of the same day; model/README.md gives every figure.
+
 Block figures are from `signoff sim signoff/kaoli.toml BENCH --corner CORNER` runs made while
 designing each block; the rows marked CI are from the two-core CI run of commit 59c0417 described
 above (`signoff run signoff/kaoli.toml`).
@@ -156,7 +170,7 @@ crossing), so the lock run does not start at the loop's own equilibrium, and the
 error and centring are printed as preset figures (signoff/pending). Static codes are DC levels
 through 1 kohm, and the logic's inputs are their estimated load. The plots docs/plots/lock.png and
 docs/plots/tuning.png come from the lock and osc benches at tt in the CI run named above (made by
-their benches; `make plots` redraws them).
+their benches; `make plots` redraws them). docs/plots/agree.png is the agree bench's own plot from its tt run named in the table.
 
 Rows still unmet, and parts not built yet, are listed in signoff/pending with their reasons; CI
 prints that list.
@@ -176,9 +190,13 @@ Two commands do all the set-up and checking:
 | `make lock` | the whole loop on transistors at 3.2 GHz (typical corner; `CORNER=slow` or `fast` to change) |
 | `make test` | CI: the measurement tests, then `signoff run` on every configuration in signoff/, then signoff/pending |
 
-`make osc`, `make soa` and `make bench-NAME` run one bench at `CORNER`; `make hold CORNER=ff`
+`make osc`, `make soa` and `make bench-NAME` run one bench at `CORNER`; `make agree` runs the agree bench
+(the loop model against the whole loop on transistors after a 30 ps reference step, about 20 CPU-minutes a corner,
+outside CI) on the parameter set that `make model` committed for `CORNER`; `make hold CORNER=ff`
 runs the hold bench and sweeps the reference offset to the edges of the hold range (results in
-docs/hold.md). `make swaps` runs the
+docs/hold.md). `make model` runs the model bench's block fits at tt, slow and fast and writes the
+loop model's parameter set of each corner to tests/cases/model_<corner>.json (the model bench in CI
+re-derives it and prints param_drift_pct against it; figures in model/README.md). `make swaps` runs the
 behavioural loop at tt with its blocks swapped for their transistor cells one at a time (about an
 hour; results in model/README.md). `make plots` redraws the
 committed plots from the typical corner's runs.

@@ -1625,3 +1625,27 @@ near the shift that lock adds, and its second session stopped at 17.7 ns on a ti
 frequency by a few hundred ppm at this step size (the ring runs are tuned at 50), and the coarser
 step lost a fast edge's Newton path. Fix: none; the lock bench keeps 50 steps a cycle. Run:
 `signoff sim signoff/kaoli.toml lock --corner tt` on a worktree change, schematic, 2026-12-22.
+
+## model bench: the per-pulse fit of h read the ring near its unstable point
+What failed: the first injected runs of the model bench fitted h to the sampled loop
+theta_{k+1} = theta_k - 2 pi N h sin(theta_k - theta_0) + b with 0.5 to 10 ps rms residual, and h
+at 2.8 GHz (tt) moved from 0.65 to 0.95 % between a step of 0.3 output cycle after four pulses and
+steps of a quarter cycle each way; later, with steps of +-0.3 and a fit restricted to the stable side,
+the run at 3.2 GHz at fast ended while the ring was still leaving the unstable point and the fit had
+3 pulses to use. Cause: the ring's phase at the first pulse follows from its start and the first
+reference edge, and at every corner it sat 0.3 to 0.7 cycle behind the lock point, near the unstable
+point, which the ring leaves slowly; a step could land it there again; near that point the ring's
+phase response is flatter than a sine. Fix: the first edge 0.4 cycle later (START_SHIFT), steps of
++0.3 cycle at the third pulse and -0.3 at the seventh, and the fit keeps only the pulses within 0.3
+cycle of the lock point (modelfit.injection_fit refuses a run with fewer than 5). Run: model bench
+and make model at tt, slow and fast, 2026-12-22, schematic.
+
+## model bench: stepping vctrl inside one free-running run
+What failed: runs that stepped vctrl between levels (one operating point a band) read Kvco and the
+lock point wrong: after a 0.5 V step and 10 ns, band 14 at tt ran 3.224 GHz at 1.35 V where a run
+started at 1.319 V ran 3.234 GHz. Cause: the ring's fine-bias mirrors (20/2 um pmos diodes at tens of
+uA, with their gate capacitance) settle over some 30 ns, not the 2 ns of the cross-coupled line alone.
+Fix: every level from its own operating point, on the osc bench's sweep deck (the pulse generator's
+outputs held at the real cell's levels, KLU, vntol 1 uV, 200 iterations a gmin step, the bandgap's
+thermal nodes guided), where the real pulse generator's deck failed its operating point in about one
+run in two. Run: model bench at tt, 2026-12-22, schematic.

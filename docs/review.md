@@ -9,17 +9,17 @@ signoff/pending.
 | DR1 | centring was open-loop | The sampler (circuits/sampler.spice) and the 7-bit reference-delay trim (circuits/refdelay.spice) are built; the lock bench prints the sampler's decisions (early_first5, late_first5, early_last10, late_last10). The centring integrator (logic) and the settling run that converges the trim are pending under `logic-bench` and `model-bench`. |
 | DR2 | the lock run read the preset, not the loop | The lock bench starts its lock run at the trim of the loop's equilibrium, found by one short run of the whole deck in which the pump's net charge per cycle is fitted against the detector's offset (printed as pump_zero_in_loop_ps and trim_code); the vctrl and C1 voltage come from the preset, not from a settling run, so it still prints its spur, static error and centring from that start as spur_preset_dbc, static_error_preset_ps and centring_preset_ppm only; the rows spur, spur_mismatch and centring wait for the settling run, pending under `kaoli:spec:spur`, `kaoli:spec:spur_mismatch`, `kaoli:spec:centring`. |
 | DR3 | the injector could not inject | Steering injector on stage 1 of circuits/ring.spice; osc prints inj_shift_pct, held by the project row inj_shift (<= 0.05 %). The hold bench (benches/hold.py) gives hold_up and hold_down at every corner. |
-| DR4 | pump trim made bandwidth follow the reference | Geometric icp<4:0> in circuits/cp.spice (cp bench: icp_min_ua, icp_mid_ua, icp_max_ua). The f_ref register, the trim rule and the bandwidth rows wait for the logic and the model bench (`logic-bench`, `model-bench`). |
+| DR4 | pump trim made bandwidth follow the reference | Geometric icp<4:0> in circuits/cp.spice (cp bench: icp_min_ua, icp_mid_ua, icp_max_ua). The trim rule is model/loop.py `trim_code` (the logic copies it): from the count difference dN over Vmid -/+ 0.25 V and the f_ref register, the code whose nominal current is nearest 2 pi N w/(Kvco \|Z(jw)\|) at 2 MHz, so Icp ~ 1/(dN f_ref); tests/test_model_bench.py checks it (the same ring at 150 and 200 MHz gets the same code, twice dN half the current). The model bench (benches/model.py) applies it at 2.4, 2.8 and 3.2 GHz with dN from runs at Vmid -/+ 0.25 V and evaluates the loop with Kvco local to each lock point: rows bandwidth and phase_margin at every corner. The logic's copy and its cold starts at 150, 175 and 200 MHz wait for `logic-bench`. |
 | DR5 | lock detection blind to the injection loop | circuits/vwin.spice (vwin bench thresholds) and the slip detector in circuits/pfd.spice, which times only up or dn alone (pfd bench: slip_in_lock, slip_on_slip; project rows slip_quiet and slip_caught; lock bench: slip_in_lock, project row lock_slip_quiet). The logic cases wait for `logic-bench`. |
 | DR6 | band grid did not close | The rows range_low, range_high and band_overlap from the osc bench at every corner. The recorded sweep of f_free over temperature is pending under `temperature-sweep`. |
 | DR7 | logic could wait forever on a missing clock | Pending under `logic-bench` (watchdog, handshake time-outs, vbg_ok time-out). |
 | DR8 | worst VCE in no corner | The soa bench (row soa_vce at vdd = 2.625 V, -40 and 125 C, every corner). |
 | DR9 | power under-budgeted | The row power from the lock bench, which also prints each block's supply current (i_BLOCK_vdd_ma, i_BLOCK_vlogic_ma). |
 | DR10 | CI time | The lock bench prints run_minutes; step counts are fixed by cycles (50 a period). |
-| DR11 | per-corner parameters for the logic bench | Pending under `logic-bench` and `model-bench`. |
+| DR11 | per-corner parameters for the logic bench | `make model` writes tests/cases/model_tt.json, model_slow.json and model_fast.json from the model bench's fits (each names its generator); the model bench re-derives the set at its corner and prints param_drift_pct, the largest relative difference against the committed file: project row param_drift (<= 5 %). The logic bench that reads the sets is pending under `logic-bench`. |
 | DR12 | hold bench read theta at the wrong edge | benches/hold.py reads theta at the last ring edge before each pulse (measure.injection_phases, with its tests in tests/test_hold.py); `make hold CORNER=ff` sweeps the offset to the range's edges, recorded in docs/hold.md. |
 | DR13 | injection-on crossover misstated | A text correction in the plan; nothing to test. The model's equations (model/loop.py) use wn^2/K. |
-| DR14 | centring at 2.4 GHz unjudged | Pending under `model-bench` (settled spur at 2.4 and 3.2 GHz). |
+| DR14 | centring at 2.4 GHz unjudged | The model bench prints spur_24_dbc and spur_32_dbc: the centring loop of model/loop.py (the sampler's early/late bit, one trim step every 4096 reference cycles) run to its limit cycle with the sampler clock's offset from the injection pulse's centre measured in the bench's injected runs at that frequency and the reference delay's step measured at the corner; project row spur_low (spur_24_dbc <= -35 dBc). |
 
 ## Review of the first cut
 
@@ -31,7 +31,7 @@ signoff/pending.
 | FC4 | the ring's control current is set against vdd | The ring's V-to-I is an nmos with rppd degeneration on vss, the filter's rail; the pump's presets and vwin's window stay vss-referenced levels. Project row ring_supply from the osc bench (vdd +-10 mV at the band for 3.2 GHz, <= 1.5 %/V at every corner). |
 | FC5 | vbg_ok is a supply detector | circuits/bandgap.spice: vbg_ok is the AND of start-up released, vdd_ok (vdd above 1.85 vbg, 2.18-2.19 V rising at the corners, 1 % hysteresis), vbg above 1.30 times the core's own vbe (a replica of branch a, not referred to vdd; it holds vbg_ok low in the core's low state) and a headroom detector (vbg against the current the loop commands), then 0.5 us and the level shift to vlogic. The bandgap bench runs vdd ramps of 100 us and 1 ms and a static sweep from 1.8 to 2.7 V and prints ok_early_cases and ok_late_cases; rows vbg_ok_early and vbg_ok_late at every corner (met: 0 and 0 at tt, slow and fast), vbg_ok_early_mismatch and vbg_ok_late_mismatch over five samples at each corner (unmet, pending under `kaoli:spec:vbg_ok_late_mismatch` and `kaoli:spec:vbg_ok_early_mismatch`: vdd_ok's trip follows vbg, whose own mismatch spread and 4.5 %/V line regulation leave no window; docs/failures.md). |
 | FC6 | the lock bench tunes on another circuit | The lock bench aims each session by the preset read on its own whole deck (aim_sessions, next_aim) and exits non-zero when no session brings the ring's centring in lock within 250 ppm (CENTRING_TOLERANCE, tighter than the review's 1000 ppm) in 6 sessions, or as soon as the next aim repeats the last session at the control window's end (sessions_verdict); it prints ring_tune_error_ppm and preset_signed_ppm. It fails when the trim at the loop's equilibrium falls outside 0-127 (equilibrium_code). The offset-bias case: tests/test_lock_sessions.py on tests/cases/lock_sessions.toml, the sessions of the two-core CI run of 59c0417 replayed, and the slow deck's presets moved by an offset bias of +-6 % (must fail at the window's end) and +-2 % and 0 (must lock); a model of the readings, not a simulation. |
-| FC7 | the loop's bandwidth comes from the plan | Pending under `model-bench`. |
+| FC7 | the loop's bandwidth comes from the plan | The model bench (benches/model.py, bench `model`) measures at its corner, on the schematic: Kvco local to the lock point at 2.4, 2.8 and 3.2 GHz, h from injected runs, Icp at the trimmed code, R, C1 and C2 of circuits/filter.spice, the detector's reset delay and the trim's step; model/loop.py gives bw_mhz and pm_deg from them (rows bandwidth and phase_margin at every corner). The pump's range is not recentred (the chosen codes are printed, icp_code_*). |
 | FC8 | simulation economy and start | The lock bench starts from one stitched state at every corner (docs/failures.md); lock rows at slow and fast are pending under `kaoli:spec:lock_corners`, and the two-run form under `model-bench`. |
 | FC9 | headroom at low supply and cold is in no corner | Project row soa_headroom from the soa bench at vdd 2.375 V, -40 C at every corner (least VCE of a tail or signal npn13G2 carrying current, >= 0.3 V); the soa bench now starts at all its points with benches/start.py. |
 

@@ -73,3 +73,75 @@ with `--only` after runs were made to end 0.4 of a reference period after their 
 
 The refdelay swap stays on its stand-in in the later swaps. With every block on transistors the
 lock bench (benches/lock.py) locks at tt and slow (README).
+
+## The loop model on measured parameters (model bench)
+
+model/loop.py holds the loop's equations in two forms: the continuous-time ones of the plan
+(Gardner ch. 5: the tracking loop's open-loop gain, its crossover and phase margin) and the loop one
+reference cycle at a time, which gives the step response and the centring loop's settled spur:
+
+- at each pulse the ring's phase error theta (output radians, read just before the pulse as the hold
+  bench reads it) loses 2 pi N h sin(theta);
+- the detector compares the divided clock with ref_d, and the pump moves -Icp (theta/w0 - d) into
+  vctrl, d being the detector's zero against the injection's (the trim, and the pump's up/down
+  mismatch times the detector's reset delay);
+- over the cycle C2 shares its charge with C1 through R, and the ring runs at w0 + Kvco v2(t);
+- the centring: the sampler, clocked clks_offset after the pulse's centre, reads the sign of
+  theta + w0 clks_offset; the logic steps the reference delay's trim one code every 4096 cycles
+  towards balance, and the settled spur is 20 log10(N |df|/f_out) over its limit cycle.
+
+The pump trim that the logic copies is `trim_code`: from the count difference dN over Vmid -/+ 0.25 V
+and the f_ref register, the code whose nominal current (the pump's design law) is nearest
+2 pi N w/(Kvco |Z(jw)|) at 2 MHz with the nominal filter, so Icp ~ 1/(dN f_ref) (design review DR4).
+
+`python3 model/loop.py tests/cases/model_tt.json` prints the figures of one corner's parameter set;
+without a file it prints the plan's first-cut numbers (the constants at the top of loop.py, kept only
+as documented defaults). `make model` writes the three sets (tests/cases/model_<corner>.json, each
+naming its generator) from the model bench (benches/model.py), which CI runs at every corner; the
+bench prints param_drift_pct, the largest relative difference of the parameters it re-derives
+against the committed set (design review DR11).
+
+### Figures at each corner
+
+Block figures come from the schematic (the model bench's runs), loop figures from the model on
+them. Runs: `signoff sim signoff/kaoli.toml model --corner CORNER --out build/signoff/M_model_CORNER`
+on 2026-12-22 (the parameter sets by `make model` the same day, on the same code).
+
+| figure | tt | slow | fast | from |
+|---|---|---|---|---|
+| band at 2.4 / 2.8 / 3.2 GHz | 6 / 10 / 14 | 14 / 19 / 25 | 1 / 4 / 7 | schematic |
+| lock point vctrl at 2.4 / 2.8 / 3.2 GHz (V) | 1.165 / 1.184 / 1.248 | 1.129 / 1.342 / 1.304 | 1.038 / 1.04 / 1.143 | schematic |
+| Kvco local to the lock point (MHz/V) | 389.4 / 439 / 484.4 | 285.7 / 331.7 / 356.8 | 469.6 / 546.3 / 619.2 | schematic |
+| Kvco over Vmid -/+ 0.25 V (MHz/V) | 373.1 / 417.3 / 449.9 | 280.4 / 300.7 / 326.7 | 487.7 / 565.3 / 598.4 | schematic |
+| count difference dN | 159 / 152 / 144 | 119 / 110 / 104 | 208 / 207 / 191 | schematic |
+| icp code chosen (trim rule) | 9 / 7 / 5 | 14 / 12 / 11 | 4 / 1 / 1 | model rule |
+| Icp at the code, lock point (uA) | 31.3 / 28 / 25.34 | 35.55 / 32.02 / 30.23 | 29.06 / 24.22 / 24.22 | schematic |
+| h = K/w0, per-pulse fit (%) | 0.7497 / 0.6749 / 0.5654 | 0.5002 / 0.4235 / 0.3445 | 0.9536 / 0.8513 / 0.8323 | schematic |
+| h fit residual (ps rms) | 2.842 / 2.257 / 1.461 | 0.866 / 0.592 / 0.498 | 1.974 / 2.37 / 2.741 | schematic |
+| sampler clock against the pulse centre (ps) | -5.55 / -4.86 / -5.08 | -7.17 / -7.21 / -7 | -4.06 / -3.77 / -3.77 | schematic |
+| pulse width, drive above zero (ps) | 213.6 / 186.6 / 162.6 | 213.2 / 185 / 161.1 | 215.5 / 189.4 / 160.7 | schematic |
+| pump offset from mismatch x reset delay (ps) | -0.83 / -0.89 / -1.08 | -2.65 / -4.37 / -3.78 | -0.22 / -0.27 / -0.47 | schematic |
+| R (kohm), C1 (pF), C2 (pF) | 18 / 20.02 / 1.018 | 20.19 / 22.02 / 1.118 | 16.06 / 18.02 / 0.9175 | schematic |
+| detector reset delay (ps); trim step (ps); trim reach early / late (ps) | 724.1 / 1.067 / 67.56 / 67.39 | 1030 / 1.41 / 88.83 / 88.88 | 521.2 / 0.794 / 50.27 / 50.01 | schematic |
+| crossover at 2.4 / 2.8 / 3.2 GHz (MHz) | 2.071 / 2.087 / 2.084 | 1.913 / 1.992 / 2.021 | 2.108 / 2.049 / 2.298 | model |
+| phase margin at 2.4 / 2.8 / 3.2 GHz (deg) | 65.18 / 65.17 / 65.18 | 64.93 / 64.77 / 64.7 | 64.85 / 64.74 / 65.09 | model |
+| bw_mhz (farthest from 2 MHz), pm_deg (least) | 2.087 / 65.17 | 1.913 / 64.7 | 2.298 / 64.74 | model |
+| 30 ps step: settle to 0.3 ps (us), slips | 0.025 / 0 | 0.04 / 0 | 0.01714 / 0 | model |
+| settled spur at 2.4 / 2.8 / 3.2 GHz (dBc) | -35.78 / -37.72 / -40.82 | -39.51 / -38.94 / -39.81 | -36.92 / -35.95 / -32.4 | model |
+| centring code at 2.4 / 2.8 / 3.2 GHz (middle 64) | 63 / 62 / 60 | 59 / 59 / 58 | 63 / 64 / 64 | model |
+| param_drift_pct against tests/cases/model_<corner>.json | 0 | 0 | 0 | schematic fits |
+| run_minutes (CPU of the bench and its ngspice runs) | 6.17 | 6.8 | 14.54 |  |
+
+All seven of the model bench's rows are met at each corner (bandwidth 1.4-2.6 MHz, phase margin
+>= 55 deg, step settling <= 2 us with no slip, param_drift <= 5 %, spur_low <= -35 dBc at 2.4 GHz);
+rj_ps is not printed (the noise budget is not built). The settled spur at 2.4 GHz is closest at tt
+(-35.8 dBc), and at 3.2 GHz the model gives -32.4 dBc at fast (spur_32_dbc, no row on it; the
+specification's spur row is the lock bench's transistor figure): the sampler's clock sits 5 to 7 ps
+before the pulse's centre at every corner, which the centring turns into theta = -w0 clks_offset,
+with one trim step more in its limit cycle, and h is largest at fast.
+h comes from the per-pulse fit over +-0.3 cycle of the lock point; the ring's phase response is not a
+sine, and the fit leaves 0.5 to 2.8 ps rms (k_fit_rms); at 3.2 GHz it reads 0.5654 % at tt against
+the hold bench's 0.5318 % (three settled offsets, CI run of 59c0417). The pump codes chosen by the
+trim rule (1 to 14) sit in the lower half of the range (code 1 at fast, 3.2 GHz), and the crossover lands within
+1.913-2.298 MHz. Cost (run_minutes): 6.2 at tt and 6.8 at slow; 14.5 at fast, where the injected runs
+needed retries (the first two tries of each point failed: docs/failures.md), over the 12 aimed at.
