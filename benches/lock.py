@@ -782,13 +782,10 @@ def align_stage(s, vlogic, step_per_code):
     return trim
 
 
-def balance_and_lock(s, vlogic, step_per_code, trim, found):
-    """Pump on at trim for EQ_CYCLES, then at EQ_TRIM_STEP codes away for EQ_OTHER_CYCLES; the
-    ring's period between pulses over the last CENTRING_CYCLES at the first trim is its centring in
-    lock, which the sampler's early/late balance follows. The filter still settles from the
-    injection's start (C2 into C1), so the centring is read at the level vctrl settles to, by the
-    ring's law. Outside the tolerance the session ends; else the lock run follows at the trim of the
-    pump's zero."""
+def balance_stage(s, vlogic, found):
+    """Pump on at the trim set, EQ_CYCLES cycles: the ring's centring in lock over the last
+    CENTRING_CYCLES (found['error'], at the level vctrl settles to, by the ring's law) and the
+    sampler's balance beside it (found['balance']). Returns the stage's first reference edge."""
     s.pulse_pin("slip_clr", s.now + 20e-12)
     first = s.edge_after(s.now)
     s.run_to(first + (EQ_CYCLES - 1) * T_REF + LOW_STOP)
@@ -803,6 +800,17 @@ def balance_and_lock(s, vlogic, step_per_code, trim, found):
     clock = rising(table, "clk", 0.0)
     found["balance"] = float(np.mean(sampler_balance(ring, clock, read)))
     found["rows"] = s.rows
+    return first
+
+
+def balance_and_lock(s, vlogic, step_per_code, trim, found):
+    """Pump on at trim for EQ_CYCLES, then at EQ_TRIM_STEP codes away for EQ_OTHER_CYCLES; the
+    ring's period between pulses over the last CENTRING_CYCLES at the first trim is its centring in
+    lock, which the sampler's early/late balance follows. The filter still settles from the
+    injection's start (C2 into C1), so the centring is read at the level vctrl settles to, by the
+    ring's law. Outside the tolerance the session ends; else the lock run follows at the trim of the
+    pump's zero."""
+    first = balance_stage(s, vlogic, found)
     if not in_reach(found["error"]):
         return found
     other = trim + EQ_TRIM_STEP if trim + EQ_TRIM_STEP < TRIM_CODES else trim - EQ_TRIM_STEP
