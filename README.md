@@ -90,8 +90,30 @@ CI run (`signoff run signoff/kaoli.toml`).
 | window thresholds, high / low, rising (V) | 1.510 / 0.709 | 1.500 / 0.704 | 1.522 / 0.715 | 1.5 / 0.7 (plan) | schematic | vwin |
 | divider chain delay, ring crossing to div (ps) | 307 | 440 | 217 | | schematic | cml_div2 |
 | sampler decisions right at +-2, 5, 20 ps | 6 of 6 | 5 of 6 | 5 of 6 | 6 of 6 (plan) | schematic | sampler |
-| model against transistors after a 30 ps reference step, largest difference over 40 cycles (% of the step) | 6.83 | 3.79 | not run | <= 20 (row model_agreement; not in CI, signoff/pending) | schematic against model (make model's parameters) | `make agree`, 2026-12-22 |
+| model against transistors after a 30 ps reference step, largest difference over 40 cycles (% of the step) | 6.83 | 3.79 | 7.98 | <= 20 (row model_agreement; not in CI, signoff/pending) | schematic against model (make model's parameters) | `make agree`, 2026-12-22 |
 | behavioural loop: ref_d to div peak to peak (ps) | 0.33 | | | <= 2 | model | benches/loop_bhv.sp (tests/test_loop_bhv.py) |
+
+CI run of commit 24f073c on eight cores (`bash .ci/run` on a fresh clone with an empty HOME and
+../shared beside it, CI=true, 2026-12-22, with the agree bench's fast run beside it): SIGNOFF OPEN,
+exit 0, 40 minutes, about 220 CPU-minutes. That is 250 on all cores by /proc/stat, less the agree run.
+It is over the budget of 200, and no two-core run was made of it.
+- The model bench's rows are met at every corner, and its figures equal the hand runs in the table.
+- Lock gave settled 0.074 ps at tt and 0.742 ps at slow, and 45.02 mW at tt.
+- hold gave no value at fast, because a run stopped in the bench's own stand-in diode
+  (docs/failures.md).
+- Bench CPU-minutes at tt / slow / fast (run_minutes):
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| lock | 16.2 | 17.7 | 25.6 |
+| hold | 11.9 | 12.6 | stopped after 13.4 |
+| model | 7.5 | 7.9 | 15.0 |
+| osc | 8.7 | 8.9 | 10.7 |
+| soa (three points) | 6.0 | 9.5 | 8.8 |
+| pulsegen | 6.0 | 4.4 | 6.1 |
+| cp | 1.5 | 1.6 | 1.5 |
+
+The faults check applied the planted fault and caught it in 52 s.
 
 CI run of commit 59c0417 on two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty
 HOME and ../shared beside it, CI=true; 2026-12-22 on a machine faster than the one below, with a

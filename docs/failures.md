@@ -1649,3 +1649,13 @@ Fix: every level from its own operating point, on the osc bench's sweep deck (th
 outputs held at the real cell's levels, KLU, vntol 1 uV, 200 iterations a gmin step, the bandgap's
 thermal nodes guided), where the real pulse generator's deck failed its operating point in about one
 run in two. Run: model bench at tt, 2026-12-22, schematic.
+
+## hold: the +0.4 % run at fast stopped in the CI run of 24f073c (open)
+What failed: at fast the hold bench's +0.4 % run stopped at 36 and 81 ns on a time step too small in
+the bench's own stand-in bias diode for the window comparator (xq_ibias_vwin, an npn13G2 diode over
+rppd on the bandgap's ibias_vwin), with every retry (reltol 1e-4, gmin 1e-10), so hold_up and
+hold_down gave no value at fast. The same diode had stopped one tuning run at fast in the CI run of
+59c0417 (its retry passed). Cause: not found. The bandgap gained its vbg_ok detector (20 MOS) between
+the two runs, and that diode's thermal node is the likeliest suspect. Fix: open. A hand run with
+self-heating off on the bench's four stand-in diodes (about 0.08 mW each) was started at the stop
+(closing note). Run: CI run of 24f073c on eight cores, 2026-12-22, schematic.
