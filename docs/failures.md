@@ -1656,6 +1656,8 @@ the bench's own stand-in bias diode for the window comparator (xq_ibias_vwin, an
 rppd on the bandgap's ibias_vwin), with every retry (reltol 1e-4, gmin 1e-10), so hold_up and
 hold_down gave no value at fast. The same diode had stopped one tuning run at fast in the CI run of
 59c0417 (its retry passed). Cause: not found. The bandgap gained its vbg_ok detector (20 MOS) between
-the two runs, and that diode's thermal node is the likeliest suspect. Fix: open. A hand run with
-self-heating off on the bench's four stand-in diodes (about 0.08 mW each) was started at the stop
-(closing note). Run: CI run of 24f073c on eight cores, 2026-12-22, schematic.
+the two runs. The diode is not the cause. A hand run with self-heating off on the bench's four
+stand-in diodes failed at the same two instants (36.4 and 81.2 ns), there blamed on the first
+divider's xq12. So the run meets one numerical event at those times, whatever device ngspice names.
+Fix: open. Runs: CI run of 24f073c on eight cores, and `signoff sim signoff/kaoli.toml hold --corner
+fast` on the worktree change (not landed), 2026-12-22, schematic.
