@@ -10,9 +10,14 @@ Each raises ValueError on a missing, garbled or too short input.
 """
 
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 from scipy import optimize
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import loop  # noqa: E402
 
 
 def _finite(name, *arrays):
@@ -101,9 +106,8 @@ def injection_fit(excess, pulses, f_out, n, window=0.3):
 
 
 def filter_impedance(f, r, c1, c2):
-    s = 2j * math.pi * np.asarray(f, dtype=float)
-    series = r + 1 / (s * c1)
-    return series / (1 + s * c2 * series)
+    """The model's filter impedance (loop.filter_impedance) at frequencies f in Hz."""
+    return loop.filter_impedance(2j * math.pi * np.asarray(f, dtype=float), r, c1, c2)
 
 
 def filter_fit(freqs, z, guess=(18e3, 20e-12, 1e-12)):
