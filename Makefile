@@ -11,7 +11,7 @@ ENV := $(VENV)/.requirements
 OSDI := build/model
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: lock test unit models osc soa hold swaps plots bench-% agree model budget layout datasheet clean
+.PHONY: lock test unit models osc soa hold swaps plots bench-% agree model logic budget layout datasheet clean
 
 $(ENV): requirements.txt
 	python3 -m venv --system-site-packages $(VENV)
@@ -62,6 +62,10 @@ model: $(ENV) models
 	@for c in $(MODEL_CORNERS); do rm -f tests/cases/model_$$c.json; \
 	  MODEL_WRITE=1 $(SIM) model --corner $$c --out build/signoff/model_$$c; \
 	  test -s tests/cases/model_$$c.json || { echo "make model: no parameter set at $$c" >&2; exit 1; }; done
+
+# the logic's bench around the loop model and its reset test, built in build/logic
+logic: $(ENV)
+	env -u SIGNOFF_DIR python3 benches/logic.py
 
 budget layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

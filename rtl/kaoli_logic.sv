@@ -114,13 +114,14 @@ module kaoli_logic (
     .done(window_done), .timeout(window_timeout), .result(window_count)
   );
 
-  logic check_clear, slip_clear_request, slip_event, vwin_outside, vwin_exit;
+  logic check_clear, slip_clear_request, slip_event, slip_count_en, vwin_outside, vwin_exit;
   logic pair_near, pair_clean, pair_off;
 
   lock_check checks (
     .clk(clk_logic), .rst_ni(rst_logic_n), .clear(check_clear),
     .window_done(window_done), .window_count(window_count),
     .slip_s(slip_s), .slip_clear_request(slip_clear_request), .slip_count_clear(lol_clear),
+    .slip_count_en(slip_count_en),
     .vwin_hi_s(vwin_hi_s), .vwin_lo_s(vwin_lo_s),
     .slip_clr(slip_clr), .slip_event(slip_event), .slips(slips),
     .vwin_outside(vwin_outside), .vwin_exit(vwin_exit),
@@ -138,7 +139,7 @@ module kaoli_logic (
     .window_start(window_start), .window_settle(window_settle),
     .slip_event(slip_event), .slip_clr(slip_clr), .vwin_outside(vwin_outside),
     .vwin_exit(vwin_exit), .pair_near(pair_near), .pair_clean(pair_clean), .pair_off(pair_off),
-    .check_clear(check_clear), .slip_clear_request(slip_clear_request),
+    .check_clear(check_clear), .slip_clear_request(slip_clear_request), .slip_count_en(slip_count_en),
     .state(state), .band(band), .icp(icp), .preset(preset), .trk_en(trk_en),
     .inj_en(inj_en_q), .div_rst_n(div_rst_n), .lock(lock_q), .lol(lol), .fail(fail),
     .cause(cause)

@@ -9,6 +9,7 @@ module lock_check (
   input  logic        slip_s,
   input  logic        slip_clear_request,
   input  logic        slip_count_clear,
+  input  logic        slip_count_en,
   input  logic        vwin_hi_s,
   input  logic        vwin_lo_s,
   output logic        slip_clr,
@@ -29,14 +30,15 @@ module lock_check (
   logic       near_prev_q, good_prev_q, off_prev_q;
   logic       near, good, off;
 
-  // slips: count each rising flag, then hold slip_clr until the flag reads low or 16 cycles pass
+  // slips: count each rising flag in INJECT, LOCKED and MANUAL (acquisition slips by design), then
+  // hold slip_clr until the flag reads low or 16 cycles pass
   assign slip_event = slip_s && !slip_prev_q;
 
   always_comb begin
     slips_d = slips_q;
     if (slip_count_clear)
       slips_d = '0;
-    else if (slip_event && slips_q != 5'd31)
+    else if (slip_event && slip_count_en && slips_q != 5'd31)
       slips_d = slips_q + 5'd1;
 
     slip_clr_d   = slip_clr_q;

@@ -34,6 +34,7 @@ module sequencer (
   input  logic        pair_off,
   output logic        check_clear,
   output logic        slip_clear_request,
+  output logic        slip_count_en,
 
   output logic [3:0]  state,
   output logic [4:0]  band,
@@ -426,6 +427,7 @@ module sequencer (
     end
   end
 
+  assign slip_count_en = state_q == INJECT || state_q == LOCKED || state_q == MANUAL;
   assign state     = state_q;
   assign band      = band_q;
   assign icp       = icp_q;
