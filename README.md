@@ -10,8 +10,11 @@ injection's own zero. Analog supply 2.5 V, logic 1.2 V, each +-5 %, -40 to 125 C
 
 The circuits are hand-written SPICE on the kit's devices (circuits/, one block a file), the
 benches plain ngspice decks and Python scripts (benches/), and the behavioural loop a set of
-Verilog-A and XSPICE stand-ins (model/). The start-up and trim logic (SystemVerilog) is not
-built yet; control codes come from the benches as DC levels through 1 kohm, standing in for the logic's outputs.
+Verilog-A and XSPICE stand-ins (model/). The start-up, trim and lock-detection logic is
+synthesisable SystemVerilog (rtl/, top module kaoli_logic; registers and start-up in
+docs/registers.md), checked by a Verilator testbench closed around a loop model (tb/). In the
+transistor benches the control codes are still DC levels through 1 kohm, standing in for the
+logic's outputs.
 
 ## Block diagram
 
@@ -92,6 +95,9 @@ CI run (`signoff run signoff/kaoli.toml`).
 | sampler decisions right at +-2, 5, 20 ps | 6 of 6 | 5 of 6 | 5 of 6 | 6 of 6 (plan) | schematic | sampler |
 | model against transistors after a 30 ps reference step, largest difference over 40 cycles (% of the step) | 6.83 | 3.79 | 7.98 | <= 20 (row model_agreement; not in CI, signoff/pending) | schematic against model (make model's parameters) | `make agree`, 2026-12-22 |
 | behavioural loop: ref_d to div peak to peak (ps) | 0.33 | | | <= 2 | model | benches/loop_bhv.sp (tests/test_loop_bhv.py) |
+| logic bench: failed checks over 18 cases (130 checks) | 0 | | | 0 (row logic_bench) | RTL around the loop model on each corner's parameter set | logic (no corners), 2026-12-23 |
+| logic reset test: unknown output bits after reset | 0 | | | 0 (row logic_reset) | RTL, Icarus | logic (no corners), 2026-12-23 |
+| logic: enable to LOCKED at 200 MHz (us) | 265.98 | | | | RTL around the loop model (tt set) | logic, 2026-12-23 |
 
 CI run of commit 24f073c on eight cores (`bash .ci/run` on a fresh clone with an empty HOME and
 ../shared beside it, CI=true, 2026-12-22, with the agree bench's fast run beside it): SIGNOFF OPEN,
@@ -201,7 +207,10 @@ Planted faults (tests/faults/, each a patch that signoff applies to a copy of th
 that the benches catch a designer's slip. pfd_slip_timer_polarity puts dn's complement on the up
 slip timer's second switch, so a real slip never sets the flag; the pfd bench's row slip_caught
 reads 0 at tt, slow and fast with it (hand runs of `signoff sim signoff/kaoli.toml pfd` on the
-patched schematic, 2026-12-22) and 1 without it.
+patched schematic, 2026-12-22) and 1 without it. logic_watchdog_on_logic_clock leaves inj_en and
+lock to the sequencer on clk_logic instead of gating them with the watchdog's flag at the outputs;
+with the reference stopped clk_logic stops too, and the logic bench's stopped_reference case fails
+three checks (hand run of benches/logic.py on the patched copy, 2026-12-23).
 
 ## Use
 
@@ -212,7 +221,8 @@ Two commands do all the set-up and checking:
 | `make lock` | the whole loop on transistors at 3.2 GHz (typical corner; `CORNER=slow` or `fast` to change) |
 | `make test` | CI: the measurement tests, then `signoff run` on every configuration in signoff/, then signoff/pending |
 
-`make osc`, `make soa` and `make bench-NAME` run one bench at `CORNER`; `make agree` runs the agree bench
+`make osc`, `make soa` and `make bench-NAME` run one bench at `CORNER`; `make logic` runs the
+logic's Verilator testbench and its Icarus reset test in build/logic (about half a CPU-minute); `make agree` runs the agree bench
 (the loop model against the whole loop on transistors after a 30 ps reference step, about 20 CPU-minutes a corner,
 outside CI) on the parameter set that `make model` committed for `CORNER`; `make hold CORNER=ff`
 runs the hold bench and sweeps the reference offset to the edges of the hold range (results in
@@ -223,12 +233,12 @@ behavioural loop at tt with its blocks swapped for their transistor cells one at
 hour; results in model/README.md). `make plots` redraws the
 committed plots from the typical corner's runs.
 
-The project needs ngspice 45, OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with its
+The project needs ngspice 45, OpenVAF, Verilator 5, Icarus Verilog 13, a C++ compiler, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with its
 venv module, and `signoff`, the sign-off command installed on the design machines. Each make
 target builds what it needs on a fresh clone: a Python environment in build/venv from
 requirements.txt (pinned numpy, scipy, matplotlib and pytest; the Python Control Systems Library
 is not needed) and the behavioural models compiled by OpenVAF into build/model. `.ci/run`
-installs the system packages (make, rsync, python3-venv) and calls `make test`. The lock bench
+installs the system packages (make, rsync, g++, python3-venv) and calls `make test`. The lock bench
 prints its stage as it goes (which run, how many of how many, its step count) on stderr. `signoff run` judges every row of the specification; the last line of its output is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
@@ -238,6 +248,7 @@ the pending list.
 | file | contents |
 |---|---|
 | docs/blocks.md | ports, connections and control codes |
+| docs/registers.md | the logic's ports, register map and start-up sequence |
 | docs/review.md | coverage of the design reviews: DR1-DR14, the first-cut review FC1-FC9 and the second review's five cases |
 | docs/failures.md | each design failure met: what failed, cause, fix, run |
 | signoff/pending | what is not met or not built, with reasons |

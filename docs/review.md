@@ -6,17 +6,17 @@ signoff/pending.
 
 | item | fault | covered by |
 |---|---|---|
-| DR1 | centring was open-loop | The sampler (circuits/sampler.spice) and the 7-bit reference-delay trim (circuits/refdelay.spice) are built; the lock bench prints the sampler's decisions (early_first5, late_first5, early_last10, late_last10). The centring integrator (logic) and the settling run that converges the trim are pending under `logic-bench` and `model-bench`. |
+| DR1 | centring was open-loop | The sampler (circuits/sampler.spice) and the 7-bit reference-delay trim (circuits/refdelay.spice) are built; the lock bench prints the sampler's decisions (early_first5, late_first5, early_last10, late_last10). The centring integrator is rtl/centring.sv (one trim step every 4096 reference cycles towards the sampler's balance); the logic bench's cold starts check that it settles within two codes of the model's balance (row logic_bench). |
 | DR2 | the lock run read the preset, not the loop | The lock bench starts its lock run at the trim of the loop's equilibrium, found by one short run of the whole deck in which the pump's net charge per cycle is fitted against the detector's offset (printed as pump_zero_in_loop_ps and trim_code); the vctrl and C1 voltage come from the preset, not from a settling run, so it still prints its spur, static error and centring from that start as spur_preset_dbc, static_error_preset_ps and centring_preset_ppm only; the rows spur, spur_mismatch and centring wait for the settling run, pending under `kaoli:spec:spur`, `kaoli:spec:spur_mismatch`, `kaoli:spec:centring`. |
 | DR3 | the injector could not inject | Steering injector on stage 1 of circuits/ring.spice; osc prints inj_shift_pct, held by the project row inj_shift (<= 0.05 %). The hold bench (benches/hold.py) gives hold_up and hold_down at every corner. |
-| DR4 | pump trim made bandwidth follow the reference | Geometric icp<4:0> in circuits/cp.spice (cp bench: icp_min_ua, icp_mid_ua, icp_max_ua). The trim rule is model/loop.py `trim_code` (the logic copies it): from the count difference dN over Vmid -/+ 0.25 V and the f_ref register, the code whose nominal current is nearest 2 pi N w/(Kvco \|Z(jw)\|) at 2 MHz, so Icp ~ 1/(dN f_ref); tests/test_model_bench.py checks it (the same ring at 150 and 200 MHz gets the same code, twice dN half the current). The model bench (benches/model.py) applies it at 2.4, 2.8 and 3.2 GHz with dN from runs at Vmid -/+ 0.25 V and evaluates the loop with Kvco local to each lock point: rows bandwidth and phase_margin at every corner. The logic's copy and its cold starts at 150, 175 and 200 MHz wait for `logic-bench`. |
-| DR5 | lock detection blind to the injection loop | circuits/vwin.spice (vwin bench thresholds) and the slip detector in circuits/pfd.spice, which times only up or dn alone (pfd bench: slip_in_lock, slip_on_slip; project rows slip_quiet and slip_caught; lock bench: slip_in_lock, project row lock_slip_quiet). The logic cases wait for `logic-bench`. |
+| DR4 | pump trim made bandwidth follow the reference | Geometric icp<4:0> in circuits/cp.spice (cp bench: icp_min_ua, icp_mid_ua, icp_max_ua). The trim rule is model/loop.py `trim_code`: from the count difference dN over Vmid -/+ 0.25 V and the f_ref register, the code whose nominal current is nearest 2 pi N w/(Kvco \|Z(jw)\|) at 2 MHz, so Icp ~ 1/(dN f_ref); tests/test_model_bench.py checks it. The logic copies it as 31 thresholds on dN x f_ref (rtl/icp_trim.sv). The model bench applies the rule at 2.4, 2.8 and 3.2 GHz with Kvco local to each lock point: rows bandwidth and phase_margin at every corner. The logic bench (row logic_bench) cold-starts the logic at 150, 175 and 200 MHz on each corner's parameter set and checks the code it picks against the rule on the model's own dN (within one code). |
+| DR5 | lock detection blind to the injection loop | circuits/vwin.spice (vwin bench thresholds) and the slip detector in circuits/pfd.spice, which times only up or dn alone (pfd bench: slip_in_lock, slip_on_slip; project rows slip_quiet and slip_caught; lock bench: slip_in_lock, project row lock_slip_quiet). The logic asserts lock in INJECT only with vctrl inside the window and no slip, and drops it on a slip or a window exit (rtl/lock_check.sv, rtl/sequencer.sv). Logic bench cases slip (a one-cycle phase kick: lol set, relock) and drift (1.5 % over 205 us followed without loss of lock), row logic_bench. |
 | DR6 | band grid did not close | The rows range_low, range_high and band_overlap from the osc bench at every corner. The recorded sweep of f_free over temperature is pending under `temperature-sweep`. |
-| DR7 | logic could wait forever on a missing clock | Pending under `logic-bench` (watchdog, handshake time-outs, vbg_ok time-out). |
+| DR7 | logic could wait forever on a missing clock | rtl/: the reference watchdog on div/2 forces inj_en and lock low at the outputs (rtl/kaoli_logic.sv), every count window's handshake with the div/2 domain has a 64-cycle time-out to FAIL cause 2, BIAS has a 65536-cycle time-out to FAIL cause 1, FAIL retries on a control write, and every domain has an asynchronous-assert reset synchroniser. Logic bench cases stopped_reference (inj_en and lock low 15.5 div/2 cycles after the last reference edge), missing_divider and no_bias, row logic_bench; the planted fault logic_watchdog_on_logic_clock (gating moved onto clk_logic) is caught by the same row. Icarus reset test, row logic_reset. |
 | DR8 | worst VCE in no corner | The soa bench (row soa_vce at vdd = 2.625 V, -40 and 125 C, every corner). |
 | DR9 | power under-budgeted | The row power from the lock bench, which also prints each block's supply current (i_BLOCK_vdd_ma, i_BLOCK_vlogic_ma). |
 | DR10 | CI time | The lock bench prints run_minutes; step counts are fixed by cycles (50 a period). |
-| DR11 | per-corner parameters for the logic bench | `make model` writes tests/cases/model_tt.json, model_slow.json and model_fast.json from the model bench's fits (each names its generator); the model bench re-derives the set at its corner and prints param_drift_pct, the largest relative difference against the committed file: project row param_drift (<= 5 %). The logic bench that reads the sets is pending under `logic-bench`. |
+| DR11 | per-corner parameters for the logic bench | `make model` writes tests/cases/model_tt.json, model_slow.json and model_fast.json from the model bench's fits (each names its generator); the model bench re-derives the set at its corner and prints param_drift_pct, the largest relative difference against the committed file: project row param_drift (<= 5 %). The logic bench (benches/logic.py, no corners) reads all three sets and runs its cold starts on each, row logic_bench. |
 | DR12 | hold bench read theta at the wrong edge | benches/hold.py reads theta at the last ring edge before each pulse (measure.injection_phases, with its tests in tests/test_hold.py); `make hold CORNER=ff` sweeps the offset to the range's edges, recorded in docs/hold.md. |
 | DR13 | injection-on crossover misstated | A text correction in the plan; nothing to test. The model's equations (model/loop.py) use wn^2/K. |
 | DR14 | centring at 2.4 GHz unjudged | The model bench prints spur_24_dbc and spur_32_dbc: the centring loop of model/loop.py (the sampler's early/late bit, one trim step every 4096 reference cycles) run to its limit cycle with the sampler clock's offset from the injection pulse's centre measured in the bench's injected runs at that frequency and the reference delay's step measured at the corner; project row spur_low (spur_24_dbc <= -35 dBc). |
@@ -47,7 +47,7 @@ docs/).
 | Warming from -40 C to 125 C in lock moves vctrl past the inner window (0.7-1.5 V) when the fine range is 7 % over 0.6-1.6 V, so the logic drops lock while the interface runs. | serious | Open. The inner window must hold half a band step plus the whole temperature and supply drift each way; the ring's drift at fixed codes and its fine range set the window. Listed. | Pending keys temperature-sweep and drift-model-case. |
 | Centring balances the sampler's zero, not the injection's; a 10 ps offset between them gives a spur near -33 dBc, and no bench joins ring, pulse generator and sampler. | serious | Open. Listed until a bench measures the sampler's switching point against the injection's null at every corner and the model carries it. | Pending key sampler-null-bench. |
 | Five trim bits at 1.5 ps reach only +-23 ps, while the pulse centre alone moves 26 ps between 3.2 and 2.4 GHz and the path mismatch over corners adds about 45 ps. | serious | The reference delay trim has 7 bits of about 1 ps (monotonic by construction: code k switches k equal units). Its reach is +-64 ps at tt and +-47 ps at fast, still short of the 71 ps each way that the case needs. An eighth bit is the next step. Listed. | Rows trim_step, trim_monotonic, trim_reach_early, trim_reach_late (refdelay bench). |
-| The reference watchdog samples ref/4 exactly twice a div/2 period, so in about half of start-ups a rising/falling skew hides every falling toggle and the watchdog clears lock with a healthy reference. | serious | The watchdog will observe a slower toggle (ref/16) through a synchroniser, so each level spans four samples. The logic is not built yet. | Pending key logic-bench. |
+| The reference watchdog samples ref/4 exactly twice a div/2 period, so in about half of start-ups a rising/falling skew hides every falling toggle and the watchdog clears lock with a healthy reference. | serious | The watchdog observes a ref/16 toggle through the two-flop synchroniser (rtl/watchdog.sv), so each level spans four div/2 samples. | The fix is in the RTL and is not shown by a test: the logic bench simulates without delays, so a sample never falls on a toggle's edge, and the same bench passed with the watchdog moved back to ref/4 (hand run on a copy, 2026-12-23). The bench's stopped_reference case shows that the watchdog fires on a stopped reference (row logic_bench). |
 
 ## Review of the ring-level landing
 
