@@ -1661,3 +1661,17 @@ stand-in diodes failed at the same two instants (36.4 and 81.2 ns), there blamed
 divider's xq12. So the run meets one numerical event at those times, whatever device ngspice names.
 Fix: open. Runs: CI run of 24f073c on eight cores, and `signoff sim signoff/kaoli.toml hold --corner
 fast` on the worktree change (not landed), 2026-12-22, schematic.
+
+## lock: the logic through d_cosim made the session longer and left the slip flag high
+What failed: with kaoli_logic in Icarus through d_cosim driving every code line through a kit
+sg13g2_inv_1 (46 MOS more) and the bench setting the codes over the register bus in manual mode,
+the lock bench at tt took 58587 steps and 33.4 CPU-minutes (31.5 ms a step) where the same bench
+without the logic took 43875 steps and 25.4 CPU-minutes (30.6 ms a step) on the same machine, and
+slip_in_lock read 1 at tt and at slow (row lock_slip_quiet) with the logic's slip count at 0. The
+other figures held: settled 0.016 ps at tt and 0.666 ps at slow, power 45.02 and 39.73 mW,
+count_errors 0. Cause: each register write lands on a clk_logic edge, up to four reference cycles
+after the bench asks for it, so every stage waits for its landing (session end 43200 to 54400
+steps). The slip flag is not traced; the bench no longer pulses slip_clr itself, and the logic's
+own slip handling did not clear it. Fix: open; not landed.
+Runs: `signoff sim signoff/kaoli.toml lock` at tt and slow on the working tree, 2026-12-23, schematic,
+two runs beside other work on an eight-core machine.
