@@ -99,6 +99,14 @@ CI run (`signoff run signoff/kaoli.toml`).
 | logic reset test: unknown output bits after reset | 0 | | | 0 (row logic_reset) | RTL, Icarus | logic (no corners), 2026-12-23 |
 | logic: enable to LOCKED at 200 MHz (us) | 265.98 | | | | RTL around the loop model (tt set) | logic, 2026-12-23 |
 
+A clean-clone CI run of commit f58249a on eight cores (`bash .ci/run`, empty HOME, ../shared beside
+it, CI=true, 2026-12-23, with another lock run beside it for its first half) was stopped by its own
+time-outs: on this machine a step costs about twice what it cost in the run below, and model at fast
+(30 minutes), hold at fast (40) and lock at slow and fast (40) ran out. It gave model 18.3 / 19.3,
+osc 20.8 / 23.1 / 29.8, hold 30.2 / 33.3 and lock 33.8 CPU-minutes at tt / slow (/ fast), with the
+same lock at tt as before (settled 0.074 ps, 45.02 mW). The time-outs are now 60 minutes for osc,
+hold and model and 80 for lock, and signoff/pending (bench-economy) keeps the cost as unmet.
+
 CI run of commit 24f073c on eight cores (`bash .ci/run` on a fresh clone with an empty HOME and
 ../shared beside it, CI=true, 2026-12-22, with the agree bench's fast run beside it): SIGNOFF OPEN,
 exit 0, 40 minutes, about 220 CPU-minutes. That is 250 on all cores by /proc/stat, less the agree run.
