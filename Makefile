@@ -11,7 +11,7 @@ ENV := $(VENV)/.requirements
 OSDI := build/model
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: lock test unit models osc soa hold swaps plots bench-% agree model logic budget layout datasheet clean
+.PHONY: lock test unit models osc soa hold swaps plots bench-% agree model lock-cases logic budget layout datasheet clean
 
 $(ENV): requirements.txt
 	python3 -m venv --system-site-packages $(VENV)
@@ -62,6 +62,14 @@ model: $(ENV) models
 	@for c in $(MODEL_CORNERS); do rm -f tests/cases/model_$$c.json; \
 	  MODEL_WRITE=1 $(SIM) model --corner $$c --out build/signoff/model_$$c; \
 	  test -s tests/cases/model_$$c.json || { echo "make model: no parameter set at $$c" >&2; exit 1; }; done
+
+# where the detector's zero and the sampler's clock sit against the injection's null on transistors,
+# tests/cases/lock_<corner>.json for the logic bench (naming its generator); the lock bench re-derives
+# them in CI and prints cases_drift_ps against the committed file
+lock-cases: $(ENV)
+	@for c in $(MODEL_CORNERS); do rm -f tests/cases/lock_$$c.json; \
+	  LOCK_WRITE=1 $(SIM) lock --corner $$c --out build/signoff/lock_$$c; \
+	  test -s tests/cases/lock_$$c.json || { echo "make lock-cases: no placement at $$c" >&2; exit 1; }; done
 
 # the logic's bench around the loop model and its reset test, built in build/logic
 logic: $(ENV)

@@ -107,11 +107,11 @@ def step_session(header, netlist, folder, top, meters, bits, state, vctrl, vlogi
     s = lock.Session(text, folder, name, vlogic, lock.REF_START + cycles * lock.T_REF, meters, bits)
     found = {}
     try:
-        found["preset"] = lock.preset_stage(s, vlogic)
+        found["preset"], found["preset_balance"], found["preset_detector"] = lock.preset_stage(s, vlogic)
         found["rows"] = s.rows
         if not lock.in_reach(found["preset"] + shift):
             return found
-        trim = lock.align_stage(s, vlogic, step_per_code)
+        trim, _ = lock.align_stage(s, vlogic, step_per_code)
         s.run_to(s.edge_after(s.now) + lock.LOW_STOP)
         s.set_pins({**lock.trim_bits(trim), "trk_en": 1}, s.now + 20e-12)
         lock.balance_stage(s, vlogic, found)

@@ -40,6 +40,7 @@ with the ring about 0.24 % slow, where the trim at the pump's zero falls outside
 static error and centring keep the *_preset_* names.
 """
 
+import json
 import os
 import re
 import subprocess
@@ -653,14 +654,38 @@ def session_end(preset_cycles):
 
 
 def preset_stage(s, vlogic):
-    """Injection and pump off, reference running: the ring's signed error over one whole cycle."""
+    """Injection and pump off, reference running: the ring's signed error over one whole cycle, and
+    at the second reference edge the sampler's balance and the detector's offset (divided clock less
+    delayed reference), which ALIGN's search works from."""
     s.run_to(REF_START + 2 * T_REF + HIGH_STOP)
-    table = s.table(("ref", "ring"))
+    table = s.table()
     ref = rising(table, "ref", vlogic / 2)
     ring = rising(table, "ring", 0.0)
     if len(ref) < 3:
         raise measure.MeasureError("preset: the reference did not reach the deck")
-    return T_OUT / mean_period(ring, ref[1], ref[2]) - 1
+    balance = sampler_balance(ring, rising(table, "clk", 0.0), ref[1:2])[0]
+    refd, offsets = detector_offsets(table, vlogic, s.now)
+    after = np.nonzero(refd > ref[1])[0]
+    if len(after) == 0:
+        raise measure.MeasureError("preset: no delayed reference edge after the second reference edge")
+    return T_OUT / mean_period(ring, ref[1], ref[2]) - 1, balance, offsets[after[0]]
+
+
+def align_code(balance, detector, step_per_code, codes=TRIM_CODES, nominal=TRIM_NOMINAL):
+    """The trim at which ALIGN's search ends, from one reading with injection and pump off at the
+    nominal trim: the sampler's balance and the detector's offset there.
+
+    Tracking moves the ring by the detector's offset, so the balance becomes balance + detector; a
+    code more moves the ring one step later and the balance one step down. The search keeps each
+    bit, most significant first, while the sampler reads early (balance above zero), as rtl/ does.
+    """
+    tracked = balance + detector
+    code = 0
+    for bit in reversed(range(int(np.log2(codes)))):
+        trial = code | (1 << bit)
+        if wrap(tracked - (trial - nominal) * step_per_code, T_OUT) > 0:
+            code = trial
+    return code
 
 
 def in_reach(error):
@@ -746,11 +771,11 @@ def run_session(header, netlist, folder, top, meters, bits, state, vctrl, vlogic
     s = Session(text, folder, name, vlogic, session_end(2), meters, bits)
     found = {}
     try:
-        found["preset"] = preset_stage(s, vlogic)
+        found["preset"], found["preset_balance"], found["preset_detector"] = preset_stage(s, vlogic)
         found["rows"] = s.rows
         if not in_reach(found["preset"] + shift):
             return found
-        trim = align_stage(s, vlogic, step_per_code)
+        trim, found["null"] = align_stage(s, vlogic, step_per_code)
         # one reference edge at the new place first, so that the detector meets the pump's enable
         # with its edges paired (a pending down pulse gave 0.5 pC and -23 mV of vctrl at slow)
         s.run_to(s.edge_after(s.now) + LOW_STOP)
@@ -766,7 +791,8 @@ def align_stage(s, vlogic, step_per_code):
     pieces at stops inside both levels. Returns the balance's first trim, which centres the rest."""
     s.set_pins({"inj_en": 1}, s.now + 20e-12)
     s.run_to(s.edge_after(s.now) + (SHIFT_AFTER - 1) * T_REF + HIGH_STOP)
-    refd, offsets = detector_offsets(s.table(), vlogic, s.now)
+    table = s.table()
+    refd, offsets = detector_offsets(table, vlogic, s.now)
     if len(offsets) < 3:
         raise measure.MeasureError("no divided clock at the phase detector in the alignment")
     s_align = wrap(offsets[-1], T_REF)
@@ -775,11 +801,20 @@ def align_stage(s, vlogic, step_per_code):
     # range; the trim at the pump's zero, found from it, is refused outside the range, never clipped
     trim = TRIM_NOMINAL + int(round((s_align - k * T_OUT) / step_per_code))
     trim = min(max(trim, 0), TRIM_CODES - 1)
+
+    # where the ring settles against the detector and the sampler, read from the last three pulses
+    residues = [wrap(offsets[-1], T_OUT) + wrap(x - offsets[-1], T_OUT) for x in offsets[-3:]]
+    settled = settled_level(residues, most=T_OUT / 4)
+    ref = rising(table, "ref", vlogic / 2)
+    edge = ref[ref < s.now - T_REF / 2][-1]
+    balance = sampler_balance(rising(table, "ring", 0.0), rising(table, "clk", 0.0), [edge])[0]
+    null = {"detector": settled, "sampler": balance - (settled - residues[-1])}
+
     for n, piece in enumerate(shift_pieces(k)):
         if n:
             s.run_to(s.next_stop())
         s.move_reference(piece * T_OUT)
-    return trim
+    return trim, null
 
 
 def balance_stage(s, vlogic, found):
@@ -858,6 +893,23 @@ def balance_and_lock(s, vlogic, step_per_code, trim, found):
     found["table"] = s.table(NAMES + ("pump",) + tuple(f"{sup}_{b}" for b, sup in s.meters), data="lock.txt")
     found["rows"] = s.rows
     return found
+
+
+def write_cases(corner, null, step_per_code):
+    """With LOCK_WRITE=1, tests/cases/lock_<corner>.json for the logic bench's loop model: where the
+    detector's zero and the sampler's clock sit against the injection's null on transistors; else
+    the difference against the committed set is printed."""
+    path = Path(__file__).resolve().parent.parent / "tests" / "cases" / f"lock_{corner}.json"
+    found = {"detector_zero_s": -null["detector"], "sampler_offset_s": null["sampler"], "trim_step_s": step_per_code}
+    if os.environ.get("LOCK_WRITE") == "1":
+        text = {"generator": f"make lock-cases: benches/lock.py (LOCK_WRITE=1 signoff sim signoff/kaoli.toml lock "
+                             f"--corner {corner}), {time.strftime('%Y-%m-%d')}, schematic", "corner": corner, **found}
+        path.write_text(json.dumps(text, indent=1) + "\n")
+        print(f"lock: wrote {path}", file=sys.stderr)
+    elif path.exists():
+        committed = json.loads(path.read_text())
+        drift = max(abs(found[key] - committed[key]) for key in ("detector_zero_s", "sampler_offset_s"))
+        print(f"cases_drift_ps = {drift * 1e12:.2f}")
 
 
 def main():
@@ -964,6 +1016,13 @@ def main():
     cycle_offsets, cycle_charges = cycle_corrections(edges, refd, offsets, t, i)
     wrong = measure.wrong_corrections(cycle_offsets, cycle_charges, WRONG_LEAST)
 
+    # INJECT's first trim: the logic's ALIGN leaves the trim at its reset code
+    null = found["null"]
+    inject_trim = TRIM_NOMINAL
+    inject_offset = wrap(null["detector"] - (inject_trim - TRIM_NOMINAL) * step_per_code, T_OUT)
+    search_trim = align_code(found["preset_balance"], found["preset_detector"], step_per_code)
+    write_cases(corner, null, step_per_code)
+
     print(f"settled_ps = {settled * 1e12:.3f}")
     print(f"phase_error_ps = {abs(phase_error) * 1e12:.1f}")
     print(f"power_mw = {power * 1e3:.2f}")
@@ -991,6 +1050,14 @@ def main():
     print(f"balance_centring_signed_ppm = {found['error'] * 1e6:.0f}")
     print(f"balance_sampler_ps = {found['balance'] * 1e12:.2f}")
     print(f"first_balance_centring_signed_ppm = {first_read * 1e6:.0f}")
+    print(f"inject_offset_ps = {abs(inject_offset) * 1e12:.2f}")
+    print(f"inject_offset_signed_ps = {inject_offset * 1e12:.2f}")
+    print(f"inject_trim_code = {inject_trim}")
+    print(f"align_search_code = {search_trim}")
+    print(f"null_detector_ps = {null['detector'] * 1e12:.2f}")
+    print(f"null_sampler_ps = {null['sampler'] * 1e12:.2f}")
+    print(f"preset_sampler_ps = {found['preset_balance'] * 1e12:.2f}")
+    print(f"preset_detector_ps = {found['preset_detector'] * 1e12:.2f}")
     print(f"trim_code = {found['trim']}")
     print(f"trim_centred_code = {found['trim_centred']}")
     print(f"pump_zero_in_loop_ps = {found['zero'] * 1e12:.2f}")

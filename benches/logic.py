@@ -2,9 +2,11 @@
 """logic: kaoli_logic in Verilator closed around the loop model (tb/logic_tb.cpp), then its Icarus reset test.
 
 The harness reads each corner's parameter set (tests/cases/model_<corner>.json, written by `make model`)
-flattened here into key = value lines, with the nominal filter of the pump trim from model/loop.py.
-Prints failures (failed checks over all cases) and reset_unknowns. A failed build or run, or an output
-that does not parse, exits non-zero.
+flattened here into key = value lines, with the nominal filter of the pump trim from model/loop.py and,
+under transistors.*, where the lock bench found the detector's zero and the sampler's clock
+(tests/cases/lock_<corner>.json, written with LOCK_WRITE=1). Prints failures (failed checks over all
+cases), measured_zero_failures (those of the cold starts with the transistors' placement) and
+reset_unknowns. A failed build or run, or an output that does not parse, exits non-zero.
 """
 
 import json
@@ -30,6 +32,7 @@ CASE = re.compile(r"^case (\w+)$")
 CASE_END = re.compile(r"^case (\w+): (PASS|FAIL)$")
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)$")
 VERDICT = re.compile(r"^logic bench: (PASS|FAIL)$")
+PLACEMENT_KEYS = ("generator", "corner", "detector_zero_s", "sampler_offset_s", "trim_step_s")
 
 
 class BenchError(Exception):
@@ -56,11 +59,50 @@ def flatten(params, prefix=""):
     return lines
 
 
-def parameter_file(params):
-    """The harness's file of one corner: the parameter set and the trim rule's nominal filter."""
+def placement_lines(placement, params):
+    """transistors.* lines of the lock bench's placement at the parameter set's corner."""
+    try:
+        corner = params["corner"]
+        half_period = 0.5 / min(float(point["f_out_hz"]) for point in params["points"])
+    except (KeyError, TypeError, ValueError, ZeroDivisionError) as err:
+        raise BenchError(f"the parameter set gives no corner or output period ({err!r})") from err
+    if not isinstance(placement, dict):
+        raise BenchError("the lock bench's placement is not a table")
+    missing = [key for key in PLACEMENT_KEYS if key not in placement]
+    if missing:
+        raise BenchError(f"the lock bench's placement has no {', '.join(missing)}")
+    if placement["corner"] != corner:
+        raise BenchError(f"the lock bench's placement is of corner {placement['corner']!r}, the parameter set's "
+                         f"{corner!r}")
+    for key in PLACEMENT_KEYS[2:]:
+        value = placement[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"transistors.{key}: {value!r} is not a finite number")
+    if placement["trim_step_s"] <= 0:
+        raise BenchError("transistors.trim_step_s: the trim step must be positive")
+    if abs(placement["detector_zero_s"]) > half_period:
+        raise BenchError("transistors.detector_zero_s: not within half an output period")
+    return flatten(placement, "transistors")
+
+
+def parameter_file(params, placement):
+    """The harness's file of one corner: the parameter set, the trim rule's nominal filter and the
+    transistors' placement."""
     nominal = {"r_ohm": loop.R, "c1_f": loop.C1, "c2_f": loop.C2, "target_hz": loop.TRIM_TARGET_HZ,
                "count_gain": loop.COUNT_GAIN, "kvco_span_v": loop.KVCO_SPAN_V}
-    return "\n".join(flatten(params) + flatten(nominal, "nominal")) + "\n"
+    return "\n".join(flatten(params) + flatten(nominal, "nominal") + placement_lines(placement, params)) + "\n"
+
+
+def read_set(path):
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as err:
+        raise BenchError(f"{path.name}: {err}") from err
+
+
+def corner_file(cases, corner):
+    """The harness's file of a corner from model_<corner>.json and lock_<corner>.json in cases."""
+    return parameter_file(read_set(cases / f"model_{corner}.json"), read_set(cases / f"lock_{corner}.json"))
 
 
 def parse_harness(text):
@@ -128,9 +170,8 @@ def main():
             raise BenchError("no rtl/*.sv")
         files = []
         for corner in CORNERS:
-            params = json.loads((ROOT / "tests" / "cases" / f"model_{corner}.json").read_text())
             files.append(folder / f"model_{corner}.txt")
-            files[-1].write_text(parameter_file(params))
+            files[-1].write_text(corner_file(ROOT / "tests" / "cases", corner))
 
         run(VERILATOR + ["-Mdir", str(folder / "verilator")] + rtl
             + [str(ROOT / "tb" / "logic_tb.cpp"), str(ROOT / "tb" / "loop_model.cpp")], folder, "build")
@@ -139,6 +180,10 @@ def main():
         figures = parse_harness(harness.stdout)
         if (harness.returncode == 0) != (figures["failures"] == 0):
             raise BenchError("the harness's exit status disagrees with its verdict")
+        if "measured_zero_failures" not in figures:
+            raise BenchError("the harness printed no measured_zero_failures")
+        if not 0 <= figures["measured_zero_failures"] <= figures["failures"]:
+            raise BenchError("measured_zero_failures is not part of failures")
 
         run(["iverilog", "-g2012", "-o", str(folder / "reset_test.vvp")] + rtl + [str(ROOT / "tb" / "reset_test.sv")],
             folder, "reset_build")
@@ -147,6 +192,7 @@ def main():
         sys.exit(f"logic: {err}")
 
     print(f"failures = {int(figures.pop('failures'))}")
+    print(f"measured_zero_failures = {int(figures.pop('measured_zero_failures'))}")
     print(f"reset_unknowns = {unknowns}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

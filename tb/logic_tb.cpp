@@ -8,6 +8,7 @@
 #include <cstdio>
 #include <deque>
 #include <functional>
+#include <map>
 #include <memory>
 #include <stdexcept>
 
@@ -273,9 +274,9 @@ void print_state_times(const Bench &bench)
         }
 }
 
-void cold_start(const Corner &corner, int mhz, uint64_t seed, bool state_times)
+void cold_start(const Corner &corner, const std::string &name, int mhz, uint64_t seed, bool state_times)
 {
-    Case c(format("cold_start_%s_%d", corner.name.c_str(), mhz));
+    Case c(name);
     Bench bench(corner, mhz, seed);
     Loop &loop = bench.loop;
     bench.start();
@@ -321,6 +322,15 @@ void cold_start(const Corner &corner, int mhz, uint64_t seed, bool state_times)
                    balance));
     if (state_times)
         print_state_times(bench);
+}
+
+// the corner with its detector's zero and sampler's clock where the lock bench found them
+Corner transistor_placed(const Corner &corner)
+{
+    Corner placed = corner;
+    placed.detector_zero = corner.transistors.detector_zero;
+    placed.sampler_offset = corner.transistors.sampler_offset;
+    return placed;
 }
 
 void loss_of_lock(const Corner &corner)
@@ -655,9 +665,14 @@ int main(int argc, char **argv)
 
     try {
         uint64_t seed = 1;
+        std::map<const Corner *, uint64_t> seed_at_200;
         for (auto &corner : corners)
-            for (int mhz : {150, 175, 200})
-                cold_start(corner, mhz, seed++, &corner == &tt && mhz == 200);
+            for (int mhz : {150, 175, 200}) {
+                if (mhz == 200)
+                    seed_at_200[&corner] = seed;
+                cold_start(corner, format("cold_start_%s_%d", corner.name.c_str(), mhz), mhz, seed++,
+                           &corner == &tt && mhz == 200);
+            }
         loss_of_lock(tt);
         slip(slow);
         drift(fast);
@@ -667,6 +682,14 @@ int main(int argc, char **argv)
         registers(tt);
         no_band(tt);
         kvco_range(slow);
+
+        // cold starts with the transistors' placement, each on its corner's 200 MHz seed so that only
+        // the placement differs
+        int failures_before = totals.failures;
+        for (const Corner *corner : {&tt, &slow, &fast})
+            cold_start(transistor_placed(*corner), format("cold_start_%s_transistor_zero", corner->name.c_str()), 200,
+                       seed_at_200[corner], false);
+        std::printf("measured_zero_failures = %d\n", totals.failures - failures_before);
     } catch (const std::exception &error) {
         std::fprintf(stderr, "logic_tb: %s\n", error.what());
         return 2;

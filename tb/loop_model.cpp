@@ -92,6 +92,8 @@ Corner read_corner(const std::string &path)
     corner.trim_target = number(pairs, "nominal.target_hz");
     corner.count_gain = number(pairs, "nominal.count_gain");
     corner.kvco_span = number(pairs, "nominal.kvco_span_v");
+    corner.transistors.detector_zero = number(pairs, "transistors.detector_zero_s");
+    corner.transistors.sampler_offset = number(pairs, "transistors.sampler_offset_s");
 
     const std::string icp = "icp_vmid_a.";
     for (auto &[key, text] : pairs)
@@ -202,15 +204,22 @@ double Loop::dN(int band) const
 }
 
 // the trim where the sampler's bit balances in lock: theta read at the pulse is -w0 offset, and the
-// pump's zero puts theta after the pulse at w0 (d + d0), d = -(code - 64) trim_step
+// pump's zero puts theta after the pulse at w0 (d + d0 - z), d = -(code - 64) trim_step, z the
+// detector's zero
 double Loop::balance_code() const
 {
     double f_lock = corner.N * f_ref;
     double w0 = 2 * pi * f_lock;
     double a = 2 * pi * corner.N * h(f_lock);
-    double offset = interpolate(f_lock, point_offset);
+    double offset = sampler_offset(f_lock);
     double d0 = interpolate(f_lock, point_d0);
-    return 64 + (offset - a * std::sin(w0 * offset) / w0 + d0) / corner.trim_step;
+    double z = corner.detector_zero;
+    return 64 + (offset - a * std::sin(w0 * offset) / w0 + d0 - z) / corner.trim_step;
+}
+
+double Loop::sampler_offset(double f_ring) const
+{
+    return corner.sampler_offset.value_or(interpolate(f_ring, point_offset));
 }
 
 // a drift is taken as constant over each event's interval, which is shorter than a reference period
@@ -317,7 +326,7 @@ void Loop::pulse()
 {
     theta = std::remainder(phi, 2 * pi);
     double f_ring = f_now();
-    double offset = interpolate(f_ring, point_offset);
+    double offset = sampler_offset(f_ring);
     bool early = std::sin(theta + 2 * pi * f_ring * offset) > 0;
     schedule(t + sampler_delay, EARLY, early ? 1 : 0);
 
@@ -354,8 +363,9 @@ void Loop::handle(const Event &event)
         last_ref_edge = t;
         schedule(t + T / 2, REF_FALL);
         // the nominal delay matches the divider's path, so that the detector's zero falls where
-        // theta after the pulse is zero at the middle code (loop.py's d = 0)
-        schedule(t + divider_delay + T_out / 2 + (codes.trim - 64) * corner.trim_step, REF_D);
+        // theta after the pulse is zero at the middle code (loop.py's d = 0). A corner's detector_zero
+        // delays the reference further, as the transistors do.
+        schedule(t + divider_delay + T_out / 2 + (codes.trim - 64) * corner.trim_step + corner.detector_zero, REF_D);
         pulse();
         ++ref_index;
         schedule((ref_index + reference_phase) * T, REF_RISE, reference_generation);

@@ -3,6 +3,7 @@
 #include <cstdint>
 #include <limits>
 #include <map>
+#include <optional>
 #include <queue>
 #include <string>
 #include <vector>
@@ -11,6 +12,11 @@
 struct Point {
     double f_out, f_ref, vctrl, Kvco, h, Icp, d0, clks_offset;
     int band;
+};
+
+// the detector's zero and the sampler's clock against the injection's null, as the lock bench found them
+struct Placement {
+    double detector_zero = 0.0, sampler_offset = 0.0;
 };
 
 // one corner's parameter set, as make model measured it
@@ -24,6 +30,12 @@ struct Corner {
     // loop.py's trim rule: the nominal filter and the crossover it aims at
     double trim_R, trim_C1, trim_C2, trim_target;
     double count_gain, kvco_span;
+
+    Placement transistors;
+
+    // the model's placement: the zero on the null and the points' clks_offset, unless a case sets them
+    double detector_zero = 0.0;
+    std::optional<double> sampler_offset;
 };
 
 Corner read_corner(const std::string &path);
@@ -114,6 +126,7 @@ private:
     void pulse();
     void detector(bool up_edge, bool dn_edge);
     double offset_scale() const;
+    double sampler_offset(double f_ring) const;
     double interpolate(double f_ring, const std::vector<double> &values) const;
 
     const Corner &corner;

@@ -49,7 +49,7 @@ def test_flatten_refuses_what_the_harness_cannot_read(bad):
 
 @pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
 def test_parameter_file_of_each_committed_set(corner):
-    text = logic.parameter_file(json.loads((CASES / f"model_{corner}.json").read_text()))
+    text = logic.corner_file(CASES, corner)
     pairs = dict(line.split(" = ", 1) for line in text.splitlines())
     assert pairs["corner"] == corner
     for key in ("n", "r_ohm", "c1_f", "c2_f", "pfd_reset_s", "trim_step_s", "points.2.kvco_hz_per_v",
@@ -58,6 +58,60 @@ def test_parameter_file_of_each_committed_set(corner):
     assert float(pairs["nominal.r_ohm"]) == loop.R
     assert float(pairs["nominal.target_hz"]) == loop.TRIM_TARGET_HZ
     assert any(key.startswith("icp_vmid_a.") for key in pairs)
+    placement = json.loads((CASES / f"lock_{corner}.json").read_text())
+    assert pairs["transistors.corner"] == corner
+    for key in ("detector_zero_s", "sampler_offset_s", "trim_step_s"):
+        assert float(pairs[f"transistors.{key}"]) == placement[key]
+
+
+def sets(corner="tt"):
+    return (json.loads((CASES / f"model_{corner}.json").read_text()),
+            json.loads((CASES / f"lock_{corner}.json").read_text()))
+
+
+def test_missing_lock_file_fails(tmp_path):
+    (tmp_path / "model_tt.json").write_text((CASES / "model_tt.json").read_text())
+    with pytest.raises(logic.BenchError):
+        logic.corner_file(tmp_path, "tt")
+
+
+def test_unreadable_lock_file_fails(tmp_path):
+    (tmp_path / "model_tt.json").write_text((CASES / "model_tt.json").read_text())
+    (tmp_path / "lock_tt.json").write_text('{"corner": "tt", "detector_zero_s": ')
+    with pytest.raises(logic.BenchError):
+        logic.corner_file(tmp_path, "tt")
+
+
+@pytest.mark.parametrize("key", logic.PLACEMENT_KEYS)
+def test_lock_file_without_a_key_fails(key):
+    params, placement = sets()
+    del placement[key]
+    with pytest.raises(logic.BenchError):
+        logic.parameter_file(params, placement)
+
+
+@pytest.mark.parametrize("change", [
+    {"detector_zero_s": float("nan")},
+    {"sampler_offset_s": float("inf")},
+    {"detector_zero_s": "40 ps"},
+    {"sampler_offset_s": None},
+    {"trim_step_s": True},
+    {"trim_step_s": 0.0},
+    {"detector_zero_s": 1e-9},                                # not wrapped to half an output period
+    {"corner": "slow"},                                       # another corner's placement
+    {"generator": "two\nlines"},
+])
+def test_garbled_lock_values_fail(change):
+    params, placement = sets()
+    placement.update(change)
+    with pytest.raises(logic.BenchError):
+        logic.parameter_file(params, placement)
+
+
+def test_lock_file_that_is_not_a_table_fails():
+    params, placement = sets()
+    with pytest.raises(logic.BenchError):
+        logic.parameter_file(params, list(placement.values()))
 
 
 def test_known_output_parses():

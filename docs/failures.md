@@ -1675,3 +1675,17 @@ steps). The slip flag is not traced; the bench no longer pulses slip_clr itself,
 own slip handling did not clear it. Fix: open; not landed.
 Runs: `signoff sim signoff/kaoli.toml lock` at tt and slow on the working tree, 2026-12-23, schematic,
 two runs beside other work on an eight-core machine.
+
+## start-up: at slow INJECT began 110 ps off the injection's null and never reached LOCKED
+What failed: with the ring settled on the injection's null (injection on, pump off, trim 64) the
+divided clock reached the detector 109.5 ps before the delayed reference at slow, 29.8 ps before at
+tt and 7.1 ps after at fast. ALIGN left the trim at 64, so at slow the tracking loop had to pull the
+injected ring more than a quarter output period off its null. In the logic bench with those
+placements the slow cold start slipped about 0.1 us into every INJECT, went back to SEARCH and never
+asserted LOCKED or fail. Cause: the reference delay's fixed part moves about 1.5 times from tt to
+slow, more than the divided clock's path, and ALIGN aligned the divided clock to the delayed
+reference instead of to the injection pulse. The lock bench had always started its lock run at its
+own equilibrium trim and the logic bench had put the detector's zero on the null. Fix: see the next
+entry. Runs: `signoff sim signoff/kaoli.toml lock --corner C` at tt, slow and fast with LOCK_WRITE=1
+(tests/cases/lock_<corner>.json, rows inject_offset and logic_transistor_zero) and `make logic`,
+2026-12-23, schematic and RTL around the loop model.
