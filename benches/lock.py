@@ -18,7 +18,9 @@ levels through 1 kohm (a logic output), the logic's inputs their estimated load.
               and the next starts aimed by the presets' secant;
      align    injection on, pump off, SHIFT_AFTER cycles; the reference then moves by whole
               output periods so that the divided clock meets it (the ring keeps its locked
-              phase), and the trim centres the rest;
+              phase), and the trim centres the rest. The detector's offset with the ring on the
+              injection's null, at the trim where the logic's ALIGN search would end on the
+              preset's sampler balance and detector offset, is inject_offset_ps;
      balance  pump on, EQ_CYCLES cycles at that trim: over the last CENTRING_CYCLES, the ring's
               period between pulses (its centring in lock, the control voltage / C1 state) must
               be within CENTRING_TOLERANCE, or the session ends, the shift is taken from its
@@ -35,9 +37,9 @@ levels through 1 kohm (a logic output), the logic's inputs their estimated load.
               wrong_corrections (cycles whose detector error passes WRONG_LEAST while the pump's net
               charge, from its meter, has the sign that would grow it).
 The search centres the ring rather than null the sampler's balance: at tt the sampler balances only
-with the ring about 0.24 % slow, where the trim at the pump's zero falls outside 0-127
-(docs/failures.md). So the lock run does not start at the loop's own equilibrium, and its spur,
-static error and centring keep the *_preset_* names.
+with the ring about 0.24 % slow, far off the centre of its hold range (docs/failures.md). So the
+lock run does not start at the loop's own equilibrium, and its spur, static error and centring keep
+the *_preset_* names.
 """
 
 import json
@@ -87,8 +89,8 @@ EQ_CYCLES = 6                   # cycles of the balance run at the first trim (t
 EQ_OTHER_CYCLES = 2             # cycles at the second trim, all read
 EQ_TRIM_STEP = 24               # codes between them, about 24 ps at the detector
 ICP_CODE = 16                   # about 46 uA
-TRIM_NOMINAL = 64
-TRIM_CODES = 128
+TRIM_NOMINAL = 128
+TRIM_CODES = 256
 PIECE = 3                       # most output periods the reference moves at one stop
 HIGH_STOP, LOW_STOP = 1.3e-9, 3.8e-9   # stops after a rising edge, inside both old and moved levels
 MISMATCH_MINUTES = 5 * 14       # five whole-loop runs at about 14 CPU-minutes each under CI load (tt)
@@ -106,12 +108,12 @@ SESSION_OPTIONS = start.HELD_OPTIONS   # KLU, noopiter and rshunt, as above
 SUPPLY_PORTS = ("vdd", "vlogic")
 SUPPLIES = (("vsupply vdd 0", "vdd"), ("vlogic vlogic 0", "vlogic"))
 TOP_PINS = ("vdd vlogic vss ref band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 "
-            "trim0 trim1 trim2 trim3 trim4 trim5 trim6 preset0 preset1 trk_en inj_en div_rst_n "
+            "trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 preset0 preset1 trk_en inj_en div_rst_n "
             "slip_clr div early slip vwin_hi vwin_lo vbg_ok vctrl ckout_p ckout_n").split()
 PUMP_TAP = (("cp", "vctrl"),)   # the pump's output, metered into the filter's net
 PUMP_OUT = "vctrl_cp"
 LOGIC_LOADS = ("div", "early", "slip", "vwin_hi", "vwin_lo", "vbg_ok")
-CHANGING = ("inj_en", "trk_en", "slip_clr") + tuple(f"trim{k}" for k in range(7))
+CHANGING = ("inj_en", "trk_en", "slip_clr") + tuple(f"trim{k}" for k in range(8))
 OUTPUTS = ("div", "early", "slip", "vwin_hi", "vwin_lo", "vbg_ok", "ckout_p", "ckout_n")
 VECTORS = ("v(ref)", "v(xdut.ref_d)", "v(div)", "v(xdut.o1p)-v(xdut.o1n)", "v(ckout_p)-v(ckout_n)",
            "v(vctrl)", "v(early)", "v(slip)", "v(xdut.clk_sp)-v(xdut.clk_sn)")
@@ -183,13 +185,13 @@ def metered_top(kaoli_text, ports, taps=PUMP_TAP):
 def code_bits(band, trim, inj_en, trk_en):
     bits = {f"band{k}": (band >> k) & 1 for k in range(5)}
     bits.update({f"icp{k}": (ICP_CODE >> k) & 1 for k in range(5)})
-    bits.update({f"trim{k}": (trim >> k) & 1 for k in range(7)})
+    bits.update({f"trim{k}": (trim >> k) & 1 for k in range(8)})
     bits.update(preset0=0, preset1=0, trk_en=trk_en, inj_en=inj_en, div_rst_n=1, slip_clr=0)
     return bits
 
 
 def trim_bits(trim):
-    return {f"trim{k}": (trim >> k) & 1 for k in range(7)}
+    return {f"trim{k}": (trim >> k) & 1 for k in range(8)}
 
 
 def pwl_levels(points, vlogic):
@@ -593,9 +595,9 @@ def trim_step(header, netlist, folder):
              "vlog vlogic 0 {vlogic}", f"vin in 0 pulse(0 {{vlogic}} 1n {EDGE:.1e} {EDGE:.1e} 2.4n 5n)",
              "rin in ref 50", "xrb vlogic 0 ref ref_buf refbuf"]
     for name, code in (("lo", TRIM_NOMINAL - 32), ("hi", TRIM_NOMINAL + 32)):
-        for k in range(7):
+        for k in range(8):
             lines += [f"vt{name}{k} c{name}{k} 0 {{vlogic*{(code >> k) & 1}}}", f"rt{name}{k} c{name}{k} t{name}{k} 1k"]
-        lines.append(f"xrd{name} vlogic 0 ref_buf " + " ".join(f"t{name}{k}" for k in range(7))
+        lines.append(f"xrd{name} vlogic 0 ref_buf " + " ".join(f"t{name}{k}" for k in range(8))
                      + f" d{name} refdelay")
         lines.append(f"cl{name} d{name} 0 3f")
     lines += [".control", "tran 1p 12n", "wrdata trim.txt v(ref_buf) v(dlo) v(dhi)", ".endc", ".end", ""]
@@ -788,7 +790,9 @@ def run_session(header, netlist, folder, top, meters, bits, state, vctrl, vlogic
 def align_stage(s, vlogic, step_per_code):
     """Injection on from now, pump off; after SHIFT_AFTER pulses the reference moves by whole output
     periods so that the divided clock meets it at the detector (the ring keeps its locked phase), in
-    pieces at stops inside both levels. Returns the balance's first trim, which centres the rest."""
+    pieces at stops inside both levels. Returns the balance's first trim, which centres the rest, and
+    the detector's offset and the sampler's balance where the ring settles on the injection's null,
+    at the nominal trim."""
     s.set_pins({"inj_en": 1}, s.now + 20e-12)
     s.run_to(s.edge_after(s.now) + (SHIFT_AFTER - 1) * T_REF + HIGH_STOP)
     table = s.table()
@@ -895,12 +899,20 @@ def balance_and_lock(s, vlogic, step_per_code, trim, found):
     return found
 
 
-def write_cases(corner, null, step_per_code):
+def free_sampler(balance, detector, null_detector):
+    """The sampler's clock less the free-running ring's crossing (injection off) when the ring is where
+    the injection's null puts it: tracking moves the ring by the detector's offset, and the null lies
+    null_detector from the detector's zero."""
+    return wrap(balance + detector - null_detector, T_OUT)
+
+
+def write_cases(corner, null, free, step_per_code):
     """With LOCK_WRITE=1, tests/cases/lock_<corner>.json for the logic bench's loop model: where the
-    detector's zero and the sampler's clock sit against the injection's null on transistors; else
-    the difference against the committed set is printed."""
+    detector's zero and the sampler's clock (injection on, and injection off) sit against the
+    injection's null on transistors; else the difference against the committed set is printed."""
     path = Path(__file__).resolve().parent.parent / "tests" / "cases" / f"lock_{corner}.json"
-    found = {"detector_zero_s": -null["detector"], "sampler_offset_s": null["sampler"], "trim_step_s": step_per_code}
+    found = {"detector_zero_s": -null["detector"], "sampler_offset_s": null["sampler"],
+             "sampler_free_offset_s": free, "trim_step_s": step_per_code}
     if os.environ.get("LOCK_WRITE") == "1":
         text = {"generator": f"make lock-cases: benches/lock.py (LOCK_WRITE=1 signoff sim signoff/kaoli.toml lock "
                              f"--corner {corner}), {time.strftime('%Y-%m-%d')}, schematic", "corner": corner, **found}
@@ -908,7 +920,8 @@ def write_cases(corner, null, step_per_code):
         print(f"lock: wrote {path}", file=sys.stderr)
     elif path.exists():
         committed = json.loads(path.read_text())
-        drift = max(abs(found[key] - committed[key]) for key in ("detector_zero_s", "sampler_offset_s"))
+        drift = max(abs(found[key] - committed[key])
+                    for key in ("detector_zero_s", "sampler_offset_s", "sampler_free_offset_s"))
         print(f"cases_drift_ps = {drift * 1e12:.2f}")
 
 
@@ -1016,12 +1029,13 @@ def main():
     cycle_offsets, cycle_charges = cycle_corrections(edges, refd, offsets, t, i)
     wrong = measure.wrong_corrections(cycle_offsets, cycle_charges, WRONG_LEAST)
 
-    # INJECT's first trim: the logic's ALIGN leaves the trim at its reset code
+    # INJECT's first trim, where the logic's ALIGN search ends on this deck's preset readings; at an end
+    # of the range the logic fails (cause 6), so no offset is printed
     null = found["null"]
-    inject_trim = TRIM_NOMINAL
+    inject_trim = align_code(found["preset_balance"], found["preset_detector"], step_per_code)
     inject_offset = wrap(null["detector"] - (inject_trim - TRIM_NOMINAL) * step_per_code, T_OUT)
-    search_trim = align_code(found["preset_balance"], found["preset_detector"], step_per_code)
-    write_cases(corner, null, step_per_code)
+    free = free_sampler(found["preset_balance"], found["preset_detector"], null["detector"])
+    write_cases(corner, null, free, step_per_code)
 
     print(f"settled_ps = {settled * 1e12:.3f}")
     print(f"phase_error_ps = {abs(phase_error) * 1e12:.1f}")
@@ -1050,12 +1064,16 @@ def main():
     print(f"balance_centring_signed_ppm = {found['error'] * 1e6:.0f}")
     print(f"balance_sampler_ps = {found['balance'] * 1e12:.2f}")
     print(f"first_balance_centring_signed_ppm = {first_read * 1e6:.0f}")
-    print(f"inject_offset_ps = {abs(inject_offset) * 1e12:.2f}")
-    print(f"inject_offset_signed_ps = {inject_offset * 1e12:.2f}")
+    if 0 < inject_trim < TRIM_CODES - 1:
+        print(f"inject_offset_ps = {abs(inject_offset) * 1e12:.2f}")
+        print(f"inject_offset_signed_ps = {inject_offset * 1e12:.2f}")
+    else:
+        print(f"lock: ALIGN's search ends at trim {inject_trim}, an end of its range, where the logic fails",
+              file=sys.stderr)
     print(f"inject_trim_code = {inject_trim}")
-    print(f"align_search_code = {search_trim}")
     print(f"null_detector_ps = {null['detector'] * 1e12:.2f}")
     print(f"null_sampler_ps = {null['sampler'] * 1e12:.2f}")
+    print(f"free_sampler_ps = {free * 1e12:.2f}")
     print(f"preset_sampler_ps = {found['preset_balance'] * 1e12:.2f}")
     print(f"preset_detector_ps = {found['preset_detector'] * 1e12:.2f}")
     print(f"trim_code = {found['trim']}")

@@ -32,7 +32,7 @@ CASE = re.compile(r"^case (\w+)$")
 CASE_END = re.compile(r"^case (\w+): (PASS|FAIL)$")
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)$")
 VERDICT = re.compile(r"^logic bench: (PASS|FAIL)$")
-PLACEMENT_KEYS = ("generator", "corner", "detector_zero_s", "sampler_offset_s", "trim_step_s")
+PLACEMENT_KEYS = ("generator", "corner", "detector_zero_s", "sampler_offset_s", "sampler_free_offset_s", "trim_step_s")
 
 
 class BenchError(Exception):

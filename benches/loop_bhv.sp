@@ -35,7 +35,7 @@ vvss vss 0 0
 vref ref_source vss pulse(0 {vlogic} {tfirst} 100p 100p {tref/2-100p} {tref})
 rref ref_source ref 50
 
-* codes through kit buffers: band 20, icp 15 (46 uA), trim 64, preset released, pump and injection on
+* codes through kit buffers: band 20, icp 15 (46 uA), trim 128, preset released, pump and injection on
 vcode_high code_high_in vss {vlogic}
 vcode_low code_low_in vss 0
 xcode_high high code_high_in vlogic vss sg13g2_buf_1
@@ -62,9 +62,9 @@ xdiv1 vdd vss ib_div1 o3p o3n d1p d1n cml_div2_bhv state=0
 xdiv2 vdd vss ib_div2 d1p d1n d2p d2n cml_div2_bhv state=0
 xc2c vdd vlogic vss ib_c2c d2p d2n d4 cml2cmos_bhv
 xdiv4 vlogic vss d4 high div tspc_div4_bhv state=0
-* refdelay centres the pfd on the injection (a run with the pump off and no error); the
-* product's centring loop does this with the trim
-xrefdelay vlogic vss ref_buf low low low low low low high ref_d refdelay_bhv delay=429.13p
+* refdelay at its middle code, 128, centres the pfd on the injection (a run with the pump off and no
+* error); the product's centring loop does this with the trim
+xrefdelay vlogic vss ref_buf low low low low low low low high ref_d refdelay_bhv delay=429.13p
 xpfd vlogic vss ref_d div low up dn slip pfd_bhv
 xcp vdd vlogic vss ib_cp up dn high high high high high low low low vctrl cp_bhv
 

@@ -26,7 +26,7 @@ Every parameter is measured in this command at signoff's corner (no shared resul
 4. Filter: R, C1, C2 fitted to the impedance of circuits/filter.spice from an AC run.
 5. Detector: its reset delay (the up and dn pulses at zero offset; kit drivers and the pump's input
    gates as in benches/pfd.sp), which turns the pump's up/dn mismatch into an offset of its zero.
-6. Reference delay: the trim's delay at codes 0, 31, 32, 63, 64, 95, 96 and 127 (benches/refdelay.sp's
+6. Reference delay: the trim's delay at codes 0, 63, 64, 127, 128, 191, 192 and 255 (benches/refdelay.sp's
    deck): the centring loop's step (the larger of the mean step and the three carries' steps) and reach.
 The dividers' delays are not measured: the model's detector compares phases, and a fixed delay in
 the divided clock's path is a constant that the reference delay's fixed part and the centring trim
@@ -100,7 +100,7 @@ PUMP_SWEEP = (0.6, 1.6, 0.1)
 PUMP_RESIDUAL = 1e-5       # V: kit buffers' outputs this far from their rails: an operating point that did not converge
 
 FILTER_BAND = (1e4, 1e8)   # Hz fitted: the loop's band and a decade past C2's pole
-TRIM_CODES = (0, 31, 32, 63, 64, 95, 96, 127)
+TRIM_CODES = (0, 63, 64, 127, 128, 191, 192, 255)
 
 # parameters compared with the committed set (param_drift_pct); offsets in seconds are absolute, not relative
 DRIFT_KEYS = ["r_ohm", "c1_f", "c2_f", "trim_step_s", "pfd_reset_s"] + [
@@ -444,7 +444,7 @@ def trim_steps(header, netlist, folder, vlogic):
         text.append(f".include {ringtune.STDCELLS}")
     text += body[1:end + 1] + [".control"]
     for code in TRIM_CODES:
-        text += [f"alter vc{k} dc = {vlogic * ((code >> k) & 1):.4f}" for k in range(7)]
+        text += [f"alter vc{k} dc = {vlogic * ((code >> k) & 1):.4f}" for k in range(8)]
         text += ["run", f"meas tran d trig v(ref_buf) val={vlogic / 2:.4f} rise=1 targ v(ref_d) val={vlogic / 2:.4f} rise=1",
                  "let dps = d*1e12", f"echo @@trim {code} $&dps", "destroy all"]
     text += ["echo @@done", ".endc", ".end", ""]
@@ -453,11 +453,11 @@ def trim_steps(header, netlist, folder, vlogic):
     if "@@done" not in log or sorted(found) != sorted(TRIM_CODES):
         raise ringtune.SimulationError(f"trim: ngspice failed (see {Path(folder) / 'trim.log'})")
     d = {code: value * 1e-12 for code, value in found.items()}
-    mean = (d[127] - d[0]) / 127
-    carries = [d[32] - d[31], d[64] - d[63], d[96] - d[95]]
+    mean = (d[255] - d[0]) / 255
+    carries = [d[64] - d[63], d[128] - d[127], d[192] - d[191]]
     if mean <= 0 or min(carries) <= 0:
         raise measure.MeasureError("the reference delay's trim is not monotonic at its carries")
-    return max(mean, *carries), d[64] - d[0], d[127] - d[64]
+    return max(mean, *carries), d[128] - d[0], d[255] - d[128]
 
 
 # ---------------------------------------------------------------------------------------------- main

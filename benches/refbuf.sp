@@ -7,10 +7,10 @@ vref src 0 pulse(0 {vlogic} 1n 250p 250p 2.25n 5n)  ; 200 ps 10-90 % edges, the 
 rsrc src ref 50
 xdut vlogic_rb vss ref ref_buf refbuf
 vt0 t0 0 0
-vt6 t6 0 {vlogic}
+vt7 t7 0 {vlogic}
 xb0 trim0 t0 vlogic vss sg13g2_buf_1
-xb6 trim6 t6 vlogic vss sg13g2_buf_1
-xrd vlogic vss ref_buf trim0 trim0 trim0 trim0 trim0 trim0 trim6 ref_d refdelay  ; real load, code 64
+xb7 trim7 t7 vlogic vss sg13g2_buf_1
+xrd vlogic vss ref_buf trim0 trim0 trim0 trim0 trim0 trim0 trim0 trim7 ref_d refdelay  ; real load, code 128
 xl q ref_d vlogic vlogic vlogic vss sg13g2_dfrbpq_1  ; the pfd's input flop
 xpg1 pg1 ref_buf vlogic vlogic vss sg13g2_nand2_1  ; the pulse generator's ref_buf pin: its two nand2 inputs
 xpg2 pg2 ref_buf vlogic vlogic vss sg13g2_nand2_1  ; (xnstart, xnline in circuits/pulsegen.spice)

@@ -36,8 +36,8 @@ FREE_RUN = 12e-9
 # runs end this far into the reference period after their last edge, clear of the source's
 # breakpoints at half a period: an end on one stopped a run with a zero time step
 END = 0.4
-TRIM_NOMINAL = 64
-TRIM_CODES = 128
+TRIM_NOMINAL = 128
+TRIM_CODES = 256
 
 SWAPS = (
     ("refbuf", ("refbuf",)),
@@ -183,7 +183,7 @@ def loop_deck(transistors, *, t_first, t_stop, t_track, refdelay, band=None, vst
         parameters = words[cell_index + 1:]
         if cell == "refdelay":
             if cell in transistors:
-                set_node.update(zip([f"trim{bit}" for bit in range(7)], code_nets(refdelay, 7)))
+                set_node.update(zip([f"trim{bit}" for bit in range(8)], code_nets(refdelay, 8)))
             else:
                 parameters = [f"delay={refdelay * 1e12:.3f}p"]
         if cell in transistors:
@@ -351,7 +351,7 @@ def locked_phase(crossings, edges):
 
 
 def trim_step(transistors, folder):
-    """Delay per trim code of the refdelay cell, from codes 32 and 96 behind the loop's reference path."""
+    """Delay per trim code of the refdelay cell, from codes 96 and 160 behind the loop's reference path."""
     refbuf = "refbuf" if "refbuf" in transistors else "refbuf_bhv"
     lines = ["refdelay trim step", *HEADER,
              f".include {ROOT}/circuits/refdelay.spice",
@@ -365,7 +365,7 @@ def trim_step(transistors, folder):
              "xcode_low low code_low_in vlogic vss sg13g2_buf_1",
              f"xrefbuf vlogic vss ref ref_buf {refbuf}"]
     for name, code in (("low", TRIM_NOMINAL - 32), ("high", TRIM_NOMINAL + 32)):
-        lines += [f"xrefdelay_{name} vlogic vss ref_buf {' '.join(code_nets(code, 7))} ref_d_{name} refdelay",
+        lines += [f"xrefdelay_{name} vlogic vss ref_buf {' '.join(code_nets(code, 8))} ref_d_{name} refdelay",
                   f"xload_{name} load_{name} ref_d_{name} vlogic vss sg13g2_inv_1"]
     lines += [".control", f"tran {T_OUT / 50:.4e} 2.5n 0 {T_OUT / 50:.4e}", "set wr_singlescale",
               "wrdata trim.txt ref_d_low ref_d_high", ".endc", ".end", ""]
@@ -374,7 +374,7 @@ def trim_step(transistors, folder):
     low = measure.crossings(table[:, 0], table[:, 1], VLOGIC / 2)
     high = measure.crossings(table[:, 0], table[:, 2], VLOGIC / 2)
     if len(low) != 1 or len(high) != 1:
-        raise SwapError("trim step: no single ref_d edge at codes 32 and 96")
+        raise SwapError("trim step: no single ref_d edge at codes 96 and 160")
     step = (high[0] - low[0]) / 64
     if step < 0.1e-12:
         raise SwapError(f"trim step: {step * 1e12:.3f} ps a code")

@@ -3,7 +3,7 @@
 * connects the blocks only; it holds no device of its own
 .subckt kaoli vdd vlogic vss ref
 + band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 preset0 preset1
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 preset0 preset1
 + trk_en inj_en div_rst_n slip_clr
 + div early slip vwin_hi vwin_lo vbg_ok vctrl ckout_p ckout_n
 
@@ -13,7 +13,7 @@ xbg vdd vlogic vss vbg vbg_ok ibias_ring ibias_pg ibias_smp ibias_dv1 ibias_dv2 
 xrb vlogic vss ref ref_buf refbuf
 xpg vdd vlogic vss ibias_pg ref_buf inj_en band0 band1 band2 band3 band4 vctrl inj_p inj_n
 + clk_sp clk_sn pulsegen
-xrd vlogic vss ref_buf trim0 trim1 trim2 trim3 trim4 trim5 trim6 ref_d refdelay
+xrd vlogic vss ref_buf trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ref_d refdelay
 
 xring vdd vlogic vss ibias_ring vctrl band0 band1 band2 band3 band4 inj_p inj_n
 + o1p o1n o2p o2n o3p o3n ring

@@ -1,9 +1,9 @@
-* refdelay: the reference path's fixed delay plus a 7-bit trim, the centring loop's actuator
-* ports: vlogic vss ref_buf trim0..trim6 ref_d; supply vlogic 1.2 V; budget 0.3 mA; bench benches/refdelay.sp
+* refdelay: the reference path's fixed delay plus an 8-bit trim, the centring loop's actuator
+* ports: vlogic vss ref_buf trim0..trim7 ref_d; supply vlogic 1.2 V; budget 0.3 mA; bench benches/refdelay.sp
 * trim: bit k drives 2^k identical unit cells (two-inverter buffer + pmos varactor on node t), so code k
 * is k units in the on state: the delay rises with every code at every corner, with no floating node
-* fixed part: a long-channel inverter on t, two plain inverters that square its edge, an rc, and the output inverter
-.subckt refdelay vlogic vss ref_buf trim0 trim1 trim2 trim3 trim4 trim5 trim6 ref_d
+* fixed part: an inverter on t and one that squares its edge, an rc, and two inverters that square it again
+.subckt refdelay vlogic vss ref_buf trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ref_d
 xin a ref_buf vlogic vss sg13g2_inv_1  ; one kit input on ref_buf
 xmn t a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; falling edge at t, not trimmed
 xmp t a vlogic vlogic sg13_lv_pmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u  ; rising edge at t: ~1 ps a unit at tt, < 1.5 ps at slow
@@ -42,19 +42,24 @@ xbp6 g6 trim6 vlogic vlogic sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p
 xdn6 s6 g6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=64  ; 64 units: holds s6 low, varactor off
 xdp6 s6 g6 vlogic vlogic sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=64  ; 64 units
 xv6 s6 t s6 vlogic sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=64  ; 64 units
-xr1 d t vlogic vlogic sg13_lv_pmos w=0.42u l=1.6u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u  ; fixed delay: long and narrow on t, the old fixed part's delay at tt (~620 ps at code 64)
-xr2 d t vss vss sg13_lv_nmos w=0.42u l=1.6u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-xf1 f1 d vlogic vlogic sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u  ; squares d's slow edge, as the kit's inv_1
+xbn7 g7 trim7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=128  ; 128 units: buffer in
+xbp7 g7 trim7 vlogic vlogic sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=128  ; 128 units
+xdn7 s7 g7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=128  ; 128 units: holds s7 low, varactor off
+xdp7 s7 g7 vlogic vlogic sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=128  ; 128 units
+xv7 s7 t s7 vlogic sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=128  ; 128 units
+xr1 d t vlogic vlogic sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u  ; senses t, minimum length (the rc holds the fixed delay); pmos narrower than the nmos: a low threshold on t's trimmed rise
+xr2 d t vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u  ; 0.97 / 1.30 / 0.70 ps a unit at tt / slow / fast, ~9 % more at equal widths
+xf1 f1 d vlogic vlogic sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u  ; squares d's edge and drives the rc, as the kit's inv_1
 xf2 f1 d vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
-xf3 f f1 vlogic vlogic sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u  ; squares again, as the kit's inv_2
-xf4 f f1 vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u
-* rc before the output: the loop's equilibrium wanted 40 ps more at tt, 64 more at fast and 8 less at slow
-* (lock bench); +45 / +57 / +36 ps here leaves its trim near mid-range at every corner
-xrf f f2 vss rppd w=0.5u l=5u  ; 2.6 kohm (10 sq)
-xcf f2 vss cap_cmim w=2u l=2u  ; 6 fF (4 um2): an rc moves less over corners than the inverters' delay
-xo1 ref_d f2 vlogic vlogic sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u  ; sharp edge into the pfd's clock gates, as the kit's inv_2
-xo2 ref_d f2 vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u
+* rc: its delay moves over corners less than an inverter's, as the divided clock's path does, so it holds
+* much of the fixed delay: ~145 / 181 / 115 ps of the 658 / 896 / 483 ps at code 128 at tt / slow / fast
+xrf f1 f2 vss rppd w=0.5u l=20u  ; 10.4 kohm (40 sq)
+xcf f2 vss cap_cmim w=2u l=2u  ; 6 fF (4 um2)
+xf3 f f2 vlogic vlogic sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u  ; squares the rc's slow edge, as the kit's inv_1: a light load on f2
+xf4 f f2 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
+xo1 ref_d f vlogic vlogic sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u  ; sharp edge into the pfd's clock gates, as the kit's inv_2
+xo2 ref_d f vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u
 * estimated wire loads, go when the block is drawn
-cw_t t vss 5f  ; ~50 um of Metal2 across the unit array
+cw_t t vss 10f  ; ~100 um of Metal2 across the unit array
 cw_ref_d ref_d vss 5f  ; ~50 um of Metal2 to the pfd
 .ends refdelay

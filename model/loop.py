@@ -371,7 +371,7 @@ def slips(phases):
 # towards balance. A code more delays ref_d by one trim step, which moves the detector's zero d by
 # minus one step. The trim starts at its middle code, where d is zero.
 CENTRING_CYCLES = 4096
-TRIM_CODES = 128
+TRIM_CODES = 256
 
 
 def centring(p, offset, trim_step, periods=None, spare=8):

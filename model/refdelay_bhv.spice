@@ -1,11 +1,11 @@
 * refdelay_bhv: behavioural trimmed reference delay (stand-in for circuits/refdelay.spice)
-* ports vlogic vss ref_buf trim0..trim6 ref_d; delay at trim 64, lsb a code
-* seven binary-weighted steps, each passing its edge through a short or a long path
-.subckt refdelay_bhv vlogic vss ref_buf trim0 trim1 trim2 trim3 trim4 trim5 trim6 ref_d
+* ports vlogic vss ref_buf trim0..trim7 ref_d; delay at trim 128, lsb a code
+* eight binary-weighted steps, each passing its edge through a short or a long path
+.subckt refdelay_bhv vlogic vss ref_buf trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ref_d
 + delay=300p lsb=1p edge=2p
 cref ref_buf vss 3f                ; input load of the transistor delay line, estimate
 
-asense [ref_buf trim0 trim1 trim2 trim3 trim4 trim5 trim6] [x0 b0 b1 b2 b3 b4 b5 b6] cmos_sense
+asense [ref_buf trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7] [x0 b0 b1 b2 b3 b4 b5 b6 b7] cmos_sense
 afixed x0 y0 fixed
 xstep0 y0 b0 y1 refdelay_step extra={lsb}
 xstep1 y1 b1 y2 refdelay_step extra={2*lsb}
@@ -14,10 +14,11 @@ xstep3 y3 b3 y4 refdelay_step extra={8*lsb}
 xstep4 y4 b4 y5 refdelay_step extra={16*lsb}
 xstep5 y5 b5 y6 refdelay_step extra={32*lsb}
 xstep6 y6 b6 y7 refdelay_step extra={64*lsb}
-aout [y7] [ref_d] cmos_drive
+xstep7 y7 b7 y8 refdelay_step extra={128*lsb}
+aout [y8] [ref_d] cmos_drive
 
-* seven steps carry 1.2 ps each on their short path
-.model fixed d_buffer(rise_delay={delay-64*lsb-8.4e-12} fall_delay={delay-64*lsb-8.4e-12})
+* eight steps carry 1.2 ps each on their short path
+.model fixed d_buffer(rise_delay={delay-128*lsb-9.6e-12} fall_delay={delay-128*lsb-9.6e-12})
 .model cmos_sense adc_bridge(in_low={vlogic/2} in_high={vlogic/2} rise_delay=0.1e-12 fall_delay=0.1e-12)
 * 2 ps edges, so the next adc_bridge fires at the ramp's breakpoint rather than a step late
 .model cmos_drive dac_bridge(out_low=0 out_high={vlogic} out_undef={vlogic/2}

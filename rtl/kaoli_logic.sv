@@ -16,7 +16,7 @@ module kaoli_logic (
   output logic       clk_logic,
   output logic [4:0] band,
   output logic [4:0] icp,
-  output logic [6:0] trim,
+  output logic [7:0] trim,
   output logic [1:0] preset,
   output logic       trk_en,
   output logic       inj_en,
@@ -85,7 +85,7 @@ module kaoli_logic (
   logic [1:0] manual_preset;
   logic [7:0] f_ref;
   logic [4:0] band_override, icp_override;
-  logic [6:0] trim_load_code;
+  logic [7:0] trim_load_code;
   logic [3:0] state;
   logic [2:0] cause;
   logic [4:0] slips;
@@ -114,6 +114,9 @@ module kaoli_logic (
     .done(window_done), .timeout(window_timeout), .result(window_count)
   );
 
+  logic       trim_search;
+  logic [7:0] trim_search_code;
+
   logic check_clear, slip_clear_request, slip_event, slip_count_en, vwin_outside, vwin_exit;
   logic pair_near, pair_clean, pair_off;
 
@@ -134,12 +137,13 @@ module kaoli_logic (
     .manual_trk_en(manual_trk_en), .manual_preset(manual_preset),
     .control_write(control_write), .restart(restart), .lol_clear(lol_clear),
     .f_ref(f_ref), .band_override(band_override), .icp_override(icp_override),
-    .vbg_ok_s(vbg_ok_s), .ref_lost_s(ref_lost_s),
+    .vbg_ok_s(vbg_ok_s), .ref_lost_s(ref_lost_s), .early_s(early_s),
     .window_done(window_done), .window_timeout(window_timeout), .window_count(window_count),
     .window_start(window_start), .window_settle(window_settle),
     .slip_event(slip_event), .slip_clr(slip_clr), .vwin_outside(vwin_outside),
     .vwin_exit(vwin_exit), .pair_near(pair_near), .pair_clean(pair_clean), .pair_off(pair_off),
     .check_clear(check_clear), .slip_clear_request(slip_clear_request), .slip_count_en(slip_count_en),
+    .trim_search(trim_search), .trim_search_code(trim_search_code),
     .state(state), .band(band), .icp(icp), .preset(preset), .trk_en(trk_en),
     .inj_en(inj_en_q), .div_rst_n(div_rst_n), .lock(lock_q), .lol(lol), .fail(fail),
     .cause(cause)
@@ -147,7 +151,8 @@ module kaoli_logic (
 
   centring centring_loop (
     .clk(clk_logic), .rst_ni(rst_logic_n), .run(inj_en_q && !centring_hold),
-    .early_s(early_s), .load(trim_load), .load_code(trim_load_code), .trim(trim)
+    .early_s(early_s), .load(trim_load), .load_code(trim_load_code),
+    .search(trim_search), .search_code(trim_search_code), .trim(trim)
   );
 
   // a stopped reference freezes clk_logic, so the watchdog gates these directly

@@ -18,7 +18,7 @@ module registers (
   input  logic [12:0] last_count,
   input  logic [4:0]  band,
   input  logic [4:0]  icp,
-  input  logic [6:0]  trim,
+  input  logic [7:0]  trim,
 
   output logic        enable,
   output logic        manual,
@@ -33,7 +33,7 @@ module registers (
   output logic [4:0]  band_override,
   output logic [4:0]  icp_override,
   output logic        trim_load,
-  output logic [6:0]  trim_load_code
+  output logic [7:0]  trim_load_code
 );
 
   localparam logic [2:0] CONTROL = 3'd0, F_REF = 3'd1, BAND = 3'd2, ICP = 3'd3, TRIM = 3'd4,
@@ -42,7 +42,7 @@ module registers (
   logic [6:0] control_q;
   logic [7:0] f_ref_q;
   logic [4:0] band_q, icp_q;
-  logic [6:0] trim_code_q;
+  logic [7:0] trim_code_q;
   logic       control_write_q, restart_q, lol_clear_q, trim_load_q;
   logic [7:0] count_offset;
 
@@ -53,7 +53,7 @@ module registers (
       f_ref_q         <= 8'd200;
       band_q          <= 5'd16;
       icp_q           <= 5'd16;
-      trim_code_q     <= 7'd64;
+      trim_code_q     <= 8'd128;
       control_write_q <= 1'b0;
       restart_q       <= 1'b0;
       lol_clear_q     <= 1'b0;
@@ -69,7 +69,7 @@ module registers (
           F_REF:   f_ref_q     <= bus_wdata;
           BAND:    band_q      <= bus_wdata[4:0];
           ICP:     icp_q       <= bus_wdata[4:0];
-          TRIM:    trim_code_q <= bus_wdata[6:0];
+          TRIM:    trim_code_q <= bus_wdata;
           default: ;
         endcase
       end
@@ -92,7 +92,7 @@ module registers (
       F_REF:   bus_rdata = f_ref_q;
       BAND:    bus_rdata = {3'b0, band};
       ICP:     bus_rdata = {3'b0, icp};
-      TRIM:    bus_rdata = {1'b0, trim};
+      TRIM:    bus_rdata = trim;
       STATUS:  bus_rdata = {fail, ref_lost, lol, lock, state};
       CAUSE:   bus_rdata = {slips, cause};
       COUNT:   bus_rdata = count_offset;

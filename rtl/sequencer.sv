@@ -18,6 +18,7 @@ module sequencer (
 
   input  logic        vbg_ok_s,
   input  logic        ref_lost_s,
+  input  logic        early_s,
 
   input  logic        window_done,
   input  logic        window_timeout,
@@ -35,6 +36,8 @@ module sequencer (
   output logic        check_clear,
   output logic        slip_clear_request,
   output logic        slip_count_en,
+  output logic        trim_search,
+  output logic [7:0]  trim_search_code,
 
   output logic [3:0]  state,
   output logic [4:0]  band,
@@ -55,9 +58,11 @@ module sequencer (
   } state_t;
 
   localparam logic [2:0]  NO_BIAS = 3'd1, NO_DIVIDER = 3'd2, NO_BAND = 3'd3, KVCO_RANGE = 3'd4,
-                          LOCK_TIMEOUT = 3'd5;
+                          LOCK_TIMEOUT = 3'd5, ALIGN_RANGE = 3'd6;
   localparam logic [12:0] TARGET = 13'd2048;
   localparam logic [12:0] BAND_TOLERANCE = 13'd64;
+  localparam logic [15:0] ALIGN_SETTLE = 16'd128;     // the tracking loop settles after a trim step
+  localparam logic [6:0]  ALIGN_VOTE = 7'd64;
 
   state_t      state_q, state_d;
   logic [15:0] timer_q, timer_d;
@@ -72,13 +77,17 @@ module sequencer (
   logic        trk_en_q, trk_en_d, inj_en_q, inj_en_d, div_rst_n_q, div_rst_n_d;
   logic        lock_q, lock_d, lol_q, lol_d, fail_q;
   logic [2:0]  cause_q, cause_d;
+  logic [7:0]  search_code_q, search_code_d;
+  logic [6:0]  early_count_q, early_count_d;
 
   function automatic logic [12:0] distance(input logic [12:0] count);
     return (count >= TARGET) ? count - TARGET : TARGET - count;
   endfunction
 
   // band search: keep the bit while the ring is not fast, then weigh the two neighbours
-  logic        keep, take_upper, loss, align_upset;
+  logic        keep, take_upper, loss, align_upset, early_kept;
+  logic [6:0]  early_votes;
+  logic [7:0]  align_code;
   logic [4:0]  decided_band, lower_band;
   logic [12:0] lower_count, upper_count, chosen_distance;
 
@@ -116,6 +125,11 @@ module sequencer (
   assign loss        = ref_lost_s || pair_off || slip_event || vwin_exit;
   assign align_upset = slip_event || vwin_outside;
 
+  // alignment search: keep the trial bit while the ring crosses before the sampler's clock
+  assign early_votes = early_count_q + {6'd0, early_s};
+  assign early_kept  = early_votes > (ALIGN_VOTE >> 1);
+  assign align_code  = early_kept ? search_code_q : search_code_q & ~(8'd1 << bit_q);
+
   always_comb begin
     state_d            = state_q;
     timer_d            = timer_q;
@@ -129,6 +143,8 @@ module sequencer (
     lock_d             = lock_q;
     lol_d              = lol_q && !lol_clear;
     cause_d            = cause_q;
+    search_code_d      = search_code_q;
+    early_count_d      = early_count_q;
     window_start       = 1'b0;
     window_settle      = 1'b0;
     check_clear        = 1'b0;
@@ -237,27 +253,61 @@ module sequencer (
           end
         end
 
-      // every cycle with a slip or vctrl outside restarts the 256 and counts as a restart
+      // the search: injection off and tracking on, each trial trim held for ALIGN_SETTLE cycles and
+      // then voted on the sampler over ALIGN_VOTE; the trim's own steps can set the slip flag, so
+      // slips count only in the wait that follows, 256 cycles with no slip and vctrl inside
       ALIGN: begin
         window_start = window_done;
-        if (align_upset) begin
-          timer_d = '0;
-          tries_d = tries_q + 4'd1;
-        end else if (slip_clr)
-          timer_d = '0;
-        else
-          timer_d = timer_q + 16'd1;
-
         if (ref_lost_s || pair_off)
           state_d = SEARCH;
         else if (window_timeout) begin
           state_d = FAIL;
           cause_d = NO_DIVIDER;
-        end else if (align_upset && tries_q == 4'd15) begin
-          state_d = FAIL;
-          cause_d = LOCK_TIMEOUT;
-        end else if (!align_upset && !slip_clr && timer_q == 16'd255)
-          state_d = INJECT;
+        end else if (!phase_q) begin
+          timer_d = timer_q + 16'd1;
+          if (timer_q >= ALIGN_SETTLE)
+            early_count_d = early_votes;
+
+          if (vwin_outside) begin
+            timer_d       = '0;
+            tries_d       = tries_q + 4'd1;
+            early_count_d = '0;
+            search_code_d = 8'h80;
+            bit_d         = 3'd7;
+            if (tries_q == 4'd15) begin
+              state_d = FAIL;
+              cause_d = LOCK_TIMEOUT;
+            end
+          end else if (timer_q == ALIGN_SETTLE + {9'd0, ALIGN_VOTE} - 16'd1) begin
+            timer_d       = '0;
+            early_count_d = '0;
+            if (bit_q != 3'd0) begin
+              search_code_d = align_code | (8'd1 << (bit_q - 3'd1));
+              bit_d         = bit_q - 3'd1;
+            end else if (align_code == 8'h00 || align_code == 8'hff) begin
+              state_d = FAIL;
+              cause_d = ALIGN_RANGE;
+            end else begin
+              search_code_d      = align_code;
+              phase_d            = 1'b1;
+              slip_clear_request = 1'b1;
+            end
+          end
+        end else begin
+          if (align_upset) begin
+            timer_d = '0;
+            tries_d = tries_q + 4'd1;
+          end else if (slip_clr)
+            timer_d = '0;
+          else
+            timer_d = timer_q + 16'd1;
+
+          if (align_upset && tries_q == 4'd15) begin
+            state_d = FAIL;
+            cause_d = LOCK_TIMEOUT;
+          end else if (!align_upset && !slip_clr && timer_q == 16'd255)
+            state_d = INJECT;
+        end
       end
 
       INJECT:
@@ -345,8 +395,12 @@ module sequencer (
           low_count_d  = '0;
           high_count_d = '0;
         end
-        ALIGN:
+        ALIGN: begin
           slip_clear_request = 1'b1;
+          search_code_d      = 8'h80;
+          bit_d              = 3'd7;
+          early_count_d      = '0;
+        end
         default: ;
       endcase
     end
@@ -404,6 +458,8 @@ module sequencer (
       lol_q        <= 1'b0;
       fail_q       <= 1'b0;
       cause_q      <= '0;
+      search_code_q <= 8'h80;
+      early_count_q <= '0;
     end else begin
       state_q      <= state_d;
       timer_q      <= timer_d;
@@ -424,10 +480,14 @@ module sequencer (
       lol_q        <= lol_d;
       fail_q       <= (state_d == FAIL);
       cause_q      <= cause_d;
+      search_code_q <= search_code_d;
+      early_count_q <= early_count_d;
     end
   end
 
-  assign slip_count_en = state_q == INJECT || state_q == LOCKED || state_q == MANUAL;
+  assign slip_count_en    = state_q == INJECT || state_q == LOCKED || state_q == MANUAL;
+  assign trim_search      = state_q == ALIGN;
+  assign trim_search_code = search_code_q;
   assign state     = state_q;
   assign band      = band_q;
   assign icp       = icp_q;

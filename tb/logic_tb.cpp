@@ -20,7 +20,7 @@ enum State { RESET, BIAS, SEARCH, KVCO, TRIM, TRACK, ALIGN, INJECT, LOCKED, FAIL
 const char *state_names[16] = {"reset", "bias",   "search", "kvco",   "trim", "track", "align", "inject",
                                "locked", "fail", "manual", "state11", "state12", "state13", "state14", "state15"};
 enum Address { CONTROL, F_REF, BAND, ICP, TRIM_CODE, STATUS, CAUSE, COUNT };
-enum Cause { NO_BIAS = 1, NO_DIVIDER = 2, NO_BAND = 3, KVCO_RANGE = 4 };
+enum Cause { NO_BIAS = 1, NO_DIVIDER = 2, NO_BAND = 3, KVCO_RANGE = 4, ALIGN_RANGE = 6 };
 
 // sizes in reference cycles
 constexpr uint64_t lock_cycles = 250000;
@@ -274,14 +274,22 @@ void print_state_times(const Bench &bench)
         }
 }
 
-void cold_start(const Corner &corner, const std::string &name, int mhz, uint64_t seed, bool state_times)
+// returns the detector's offset (divided clock less delayed reference) with the ring on the
+// injection's null at the trim that the first INJECT began with, in seconds
+double cold_start(const Corner &corner, const std::string &name, int mhz, uint64_t seed, bool state_times)
 {
     Case c(name);
     Bench bench(corner, mhz, seed);
     Loop &loop = bench.loop;
+    int inject_trim = -1;
+    bench.watch = [&] {
+        if (inject_trim < 0 && bench.state == INJECT)
+            inject_trim = bench.top->trim;
+    };
     bench.start();
 
     bool locked = bench.lock();
+    bench.watch = nullptr;
     c.check(locked, locked ? format("LOCKED %.1f us after enable (%llu reference cycles)",
                                     us(loop.time() - bench.enabled_at),
                                     (unsigned long long)(loop.ref_edges - bench.enabled_edges))
@@ -300,9 +308,9 @@ void cold_start(const Corner &corner, const std::string &name, int mhz, uint64_t
 
     // the centring from the middle code to its balance, then three periods of its limit cycle
     double balance = loop.balance_code();
-    uint64_t periods = uint64_t(std::abs(balance - 64)) + 6;
+    uint64_t periods = uint64_t(std::abs(balance - bench.top->trim)) + 6;
     uint64_t slips = loop.slips_set;
-    int trim_low = 127, trim_high = 0;
+    int trim_low = 255, trim_high = 0;
     bool stayed = true;
     bench.watch = [&] { stayed = stayed && bench.state == LOCKED && !bench.top->lol; };
     bench.run((periods - 3) * centring_cycles);
@@ -322,6 +330,7 @@ void cold_start(const Corner &corner, const std::string &name, int mhz, uint64_t
                    balance));
     if (state_times)
         print_state_times(bench);
+    return inject_trim < 0 ? std::nan("") : -(corner.detector_zero + (inject_trim - 128) * corner.trim_step);
 }
 
 // the corner with its detector's zero and sampler's clock where the lock bench found them
@@ -330,6 +339,7 @@ Corner transistor_placed(const Corner &corner)
     Corner placed = corner;
     placed.detector_zero = corner.transistors.detector_zero;
     placed.sampler_offset = corner.transistors.sampler_offset;
+    placed.sampler_free_offset = corner.transistors.sampler_free_offset;
     return placed;
 }
 
@@ -524,7 +534,7 @@ void registers(const Corner &corner)
     bench.release();
 
     // reset values (status: RESET, lock, lol and fail low)
-    const int reset_values[8] = {0x00, 200, 16, 16, 64, 0x00, 0x00, 0x00};
+    const int reset_values[8] = {0x00, 200, 16, 16, 128, 0x00, 0x00, 0x00};
     const int masks[8] = {0xff, 0xff, 0xff, 0xff, 0xff, 0xbf, 0xff, 0xff};
     for (int address = 0; address < 8; ++address) {
         int data = bench.read(address);
@@ -546,7 +556,7 @@ void registers(const Corner &corner)
     for (int data : {0x2a, 0x55, 0xff, 0x40}) {
         bench.write(TRIM_CODE, data);
         int got = bench.read(TRIM_CODE);
-        c.check(got == (data & 0x7f) && bench.top->trim == (data & 0x7f),
+        c.check(got == data && bench.top->trim == data,
                 format("trim written 0x%02x reads 0x%02x, pin 0x%02x", data, got, bench.top->trim));
     }
 
@@ -577,7 +587,7 @@ void registers(const Corner &corner)
 
     // the count in lock, then lol and the slip count cleared by writing 1
     bench.write(F_REF, 200);
-    bench.write(TRIM_CODE, 64);
+    bench.write(TRIM_CODE, 128);
     bench.write(CONTROL, 0x01);
     bool locked = bench.lock();
     bench.run(2 * centring_cycles);
@@ -635,6 +645,27 @@ void kvco_range(const Corner &corner)
     c.check(failed && !bench.top->inj_en && !bench.tracked, "inj_en low, the pump never enabled");
 }
 
+// the detector's zero half an output period from where the sampler balances: the trim's 256 codes
+// at tt span less than an output period, so no code balances the sampler and the search ends at an end
+void alignment_out_of_reach(const Corner &corner)
+{
+    Case c("alignment_out_of_reach");
+    Corner placed = transistor_placed(corner);
+    double T_out = 1 / (corner.N * 200e6);
+    placed.detector_zero = placed.sampler_free_offset.value_or(0.0) - T_out / 2;
+    double span = 255 * corner.trim_step;
+    c.check(span < T_out, format("the trim spans %.1f ps, under the %.1f ps output period", 1e12 * span, 1e12 * T_out));
+    Bench bench(placed, 200, 20);
+    bench.start();
+    bool failed = bench.run_until([&] { return bench.state == FAIL; }, 250000);
+    int cause = bench.read(CAUSE) & 7, trim = bench.top->trim;
+    c.check(failed && bench.entered(ALIGN) > 0 && bench.entered(INJECT) == 0,
+            format("FAIL from ALIGN %.1f us after enable, INJECT never entered", us(bench.loop.time() - bench.enabled_at)));
+    c.check(failed && cause == ALIGN_RANGE, format("cause %d (alignment out of reach is %d)", cause, ALIGN_RANGE));
+    c.check(failed && (trim == 0 || trim == 255), format("the search ended at trim %d", trim));
+    c.check(failed && !bench.top->inj_en && !bench.top->trk_en, "inj_en and trk_en low");
+}
+
 } // namespace
 
 int main(int argc, char **argv)
@@ -682,14 +713,21 @@ int main(int argc, char **argv)
         registers(tt);
         no_band(tt);
         kvco_range(slow);
+        alignment_out_of_reach(tt);
 
         // cold starts with the transistors' placement, each on its corner's 200 MHz seed so that only
         // the placement differs
         int failures_before = totals.failures;
+        std::vector<std::pair<std::string, double>> inject_offsets;
         for (const Corner *corner : {&tt, &slow, &fast})
-            cold_start(transistor_placed(*corner), format("cold_start_%s_transistor_zero", corner->name.c_str()), 200,
-                       seed_at_200[corner], false);
+            inject_offsets.push_back(
+                {corner->name, cold_start(transistor_placed(*corner),
+                                          format("cold_start_%s_transistor_zero", corner->name.c_str()), 200,
+                                          seed_at_200[corner], false)});
         std::printf("measured_zero_failures = %d\n", totals.failures - failures_before);
+        for (auto &[corner, offset] : inject_offsets)
+            if (std::isfinite(offset))
+                std::printf("inject_offset_%s_ps = %.2f\n", corner.c_str(), 1e12 * offset);
     } catch (const std::exception &error) {
         std::fprintf(stderr, "logic_tb: %s\n", error.what());
         return 2;

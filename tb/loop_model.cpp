@@ -94,6 +94,7 @@ Corner read_corner(const std::string &path)
     corner.kvco_span = number(pairs, "nominal.kvco_span_v");
     corner.transistors.detector_zero = number(pairs, "transistors.detector_zero_s");
     corner.transistors.sampler_offset = number(pairs, "transistors.sampler_offset_s");
+    corner.transistors.sampler_free_offset = number(pairs, "transistors.sampler_free_offset_s");
 
     const std::string icp = "icp_vmid_a.";
     for (auto &[key, text] : pairs)
@@ -204,7 +205,7 @@ double Loop::dN(int band) const
 }
 
 // the trim where the sampler's bit balances in lock: theta read at the pulse is -w0 offset, and the
-// pump's zero puts theta after the pulse at w0 (d + d0 - z), d = -(code - 64) trim_step, z the
+// pump's zero puts theta after the pulse at w0 (d + d0 - z), d = -(code - 128) trim_step, z the
 // detector's zero
 double Loop::balance_code() const
 {
@@ -214,7 +215,7 @@ double Loop::balance_code() const
     double offset = sampler_offset(f_lock);
     double d0 = interpolate(f_lock, point_d0);
     double z = corner.detector_zero;
-    return 64 + (offset - a * std::sin(w0 * offset) / w0 + d0 - z) / corner.trim_step;
+    return 128 + (offset - a * std::sin(w0 * offset) / w0 + d0 - z) / corner.trim_step;
 }
 
 double Loop::sampler_offset(double f_ring) const
@@ -326,7 +327,8 @@ void Loop::pulse()
 {
     theta = std::remainder(phi, 2 * pi);
     double f_ring = f_now();
-    double offset = sampler_offset(f_ring);
+    // the free-running ring crosses elsewhere against the clock than the injected one
+    double offset = !codes.inj_en && corner.sampler_free_offset ? *corner.sampler_free_offset : sampler_offset(f_ring);
     bool early = std::sin(theta + 2 * pi * f_ring * offset) > 0;
     schedule(t + sampler_delay, EARLY, early ? 1 : 0);
 
@@ -365,7 +367,7 @@ void Loop::handle(const Event &event)
         // the nominal delay matches the divider's path, so that the detector's zero falls where
         // theta after the pulse is zero at the middle code (loop.py's d = 0). A corner's detector_zero
         // delays the reference further, as the transistors do.
-        schedule(t + divider_delay + T_out / 2 + (codes.trim - 64) * corner.trim_step + corner.detector_zero, REF_D);
+        schedule(t + divider_delay + T_out / 2 + (codes.trim - 128) * corner.trim_step + corner.detector_zero, REF_D);
         pulse();
         ++ref_index;
         schedule((ref_index + reference_phase) * T, REF_RISE, reference_generation);

@@ -16,7 +16,7 @@ struct Point {
 
 // the detector's zero and the sampler's clock against the injection's null, as the lock bench found them
 struct Placement {
-    double detector_zero = 0.0, sampler_offset = 0.0;
+    double detector_zero = 0.0, sampler_offset = 0.0, sampler_free_offset = 0.0;
 };
 
 // one corner's parameter set, as make model measured it
@@ -35,7 +35,7 @@ struct Corner {
 
     // the model's placement: the zero on the null and the points' clks_offset, unless a case sets them
     double detector_zero = 0.0;
-    std::optional<double> sampler_offset;
+    std::optional<double> sampler_offset, sampler_free_offset;
 };
 
 Corner read_corner(const std::string &path);
@@ -44,7 +44,7 @@ int trim_code(double dN, double f_ref, const Corner &corner);
 
 // codes from the logic
 struct Codes {
-    int band = 16, icp = 16, trim = 64, preset = 2;
+    int band = 16, icp = 16, trim = 128, preset = 2;
     bool trk_en = false, inj_en = false, div_rst_n = false, slip_clr = false;
 };
 

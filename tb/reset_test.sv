@@ -14,7 +14,7 @@ module reset_test;
   logic [7:0] bus_rdata;
   logic       clk_logic, trk_en, inj_en, div_rst_n, slip_clr, lock, lol, fail;
   logic [4:0] band, icp;
-  logic [6:0] trim;
+  logic [7:0] trim;
   logic [1:0] preset;
 
   kaoli_logic dut (
@@ -90,7 +90,7 @@ module reset_test;
   endtask
 
   // unknown output bits just after every reference edge
-  logic [34:0] outputs;
+  logic [35:0] outputs;
   bit          checking = 1'b0;
   int          unknowns = 0, edges = 0, case_unknowns = 0, case_edges = 0, failed_cases = 0;
   logic [15:0] states_seen = '0;

@@ -83,7 +83,7 @@ def test_equilibrium_code_refuses_a_dead_trim_or_a_clipped_code():
     with pytest.raises(measure.MeasureError):
         lock.equilibrium_code(60, 84, [0.0], [-2e-12], -23e-12, 1e-12)
     with pytest.raises(measure.MeasureError):
-        lock.equilibrium_code(100, 124, [0.0], [-24e-12], -40e-12, 1e-12)
+        lock.equilibrium_code(230, 254, [0.0], [-24e-12], -40e-12, 1e-12)
 
 
 def test_delay_per_code_pairs_each_edge_with_its_own():
@@ -228,3 +228,38 @@ def test_sessions_verdict_stops_at_the_windows_end_or_the_last_session():
     assert lock.sessions_verdict(tries, 1.55) is None
     assert "window's end (1.6000 V)" in lock.sessions_verdict(tries, 1.6)
     assert "in 2 sessions" in lock.sessions_verdict(tries, 1.55, sessions=2)
+
+
+def test_align_code_ends_where_the_tracked_ring_meets_the_sampler():
+    step = 1e-12
+    # the ring crosses 20 ps before the clock once tracking has taken out a 5 ps detector offset:
+    # the last code that still reads early is 19 up
+    assert lock.align_code(15e-12, 5e-12, step) == lock.TRIM_NOMINAL + 19
+    assert lock.align_code(-15e-12, -5e-12, step) == lock.TRIM_NOMINAL - 21
+    # a step twice as large halves the codes
+    assert lock.align_code(15e-12, 5e-12, 2 * step) == lock.TRIM_NOMINAL + 9
+
+
+def test_align_code_leaves_the_falling_crossing_for_the_rising_one():
+    step = 2e-12
+    # tracked just short of half a period: the nearer rising crossing lies 150 ps the other way, never on
+    # the unstable point where early turns to late across the wrap
+    tracked = lock.T_OUT / 2 - 2e-12
+    code = lock.align_code(tracked, 0.0, step)
+    residue = lock.wrap(tracked - (code - lock.TRIM_NOMINAL) * step, lock.T_OUT)
+    assert 0 < residue <= step
+
+
+def test_align_code_runs_to_a_rail_without_a_balance_in_reach():
+    step = 0.1e-12
+    assert lock.align_code(100e-12, 0.0, step) == lock.TRIM_CODES - 1
+    assert lock.align_code(-100e-12, 0.0, step) == 0
+
+
+def test_free_sampler_moves_with_the_tracked_ring_to_the_null():
+    # tracking moves the ring 10 ps later (clock less crossing 25 -> 15 ps); the null lies 30 ps
+    # before the detector's zero, so there the clock comes 45 ps after the crossing
+    assert lock.free_sampler(25e-12, -10e-12, -30e-12) == pytest.approx(45e-12)
+    assert lock.free_sampler(-25e-12, 10e-12, 30e-12) == pytest.approx(-45e-12)
+    # whole output periods of the detector drop out
+    assert lock.free_sampler(25e-12, -10e-12 + 3 * lock.T_OUT, -30e-12) == pytest.approx(45e-12)

@@ -139,9 +139,9 @@ def test_centring_settles_the_sampler_offset_into_its_spur():
     df, code, clipped = loop.centring(p, offset, step)
     expected = loop.spur(p.h * F_OUT * math.sin(p.w0 * offset), F_OUT, N)
     assert loop.spur(df, F_OUT, N) == pytest.approx(expected, abs=1.0)
-    assert code > 64 and not clipped
+    assert code > loop.TRIM_CODES // 2 and not clipped
     df_neg, code_neg, _ = loop.centring(p, -offset, step)
-    assert code_neg < 64 and df_neg * df < 0
+    assert code_neg < loop.TRIM_CODES // 2 and df_neg * df < 0
     quiet, _, _ = loop.centring(p, 0.0, step)
     assert loop.spur(quiet, F_OUT, N) < expected - 15
     with pytest.raises(ValueError):

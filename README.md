@@ -28,7 +28,7 @@ logic's outputs.
                |                 +---+---+      |         |            +--------+  +--------+  +--------+  +---------+ |
                |               early |      (logic)       |  +------+                                                   |
                |                     v                    +--+filter|<--[cp: icp<4:0>, preset, en]<--up/dn--[pfd + slip]<-+
-               +--[refdelay: fixed delay + 7-bit trim]------------------------------------------ ref_d ---->|
+               +--[refdelay: fixed delay + 8-bit trim]------------------------------------------ ref_d ---->|
  [bandgap] -> vbg, vbg_ok, 100 uA bias into every block          [vwin] vctrl inner window 0.7-1.5 V
 ```
 
@@ -56,16 +56,18 @@ CI run (`signoff run signoff/kaoli.toml`).
 | pump charge zero crossing (ps) | -3.11 (unmet, RL2) | -6.53 (unmet, RL2) | -1.74 | within +-2 (project row pump_zero) | schematic | cp (CI) |
 | reset delay less the pump's full-switching time (ps) | -70 (unmet, RL2) | -112 (unmet, RL2) | -64 (unmet, RL2) | >= 0 (project row pump_full_switch) | schematic | cp (CI) |
 | pump up/down mismatch (%) | 1.75 | 3.34 (unmet, RL2) | 0.83 | <= 2 (project row pump_mismatch) | schematic | cp (CI) |
-| lock: ref_d to div peak to peak, last 10 of 30 cycles (ps) | 0.073 | 0.794 | 0.023 | <= 2 | schematic | lock (CI) |
-| lock: start error against the locked phase (ps) | 56.0 | 56.7 | 56.3 | >= 50 (the bench fails under it) | schematic | lock (CI) |
-| lock: power, both supplies (mW) | 44.90 | 39.63 | 50.61 | <= 70 at tt | schematic | lock (CI) |
-| lock: slip flag over the last 10 cycles | 0 | 0 | 0 | 0 | schematic | lock (CI) |
-| lock: cycles of the 30-cycle lock run in which the ring does not make 16 cycles; cycles whose detector error passes 2 ps while the pump's charge grows it | 0; 22 (unmet, RL2) | not run | not run | 0; 0 (project rows count_errors, wrong_corrections) | schematic | lock tt, 2026-12-22 |
-| lock: trim at the pump's zero (alignment trim), the pump's zero in the loop (ps) | 58 (38), -14.8 | 12 (0), -25.0 | 95 (76), -8.3 | 0-127 | schematic | lock (CI) |
-| lock: ring's free-running error in the lock run, signed (ppm) | -554 | -456 | -440 | centring row <= 500 counts only at the loop's equilibrium (pending) | schematic | lock (CI) |
-| lock: spur and static error from the preset (dBc, ps) | -35.1, 13.2 | -33.5, 23.8 | -35.5, 6.7 | -35, 20 at the loop's equilibrium (pending) | schematic | lock (CI) |
-| lock: sampler's clock after the ring's crossing (ps) | 19.8 | 10.2 | 23.6 | 0 at the loop's equilibrium | schematic | lock (CI) |
-| lock: deck (MOS, npn13G2), steps, ms a step; sessions (whole) | 560, 188; 43875, 17.8; 1 (1) | 560, 188; 46625, 17.7; 3 (1) | 560, 188; 46983, 23.2; 3 (1) | | | lock (CI, two cores) |
+| lock: ref_d to div peak to peak, last 10 of 30 cycles (ps) | 0.070 | 0.808 | 0.029 | <= 2 | schematic | lock, 2026-12-23 |
+| lock: start error against the locked phase (ps) | 55.9 | 55.8 | 55.6 | >= 50 (the bench fails under it) | schematic | lock, 2026-12-23 |
+| lock: power, both supplies (mW) | 45.11 | 39.83 | 50.83 | <= 70 at tt | schematic | lock, 2026-12-23 |
+| lock: slip flag over the last 10 cycles | 0 | 0 | 0 | 0 | schematic | lock, 2026-12-23 |
+| lock: cycles of the 30-cycle lock run in which the ring does not make 16 cycles; cycles whose detector error passes 2 ps while the pump's charge grows it | 0; 23 (unmet, RL2) | 0; 16 (unmet, RL2) | 0; 24 (unmet, RL2) | 0; 0 (project rows count_errors, wrong_corrections) | schematic | lock, 2026-12-23 |
+| lock: trim at the pump's zero (trim at the injection's null), the pump's zero in the loop (ps) | 131 (108), -17.2 | 140 (110), -27.1 | 152 (123), -10.3 | 0-255 | schematic | lock, 2026-12-23 |
+| lock: ring's free-running error in the lock run, signed (ppm) | -542 | -714 | -396 | centring row <= 500 counts only at the loop's equilibrium (pending) | schematic | lock, 2026-12-23 |
+| lock: spur and static error from the preset (dBc, ps) | -35.2, 15.3 | -31.9, 25.3 | -35.9, 8.2 | -35, 20 at the loop's equilibrium (pending) | schematic | lock, 2026-12-23 |
+| lock: sampler's clock after the ring's crossing (ps) | 19.9 | 5.7 | 23.9 | 0 at the loop's equilibrium | schematic | lock, 2026-12-23 |
+| lock: deck (MOS, npn13G2), steps, ms a step; sessions (whole) | 585, 189; 43875, 20.7; 1 (1) | 585, 189; 62343, 20.0; 4 (2) | 585, 189; 59995, 23.5; 4 (2) | | | lock, 2026-12-23 |
+| lock: detector's offset with the ring on the injection's null at the trim INJECT begins with (ps); that trim | 21.52; 127 | 34.61; 138 | 21.97; 157 | <= 39 (project row inject_offset) | schematic | lock, 2026-12-23 |
+| lock: with the ring on the injection's null, the detector's zero after the divided clock at code 128; the sampler's clock after the ring's crossing, injection on / off (ps) | 22.50; 22.71 / 22.26 | 21.58; 12.62 / 34.61 | 1.76; 27.07 / 22.49 | | schematic | lock, 2026-12-23 |
 | largest npn13G2 VCE at 2.625 V, -40 / 125 C (V) | 1.742 / 1.918 | 1.731 / 1.906 | 1.751 / 1.927 | <= 1.6 (unmet, RL4) | schematic | soa (CI) |
 | least VCE of a conducting tail or signal npn13G2 at 2.375 V, -40 C (V) | 0.442 | 0.437 | 0.447 | >= 0.3 (project row soa_headroom) | schematic | soa (CI) |
 | output swing a side into 100 fF at 3.2 / 2.4 GHz (mV) | 460 / 462 | 403 / 403 | 498 / 504 | >= 300 (project rows) | schematic | outbuf (CI) |
@@ -74,7 +76,7 @@ CI run (`signoff run signoff/kaoli.toml`).
 | loop crossover, farthest from 2 MHz of 2.4 / 2.8 / 3.2 GHz (MHz) | 2.087 | 1.913 | 2.298 | 1.4-2.6 (row bandwidth) | model on schematic fits | model bench |
 | loop phase margin, least of the three (deg) | 65.17 | 64.7 | 64.74 | >= 55 (row phase_margin) | model on schematic fits | model bench |
 | 30 ps reference step in lock: settle to 0.3 ps (us), slips | 0.025 / 0 | 0.04 / 0 | 0.01714 / 0 | <= 2, 0 (rows step_settle, step_slips) | model on schematic fits | model bench |
-| settled spur of the model's centring at 2.4 / 3.2 GHz (dBc) | -35.78 / -40.82 | -39.51 / -39.82 | -36.92 / -32.4 | <= -35 at 2.4 GHz (project row spur_low) | model on schematic fits | model bench |
+| settled spur of the model's centring at 2.4 / 3.2 GHz (dBc) | -36.45 / -38.33 | -40.35 / -40.65 | -38.04 / -34.86 | <= -35 at 2.4 GHz (project row spur_low) | model on schematic fits | model bench |
 | model parameters against tests/cases/model_<corner>.json (%) | 0 | 0 | 0 | <= 5 (project row param_drift) | model on schematic fits | model bench |
 | h = K/w0 from the per-pulse fit at 2.4 / 2.8 / 3.2 GHz (%) | 0.7497 / 0.6749 / 0.5654 | 0.5002 / 0.4235 / 0.3445 | 0.9536 / 0.8513 / 0.8323 |  | schematic | model bench |
 | Kvco local to the lock point at 2.4 / 2.8 / 3.2 GHz (MHz/V) | 389.4 / 439 / 484.4 | 285.7 / 331.7 / 356.8 | 469.6 / 546.3 / 619.2 |  | schematic | model bench |
@@ -85,9 +87,9 @@ CI run (`signoff run signoff/kaoli.toml`).
 | slip flag with 20 ps between detector inputs | 0 | 0 | 0 | 0 | schematic | pfd (CI) |
 | slip flag on a 312 ps error | 1 | 1 | 1 | 1 | schematic | pfd (CI) |
 | detector reset delay (pulse at zero offset, ps) | 724 | 1031 | 521 | | schematic | pfd |
-| reference delay trim, largest / least step (ps) | 1.078 / 1.043 | 1.421 / 1.371 | 0.798 / 0.775 | <= 1.5 / >= 0.1 | schematic | refdelay (CI) |
-| reference delay trim reach, early / late (ps) | 67.6 / 67.4 | 88.8 / 88.9 | 50.3 / 50.0 | >= 71 (unmet) | schematic | refdelay (CI) |
-| reference delay at the middle code (ps) | 665.5 | 983.3 | 473.9 | | schematic | refdelay |
+| reference delay trim, largest / least step (ps) | 1.015 / 0.938 | 1.349 / 1.260 | 0.749 / 0.651 | <= 1.5 / >= 0.1 | schematic | refdelay, 2026-12-23 |
+| reference delay trim reach, early / late (ps) | 125.8 / 122.0 | 168.4 / 163.8 | 90.1 / 87.2 | >= 71 (rows trim_reach_early, trim_reach_late) | schematic | refdelay, 2026-12-23 |
+| reference delay at the middle code, 128 (ps) | 657.7 | 896.1 | 483.0 | | schematic | refdelay, 2026-12-23 |
 | bandgap vbg (V) | 1.1994 | 1.2000 | 1.2017 | 1.2 +- 2 % (plan) | schematic | bandgap |
 | bandgap vbg_ok rising, static sweep; early / late cases (V) | 2.19; 0 / 0 | 2.20; 0 / 0 | 2.19; 0 / 0 | 0 / 0 (rows vbg_ok_early, vbg_ok_late; five mismatch samples unmet) | schematic | bandgap (2026-12-22) |
 | window thresholds, high / low, rising (V) | 1.510 / 0.709 | 1.500 / 0.704 | 1.522 / 0.715 | 1.5 / 0.7 (plan) | schematic | vwin |
@@ -95,9 +97,10 @@ CI run (`signoff run signoff/kaoli.toml`).
 | sampler decisions right at +-2, 5, 20 ps | 6 of 6 | 5 of 6 | 5 of 6 | 6 of 6 (plan) | schematic | sampler |
 | model against transistors after a 30 ps reference step, largest difference over 40 cycles (% of the step) | 6.83 | 3.79 | 7.98 | <= 20 (row model_agreement; not in CI, signoff/pending) | schematic against model (make model's parameters) | `make agree`, 2026-12-22 |
 | behavioural loop: ref_d to div peak to peak (ps) | 0.33 | | | <= 2 | model | benches/loop_bhv.sp (tests/test_loop_bhv.py) |
-| logic bench: failed checks over 18 cases (130 checks) | 0 | | | 0 (row logic_bench) | RTL around the loop model on each corner's parameter set | logic (no corners), 2026-12-23 |
+| logic bench: failed checks over 22 cases (156 checks) | 0 | | | 0 (row logic_bench) | RTL around the loop model on each corner's parameter set | logic (no corners), 2026-12-23 |
 | logic reset test: unknown output bits after reset | 0 | | | 0 (row logic_reset) | RTL, Icarus | logic (no corners), 2026-12-23 |
-| logic: enable to LOCKED at 200 MHz (us) | 265.98 | | | | RTL around the loop model (tt set) | logic, 2026-12-23 |
+| logic: enable to LOCKED at 200 MHz (us) | 296.70 | | | | RTL around the loop model (tt set) | logic, 2026-12-23 |
+| logic: cold starts at 200 MHz with the transistors' detector zero and sampler clock: failed checks; the detector's offset at INJECT's first trim (ps) | 0; -20.48 | 0; -29.55 | 0; -21.63 | 0 (project row logic_transistor_zero) | RTL around the loop model, placements from tests/cases/lock_<corner>.json | logic, 2026-12-23 |
 
 A clean-clone CI run of commit f58249a on eight cores (`bash .ci/run`, empty HOME, ../shared beside
 it, CI=true, 2026-12-23, with another lock run beside it for its first half) was stopped by its own
@@ -180,8 +183,12 @@ took 19.6 s of the 31.3 (153 iterations at 127 ms against 4.5 ms a transient ite
 a session.
 
 The rows marked "model bench" are from `signoff sim signoff/kaoli.toml model --corner CORNER` on
-2026-12-22 (block figures from the schematic, loop figures from model/loop.py on them; not yet from a
-CI run), with the parameter sets of `make model` of the same day; model/README.md gives every figure.
+2026-12-23 with MODEL_WRITE=1, the runs that wrote the parameter sets of `make model` (block figures
+from the schematic, loop figures from model/loop.py on them); model/README.md gives every figure.
+
+The rows marked "lock, 2026-12-23" are from `LOCK_WRITE=1 signoff sim signoff/kaoli.toml lock --corner
+CORNER`, the runs that wrote tests/cases/lock_<corner>.json (three at once on an eight-core machine,
+schematic); the refdelay rows of that date are from `signoff sim signoff/kaoli.toml refdelay`.
 
 Block figures are from `signoff sim signoff/kaoli.toml BENCH --corner CORNER` runs made while
 designing each block; the rows marked CI are from the two-core CI run of commit 59c0417 described
@@ -196,7 +203,9 @@ reference running throughout: the preset (injection and pump off; its free-runni
 shift that lock adds, guessed at first and then read from each whole session, predicts the centring
 in lock, and where that is over 250 ppm off the session ends there and the next is aimed by the
 presets' secant), the alignment (injection on;
-the reference then moves by whole output periods to meet the divided clock), the balance (pump on;
+the reference then moves by whole output periods to meet the divided clock; the detector's offset
+there, at the trim where the logic's ALIGN search ends on the preset's sampler balance and detector
+offset, is the offset that INJECT begins with), the balance (pump on;
 the ring's period between pulses read in lock; when it is over 250 ppm off, the shift is read
 from it and a new session starts), two trims with the pump's output metered into the filter (its
 net charge per cycle against the detector's offset gives the trim at the pump's zero), and the lock

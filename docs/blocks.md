@@ -29,7 +29,7 @@ circuits/kaoli.spice connects them and holds no device of its own.
 | cml_div2 | vdd vss ibias ip in op on |
 | cml2cmos | vdd vlogic vss ibias ip in out |
 | tspc_div4 | vlogic vss clk rst_n out |
-| refdelay | vlogic vss ref_buf trim0 trim1 trim2 trim3 trim4 trim5 trim6 ref_d |
+| refdelay | vlogic vss ref_buf trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ref_d |
 | pfd | vlogic vss ref_d div slip_clr up dn slip |
 | cp | vdd vlogic vss ibias up dn en icp0 icp1 icp2 icp3 icp4 preset0 preset1 vctrl |
 | filter | vctrl vss |
@@ -60,7 +60,7 @@ circuits/kaoli.spice connects them and holds no device of its own.
 |---|---|
 | band<4:0> | ring tail band: 22 fixed plus band units of 40 uA a stage, each with its own load pair; 0 slowest, 31 fastest; the pulse generator's replica stages switch the same units at a quarter of the current |
 | icp<4:0> | pump current, geometric steps, 0 about 20 uA, 31 about 110 uA |
-| trim<6:0> | reference delay trim, 64 at the nominal delay, one code at most 1.5 ps |
+| trim<7:0> | reference delay trim, 128 at the nominal delay, one code at most 1.5 ps |
 | preset<1:0> | 0 released, 1 Vmid - 0.25 V, 2 Vmid (1.1 V), 3 Vmid + 0.25 V |
 | en | pump enabled |
 | inj_en | injection enabled |

@@ -1689,3 +1689,36 @@ own equilibrium trim and the logic bench had put the detector's zero on the null
 entry. Runs: `signoff sim signoff/kaoli.toml lock --corner C` at tt, slow and fast with LOCK_WRITE=1
 (tests/cases/lock_<corner>.json, rows inject_offset and logic_transistor_zero) and `make logic`,
 2026-12-23, schematic and RTL around the loop model.
+
+## start-up: ALIGN on the sampler and an eighth trim bit (fix of the entry above)
+What failed, in the attempts on the way: the lock bench's balance started at the trim where ALIGN's
+search ends read the ring 438 ppm off centre at tt (179 from the null's trim), so a second session
+ran and stopped at 22 ns on a time step too small in the window comparator's xqm, whose thermal node
+went to NaN. Cause: at that trim the pump pushes vctrl for the balance's cycles, so the centring it
+reads is not the loop's. Fix: the balance starts at the null's trim as before, and the offset that
+INJECT begins with is computed from the same session's readings. The fix of the start-up itself:
+ALIGN searches the trim by successive approximation on the sampler with injection off (rtl/), a
+search that ends at code 0 or 255 fails with cause 6, and the reference delay has an eighth bit and
+most of its fixed delay in an rc, so code 128 gives 657.7 / 896.1 / 483.0 ps at tt / slow / fast
+(665.5 / 983.3 / 473.9 at code 64 before). With the ring on the null the detector's zero now sits
+22.5 / 21.6 / 1.8 ps after the divided clock at code 128, and INJECT begins 21.5 / 34.6 / 22.0 ps
+from it (row inject_offset). What is left is where the free-running ring crosses against the
+sampler's clock (22.3 / 34.6 / 22.5 ps), design review RL7. Runs: `LOCK_WRITE=1 signoff sim
+signoff/kaoli.toml lock --corner C`, `signoff sim signoff/kaoli.toml refdelay --corner C` and
+`make logic`, 2026-12-23, schematic and RTL around the loop model.
+
+## refdelay: an rc before the output inverter made a 119 ps edge
+What failed: the rc that carries the fixed delay, enlarged to 10.4 kohm and 6 fF and left before the
+output inverter, gave 655 / 885 / 485 ps at the middle code but a 119 ps (10-90 %) edge on ref_d.
+Cause: the rc's slow edge went straight into the output inverter. Fix: the rc sits after the first
+squaring inverter and before an inv_1-sized stage and the output inverter, for about 60 ps. Run: hand
+decks at tt, slow and fast, 2026-12-23, schematic.
+
+## refdelay bench: one stop time a code gave false steps at fast
+What failed: with the stop time set code by code, steps of +2.04 and -0.64 ps appeared at fast near
+codes 32, 54 and 73, so trim_step_min read -0.64 ps. Cause: ngspice's time steps, and so the timed
+edge, depend on the stop time. Fix: every code runs on one 15 ps grid to one stop time, taken 50 ps
+after code 255's edge in a first run, and the operating points skip plain Newton (noopiter), which
+diverged for its 100 iterations; node guesses gave nothing and an operating point skipped with uic
+made a false ref_d edge. Run: `signoff sim signoff/kaoli.toml refdelay --corner fast`, 2026-12-23,
+schematic.

@@ -22,7 +22,7 @@ and releases on the second edge of each domain's own clock.
 | clk_logic | out | 1 | ref/4, the register bus clock |
 | band | out | 5 | ring band |
 | icp | out | 5 | pump current code |
-| trim | out | 7 | reference delay trim, 64 at the nominal delay |
+| trim | out | 8 | reference delay trim, 128 at the nominal delay |
 | preset | out | 2 | pump preset: 0 released, 1 Vmid - 0.25 V, 2 Vmid, 3 Vmid + 0.25 V |
 | trk_en | out | 1 | pump enabled |
 | inj_en | out | 1 | injection enabled |
@@ -41,7 +41,7 @@ which bus_we is high, so the SoC must launch it from clk_logic.
 | 1 | f_ref | reference frequency in MHz | 200 |
 | 2 | band | [4:0] band for manual mode; reads the band in use | 16 |
 | 3 | icp | [4:0] pump code for manual mode; reads the code in use | 16 |
-| 4 | trim | [6:0] a write loads the centring trim in any mode; reads the trim in use | 64 |
+| 4 | trim | [7:0] a write loads the centring trim in any mode (ALIGN's search overrides it while ALIGN runs); reads the trim in use | 128 |
 | 5 | status | [3:0] state, [4] lock, [5] sticky loss of lock (write 1 to clear it and the slip count), [6] reference lost, [7] fail | |
 | 6 | cause | [2:0] fail cause, [7:3] slips in INJECT, LOCKED and MANUAL since the last clear, saturating at 31 | 0 |
 | 7 | count | last window's count less 1920, saturated to 0-255 (128 at exactly 16 f_ref) | 0 |
@@ -54,7 +54,7 @@ which bus_we is high, so the SoC must launch it from clk_logic.
 | KVCO | 3 | | no band near the target | 3 |
 | TRIM | 4 | | Kvco out of the trim's range | 4 |
 | TRACK | 5 | | lock time-out | 5 |
-| ALIGN | 6 | | | |
+| ALIGN | 6 | | alignment out of the trim's reach | 6 |
 | INJECT | 7 | | | |
 | LOCKED | 8 | | | |
 | FAIL | 9 | | | |
@@ -79,11 +79,18 @@ SoC writes f_ref and then sets control.enable, and the sequencer runs:
    number of the thresholds below that exceed P. Outside 5501 to 49728 the logic fails with cause 4.
 5. TRACK releases the preset and turns the pump on. Two consecutive windows within one count of
    2048 pass to ALIGN. After 16 windows without that the logic fails with cause 5.
-6. ALIGN clears the slip flag and waits for 256 cycles with no slip and vctrl inside its window.
-   The phase detector then holds the divided clock within a quarter of an output period of the
-   delayed reference, so the first injection pulse falls inside the injection's pull-in range. Each
-   slip or window exit restarts the wait, and 16 restarts fail with cause 5.
-7. INJECT turns injection on and starts the centring integrator. Two consecutive windows within one
+6. ALIGN aligns the divided clock to the injection pulse. Injection stays off and tracking on, and
+   the reference delay's trim is found by a successive approximation on the sampler, most
+   significant bit first from code 128. Each trial code is held for 128 cycles, so that the
+   tracking loop moves the ring to it, and the synchronised early bit is then counted over 64
+   cycles. The bit is kept when more than 32 of them read early, because a ring that crosses zero
+   before the sampler's clock needs a later reference. The search ends with the ring's crossing on
+   the sampler's clock, which the pulse generator times at the injection pulse's centre. A search
+   that ends at code 0 or 255 has found no balance within the trim's reach and fails with cause 6.
+   The trim's own steps can set the slip flag, so the flag is then cleared and ALIGN waits for 256
+   cycles with no slip and vctrl inside its window. A window exit during the search restarts it,
+   each slip or window exit restarts the wait, and 16 restarts fail with cause 5.
+7. INJECT turns injection on at the trim that ALIGN found and starts the centring integrator. Two consecutive windows within one
    count of 2048, with no slip and vctrl inside its window over both, assert lock (LOCKED).
 
 The trim thresholds, from code 0 upwards, are 38434, 35952, 33771, 31840, 30117, 28572, 27177,
@@ -103,15 +110,15 @@ third longer.
 | KVCO | 43.68 |
 | TRIM | 0.02 |
 | TRACK | 42.40 |
-| ALIGN | 5.14 |
+| ALIGN | 35.86 |
 | INJECT | 42.40 |
-| enable to LOCKED | 265.98 |
+| enable to LOCKED | 296.70 |
 
 ## In lock
 
 The centring integrator adds one for each clk_logic cycle in which the synchronised early bit is
 high and subtracts one when it is low. After 1024 cycles (4096 reference cycles) it steps the trim
-one code up when the sum is positive and one code down when it is negative, within 0-127. A code
+one code up when the sum is positive and one code down when it is negative, within 0-255. A code
 more delays the reference at the phase detector by one trim step. control.centring_hold freezes it.
 
 Lock is lost when two consecutive windows are off by more than two counts, when a slip is seen,

@@ -6,7 +6,7 @@ signoff/pending.
 
 | item | fault | covered by |
 |---|---|---|
-| DR1 | centring was open-loop | The sampler (circuits/sampler.spice) and the 7-bit reference-delay trim (circuits/refdelay.spice) are built; the lock bench prints the sampler's decisions (early_first5, late_first5, early_last10, late_last10). The centring integrator is rtl/centring.sv (one trim step every 4096 reference cycles towards the sampler's balance); the logic bench's cold starts check that it settles within two codes of the model's balance (row logic_bench). |
+| DR1 | centring was open-loop | The sampler (circuits/sampler.spice) and the 8-bit reference-delay trim (circuits/refdelay.spice) are built; the lock bench prints the sampler's decisions (early_first5, late_first5, early_last10, late_last10). The centring integrator is rtl/centring.sv (one trim step every 4096 reference cycles towards the sampler's balance); the logic bench's cold starts check that it settles within two codes of the model's balance (row logic_bench). |
 | DR2 | the lock run read the preset, not the loop | The lock bench starts its lock run at the trim of the loop's equilibrium, found by one short run of the whole deck in which the pump's net charge per cycle is fitted against the detector's offset (printed as pump_zero_in_loop_ps and trim_code); the vctrl and C1 voltage come from the preset, not from a settling run, so it still prints its spur, static error and centring from that start as spur_preset_dbc, static_error_preset_ps and centring_preset_ppm only; the rows spur, spur_mismatch and centring wait for the settling run, pending under `kaoli:spec:spur`, `kaoli:spec:spur_mismatch`, `kaoli:spec:centring`. |
 | DR3 | the injector could not inject | Steering injector on stage 1 of circuits/ring.spice; osc prints inj_shift_pct, held by the project row inj_shift (<= 0.05 %). The hold bench (benches/hold.py) gives hold_up and hold_down at every corner. |
 | DR4 | pump trim made bandwidth follow the reference | Geometric icp<4:0> in circuits/cp.spice (cp bench: icp_min_ua, icp_mid_ua, icp_max_ua). The trim rule is model/loop.py `trim_code`: from the count difference dN over Vmid -/+ 0.25 V and the f_ref register, the code whose nominal current is nearest 2 pi N w/(Kvco \|Z(jw)\|) at 2 MHz, so Icp ~ 1/(dN f_ref); tests/test_model_bench.py checks it. The logic copies it as 31 thresholds on dN x f_ref (rtl/icp_trim.sv). The model bench applies the rule at 2.4, 2.8 and 3.2 GHz with Kvco local to each lock point: rows bandwidth and phase_margin at every corner. The logic bench (row logic_bench) cold-starts the logic at 150, 175 and 200 MHz on each corner's parameter set and checks the code it picks against the rule on the model's own dN (within one code). |
@@ -30,7 +30,7 @@ signoff/pending.
 | FC3 | the pump drops or stretches the detector's narrow pulses | circuits/cp.spice: the cascodes steer the current, with both edges of every steering gate driven by transistors; the PFD's reset delay is a kit delay cell (about 0.7 ns at tt). The cp bench (benches/cp.py) drives the pump from the real pfd over -60 to +60 ps in 5 ps steps into the real filter: project rows pump_slope (slope within 10 % of Icp), pump_zero (zero within 2 ps), pump_full_switch (reset delay above the pump's full-switching time) and pump_mismatch (2 %). The dumps end in diodes near the control window's middle and both pairs share one on level (vsw), which took the zero from -23 ps to -3 ps at tt (docs/failures.md, cp third pass). |
 | FC4 | the ring's control current is set against vdd | The ring's V-to-I is an nmos with rppd degeneration on vss, the filter's rail; the pump's presets and vwin's window stay vss-referenced levels. Project row ring_supply from the osc bench (vdd +-10 mV at the band for 3.2 GHz, <= 1.5 %/V at every corner). |
 | FC5 | vbg_ok is a supply detector | circuits/bandgap.spice: vbg_ok is the AND of start-up released, vdd_ok (vdd above 1.85 vbg, 2.18-2.19 V rising at the corners, 1 % hysteresis), vbg above 1.30 times the core's own vbe (a replica of branch a, not referred to vdd; it holds vbg_ok low in the core's low state) and a headroom detector (vbg against the current the loop commands), then 0.5 us and the level shift to vlogic. The bandgap bench runs vdd ramps of 100 us and 1 ms and a static sweep from 1.8 to 2.7 V and prints ok_early_cases and ok_late_cases; rows vbg_ok_early and vbg_ok_late at every corner (met: 0 and 0 at tt, slow and fast), vbg_ok_early_mismatch and vbg_ok_late_mismatch over five samples at each corner (unmet, pending under `kaoli:spec:vbg_ok_late_mismatch` and `kaoli:spec:vbg_ok_early_mismatch`: vdd_ok's trip follows vbg, whose own mismatch spread and 4.5 %/V line regulation leave no window; docs/failures.md). |
-| FC6 | the lock bench tunes on another circuit | The lock bench aims each session by the preset read on its own whole deck (aim_sessions, next_aim) and exits non-zero when no session brings the ring's centring in lock within 250 ppm (CENTRING_TOLERANCE, tighter than the review's 1000 ppm) in 6 sessions, or as soon as the next aim repeats the last session at the control window's end (sessions_verdict); it prints ring_tune_error_ppm and preset_signed_ppm. It fails when the trim at the loop's equilibrium falls outside 0-127 (equilibrium_code). The offset-bias case: tests/test_lock_sessions.py on tests/cases/lock_sessions.toml, the sessions of the two-core CI run of 59c0417 replayed, and the slow deck's presets moved by an offset bias of +-6 % (must fail at the window's end) and +-2 % and 0 (must lock); a model of the readings, not a simulation. |
+| FC6 | the lock bench tunes on another circuit | The lock bench aims each session by the preset read on its own whole deck (aim_sessions, next_aim) and exits non-zero when no session brings the ring's centring in lock within 250 ppm (CENTRING_TOLERANCE, tighter than the review's 1000 ppm) in 6 sessions, or as soon as the next aim repeats the last session at the control window's end (sessions_verdict); it prints ring_tune_error_ppm and preset_signed_ppm. It fails when the trim at the loop's equilibrium falls outside 0-255 (equilibrium_code). The offset-bias case: tests/test_lock_sessions.py on tests/cases/lock_sessions.toml, the sessions of the two-core CI run of 59c0417 replayed, and the slow deck's presets moved by an offset bias of +-6 % (must fail at the window's end) and +-2 % and 0 (must lock); a model of the readings, not a simulation. |
 | FC7 | the loop's bandwidth comes from the plan | The model bench (benches/model.py, bench `model`) measures at its corner, on the schematic: Kvco local to the lock point at 2.4, 2.8 and 3.2 GHz, h from injected runs, Icp at the trimmed code, R, C1 and C2 of circuits/filter.spice, the detector's reset delay and the trim's step; model/loop.py gives bw_mhz and pm_deg from them (rows bandwidth and phase_margin at every corner). The pump's range is not recentred (the chosen codes are printed, icp_code_*). |
 | FC8 | simulation economy and start | The lock bench starts from one stitched state at every corner (docs/failures.md); lock rows at slow and fast are pending under `kaoli:spec:lock_corners`, and the two-run form under `model-bench`. |
 | FC9 | headroom at low supply and cold is in no corner | Project row soa_headroom from the soa bench at vdd 2.375 V, -40 C at every corner (least VCE of a tail or signal npn13G2 carrying current, >= 0.3 V); the soa bench now starts at all its points with benches/start.py. |
@@ -46,8 +46,14 @@ docs/).
 | In a good lock the tri-state detector makes up and dn pulses of at least the reset delay every cycle, so a slip flag set by "a pulse longer than T_out/4" fires every cycle and lock is never held. | serious | The slip detector times only the interval in which one of up and dn is high alone: up, delayed by about 80 ps, clocks a flop that samples "dn still low", and the mirror image. The flag is sticky until slip_clr, so the logic at f_ref/4 can't miss it. | Rows slip_quiet and slip_caught (pfd bench), lock_slip_quiet (lock bench). |
 | Warming from -40 C to 125 C in lock moves vctrl past the inner window (0.7-1.5 V) when the fine range is 7 % over 0.6-1.6 V, so the logic drops lock while the interface runs. | serious | Open. The inner window must hold half a band step plus the whole temperature and supply drift each way; the ring's drift at fixed codes and its fine range set the window. Listed. | Pending keys temperature-sweep and drift-model-case. |
 | Centring balances the sampler's zero, not the injection's; a 10 ps offset between them gives a spur near -33 dBc, and no bench joins ring, pulse generator and sampler. | serious | Open. Listed until a bench measures the sampler's switching point against the injection's null at every corner and the model carries it. | Pending key sampler-null-bench. |
-| Five trim bits at 1.5 ps reach only +-23 ps, while the pulse centre alone moves 26 ps between 3.2 and 2.4 GHz and the path mismatch over corners adds about 45 ps. | serious | The reference delay trim has 7 bits of about 1 ps (monotonic by construction: code k switches k equal units). Its reach is +-64 ps at tt and +-47 ps at fast, still short of the 71 ps each way that the case needs. An eighth bit is the next step. Listed. | Rows trim_step, trim_monotonic, trim_reach_early, trim_reach_late (refdelay bench). |
+| Five trim bits at 1.5 ps reach only +-23 ps, while the pulse centre alone moves 26 ps between 3.2 and 2.4 GHz and the path mismatch over corners adds about 45 ps. | serious | The reference delay trim has 8 bits of 0.65 to 1.35 ps (monotonic by construction: code k switches k equal units), reaching 122 ps at tt and 87 ps at fast either side of code 128. | Rows trim_step, trim_monotonic, trim_reach_early, trim_reach_late (refdelay bench). |
 | The reference watchdog samples ref/4 exactly twice a div/2 period, so in about half of start-ups a rising/falling skew hides every falling toggle and the watchdog clears lock with a healthy reference. | serious | The watchdog observes a ref/16 toggle through the two-flop synchroniser (rtl/watchdog.sv), so each level spans four div/2 samples. | The fix is in the RTL and is not shown by a test: the logic bench simulates without delays, so a sample never falls on a toggle's edge, and the same bench passed with the watchdog moved back to ref/4 (hand run on a copy, 2026-12-23). The bench's stopped_reference case shows that the watchdog fires on a stopped reference (row logic_bench). |
+
+## Start-up on transistors
+
+| failing case | severity | fix | covered by |
+|---|---|---|---|
+| At slow INJECT began at trim 64, 110 ps from the injection's null, and never locked. | serious | ALIGN searches the trim on the sampler. The reference delay has eight bits. | Rows inject_offset and logic_transistor_zero. |
 
 ## Review of the ring-level landing
 

@@ -11,7 +11,7 @@ digital blocks are XSPICE.
 | ring | ring_bhv.spice, ring_bhv.va | phase integrated on an internal node; f = f0(band) (1 + kv (vctrl - 1.1)), f0 geometric 1.8-4.3 GHz over 32 bands; injection d(theta)/dt = w - pi N h w p(t) sin(theta) |
 | pulsegen | pulsegen_bhv.spice | delayed ref_buf edge gated into a cml pulse of fixed width (T_out/2 at 3.2 GHz); clk_s at the pulse centre |
 | refbuf | refbuf_bhv.spice, edge_watch.va | threshold, delay, 1.2 V output; fine time steps through the input threshold |
-| refdelay | refdelay_bhv.spice | fixed delay plus seven binary-weighted steps, code 64 nominal |
+| refdelay | refdelay_bhv.spice | fixed delay plus eight binary-weighted steps, code 128 nominal |
 | cml_div2 | cml_div2_bhv.spice | toggle flop between cml bridges; initial state a parameter |
 | cml2cmos | cml2cmos_bhv.spice | cml threshold, delay, 1.2 V output |
 | tspc_div4 | tspc_div4_bhv.spice | two-flop Johnson counter with reset; initial state a parameter |
@@ -105,7 +105,9 @@ against the committed set (design review DR11).
 
 Block figures come from the schematic (the model bench's runs), loop figures from the model on
 them. Runs: `signoff sim signoff/kaoli.toml model --corner CORNER --out build/signoff/M_model_CORNER`
-on 2026-12-22 (the parameter sets by `make model` the same day, on the same code).
+on 2026-12-22, and the rows marked 2026-12-23 from the runs of `make model` (MODEL_WRITE=1) of that
+day, after the reference delay's eighth bit; the figures that the eighth bit does not touch were
+the same in both.
 
 | figure | tt | slow | fast | from |
 |---|---|---|---|---|
@@ -122,20 +124,20 @@ on 2026-12-22 (the parameter sets by `make model` the same day, on the same code
 | pulse width, drive above zero (ps) | 213.6 / 186.6 / 162.6 | 213.2 / 185 / 161.1 | 215.5 / 189.4 / 160.7 | schematic |
 | pump offset from mismatch x reset delay (ps) | -0.83 / -0.89 / -1.08 | -2.65 / -4.37 / -3.78 | -0.22 / -0.27 / -0.47 | schematic |
 | R (kohm), C1 (pF), C2 (pF) | 18 / 20.02 / 1.018 | 20.19 / 22.02 / 1.118 | 16.06 / 18.02 / 0.9175 | schematic |
-| detector reset delay (ps); trim step (ps); trim reach early / late (ps) | 724.1 / 1.067 / 67.56 / 67.39 | 1030 / 1.41 / 88.83 / 88.88 | 521.2 / 0.794 / 50.27 / 50.01 | schematic |
+| detector reset delay (ps); trim step (ps); trim reach early / late (ps), 2026-12-23 | 724.1 / 1.008 / 125.78 / 122.04 | 1030 / 1.329 / 168.41 / 163.77 | 521.2 / 0.736 / 90.14 / 87.17 | schematic |
 | crossover at 2.4 / 2.8 / 3.2 GHz (MHz) | 2.071 / 2.087 / 2.084 | 1.913 / 1.992 / 2.021 | 2.108 / 2.049 / 2.298 | model |
 | phase margin at 2.4 / 2.8 / 3.2 GHz (deg) | 65.18 / 65.17 / 65.18 | 64.93 / 64.77 / 64.7 | 64.85 / 64.74 / 65.09 | model |
 | bw_mhz (farthest from 2 MHz), pm_deg (least) | 2.087 / 65.17 | 1.913 / 64.7 | 2.298 / 64.74 | model |
 | 30 ps step: settle to 0.3 ps (us), slips | 0.025 / 0 | 0.04 / 0 | 0.01714 / 0 | model |
-| settled spur at 2.4 / 2.8 / 3.2 GHz (dBc) | -35.78 / -37.72 / -40.82 | -39.51 / -38.94 / -39.81 | -36.92 / -35.95 / -32.4 | model |
-| centring code at 2.4 / 2.8 / 3.2 GHz (middle 64) | 63 / 62 / 60 | 59 / 59 / 58 | 63 / 64 / 64 | model |
+| settled spur at 2.4 / 2.8 / 3.2 GHz (dBc), 2026-12-23 | -36.45 / -38.41 / -38.33 | -40.35 / -39.88 / -40.65 | -38.04 / -36.85 / -34.86 | model |
+| centring code at 2.4 / 2.8 / 3.2 GHz (middle 128), 2026-12-23 | 127 / 126 / 125 | 123 / 121 / 121 | 127 / 127 / 127 | model |
 | param_drift_pct against tests/cases/model_<corner>.json | 0 | 0 | 0 | schematic fits |
-| run_minutes (CPU of the bench and its ngspice runs) | 6.17 | 6.8 | 14.54 |  |
+| run_minutes (CPU of the bench and its ngspice runs), 2026-12-23 | 7.58 | 7.72 | 16.34 |  |
 
 All seven of the model bench's rows are met at each corner (bandwidth 1.4-2.6 MHz, phase margin
 >= 55 deg, step settling <= 2 us with no slip, param_drift <= 5 %, spur_low <= -35 dBc at 2.4 GHz);
 rj_ps is not printed (the noise budget is not built). The settled spur at 2.4 GHz is closest at tt
-(-35.8 dBc), and at 3.2 GHz the model gives -32.4 dBc at fast (spur_32_dbc, no row on it; the
+(-36.5 dBc), and at 3.2 GHz the model gives -34.9 dBc at fast (spur_32_dbc, no row on it; the
 specification's spur row is the lock bench's transistor figure): the sampler's clock sits 5 to 7 ps
 before the pulse's centre at every corner, which the centring turns into theta = -w0 clks_offset,
 with one trim step more in its limit cycle, and h is largest at fast.
