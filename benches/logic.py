@@ -3,7 +3,7 @@
 
 The harness reads each corner's parameter set (tests/cases/model_<corner>.json, written by `make model`)
 flattened here into key = value lines, with the nominal filter of the pump trim from model/loop.py and,
-under transistors.*, where the lock bench found the detector's zero and the sampler's clock
+under transistors.*, where the lock bench found the detector's zero, the sampler's clock and the trim step
 (tests/cases/lock_<corner>.json, written with LOCK_WRITE=1). Prints failures (failed checks over all
 cases), measured_zero_failures (those of the cold starts with the transistors' placement) and
 reset_unknowns. A failed build or run, or an output that does not parse, exits non-zero.

@@ -330,13 +330,14 @@ double cold_start(const Corner &corner, const std::string &name, int mhz, uint64
                    balance));
     if (state_times)
         print_state_times(bench);
-    return inject_trim < 0 ? std::nan("") : -(corner.detector_zero + (inject_trim - 128) * corner.trim_step);
+    return inject_trim < 0 ? std::nan("") : -(corner.detector_zero + (inject_trim - trim_middle) * corner.trim_step);
 }
 
-// the corner with its detector's zero and sampler's clock where the lock bench found them
+// the corner with its detector's zero, sampler's clock and trim step as the lock bench found them
 Corner transistor_placed(const Corner &corner)
 {
     Corner placed = corner;
+    placed.trim_step = corner.transistors.trim_step;
     placed.detector_zero = corner.transistors.detector_zero;
     placed.sampler_offset = corner.transistors.sampler_offset;
     placed.sampler_free_offset = corner.transistors.sampler_free_offset;
@@ -534,7 +535,7 @@ void registers(const Corner &corner)
     bench.release();
 
     // reset values (status: RESET, lock, lol and fail low)
-    const int reset_values[8] = {0x00, 200, 16, 16, 128, 0x00, 0x00, 0x00};
+    const int reset_values[8] = {0x00, 200, 16, 16, trim_middle, 0x00, 0x00, 0x00};
     const int masks[8] = {0xff, 0xff, 0xff, 0xff, 0xff, 0xbf, 0xff, 0xff};
     for (int address = 0; address < 8; ++address) {
         int data = bench.read(address);
@@ -587,7 +588,7 @@ void registers(const Corner &corner)
 
     // the count in lock, then lol and the slip count cleared by writing 1
     bench.write(F_REF, 200);
-    bench.write(TRIM_CODE, 128);
+    bench.write(TRIM_CODE, trim_middle);
     bench.write(CONTROL, 0x01);
     bool locked = bench.lock();
     bench.run(2 * centring_cycles);

@@ -95,6 +95,7 @@ Corner read_corner(const std::string &path)
     corner.transistors.detector_zero = number(pairs, "transistors.detector_zero_s");
     corner.transistors.sampler_offset = number(pairs, "transistors.sampler_offset_s");
     corner.transistors.sampler_free_offset = number(pairs, "transistors.sampler_free_offset_s");
+    corner.transistors.trim_step = number(pairs, "transistors.trim_step_s");
 
     const std::string icp = "icp_vmid_a.";
     for (auto &[key, text] : pairs)
@@ -205,7 +206,7 @@ double Loop::dN(int band) const
 }
 
 // the trim where the sampler's bit balances in lock: theta read at the pulse is -w0 offset, and the
-// pump's zero puts theta after the pulse at w0 (d + d0 - z), d = -(code - 128) trim_step, z the
+// pump's zero puts theta after the pulse at w0 (d + d0 - z), d = -(code - trim_middle) trim_step, z the
 // detector's zero
 double Loop::balance_code() const
 {
@@ -215,7 +216,7 @@ double Loop::balance_code() const
     double offset = sampler_offset(f_lock);
     double d0 = interpolate(f_lock, point_d0);
     double z = corner.detector_zero;
-    return 128 + (offset - a * std::sin(w0 * offset) / w0 + d0 - z) / corner.trim_step;
+    return trim_middle + (offset - a * std::sin(w0 * offset) / w0 + d0 - z) / corner.trim_step;
 }
 
 double Loop::sampler_offset(double f_ring) const
@@ -367,7 +368,7 @@ void Loop::handle(const Event &event)
         // the nominal delay matches the divider's path, so that the detector's zero falls where
         // theta after the pulse is zero at the middle code (loop.py's d = 0). A corner's detector_zero
         // delays the reference further, as the transistors do.
-        schedule(t + divider_delay + T_out / 2 + (codes.trim - 128) * corner.trim_step + corner.detector_zero, REF_D);
+        schedule(t + divider_delay + T_out / 2 + (codes.trim - trim_middle) * corner.trim_step + corner.detector_zero, REF_D);
         pulse();
         ++ref_index;
         schedule((ref_index + reference_phase) * T, REF_RISE, reference_generation);

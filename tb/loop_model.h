@@ -16,8 +16,11 @@ struct Point {
 
 // the detector's zero and the sampler's clock against the injection's null, as the lock bench found them
 struct Placement {
-    double detector_zero = 0.0, sampler_offset = 0.0, sampler_free_offset = 0.0;
+    double detector_zero = 0.0, sampler_offset = 0.0, sampler_free_offset = 0.0, trim_step = 0.0;
 };
+
+// the reference delay's middle trim code, the logic's reset trim
+constexpr int trim_middle = 128;
 
 // one corner's parameter set, as make model measured it
 struct Corner {
@@ -44,7 +47,7 @@ int trim_code(double dN, double f_ref, const Corner &corner);
 
 // codes from the logic
 struct Codes {
-    int band = 16, icp = 16, trim = 128, preset = 2;
+    int band = 16, icp = 16, trim = trim_middle, preset = 2;
     bool trk_en = false, inj_en = false, div_rst_n = false, slip_clr = false;
 };
 

@@ -60,7 +60,7 @@ def test_parameter_file_of_each_committed_set(corner):
     assert any(key.startswith("icp_vmid_a.") for key in pairs)
     placement = json.loads((CASES / f"lock_{corner}.json").read_text())
     assert pairs["transistors.corner"] == corner
-    for key in ("detector_zero_s", "sampler_offset_s", "trim_step_s"):
+    for key in ("detector_zero_s", "sampler_offset_s", "sampler_free_offset_s", "trim_step_s"):
         assert float(pairs[f"transistors.{key}"]) == placement[key]
 
 
@@ -95,6 +95,7 @@ def test_lock_file_without_a_key_fails(key):
     {"sampler_offset_s": float("inf")},
     {"detector_zero_s": "40 ps"},
     {"sampler_offset_s": None},
+    {"sampler_free_offset_s": float("nan")},
     {"trim_step_s": True},
     {"trim_step_s": 0.0},
     {"detector_zero_s": 1e-9},                                # not wrapped to half an output period

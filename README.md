@@ -100,7 +100,7 @@ CI run (`signoff run signoff/kaoli.toml`).
 | logic bench: failed checks over 22 cases (156 checks) | 0 | | | 0 (row logic_bench) | RTL around the loop model on each corner's parameter set | logic (no corners), 2026-12-23 |
 | logic reset test: unknown output bits after reset | 0 | | | 0 (row logic_reset) | RTL, Icarus | logic (no corners), 2026-12-23 |
 | logic: enable to LOCKED at 200 MHz (us) | 296.70 | | | | RTL around the loop model (tt set) | logic, 2026-12-23 |
-| logic: cold starts at 200 MHz with the transistors' detector zero and sampler clock: failed checks; the detector's offset at INJECT's first trim (ps) | 0; -20.48 | 0; -29.55 | 0; -21.63 | 0 (project row logic_transistor_zero) | RTL around the loop model, placements from tests/cases/lock_<corner>.json | logic, 2026-12-23 |
+| logic: cold starts at 200 MHz with the transistors' detector zero and sampler clock: failed checks; the detector's offset at INJECT's first trim (ps) | 0; -20.55 | 0; -30.70 | 0; -21.97 | 0 (project row logic_transistor_zero) | RTL around the loop model, placements from tests/cases/lock_<corner>.json | logic, 2026-12-23 |
 
 A clean-clone CI run of commit f1f861e on eight cores (`bash .ci/run`, empty HOME, ../shared beside
 it, CI=true, 2026-12-23, nothing else running) ended SIGNOFF OPEN, exit 0, in 34 minutes and 214
