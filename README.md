@@ -6,7 +6,10 @@ injection-locked once per reference cycle: a pulse about half an output period w
 current into one output of the ring's first stage. A type-2 charge-pump tracking loop keeps the
 ring's free-running frequency at the centre of the injection hold range, and a slow centring loop
 (sampler and reference-delay trim) removes the offset between the phase detector's zero and the
-injection's own zero. Analog supply 2.5 V, logic 1.2 V, each +-5 %, -40 to 125 C.
+injection's own zero. Analog supply 2.5 V, logic 1.2 V, each +-5 %, -40 to 125 C. One calibration
+does not hold over the whole temperature range: at the typical corner a band chosen at 27 C for
+3.2 GHz no longer reaches 3.2 GHz inside the vctrl window at 125 C, so lock is lost and the
+start-up runs again (no run measures it yet: pending temperature-sweep and drift-model-case).
 
 The circuits are hand-written SPICE on the kit's devices (circuits/, one block a file), the
 benches plain ngspice decks and Python scripts (benches/), and the behavioural loop a set of

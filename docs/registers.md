@@ -126,6 +126,10 @@ when vctrl stays outside its window for four cycles, or when the reference watch
 logic then sets the sticky loss-of-lock bit and starts again from SEARCH. In TRACK, ALIGN and INJECT
 the same events restart the search without setting the bit.
 
+One calibration does not hold over the whole temperature range. At the typical corner a band
+chosen at 27 C for 3.2 GHz no longer reaches 3.2 GHz inside the vctrl window at 125 C, so vctrl
+leaves the window, lock is lost and the start-up runs again from SEARCH.
+
 ## Special cases
 
 A missing reference stops clk_logic too, so the watchdog runs on div/2. It watches a ref/16 toggle

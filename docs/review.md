@@ -44,7 +44,7 @@ docs/).
 | failing case | severity | fix, or reason for none | covered by |
 |---|---|---|---|
 | In a good lock the tri-state detector makes up and dn pulses of at least the reset delay every cycle, so a slip flag set by "a pulse longer than T_out/4" fires every cycle and lock is never held. | serious | The slip detector times only the interval in which one of up and dn is high alone: up, delayed by about 80 ps, clocks a flop that samples "dn still low", and the mirror image. The flag is sticky until slip_clr, so the logic at f_ref/4 can't miss it. | Rows slip_quiet and slip_caught (pfd bench), lock_slip_quiet (lock bench). |
-| Warming from -40 C to 125 C in lock moves vctrl past the inner window (0.7-1.5 V) when the fine range is 7 % over 0.6-1.6 V, so the logic drops lock while the interface runs. | serious | Open. The inner window must hold half a band step plus the whole temperature and supply drift each way; the ring's drift at fixed codes and its fine range set the window. Listed. | Pending keys temperature-sweep and drift-model-case. |
+| Warming from -40 C to 125 C in lock moves vctrl past the inner window (0.7-1.5 V) when the fine range is 7 % over 0.6-1.6 V, so the logic drops lock while the interface runs. | serious | Open. The inner window must hold half a band step plus the whole temperature and supply drift each way; the ring's drift at fixed codes and its fine range set the window. Listed; the README's opening paragraph and "Logic: registers and start-up", section In lock, say that lock is lost. | Pending keys temperature-sweep and drift-model-case. |
 | Centring balances the sampler's zero, not the injection's; a 10 ps offset between them gives a spur near -33 dBc, and no bench joins ring, pulse generator and sampler. | serious | Open. Listed until a bench measures the sampler's switching point against the injection's null at every corner and the model carries it. | Pending key sampler-null-bench. |
 | Five trim bits at 1.5 ps reach only +-23 ps, while the pulse centre alone moves 26 ps between 3.2 and 2.4 GHz and the path mismatch over corners adds about 45 ps. | serious | The reference delay trim has 8 bits of 0.65 to 1.35 ps (monotonic by construction: code k switches k equal units), reaching 122 ps at tt and 87 ps at fast either side of code 128. | Rows trim_step, trim_monotonic, trim_reach_early, trim_reach_late (refdelay bench). |
 | The reference watchdog samples ref/4 exactly twice a div/2 period, so in about half of start-ups a rising/falling skew hides every falling toggle and the watchdog clears lock with a healthy reference. | serious | The watchdog observes a ref/16 toggle through the two-flop synchroniser (rtl/watchdog.sv), so each level spans four div/2 samples. | The fix is in the RTL and is not shown by a test: the logic bench simulates without delays, so a sample never falls on a toggle's edge, and the same bench passed with the watchdog moved back to ref/4 (hand run on a copy, 2026-12-23). The bench's stopped_reference case shows that the watchdog fires on a stopped reference (row logic_bench). |
