@@ -36,7 +36,7 @@ xl4 vlogic ref_d vlogic vlogic sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0
 .tran 15p 1.8n 0 15p
 .control
 * one short run a code, every run on the same 15 ps grid and stop time: the code sources are altered,
-* the edge at ~0.35 ns is timed; a first run at code 255 sets the stop time 50 ps after its edge
+* the first ref_buf edge is timed; a first run at code 255 sets the stop time 50 ps after its edge
 let mid = 0.5*$&vl
 let k = 0
 while k < 8

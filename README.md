@@ -105,15 +105,15 @@ CI run (`signoff run signoff/kaoli.toml`).
 | logic: enable to LOCKED at 200 MHz (us) | 296.70 | | | | RTL around the loop model (tt set) | logic, 2026-12-23 |
 | logic: cold starts at 200 MHz with the transistors' detector zero and sampler clock: failed checks; the detector's offset at INJECT's first trim (ps) | 0; -20.55 | 0; -30.70 | 0; -21.97 | 0 (project row logic_transistor_zero) | RTL around the loop model, placements from tests/cases/lock_<corner>.json | logic, 2026-12-23 |
 
-A clean-clone CI run of commit 34cac3d on eight cores (`bash .ci/run`, empty HOME, ../shared beside
-it, CI=true, 2026-12-24, nothing else running) ended SIGNOFF OPEN, exit 0, in 34 minutes and 207
+A clean-clone CI run of commit aacefa9 on eight cores (`bash .ci/run`, empty HOME, ../shared beside
+it, CI=true, 2026-12-24, nothing else running) ended SIGNOFF OPEN, exit 0, in 34 minutes and 206
 CPU-minutes on all cores by /proc/stat, against a budget of 60 minutes and 300 CPU-minutes. Every
 failed item is on the pending list, and the faults check caught both planted faults. Bench
-run_minutes at tt / slow / fast: lock 14.8 / 20.6 / 24.6 (over the 20 of a whole-loop bench at slow
-and fast), model 6.7 / 6.8 / 13.1, osc 8.0 / 8.2 / 10.2, hold 11.3 / 12.0 (fast stopped, pending),
-pulsegen 5.0 / 4.0 / 5.3, cp 1.4 / 1.5 / 1.4, logic 0.3. Its lock and model figures equal the runs
-in the table, and the lock bench's cases_drift_ps read 0.00 at every corner. The run of f1f861e the
-day before gave the same verdict in 34 minutes and 214 CPU-minutes.
+run_minutes at tt / slow / fast: lock 15.0 / 20.1 / 24.2 (over the 20 of a whole-loop bench at slow
+and fast), model 6.7 / 7.1 / 13.0, osc 8.1 / 8.2 / 10.1, hold 11.6 / 12.2 (fast stopped, pending),
+pulsegen 4.6 / 3.5 / 4.9, cp 1.4 / 1.6 / 1.5, logic 0.3. Its lock and model figures equal the runs
+in the table, and the lock bench's cases_drift_ps read 0.00 at every corner. The runs of 34cac3d
+and f1f861e the day before gave the same verdict in 34 minutes and 207 and 214 CPU-minutes.
 
 A clean-clone CI run of commit f58249a on eight cores (`bash .ci/run`, empty HOME, ../shared beside
 it, CI=true, 2026-12-23, with another lock run beside it for its first half) was stopped by its own
